@@ -1,0 +1,70 @@
+* trim_search.ctl: the production trim search of brume-lna, run inside a bench's .control block
+* (`.include lib/trim_search.ctl`). It bisects the 4-bit code MSB first from 0: set the next bit,
+* measure Re(Gamma) at 403 MHz at the module input (source side of Lext), keep the bit while
+* Re(Gamma) < 0. It runs as the tester does, at 27 C and 1.8 V, on the bench's own die (the lna_core
+* that the bench then measures, with its own supply and reference and no port on RFOUT), then
+* restores the corner's temperature and supply and applies the code at the corner's logic level.
+* The deck provides:
+*   Vdd      the die's supply source (dc {vdd}); node vdd
+*   Vsrc     the 50 ohm source's EMF, `ac 2`, so that Gamma = v(modin) - 1 (incident wave 1)
+*   Btemp    `Btemp ntemp 0 V=temper`, which reads the corner's temperature
+*   Vt0..Vt3 the trim pin drivers (dc 0), each through 1 kohm to its pin
+* Optional: `Vforce nforce 0 {force_code}` with force_code = -1 by default; 0 to 15 skips the
+* search and applies that code (a review run, not a sign-off figure).
+* It prints trim_code and trim_end (1 where the search ended on code 0 or 15: at 15 Re(Gamma) was
+* still negative, so the code is out of range; at 0 the crossing lies at or below code 1), and
+* leaves the control variables code, vcorner and tcorner.
+op
+let tc = v(ntemp)
+let vc = v(vdd)
+let fc = v(nforce)
+set tcorner = "$&tc"
+set vcorner = "$&vc"
+set forced = "$&fc"
+set code = 0
+set step = 8
+option temp=27
+alter vdd dc=1.8
+if $forced < 0
+  repeat 4
+    let trial = $code + $step
+    set trialv = "$&trial"
+    let lv = 1.8*(trial - 2*floor(trial/2))
+    alter vt0 dc=$&lv
+    let lv = 1.8*(floor(trial/2) - 2*floor(trial/4))
+    alter vt1 dc=$&lv
+    let lv = 1.8*(floor(trial/4) - 2*floor(trial/8))
+    alter vt2 dc=$&lv
+    let lv = 1.8*floor(trial/8)
+    alter vt3 dc=$&lv
+    ac lin 1 403e6 403e6
+    let rg = real(v(modin)) - 1
+    if rg < 0
+      set code = $trialv
+    end
+    let nstep = $step/2
+    set step = "$&nstep"
+  end
+  let endcode = 0
+  if $code = 15
+    let endcode = 1
+  end
+  if $code = 0
+    let endcode = 1
+  end
+  echo trim_end = $&endcode
+else
+  set code = $forced
+  echo forced_code = $code
+end
+echo trim_code = $code
+option temp=$tcorner
+alter vdd dc=$vcorner
+let lv = $vcorner*($code - 2*floor($code/2))
+alter vt0 dc=$&lv
+let lv = $vcorner*(floor($code/2) - 2*floor($code/4))
+alter vt1 dc=$&lv
+let lv = $vcorner*(floor($code/4) - 2*floor($code/8))
+alter vt2 dc=$&lv
+let lv = $vcorner*floor($code/8)
+alter vt3 dc=$&lv

@@ -1,0 +1,79 @@
+* whole: the whole brume-lna on transistors in one transient: a 1 us supply ramp, the trim code
+* applied, PD entry and wake, then a 403 MHz tone in the last 0.4 us.
+* Sequence: supply 0 -> vdd over 0..1 us (the trim pins and the reference ramp with it); settled
+* figures taken over 5.5..6 us; PD high 6..7 us (1 ns edges); the tone (Va = 0.5 mV, -56 dBm)
+* from 9.6 us; gain over the last 90 cycles. The trim code is found at the operating point by the
+* production search and driven on the pins (the trim register joins this bench when it exists).
+* startup_us: from the supply reaching 95% (0.95 us) until supply current and RFOUT's level stay
+* within 2% of their settled values; wake_us likewise from PD's fall at 7 us.
+.include lib/die.spice
+Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+Vsrc src 0 dc 0 ac 2 sin(0 1m 403e6 9.6u)
+Vpd pdd 0 dc 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0)
+* Code bits, set from the found code after the search.
+Vcb0 cb0 0 dc 0
+Vcb1 cb1 0 dc 0
+Vcb2 cb2 0 dc 0
+Vcb3 cb3 0 dc 0
+* Each trim driver: Vt (set by the search at the operating point, then 0) in series with Bt,
+* which drives vdd's present level where the found code's bit is 1.
+Vt0 t0d t0w dc 0
+Vt1 t1d t1w dc 0
+Vt2 t2d t2w dc 0
+Vt3 t3d t3w dc 0
+Bt0 t0w 0 V = v(cb0) > 0.5 ? v(vdd) : 0
+Bt1 t1w 0 V = v(cb1) > 0.5 ? v(vdd) : 0
+Bt2 t2w 0 V = v(cb2) > 0.5 ? v(vdd) : 0
+Bt3 t3w 0 V = v(cb3) > 0.5 ? v(vdd) : 0
+
+.control
+.include lib/trim_search.ctl
+* From here the trim pins follow the ramping supply through Bt0..Bt3.
+let lv = $code - 2*floor($code/2)
+alter vcb0 dc=$&lv
+let lv = floor($code/2) - 2*floor($code/4)
+alter vcb1 dc=$&lv
+let lv = floor($code/4) - 2*floor($code/8)
+alter vcb2 dc=$&lv
+let lv = floor($code/8)
+alter vcb3 dc=$&lv
+alter vt0 dc=0
+alter vt1 dc=0
+alter vt2 dc=0
+alter vt3 dc=0
+save v(rfout) i(vdd) v(vdd)
+tran 1n 10u 0 1n
+let idd = -i(vdd)
+meas tran idd_f avg idd from=5.5u to=6u
+meas tran vo_f avg v(rfout) from=5.5u to=6u
+meas tran idd_w avg idd from=9.3u to=9.6u
+meas tran vo_w avg v(rfout) from=9.3u to=9.6u
+meas tran ipd_whole avg idd from=6.5u to=7u
+let ei = abs(idd/idd_f - 1)
+let ev = abs(v(rfout)/vo_f - 1)
+let err = (ei + ev + abs(ei - ev))/2
+meas tran tsettle when err=0.02 cross=last from=0.95u to=6u
+let startup_us = (tsettle - 0.95e-6)*1e6
+let eiw = abs(idd/idd_w - 1)
+let evw = abs(v(rfout)/vo_w - 1)
+let errw = (eiw + evw + abs(eiw - evw))/2
+meas tran twake when errw=0.02 cross=last from=7u to=9.6u
+let wake_us = (twake - 7e-6)*1e6
+* Tone: rms of RFOUT less its mean over the last 90 cycles, against Va = 0.5 mV.
+let t0 = 10e-6 - 90/403e6
+meas tran vavg avg v(rfout) from=$&t0 to=10u
+let vtone = v(rfout) - vavg
+meas tran vrms rms vtone from=$&t0 to=10u
+meas tran vpp pp vtone from=$&t0 to=10u
+let gain_db = 20*log10(vrms*sqrt(2)/0.5e-3)
+let gain_pp_db = 20*log10(vpp/2/0.5e-3)
+echo gain_pp_db = $&gain_pp_db
+let idd_ma_whole = idd_f*1000
+let ipd_ua_whole = ipd_whole*1e6
+echo startup_us = $&startup_us
+echo wake_us = $&wake_us
+echo gain_db = $&gain_db
+echo idd_ma_whole = $&idd_ma_whole
+echo ipd_ua_whole = $&ipd_ua_whole
+.endc
+.end

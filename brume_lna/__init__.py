@@ -1,0 +1,10 @@
+"""Measurements of the brume-lna benches.
+
+Each module reads a file that ngspice writes with ``wrdata`` (``set wr_singlescale`` and
+``set wr_vecnames``) and prints its figures as ``name = number`` lines:
+
+- ``wrdata``: the reader, strict about every malformed or non-finite entry.
+- ``stability``: Rollett K (least) and |Delta| (greatest) from S-parameters over a band.
+- ``twotone``: input IP3 from a two-tone transient, worse of the two IM3 sides.
+- ``noise``: noise figure from ``.noise`` spectra, source at 290 K.
+"""

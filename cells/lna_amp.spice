@@ -1,0 +1,89 @@
+* lna_amp: the current-reuse resistive-feedback amplifier of brume-lna.
+* M1 (nfet) and M2 (pfet) carry the same header current; at RF both gates see the input, so
+* gm = gmn + gmp and Rin = (RF + Zo)/(1 + gm*Zo), Zo = ro1 || ro2 || 1/(jw*Cout).
+* M1 is self-biased through RF (out = g1 = Vgs1 at DC). M2's gate is AC-coupled from g1 by Cg2 and
+* held at VSS by Rg2, so vcore = Vsg2 (about 1.09 V at tt) and the stack fits 1.71 V.
+* With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) = 47 ohm, Q = w*Rin*Cg1.
+* Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
+* estimated wire loads (schematic only; they go when the core is drawn and extracted).
+.subckt lna_amp rfin out vcore vss
+
+* M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 at 0.37 mA (moderate inversion; tt,
+* code 9), gmn 7.6 mS, ro1 4.0 kohm. L a little above the minimum raises ro1, so that Zo is
+* set more by the output capacitance than by ro and Rin follows 1/gm, which gives the trim its
+* reach; L = 0.25 um gave a wider reach but 0.3 dB more noise figure (its gamma in the kit's model
+* is 1.67 against 1.25).
+XM1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.2 nf=32
++ ad=46.4 as=49.3 pd=329.28 ps=349.86
+* M2: L 0.5 um for |Vt| near 1 V, so vcore = Vsg2 stands 0.45 V or more above out (M2's Vds);
+* W 320 um (32 x 10 um) for gm/Id about 12.5 (moderate inversion): gmp 4.6 mS at 0.37 mA, ro2
+* 18 kohm, Cgg2 0.79 pF.
+XM2 out g2 vcore vcore sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32
++ ad=46.4 as=49.3 pd=329.28 ps=349.86
+
+* RF: about 4.9 kohm (14.4 squares at w 1.41 um, plus heads). Sets the core gain
+* (gm*RF - 1)*Zo/(Zo + RF) and Rin, about 300 ohm at mid-code (tt); its own noise term
+* RF*(1 + gm*Rs)^2/[Rs*(gm*RF - 1)^2] falls as RF rises (NF 2.9 dB at tt against 4.1 dB
+* with 2.5 kohm).
+XRF out g1 vss sky130_fd_pr__res_high_po w=1.41 l=20
+
+* Cg2: 5.45 pF (3 x 30 x 30 um), 7x Cgg2, so M2's gate sees 87% of the input.
+XCg2a g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg2b g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCg2c g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Rg2: about 118 kohm (w 0.35 um, 338 squares) holds g2 at VSS; corner with Cg2 at 0.25 MHz,
+* and its noise at g1 is divided by Cg2 against Rg2 (under 0.1 dB of NF).
+XRg2 g2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
+
+* Cp: 2.0 pF (2 x 22.2 x 22.2 um). With Cgs1, Cg2-coupled Cgs2 and the Miller part, about
+* 2.9 pF at g1: Q about 2.3, and Re(Z) at the pad about 47 ohm at mid-code (tt).
+XCpa g1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCpb g1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* Cdc: on-chip DC block, 40 pF (10 ohm at 403 MHz): 11 m3_1 cells (met3 bottom on the g1 side,
+* where Cp absorbs its parasitic) under 11 m3_2 cells on the same area, in parallel.
+XCdc1a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc2a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc3a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc4a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc5a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc6a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc7a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc8a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc9a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc10a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc11a rfin g1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCdc1b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc2b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc3b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc4b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc5b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc6b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc7b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc8b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc9b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc10b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+XCdc11b g1 rfin sky130_fd_pr__cap_mim_m3_2 w=30 l=30
+
+* Decap: vcore is M2's AC ground, since the header is a current source. 12 nfet gates of
+* 10 x 10 um (about 10 pF in inversion at 1.09 V): 40 ohm at 403 MHz against M2's 1/gm of 220 ohm.
+XCd1 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd2 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd3 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd4 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd5 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd6 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd7 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd8 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd9 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd10 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd11 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XCd12 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Estimated wire loads (schematic only).
+Cwg1 g1 vss 20f
+Cwg2 g2 vss 10f
+Cwout out vss 20f
+Cwvc vcore vss 15f
+Cwin rfin vss 15f
+.ends lna_amp
