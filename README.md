@@ -91,7 +91,9 @@ make test
 `make test` runs the tests, then `signoff run` on each configuration in `signoff/`, then prints
 `signoff/pending`; `make run` runs the typical corner's benches through `signoff sim`, prints the
 results table and writes the plots. CI (`.ci/run`) installs the Python packages and calls
-`make test`.
+`make test`; on a fresh clone on 8 cores it took 46 s of wall time (88 tests, then `signoff run`:
+six benches at five corners, 20 mismatch samples of `ac`, and the planted fault), ending
+`SIGNOFF OPEN`.
 
 ## Documents
 
