@@ -31,7 +31,7 @@ current; figures from them say so.
 
 ## 3. The trim barely moved the match above mid-code (finding R3 met in simulation)
 - Seen (sizing deck, tt): with M1 at L = 0.15 um, Re(Z) at the pad rose only from 46.6 to 48.2 ohm
-  between 0.36 and 0.52 mA of header current (codes 8 and 15); with RF at 6.4 kohm the search's
+  between 0.36 and 0.52 mA of header current (codes 8 and 15); with RF at 4.9 kohm (l = 20 um) the search's
   Re(Gamma) was not even monotonic (`signoff sim ... match --corner tt`: -0.001 at code 8, -0.013
   at code 15).
 - Cause: the gate capacitance at g1 rose with the current (2.85 to 2.97 pF) as fast as Rin fell
