@@ -19,26 +19,15 @@ Vpd pdd 0 dc 0
 .include lib/trim_search.ctl
 set found = $code
 foreach c 0 8 15
-  let lv = $vcorner*($c - 2*floor($c/2))
-  alter vt0 dc=$&lv
-  let lv = $vcorner*(floor($c/2) - 2*floor($c/4))
-  alter vt1 dc=$&lv
-  let lv = $vcorner*(floor($c/4) - 2*floor($c/8))
-  alter vt2 dc=$&lv
-  let lv = $vcorner*floor($c/8)
-  alter vt3 dc=$&lv
+  set apply = $c
+  set level = $vcorner
+  .include lib/apply_code.ctl
   ac lin 1 403e6 403e6
   let rg = real(v(modin)) - 1
   echo rg_code$c = $&rg
 end
-let lv = $vcorner*($found - 2*floor($found/2))
-alter vt0 dc=$&lv
-let lv = $vcorner*(floor($found/2) - 2*floor($found/4))
-alter vt1 dc=$&lv
-let lv = $vcorner*(floor($found/4) - 2*floor($found/8))
-alter vt2 dc=$&lv
-let lv = $vcorner*floor($found/8)
-alter vt3 dc=$&lv
+set apply = $found
+.include lib/apply_code.ctl
 op
 let gmx = @m.xdut.xamp.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8[gm]
 let rox = 1/(@m.xdut.xamp.xm1.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8[gds])

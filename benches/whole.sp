@@ -10,37 +10,20 @@
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vsrc src 0 dc 0 ac 2 sin(0 1m 403e6 9.6u)
 Vpd pdd 0 dc 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0)
-* Code bits, set from the found code after the search.
-Vcb0 cb0 0 dc 0
-Vcb1 cb1 0 dc 0
-Vcb2 cb2 0 dc 0
-Vcb3 cb3 0 dc 0
-* Each trim driver: Vt (set by the search at the operating point, then 0) in series with Bt,
-* which drives vdd's present level where the found code's bit is 1.
-Vt0 t0d t0w dc 0
-Vt1 t1d t1w dc 0
-Vt2 t2d t2w dc 0
-Vt3 t3d t3w dc 0
-Bt0 t0w 0 V = v(cb0) > 0.5 ? v(vdd) : 0
-Bt1 t1w 0 V = v(cb1) > 0.5 ? v(vdd) : 0
-Bt2 t2w 0 V = v(cb2) > 0.5 ? v(vdd) : 0
-Bt3 t3w 0 V = v(cb3) > 0.5 ? v(vdd) : 0
+* Trim drivers: Vt0..Vt3 hold the code's levels (set by the search at the operating point, at the
+* corner's vdd after it); Bt0..Bt3 drive vdd's present level where the bit is 1, so the pins
+* ramp with the supply.
+Vt0 t0c 0 dc 0
+Vt1 t1c 0 dc 0
+Vt2 t2c 0 dc 0
+Vt3 t3c 0 dc 0
+Bt0 t0d 0 V = v(t0c) > 0.5*v(vdd) ? v(vdd) : 0
+Bt1 t1d 0 V = v(t1c) > 0.5*v(vdd) ? v(vdd) : 0
+Bt2 t2d 0 V = v(t2c) > 0.5*v(vdd) ? v(vdd) : 0
+Bt3 t3d 0 V = v(t3c) > 0.5*v(vdd) ? v(vdd) : 0
 
 .control
 .include lib/trim_search.ctl
-* From here the trim pins follow the ramping supply through Bt0..Bt3.
-let lv = $code - 2*floor($code/2)
-alter vcb0 dc=$&lv
-let lv = floor($code/2) - 2*floor($code/4)
-alter vcb1 dc=$&lv
-let lv = floor($code/4) - 2*floor($code/8)
-alter vcb2 dc=$&lv
-let lv = floor($code/8)
-alter vcb3 dc=$&lv
-alter vt0 dc=0
-alter vt1 dc=0
-alter vt2 dc=0
-alter vt3 dc=0
 save v(rfout) i(vdd) v(vdd)
 tran 1n 10u 0 1n
 let idd = -i(vdd)

@@ -29,14 +29,9 @@ if $forced < 0
   repeat 4
     let trial = $code + $step
     set trialv = "$&trial"
-    let lv = 1.8*(trial - 2*floor(trial/2))
-    alter vt0 dc=$&lv
-    let lv = 1.8*(floor(trial/2) - 2*floor(trial/4))
-    alter vt1 dc=$&lv
-    let lv = 1.8*(floor(trial/4) - 2*floor(trial/8))
-    alter vt2 dc=$&lv
-    let lv = 1.8*floor(trial/8)
-    alter vt3 dc=$&lv
+    set apply = $trialv
+    set level = 1.8
+    .include apply_code.ctl
     ac lin 1 403e6 403e6
     let rg = real(v(modin)) - 1
     if rg < 0
@@ -60,11 +55,6 @@ end
 echo trim_code = $code
 option temp=$tcorner
 alter vdd dc=$vcorner
-let lv = $vcorner*($code - 2*floor($code/2))
-alter vt0 dc=$&lv
-let lv = $vcorner*(floor($code/2) - 2*floor($code/4))
-alter vt1 dc=$&lv
-let lv = $vcorner*(floor($code/4) - 2*floor($code/8))
-alter vt2 dc=$&lv
-let lv = $vcorner*floor($code/8)
-alter vt3 dc=$&lv
+set apply = $code
+set level = $vcorner
+.include apply_code.ctl
