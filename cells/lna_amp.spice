@@ -6,7 +6,7 @@
 * With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) = 47 ohm, Q = w*Rin*Cg1.
 * Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
 * estimated wire loads (schematic only; they go when the core is drawn and extracted).
-.subckt lna_amp rfin out vcore vss
+.subckt lna_amp rfin out vcore vdd vss
 
 * M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 at 0.37 mA (moderate inversion; tt,
 * code 9), gmn 7.6 mS, ro1 4.0 kohm. L a little above the minimum raises ro1, so that Zo is
@@ -35,10 +35,43 @@ XCg2c g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * and its noise at g1 is divided by Cg2 against Rg2 (under 0.1 dB of NF).
 XRg2 g2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
 
-* Cp: 2.0 pF (2 x 22.2 x 22.2 um). With Cgs1, Cg2-coupled Cgs2 and the Miller part, about
-* 2.9 pF at g1: Q about 2.3, and Re(Z) at the pad about 47 ohm at mid-code (tt).
-XCpa g1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCpb g1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* Cp: 20 unit cells of 7 x 7 um (98 fF each, 1.96 pF), top plate on g1, met3 bottom on VSS.
+* With Cgs1, Cg2-coupled Cgs2, the Miller part and the clamp, about 2.9 pF at g1: Q about 2.3,
+* and Re(Z) at the pad about 47 ohm at mid-code (tt). A counted unit (one unit moves the
+* crossing by about two codes), so that re-centring changes a count, not a geometry.
+XCp01 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp02 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp03 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp04 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp05 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp06 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp07 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp08 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp09 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp10 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp11 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp12 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp13 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp14 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp15 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp16 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp17 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp18 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp19 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCp20 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* Secondary clamp at g1 (finding R14): 4 units of n+/p-well diode to VSS and 4 of p+/n-well diode
+* to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). About
+* 25 fF at g1 in all, absorbed into Cp; reverse biased in operation (g1 at about 0.65 V), leaks
+* pA. The pad's primary protection is outside the macro, inside the 0.25 pF pad model.
+XDCL1 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+XDCL2 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+XDCL3 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+XDCL4 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
+XDCH1 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
+XDCH2 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
+XDCH3 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
+XDCH4 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
 
 * Cdc: on-chip DC block, 40 pF (10 ohm at 403 MHz): 11 m3_1 cells (met3 bottom on the g1 side,
 * where Cp absorbs its parasitic) under 11 m3_2 cells on the same area, in parallel.

@@ -9,6 +9,6 @@
 .subckt lna_core rfin rfout vdd vss ibias t0 t1 t2 t3 pd
 XPD pd pdi pdbi vdd vss lna_pd
 XDAC vdd vss ibias t0 t1 t2 t3 pdi pdbi vcore nbias lna_dac
-XAMP rfin out vcore vss lna_amp
+XAMP rfin out vcore vdd vss lna_amp
 XBUF out rfout vdd vss nbias pdi pdbi lna_buf
 .ends lna_core
