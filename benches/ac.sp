@@ -34,6 +34,8 @@ let ib = -i(vddp)
 let hdr_vds = v(vdd) - v(xdut.vcore)
 let m2_vds = v(xdut.vcore) - v(xdut.out)
 let rfout_dc = v(rfout)
+let ibias_ua = 1e6*i(vib)
+echo ibias_ua = $&ibias_ua
 let idd_a_ma = 1000*ia
 let idd_b_ma = 1000*ib
 echo idd_a_ma = $&idd_a_ma
@@ -54,7 +56,18 @@ ac lin 1 403e6 403e6
 let g = db(v(rfout))
 let gain_db = g
 echo gain_db = $&gain_db
+* K and |Delta| from 1 MHz to 5 GHz: a decade grid from 1 MHz has no point on 5 GHz itself (its
+* last is 4.73 GHz), so the 5 GHz point is a second sweep appended to the same file; the deck
+* prints the last frequency of the sweep (sp_stop_ghz).
 sp dec 40 1e6 5e9
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+sp lin 1 5e9 5e9
+set appendwrite
+unset wr_vecnames
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+unset appendwrite
+let fstop = frequency
+let sp_stop_ghz = real(fstop)/1e9
+echo sp_stop_ghz = $&sp_stop_ghz
 .endc
 .end

@@ -1,14 +1,29 @@
-* match: the L-section working of brume-lna against simulation, and the trim's reach.
-* After the search: Re(Gamma) at 403 MHz at codes 0, 8 and 15 (rg_code0/8/15, at the corner's own
-* temperature and supply); then, at the found code:
-*   rin_error_pct  |Rin from (RF + Zo)/(1 + gm*Zo) / simulated Rin - 1|, with gm = gmn + gmp and
-*                  ro = 1/(gds1 + gds2) from the operating point, RF from its two poly sections,
-*                  and the complex Zo = ro || 1/(jw*Cout), Cout taken from the simulated core gain
-*                  Av = v(out)/v(g1) = (1 - gm*RF)*Zo/(Zo + RF); simulated Rin = 1/Re(Y) at g1,
-*                  Y = current into the RFIN pin (it all passes Cdc) over v(g1).
-*   lift_error_db  |20 log10(|v(g1)|/Va) - 20 log10(sqrt(1 + Q^2))|, Q = w*Rp*Cp from the
-*                  admittance at the pad (Rp = 1/Re(Y), Cp = Im(Y)/w), the lossless L-section's lift.
-* The operating-point parameters are the schematic's device names (a drawn core needs --schematic).
+* match: the trim's decision over all 16 codes, and the L-section working of brume-lna against
+* simulation. Everything is read at the terminals and nodes (the source, the RFIN pin's current,
+* v(g1), v(out)), never from device names, so the bench runs on an extracted core as well.
+*
+* After the search (27 C, 1.8 V), at the corner's own temperature and supply:
+*   d_code0 .. d_code15  the decision statistic D = (Re S11 + Im S11)/sqrt(2) at 403 MHz, S11 at
+*                        the module input, at each code
+*   best_code            the code of least |S11| at 403 MHz; code_gap = |trim_code - best_code|
+*   d_reversals          how many of the 15 steps of code lower D (0: D monotonic in the code)
+* Then at the code found:
+*   rin_error_pct  |Rin worked / simulated Rin - 1| at 403 MHz. Worked: [(RF || 1/jwCf) + Zo] /
+*                  (1 + gm*Zo), Zo = ro || 1/(jw*Cout), with RF, Cf, gm, ro and Cout fitted from
+*                  terminal runs at 250 and 650 MHz, not at 403 MHz (a fit there would reproduce
+*                  it by construction). At each fit frequency, with Y = I(RFIN)/v(g1) (the pin's
+*                  current all passes Cdc into g1) and Av = v(out)/v(g1):
+*                    g1:  Re Y = (1 - Re Av)/RF + w*Cf*Im Av             -> RF, Cf (two frequencies)
+*                    out: (1/RF + jw*Cf)*(1 - Av) = gm + Av*(1/ro + jw*Cout)
+*                         its imaginary part at both frequencies -> ro, Cout; its real part -> gm
+*                         (the mean of the two frequencies)
+*                  gm here is the whole stage's (gmn and M2's share through Cg2), Cf the
+*                  capacitance from g1 to out (Cgd of M1 and, through Cg2, of M2). Simulated Rin =
+*                  1/Re(Y) at 403 MHz.
+*   lift_error_db  |20 log10(|v(g1)|/Va) - 10 log10(1 + Q^2)|, Q = Im(Y)/Re(Y) of the admittance
+*                  at the pad (the lossless L-section's lift), Va = 1 (EMF 2).
+* The fitted figures are printed for the record (rf_fit_kohm, cf_fit_ff, gm_fit_ms, ro_fit_kohm,
+* cout_fit_ff), with rin_simple_ohm = (RF + ro)/(1 + gm*ro) from them.
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
@@ -18,41 +33,161 @@ Vpd pdd 0 dc 0
 .control
 .include lib/trim_search.ctl
 set found = $code
-foreach c 0 8 15
+set level = $vcorner
+set bestc = -1
+set bestm = 10
+set dprev = -10
+set reversals = 0
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set apply = $c
-  set level = $vcorner
   .include lib/apply_code.ctl
   ac lin 1 403e6 403e6
-  let rg = real(v(modin)) - 1
-  echo rg_code$c = $&rg
+  let s11c = v(modin) - 1
+  let dc = (real(s11c) + imag(s11c))/sqrt(2)
+  let mc = abs(s11c)
+  echo d_code$c = $&dc
+  if dc < $dprev
+    let nrev = $reversals + 1
+    set reversals = "$&nrev"
+  end
+  set dprev = "$&dc"
+  if mc < $bestm
+    set bestm = "$&mc"
+    set bestc = $c
+  end
 end
+let gap = abs($found - $bestc)
+echo best_code = $bestc
+echo code_gap = $&gap
+echo d_reversals = $reversals
 set apply = $found
 .include lib/apply_code.ctl
+
+* gmn and gmp from the operating point at the codes either side of the one found: the header's
+* current steps by one unit or two, all of it through M2 and M1; out = g1 at DC (RF carries no DC
+* current), so gmn = dI/dv(g1) and gmp = dI/d(v(vcore) - v(g2)).
+let clo = $found - 1
+let chi = $found + 1
+if $found = 0
+  let clo = 0
+end
+if $found = 15
+  let chi = 15
+end
+set codelo = "$&clo"
+set codehi = "$&chi"
+set apply = $codelo
+.include lib/apply_code.ctl
 op
-let gmx = @m.xdut.xamp.xm1.msky130_fd_pr__nfet_01v8[gm] + @m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8[gm]
-let rox = 1/(@m.xdut.xamp.xm1.msky130_fd_pr__nfet_01v8[gds] + @m.xdut.xamp.xm2.msky130_fd_pr__pfet_01v8[gds])
-let rfx = @r.xdut.xamp.xrf.rhead[resistance] + @r.xdut.xamp.xrf.rbody[resistance]
-set gmv = "$&gmx"
-set rov = "$&rox"
-set rfv = "$&rfx"
+let t = -i(vdd)
+set ilo = "$&t"
+let t = v(xdut.xamp.g1)
+set vnlo = "$&t"
+let t = v(xdut.vcore) - v(xdut.xamp.g2)
+set vplo = "$&t"
+set apply = $codehi
+.include lib/apply_code.ctl
+op
+let t = -i(vdd)
+set ihi = "$&t"
+let t = v(xdut.xamp.g1)
+set vnhi = "$&t"
+let t = v(xdut.vcore) - v(xdut.xamp.g2)
+set vphi = "$&t"
+let gmn = ($ihi - $ilo)/($vnhi - $vnlo)
+let gmp = ($ihi - $ilo)/($vphi - $vplo)
+set gmnv = "$&gmn"
+set gmpv = "$&gmp"
+set apply = $found
+.include lib/apply_code.ctl
+
+* Terminal runs at the two fit frequencies (f1 250 MHz, f2 650 MHz). kr, ki: M2's gate-source
+* signal over v(g1), (v(g2) - v(vcore))/v(g1), which Cg2 and the decap set.
+ac lin 1 250e6 250e6
+let y = i(vpin)/v(xdut.xamp.g1)
+let av = v(xdut.out)/v(xdut.xamp.g1)
+let k2 = (v(xdut.xamp.g2) - v(xdut.vcore))/v(xdut.xamp.g1)
+let w = 2*pi*250e6
+set w1 = "$&w"
+let t = real(y)
+set gy1 = "$&t"
+let t = real(av)
+set ar1 = "$&t"
+let t = imag(av)
+set ai1 = "$&t"
+let t = real(k2)
+set kr1 = "$&t"
+let t = imag(k2)
+set ki1 = "$&t"
+ac lin 1 650e6 650e6
+let y = i(vpin)/v(xdut.xamp.g1)
+let av = v(xdut.out)/v(xdut.xamp.g1)
+let k2 = (v(xdut.xamp.g2) - v(xdut.vcore))/v(xdut.xamp.g1)
+let w = 2*pi*650e6
+set w2 = "$&w"
+let t = real(y)
+set gy2 = "$&t"
+let t = real(av)
+set ar2 = "$&t"
+let t = imag(av)
+set ai2 = "$&t"
+let t = real(k2)
+set kr2 = "$&t"
+let t = imag(k2)
+set ki2 = "$&t"
+* g1: [gy1; gy2] = [[1 - ar1, w1*ai1]; [1 - ar2, w2*ai2]] [1/RF; Cf], by Cramer's rule.
+let det = (1 - $ar1)*$w2*$ai2 - $w1*$ai1*(1 - $ar2)
+let gf = ($gy1*$w2*$ai2 - $w1*$ai1*$gy2)/det
+let cf = ((1 - $ar1)*$gy2 - (1 - $ar2)*$gy1)/det
+set gfv = "$&gf"
+set cfv = "$&cf"
+* out: Yo = [Yf*(1 - Av) - gm]/Av at each frequency, gm = gmn + gmp*k2; go and Cout the means.
+let av1 = $ar1 + j($ai1)
+let av2 = $ar2 + j($ai2)
+let yo1 = (($gfv + j($w1*$cfv))*(1 - av1) - ($gmnv + $gmpv*($kr1 + j($ki1))))/av1
+let yo2 = (($gfv + j($w2*$cfv))*(1 - av2) - ($gmnv + $gmpv*($kr2 + j($ki2))))/av2
+let go = (real(yo1) + real(yo2))/2
+let co = (imag(yo1)/$w1 + imag(yo2)/$w2)/2
+set gov = "$&go"
+set cov = "$&co"
+let kr = ($kr1 + $kr2)/2
+let ki = ($ki1 + $ki2)/2
+set krv = "$&kr"
+set kiv = "$&ki"
+let rf_fit_kohm = 1e-3/$gfv
+let cf_fit_ff = 1e15*$cfv
+let gmn_ms = 1e3*$gmnv
+let gmp_ms = 1e3*$gmpv
+let ro_fit_kohm = 1e-3/$gov
+let cout_fit_ff = 1e15*$cov
+echo rf_fit_kohm = $&rf_fit_kohm
+echo cf_fit_ff = $&cf_fit_ff
+echo gmn_ms = $&gmn_ms
+echo gmp_ms = $&gmp_ms
+echo ro_fit_kohm = $&ro_fit_kohm
+echo cout_fit_ff = $&cout_fit_ff
+let gmsum = $gmnv + $gmpv
+let rin_simple_ohm = (1/$gfv + 1/$gov)/(1 + gmsum/$gov)
+echo rin_simple_ohm = $&rin_simple_ohm
+
+* The prediction at 403 MHz against the simulation there.
 ac lin 1 403e6 403e6
 let w = 2*pi*403e6
-let av = v(xdut.out)/v(xdut.xamp.g1)
-let zo = -av*$rfv/(av - 1 + $gmv*$rfv)
-let zin_work = ($rfv + zo)/(1 + $gmv*zo)
+let yf = $gfv + j(w*$cfv)
+let yo = $gov + j(w*$cov)
+let gmw = $gmnv + $gmpv*($krv + j($kiv))
+let zin_work = (1/yf + 1/yo)/(1 + gmw/yo)
 let yg = i(vpin)/v(xdut.xamp.g1)
-let rin_sim = 1/real(yg)
-let rin_work = 1/real(1/zin_work)
-let rin_error_pct = 100*abs(rin_work/rin_sim - 1)
+let rin_sim_ohm = 1/real(yg)
+let rin_work_ohm = 1/real(1/zin_work)
+let rin_error_pct = 100*abs(rin_work_ohm/rin_sim_ohm - 1)
 let ypad = i(vpin)/v(rfin)
 let qp = imag(ypad)/real(ypad)
 let lift_work = 10*log10(1 + qp^2)
 let lift_sim = 20*log10(abs(v(xdut.xamp.g1)))
 let lift_error_db = abs(lift_sim - lift_work)
-let rin_sim_ohm = rin_sim
-let rin_simple_ohm = ($rfv + $rov)/(1 + $gmv*$rov)
 echo rin_sim_ohm = $&rin_sim_ohm
-echo rin_simple_ohm = $&rin_simple_ohm
+echo rin_work_ohm = $&rin_work_ohm
 echo rin_error_pct = $&rin_error_pct
 echo lift_error_db = $&lift_error_db
 .endc

@@ -20,10 +20,15 @@ set wr_singlescale
 set wr_vecnames
 wrdata noise_sweep.txt inoise_spectrum
 * The default sparse solver (KLU breaks .noise). Every resistor, poly ones included, is noisy.
-noise v(rfout) vsrc lin 1 403e6 403e6
+* One point per summary, so that each noise generator's contribution is kept (onoise_rsrc is the
+* source resistor's).
+noise v(rfout) vsrc lin 1 403e6 403e6 1
 * Input-referred noise against the source's EMF: output noise over |EMF -> RFOUT| (the post turns
-* it into NF with Rs = 50 ohm at 290 K).
+* it into NF with Rs = 50 ohm at 290 K). The source resistor's own share, referred the same way
+* (it is in series with the EMF), gives its noise temperature back (rsrc_temp_k, from the post),
+* which must be 290 K.
 let inoise_emf = onoise_spectrum/$hmv
-wrdata noise.txt inoise_emf onoise_spectrum inoise_spectrum
+let rsrc_inoise_emf = onoise_rsrc/$hmv
+wrdata noise.txt inoise_emf rsrc_inoise_emf onoise_spectrum inoise_spectrum
 .endc
 .end

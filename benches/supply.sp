@@ -1,7 +1,8 @@
-* supply: brume-lna supply current, active after trim (idd_ma) and in power-down (ipd_ua), from a
-* transient. Counted: the IP's VDD and the currents its input pins draw from their drivers (PD and
-* the trim pins, each as a magnitude). Not counted: the bench's reference supply vb and the IBIAS
-* sink (the 10 uA comes from the IP's VDD through its diode and is in I(VDD) already), the source.
+* supply: brume-lna supply current, active after trim (idd_ma, and power_mw at the corner's VDD)
+* and in power-down (ipd_ua), from a transient. Counted: the IP's VDD and the currents its input
+* pins draw from their drivers (PD and the trim pins, each as a magnitude). Not counted: the
+* bench's reference supply vb and the IBIAS sink (the PTAT current comes from the IP's VDD through
+* its diode and is in I(VDD) already), the source.
 * PD rises at 2 us with a 1 ns edge; the logic's clock is static (the datasheet's pin condition).
 .include lib/die.spice
 .include lib/drivers.spice
@@ -18,6 +19,9 @@ meas tran ioff avg itot from=5u to=6u
 let idd_ma = 1000*iact
 let ipd_ua = 1e6*ioff
 echo idd_ma = $&idd_ma
+* Power: the corner's VDD times the current counted in idd_ma (the IP's VDD and its pins' drivers).
+let power_mw = $vcorner*idd_ma
+echo power_mw = $&power_mw
 echo ipd_ua = $&ipd_ua
 .endc
 .end

@@ -24,7 +24,10 @@ Bt3 t3d 0 V = v(t3c) > 0.5*v(vdd) ? v(vdd) : 0
 
 .control
 .include lib/trim_search.ctl
-save v(rfout) i(vdd) v(vdd)
+* The transient starts from the supply at 0 V: its operating point takes Vdd's dc value, which
+* the search left at the corner's supply, so it is set to 0 first (the pwl then ramps it).
+alter vdd dc=0
+save v(rfout) i(vdd) v(vdd) v(xdut.xbuf.fg) v(xdut.xamp.g1) v(xdut.xamp.g2) v(xdut.out) v(xdut.vcore)
 tran 1n 10u 0 1n
 let idd = -i(vdd)
 meas tran idd_f avg idd from=5.5u to=6u
@@ -54,6 +57,29 @@ echo gain_pp_db = $&gain_pp_db
 let idd_ma_whole = idd_f*1000
 let ipd_ua_whole = ipd_whole*1e6
 echo startup_us = $&startup_us
+* Oxide stress (finding R16): the largest voltage across a thin-oxide device's gate and its
+* source, drain or bulk, for the devices on fg (the follower: drain vdd, source RFOUT, bulk VSS),
+* g1 (M1: source and bulk VSS, drain out) and g2 (M2: source and bulk vcore, drain out), over the
+* whole transient (ramp, PD entry and wake, tone); out is the drain of M1 and M2.
+let vt_fg_rfout = abs(v(xdut.xbuf.fg) - v(rfout))
+let vt_fg_vdd = abs(v(xdut.xbuf.fg) - v(vdd))
+let vt_fg_vss = abs(v(xdut.xbuf.fg))
+let vt_g1_vss = abs(v(xdut.xamp.g1))
+let vt_g1_out = abs(v(xdut.xamp.g1) - v(xdut.out))
+let vt_g2_vcore = abs(v(xdut.xamp.g2) - v(xdut.vcore))
+let vt_g2_out = abs(v(xdut.xamp.g2) - v(xdut.out))
+set vtmax = 0
+set vtpair = none
+foreach pair fg_rfout fg_vdd fg_vss g1_vss g1_out g2_vcore g2_out
+  meas tran pk_$pair max vt_$pair
+  let pkv = pk_$pair
+  if pkv > $vtmax
+    set vtmax = "$&pkv"
+    set vtpair = $pair
+  end
+end
+echo vterm_max_v = $vtmax
+echo vterm_max is across $vtpair
 echo wake_us = $&wake_us
 echo gain_db = $&gain_db
 echo idd_ma_whole = $&idd_ma_whole

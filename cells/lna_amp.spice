@@ -5,7 +5,8 @@
 * held at VSS by Rg2, so vcore = Vsg2 (about 1.09 V at tt) and the stack fits 1.71 V.
 * With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) = 47 ohm, Q = w*Rin*Cg1.
 * Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
-* estimated wire loads (schematic only; they go when the core is drawn and extracted).
+* estimated loads of the drawn core, wires and MIM bottom plates (schematic only; they go when the
+* core is drawn and extracted).
 .subckt lna_amp rfin out vcore vdd vss
 
 * M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 at 0.37 mA (moderate inversion; tt,
@@ -55,23 +56,23 @@ XCp13 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp14 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp15 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp16 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp17 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp18 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp19 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp20 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Secondary clamp at g1 (finding R14): 4 units of n+/p-well diode to VSS and 4 of p+/n-well diode
-* to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). About
-* 25 fF at g1 in all, absorbed into Cp; reverse biased in operation (g1 at about 0.65 V), leaks
-* pA. The pad's primary protection is outside the macro, inside the 0.25 pF pad model.
-XDCL1 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
-XDCL2 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
-XDCL3 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
-XDCL4 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6
-XDCH1 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
-XDCH2 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
-XDCH3 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
-XDCH4 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6
+* to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). Their
+* capacitance at g1 is 17 fF at tt, 14 fF (ff_cold) to 19 fF (ss_hot), nearly flat over g1 = 0.55
+* to 0.70 V (tests/cases/clamp_cap.sp, the eight diodes alone), absorbed into Cp; reverse biased
+* in operation (g1 at about 0.65 V), they leak pA. The pad's primary protection is outside the
+* macro, inside the 0.25 pF pad model. rs_int=0, as the kit's own ESD diode wrappers set it: the
+* model's default series resistance (about 1e-9 ohm) adds an internal node of about 1e9 S whose round-off
+* held the whole bench's transient at picosecond steps with millivolts of numerical noise at out.
+XDCL1 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+XDCL2 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+XDCL3 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+XDCL4 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
+XDCH1 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
+XDCH2 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
+XDCH3 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
+XDCH4 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
 
 * Cdc: on-chip DC block, 40 pF (10 ohm at 403 MHz): 11 m3_1 cells (met3 bottom on the g1 side,
 * where Cp absorbs its parasitic) under 11 m3_2 cells on the same area, in parallel.
@@ -113,10 +114,26 @@ XCd10 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=
 XCd11 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCd12 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Estimated wire loads (schematic only).
-Cwg1 g1 vss 20f
-Cwg2 g2 vss 10f
-Cwout out vss 20f
-Cwvc vcore vss 15f
+* Estimated loads of the drawn core (schematic only: every Cw* goes when the core is drawn, and its
+* extraction holds them instead). Basis: the kit's Magic extraction rules (nominal style) to
+* substrate, met3 12.4 aF/um2 and 41 aF/um of edge, met2 17.5 aF/um2 and 38 aF/um, met1
+* 25.8 aF/um2 and 41 aF/um; a MIM's met3 bottom plate taken as 31 x 31 um for a 30 x 30 um cell.
+* The MIM model itself holds no bottom-plate capacitance.
+* Cdc's 11 met3 bottom plates on g1: 11 x (961 um2 x 12.4 aF + 124 um x 41 aF) = 0.19 pF.
+CwCdc g1 vss 190f
+* Cg2's 3 met3 bottom plates on g2: 3 x 17 fF.
+CwCg2 g2 vss 51f
+* Cp's bottom plates are on VSS, and Cdc's m3_2 top plates (met5, on g1) lie over its own met3.
+* Wiring, g1: M1's gate straps (met1 along both ends of 32 fingers, 2 x 28 um) and about 80 um of
+* met2 from the Cdc and Cp arrays to M1, Cg2, RF and the clamp.
+Cwg1 g1 vss 25f
+* g2: M2's gate straps and the route from Cg2 and Rg2.
+Cwg2 g2 vss 15f
+* out: M1's and M2's drain straps (16 met1 strips of 10 um each, a met2 bus each) joined, with
+* the routes to RF and Cc.
+Cwout out vss 40f
+* vcore: M2's source straps, the header's drain bus and the decap.
+Cwvc vcore vss 30f
+* rfin: the pad's route to Cdc's top plates.
 Cwin rfin vss 15f
 .ends lna_amp

@@ -7,10 +7,16 @@
 
 * Cc: 0.98 pF (22 x 22 um), about 17x the capacitance at fg (the follower's Cgd to VDD, its
 * bootstrapped Cgs, Rb and wire), so about 6% of the signal is lost across it; with Rb the
-* high-pass corner is 2.7 MHz.
+* high-pass corner is about 0.5 MHz.
 XCc in fg sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-* Rb: about 60 kohm (w 0.35 um, 171 squares), above the plan's floor of 50 kohm.
-XRb fg pdb vss sky130_fd_pr__res_high_po w=0.35 l=60
+* Rb: about 300 kohm (w 0.35 um, 857 squares), so that fg rises from VSS with a time constant
+* Rb*Cc of about 0.3 us when PD is released: an ordered wake, the follower's gate coming up after
+* the amplifier. The amplifier's own wake overshoots out by about 0.4 V (ff_cold, 0.2 us after
+* the release, before its self-bias settles), and Cc passes that step to fg: with 60 kohm fg had
+* already reached VDD and peaked 0.34 V above it (2.23 V at ff_cold, finding R16); with 300 kohm
+* fg is still near 1.6 V when the step arrives. No DC current; its noise current is 5x below
+* that of 60 kohm.
+XRb fg pdb vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * Follower: W 96 um (16 x 6 um), L 0.15 um: gm 3.0 mS at 0.144 mA (tt), for an output pole
 * near 1.2 GHz with 0.4 pF; twice the first cut's 48 um for less noise at RFOUT. Its Cgs is
@@ -46,7 +52,10 @@ XCN4 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=2
 * left on it, and adds under 2 fF to RFOUT.
 XMH out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads (schematic only).
+* Estimated loads of the drawn core (schematic only; the extraction holds them instead), on the
+* basis given in lna_amp. Cc's met3 bottom plate is on fg: 23 x 23 um2 x 12.4 aF + 92 um x 41 aF.
+CwCc fg vss 10f
+* Wiring: fg (Cc to the follower's gate straps and Rb); RFOUT (follower sources, sink, hold, pin).
 Cwfg fg vss 10f
 Cwout out vss 20f
 .ends lna_buf

@@ -98,3 +98,68 @@ def test_cli_fails_on_bad_file(tmp_path, root, content):
     out = subprocess.run([sys.executable, "-m", "brume_lna.noise", str(p), "--rs", "50"],
                          cwd=root, capture_output=True, text=True)
     assert out.returncode != 0 and "error" in out.stderr
+
+
+# The source resistor's noise temperature read back from its own input-referred contribution:
+# 4 k T Rs, so SOURCE_290 is 290 K and twice that power is 580 K.
+
+from brume_lna.noise import noise_temperature_k  # noqa: E402
+
+
+def test_source_temperature_known_answers():
+    assert noise_temperature_k(math.sqrt(SOURCE_290), RS) == pytest.approx(290.0, rel=1e-6)
+    assert noise_temperature_k(math.sqrt(2 * SOURCE_290), RS) == pytest.approx(580.0, rel=1e-6)
+    # the same density against 25 ohm is twice as hot
+    assert noise_temperature_k(math.sqrt(SOURCE_290), RS / 2) == pytest.approx(580.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("inoise, rs", [(0.0, RS), (float("nan"), RS), (-1e-9, RS), (1e-9, 0.0)])
+def test_source_temperature_impossible_inputs_raise(inoise, rs):
+    with pytest.raises(ValueError):
+        noise_temperature_k(inoise, rs)
+
+
+def source_file(writer, path, source_k):
+    freq = np.array([402e6, 404e6])
+    total = SOURCE_290 * np.array([2.0, 2.0])  # 3.01 dB
+    source = SOURCE_290 * source_k / 290 * np.ones(2)
+    return writer(path, {"frequency": freq, "inoise_emf": np.sqrt(total),
+                         "rsrc_inoise_emf": np.sqrt(source)})
+
+
+def run_noise(root, path, *args):
+    return subprocess.run([sys.executable, "-m", "brume_lna.noise", str(path), "--rs", "50",
+                           "--vec", "inoise_emf", "--source-vec", "rsrc_inoise_emf", *args],
+                          cwd=root, capture_output=True, text=True)
+
+
+def test_cli_source_temperature_at_290_k(tmp_path, wrdata_writer, root):
+    out = run_noise(root, source_file(wrdata_writer, tmp_path / "noise.txt", 290.0))
+    assert out.returncode == 0, out.stderr
+    figures = dict(line.split(" = ") for line in out.stdout.splitlines())
+    assert list(figures) == ["nf_db", "rsrc_temp_k"]
+    assert float(figures["nf_db"]) == pytest.approx(3.0103, abs=1e-4)
+    assert float(figures["rsrc_temp_k"]) == pytest.approx(290.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("source_k", [317.0, 291.6, 288.4, 145.0, 580.0],
+                         ids=["offset_27k", "plus_0p55pct", "minus_0p55pct", "half", "double"])
+def test_cli_source_temperature_off_fails(tmp_path, wrdata_writer, root, source_k):
+    out = run_noise(root, source_file(wrdata_writer, tmp_path / "noise.txt", source_k))
+    assert out.returncode != 0 and out.stdout == "" and "K" in out.stderr
+
+
+def test_cli_source_temperature_within_tolerance_passes(tmp_path, wrdata_writer, root):
+    out = run_noise(root, source_file(wrdata_writer, tmp_path / "noise.txt", 291.3))  # +0.45%
+    assert out.returncode == 0, out.stderr
+
+
+@pytest.mark.parametrize("content", [None, " frequency inoise_emf\n 4.03e8 1.2e-9\n",
+                                     " frequency inoise_emf rsrc_inoise_emf\n 4.03e8 1.2e-9 8.9e-1O\n"],
+                         ids=["missing", "no_source_column", "garbled"])
+def test_cli_source_temperature_bad_file_fails(tmp_path, root, content):
+    p = tmp_path / "noise.txt"
+    if content is not None:
+        p.write_text(content)
+    out = run_noise(root, p, "--at", "4.03e8")
+    assert out.returncode != 0 and out.stdout == "" and "error" in out.stderr

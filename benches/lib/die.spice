@@ -8,7 +8,9 @@
 .include parts.spice
 .param force_code = -1
 Vb vb 0 dc {vdd}
-Xref ibias vb 0 ibias_sink
+* Vib carries the IBIAS pin's current (the host's PTAT sink), read as i(vib).
+Vib ibias ibiasr dc 0
+Xref ibiasr vb 0 ibias_sink
 * Rsrc at 290 K at every corner. ngspice 45 makes a resistor's noise at (instance temp + 27 C),
 * whatever the circuit's temperature (a 50 ohm resistor with temp=16.85 gave 4kTR at 43.85 C at
 * -20, 27 and 85 C), so temp = 16.85 - 27 puts it at 16.85 C = 290 K.

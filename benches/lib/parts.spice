@@ -4,7 +4,7 @@
 * Module input to the RFIN pad: off-chip series inductor Lext, lumped with Q = 30 at 403 MHz
 * (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and the pad (0.25 pF at RFIN).
 * Lext = 45.6 nH resonates the chip's input (about 47 - j115 ohm at the pad, tt, mid-code).
-.param lext = 45.6n
+.param lext = 47.5n
 .subckt board modin rfin gnd
 Lext modin n1 {lext}
 Rext n1 n2 {2*3.14159265*403e6*lext/30}
@@ -13,10 +13,13 @@ Rbw n3 rfin 0.1
 Cpad rfin gnd 0.25p
 .ends board
 
-* IBIAS reference: the host's 10 uA sink, an NMOS mirror with real compliance, fed from the
-* bench's own reference supply vb (not the IP's VDD); a 1:1 pair of w 2 l 1 nfets.
+* IBIAS reference: the host's PTAT sink (port contract), 10 uA at 27 C and proportional to absolute
+* temperature (11.9 uA at 85 C, 8.4 uA at -20 C), an NMOS mirror with real compliance, fed from the
+* bench's own reference supply vb (not the IP's VDD); a 1:1 pair of w 2 l 1 nfets. Bref reads the
+* simulation's temperature, so during the trim search (`option temp=27`) it gives 10 uA, as the
+* host's generator does at the tester.
 .subckt ibias_sink ibias vb gnd
-Iref vb nd 10u
+Bref vb nd I = 10u*(temper + 273.15)/300.15
 XMD nd nd gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO ibias nd gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ibias_sink
