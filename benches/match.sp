@@ -9,21 +9,27 @@
 *   d_reversals          how many of the 15 steps of code lower D (0: D monotonic in the code)
 * Then at the code found:
 *   rin_error_pct  |Rin worked / simulated Rin - 1| at 403 MHz. Worked: [(RF || 1/jwCf) + Zo] /
-*                  (1 + gm*Zo), Zo = ro || 1/(jw*Cout), with RF, Cf, gm, ro and Cout fitted from
-*                  terminal runs at 250 and 650 MHz, not at 403 MHz (a fit there would reproduce
-*                  it by construction). At each fit frequency, with Y = I(RFIN)/v(g1) (the pin's
-*                  current all passes Cdc into g1) and Av = v(out)/v(g1):
-*                    g1:  Re Y = (1 - Re Av)/RF + w*Cf*Im Av             -> RF, Cf (two frequencies)
-*                    out: (1/RF + jw*Cf)*(1 - Av) = gm + Av*(1/ro + jw*Cout)
-*                         its imaginary part at both frequencies -> ro, Cout; its real part -> gm
-*                         (the mean of the two frequencies)
-*                  gm here is the whole stage's (gmn and M2's share through Cg2), Cf the
-*                  capacitance from g1 to out (Cgd of M1 and, through Cg2, of M2). Simulated Rin =
+*                  (1 + gm*Zo), Zo = 1/(1/ro + jw*Cout), from terminal runs only, none at 403 MHz
+*                  (a fit there would reproduce it by construction):
+*                    gmn, gmp  from the operating points at the codes either side of the one found:
+*                              the header's current step over the step of v(g1) (M1) and of
+*                              v(vcore) - v(g2) (M2); out = g1 at DC
+*                    RF, Cf    from Re Y = (1 - Re Av)/RF + w*Cf*Im Av at 250 and 650 MHz, with
+*                              Y = I(RFIN)/v(g1) (the pin's current all passes Cdc into g1) and
+*                              Av = v(out)/v(g1)
+*                    ro, Cout  from out's node equation (1/RF + jw*Cf)*(1 - Av) = gm + Av/Zo at the
+*                              same two frequencies (the means of the two), with
+*                              gm = gmn + gmp*k, k = (v(g2) - v(vcore))/v(g1) there (Cg2's divider
+*                              and vcore's decap)
+*                  Cf is the capacitance from g1 to out (Cgd of M1 and, through Cg2, of M2).
+*                  At 403 MHz gm takes k's mean over the two fit frequencies. Simulated Rin =
 *                  1/Re(Y) at 403 MHz.
 *   lift_error_db  |20 log10(|v(g1)|/Va) - 10 log10(1 + Q^2)|, Q = Im(Y)/Re(Y) of the admittance
 *                  at the pad (the lossless L-section's lift), Va = 1 (EMF 2).
-* The fitted figures are printed for the record (rf_fit_kohm, cf_fit_ff, gm_fit_ms, ro_fit_kohm,
-* cout_fit_ff), with rin_simple_ohm = (RF + ro)/(1 + gm*ro) from them.
+* The fitted figures are printed for the record (rf_fit_kohm, cf_fit_ff, gmn_ms, gmp_ms,
+* ro_fit_kohm, cout_fit_ff), with rin_simple_ohm = (RF + ro)/(1 + gm*ro) from them (gm = gmn + gmp),
+* and the chip's impedance at the RFIN pin (zpad_re_ohm, zpad_im_ohm; Cpad, a board part, not
+* included) with its Q (q_pad).
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
@@ -186,6 +192,13 @@ let qp = imag(ypad)/real(ypad)
 let lift_work = 10*log10(1 + qp^2)
 let lift_sim = 20*log10(abs(v(xdut.xamp.g1)))
 let lift_error_db = abs(lift_sim - lift_work)
+let zpad = 1/ypad
+let zpad_re_ohm = real(zpad)
+let zpad_im_ohm = imag(zpad)
+let q_pad = qp
+echo zpad_re_ohm = $&zpad_re_ohm
+echo zpad_im_ohm = $&zpad_im_ohm
+echo q_pad = $&q_pad
 echo rin_sim_ohm = $&rin_sim_ohm
 echo rin_work_ohm = $&rin_work_ohm
 echo rin_error_pct = $&rin_error_pct

@@ -26,7 +26,7 @@ XM2 out g2 vcore vcore sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32
 * (gm*RF - 1)*Zo/(Zo + RF) and Rin, about 300 ohm at mid-code (tt); its own noise term
 * RF*(1 + gm*Rs)^2/[Rs*(gm*RF - 1)^2] falls as RF rises (NF 2.9 dB at tt against 4.1 dB
 * with 2.5 kohm).
-XRF out g1 vss sky130_fd_pr__res_high_po w=1.41 l=20
+XRF out g1 vss sky130_fd_pr__res_high_po w=1.41 l=70
 
 * Cg2: 5.45 pF (3 x 30 x 30 um), 7x Cgg2, so M2's gate sees 87% of the input.
 XCg2a g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -50,12 +50,6 @@ XCp07 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp08 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp09 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp10 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp11 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp12 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp13 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp14 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp15 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp16 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Secondary clamp at g1 (finding R14): 4 units of n+/p-well diode to VSS and 4 of p+/n-well diode
 * to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). Their

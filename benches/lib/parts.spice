@@ -4,7 +4,7 @@
 * Module input to the RFIN pad: off-chip series inductor Lext, lumped with Q = 30 at 403 MHz
 * (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and the pad (0.25 pF at RFIN).
 * Lext = 45.6 nH resonates the chip's input (about 47 - j115 ohm at the pad, tt, mid-code).
-.param lext = 47.5n
+.param lext = 54n
 .subckt board modin rfin gnd
 Lext modin n1 {lext}
 Rext n1 n2 {2*3.14159265*403e6*lext/30}
