@@ -2,30 +2,34 @@
 * M1 (nfet) and M2 (pfet) carry the same header current; at RF both gates see the input, so
 * gm = gmn + gmp and Rin = (RF + Zo)/(1 + gm*Zo), Zo = ro1 || ro2 || 1/(jw*Cout).
 * M1 is self-biased through RF (out = g1 = Vgs1 at DC). M2's gate is AC-coupled from g1 by Cg2 and
-* held at VSS by Rg2, so vcore = Vsg2 (about 1.09 V at tt) and the stack fits 1.71 V.
-* With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) = 47 ohm, Q = w*Rin*Cg1.
+* held at VSS by Rg2, so vcore = Vsg2 (about 1.1 V at tt) and the stack fits 1.71 V.
+* With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) near 50 ohm less the
+* inductor's loss, Q = w*Rin*Cg1. Figures below are schematic, at tt after the trim (code 7), from
+* `signoff sim signoff/brume_lna.toml match --corner tt` unless they name another run.
 * Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
 * estimated loads of the drawn core, wires and MIM bottom plates (schematic only; they go when the
 * core is drawn and extracted).
 .subckt lna_amp rfin out vcore vdd vss
 
-* M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 at 0.37 mA (moderate inversion; tt,
-* code 9), gmn 7.6 mS, ro1 4.0 kohm. L a little above the minimum raises ro1, so that Zo is
+* M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 (moderate inversion), gmn 7.0 mS at
+* code 7 (about 0.33 mA). L a little above the minimum raises ro1, so that Zo is
 * set more by the output capacitance than by ro and Rin follows 1/gm, which gives the trim its
 * reach; L = 0.25 um gave a wider reach but 0.3 dB more noise figure (its gamma in the kit's model
 * is 1.67 against 1.25).
 XM1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.2 nf=32
 + ad=46.4 as=49.3 pd=329.28 ps=349.86
 * M2: L 0.5 um for |Vt| near 1 V, so vcore = Vsg2 stands 0.45 V or more above out (M2's Vds);
-* W 320 um (32 x 10 um) for gm/Id about 12.5 (moderate inversion): gmp 4.6 mS at 0.37 mA, ro2
-* 18 kohm, Cgg2 0.79 pF.
+* W 320 um (32 x 10 um) for gm/Id about 12.5 (moderate inversion): gmp 4.2 mS at code 7, Cgg2
+* 0.79 pF. 480 um (with a fourth Cg2 unit) gained only 0.04 dB of NF and cost 0.65 dB of gain.
 XM2 out g2 vcore vcore sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32
 + ad=46.4 as=49.3 pd=329.28 ps=349.86
 
-* RF: about 4.9 kohm (14.4 squares at w 1.41 um, plus heads). Sets the core gain
-* (gm*RF - 1)*Zo/(Zo + RF) and Rin, about 300 ohm at mid-code (tt); its own noise term
-* RF*(1 + gm*Rs)^2/[Rs*(gm*RF - 1)^2] falls as RF rises (NF 2.9 dB at tt against 4.1 dB
-* with 2.5 kohm).
+* RF: about 17.7 kohm (49.6 squares at w 1.41 um, plus heads; 17.7 kohm read back by the match
+* bench from terminal runs). At 403 MHz Zo is set by the output capacitance (about 1 kohm), so
+* the core gain, about gm*Zo, hardly depends on RF, while Rin = (RF + Zo)/(1 + gm*Zo) rises with
+* it (429 ohm): the match lifts the gate more and the transistors' noise, referred to the
+* source, falls as 1/(gm*Rin). NF at tt 2.98 dB with 4.9 kohm, 2.27 dB with 17.7 kohm, IIP3
+* unchanged (design notes). Its own noise is 4% of the source's.
 XRF out g1 vss sky130_fd_pr__res_high_po w=1.41 l=70
 
 * Cg2: 5.45 pF (3 x 30 x 30 um), 7x Cgg2, so M2's gate sees 87% of the input.
@@ -36,9 +40,9 @@ XCg2c g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * and its noise at g1 is divided by Cg2 against Rg2 (under 0.1 dB of NF).
 XRg2 g2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
 
-* Cp: 20 unit cells of 7 x 7 um (98 fF each, 1.96 pF), top plate on g1, met3 bottom on VSS.
-* With Cgs1, Cg2-coupled Cgs2, the Miller part and the clamp, about 2.9 pF at g1: Q about 2.3,
-* and Re(Z) at the pad about 47 ohm at mid-code (tt). A counted unit (one unit moves the
+* Cp: 10 unit cells of 7 x 7 um (98 fF each, 0.98 pF), top plate on g1, met3 bottom on VSS.
+* With Cgs1, Cg2-coupled Cgs2, the Miller part, the clamp and the estimated loads below, the
+* chip's impedance at the RFIN pin is 53 - j151 ohm (Q 2.84). A counted unit (one unit moves the
 * crossing by about two codes), so that re-centring changes a count, not a geometry.
 XCp01 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp02 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

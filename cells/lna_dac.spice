@@ -1,5 +1,5 @@
 * lna_dac: 4-bit bias trim DAC and PMOS header of brume-lna (first cut)
-* IBIAS (10 uA sunk out of the pin by the bench) flows from a pfet diode (pbias) through a switch
+* IBIAS (the host's PTAT sink, 10 uA at 27 C) flows from a pfet diode (pbias) through a switch
 * that opens in power-down. The header is 8 fixed + 1, 2, 4, 8 switched unit pfets, sources on vdd,
 * drains on vcore (the amplifier's supply node): about 21.5 uA a unit at tt (vcore 1.15 V),
 * 0.17 / 0.34 / 0.50 mA at codes 0 / 8 / 15. Segments switch at their gates only (transmission

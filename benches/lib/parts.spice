@@ -3,7 +3,9 @@
 
 * Module input to the RFIN pad: off-chip series inductor Lext, lumped with Q = 30 at 403 MHz
 * (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and the pad (0.25 pF at RFIN).
-* Lext = 45.6 nH resonates the chip's input (about 47 - j115 ohm at the pad, tt, mid-code).
+* Lext = 54 nH resonates the chip's input (53 - j151 ohm at the RFIN pin, with Cpad across it;
+* tt, code 7; `signoff sim signoff/brume_lna.toml match --corner tt`, schematic). Its value stays a
+* single .param, the board's one centring knob beside Cp's unit count.
 .param lext = 54n
 .subckt board modin rfin gnd
 Lext modin n1 {lext}

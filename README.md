@@ -68,14 +68,24 @@ bench yet and stand in `signoff/pending`.
 
 ## Port contract and trim
 
-- Supply 1.71 to 1.89 V, -20 to 85 C. IBIAS: a 10 uA sink from the host. PD high or floating:
-  power-down (a weak internal pull-up); CLK, WE and D static in power-down.
-- RFIN needs the off-chip series inductor (45.6 nH, Q 30 or better) between the 50 ohm source and
+- Supply 1.71 to 1.89 V, -20 to 85 C. IBIAS: the host's PTAT sink, 10 uA at 27 C and
+  proportional to absolute temperature (8.4 uA at -20 C, 11.9 uA at 85 C); every bias in the
+  macro scales with it, so power follows temperature (0.93 mW at tt, 1.16 mW at ff_hot: schematic,
+  `signoff sim signoff/brume_lna.toml supply --corner C --samples 0`).
+  PD high or floating: power-down (a weak internal pull-up); CLK, WE and D static in power-down.
+  After PD is released (or the supply comes up) RFOUT settles within 1.7 us (schematic, whole
+  bench, ss_hot the slowest).
+- RFIN needs the off-chip series inductor (54 nH, Q 30 or better) between the 50 ohm source and
   the pad; RFOUT drives up to 0.3 pF at about VDD - 0.8 V.
-- Trim: set once at production test (27 C, 1.8 V) by bisection on the sign of Re(Gamma) at 403 MHz
-  at the module input. The host stores the code found in its own non-volatile memory and writes it,
-  with lock set, after every reset and every supply loss, before the receiver is used: the trim
-  register resets to code 8 and keeps nothing across a reset (the register is not built yet).
+- Trim: set once at production test (27 C, 1.8 V) by bisection, MSB first from code 0, on the sign
+  of the decision statistic D = (Re S11 + Im S11)/sqrt(2) at 403 MHz, S11 measured at the module
+  input (the source side of the inductor, the fixture de-embedded to it): set the next bit, keep it
+  while D < 0. D is Re(Gamma) at a plane 22.5 degrees of lossless 50 ohm line ahead of the module
+  input, computed from the module input's S11 with no line and no port extension set anywhere;
+  S11 itself is the same on both sides of that line. The host stores the code found in its own
+  non-volatile memory and writes it, with lock set, after every reset and every supply loss,
+  before the receiver is used: the trim register resets to code 8 and keeps nothing across a
+  reset (the register is not built yet).
 
 ## Set-up and test
 

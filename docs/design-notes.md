@@ -2,11 +2,13 @@
 
 Each design failure met while building the circuit, with its cause and its fix (or why it is still
 open). Figures are schematic simulations; each names the run that gave it. `signoff sim` below is
-short for `signoff sim signoff/brume_lna.toml BENCH --corner CORNER --samples 0`. Three kinds of run
+short for `signoff sim signoff/brume_lna.toml BENCH --corner CORNER --samples 0`. Four kinds of run
 were made by hand and are not kept in the project: the noise bench's deck rerun from its run folder
-with a noise summary (`noise ... 1`, `print all`), a one-resistor `.noise` deck, and a sizing deck of
+with a noise summary (`noise ... 1`, `print all`), a one-resistor `.noise` deck, a sizing deck of
 the amplifier alone (an ideal header current, an ideal Cp, the real lna_buf) that swept the header
-current; figures from them say so.
+current, and (notes 9 to 14) copies of a bench's run deck as `signoff sim` left it (run.sp and
+cells.spice) with one change applied (a Cp count, Lext, a device line), run with ngspice from the
+same start-up file; figures from them say "hand copy". All figures are schematic.
 
 ## 1. Noise figure read 0.4 dB high: the source resistor was at 43.85 C
 - Seen: `signoff sim ... noise --corner tt` read NF 4.27 dB where the noise summary of the same
@@ -43,7 +45,7 @@ current; figures from them say so.
   0.15 um and 1.67 at 0.25 um in the kit's model, by hand). At tt Re(Gamma) now runs -0.17 (code 0),
   -0.01 (code 8), +0.05 (code 15): monotonic, with the crossing near code 9 (`signoff sim ... match`).
 
-## 4. The working of Rin: the simple formula is 50% off, and the complex one is not yet right
+## 4. The working of Rin: the simple formula is 50% off, and the complex one was not yet right
 - Seen: simulated Rin at g1 is 300 ohm at tt where (RF + ro)/(1 + gm ro) gives 202 ohm.
 - Cause: the output pole (finding R4): at 403 MHz Zo is set by the output capacitance, not ro.
 - Open: the `match` bench's complex-Zo working, with Zo taken from the simulated core gain, is
@@ -52,8 +54,16 @@ current; figures from them say so.
   input conductance at g1; the rest, 2.2 mS, is the Miller current of Cgd (about 93 fF for M1 and
   M2 together) through the imaginary part of Av. The working needs (RF || 1/jwCgd) with Cgd from
   a terminal measurement, as the plan's formula has it.
+- Now: `match` reads no device names (an extraction renumbers them). gmn and gmp come from the
+  operating points at the codes either side of the one found (the header's current step over the
+  step of v(g1), and of v(vcore) - v(g2)); RF and Cf (g1 to out) from Re Y at g1 at 250 and
+  650 MHz; ro and Cout from out's node equation there. A first try fitted gm, ro and Cout from
+  the two frequencies alone: it predicted Rin within 0.14% but gave gm 2.3 mS and ro -10.9 kohm,
+  since with Av known the node equation only fixes (gm - Yf)/(Yo + Yf): gm has to come from
+  elsewhere (the DC steps). With them, at 403 MHz the working is within 0.5 to 1.1% at the five
+  corners (working_rin), and ro comes out 5.8 to 6.6 kohm, Cout 0.33 pF, Cf 94 fF at tt.
 
-## 5. At ff_hot the trim starves the amplifier: NF 4.73 dB (open)
+## 5. At ff_hot the trim starved the amplifier: NF 4.73 dB (closed, note 7)
 - Seen: `noise` at ff_hot trims to code 1 and reads 4.73 dB; forced to code 4, 6 and 8 it reads
   4.13, 3.85 and 3.64 dB (`signoff sim ... noise --corner ff_hot --at force_code=N`).
 - Cause: at the fast corners the MIM capacitance is low (-11%), RF low (-15%) and gm high, and all
@@ -62,8 +72,103 @@ current; figures from them say so.
   costs more there than at ff_cold (3.17 dB at code 1).
 - Centring tt at code 11 instead of 9 (Cp 22.7 um) moved ff_hot only to code 3 (4.33 dB) and took
   idd at tt to 0.574 mA, so the centre stays at code 9 as the plan asks. The row is pending.
+- Closed by the trim's new decision statistic and the PTAT reference (notes 7 and 8): ff_hot now
+  trims to code 6 and reads 3.50 dB with RF 4.9 kohm, 2.68 dB in the present design.
 
 ## 6. Trim search in ngspice control: vectors do not cross plots
 - Seen: the first search lost its code after the first `ac` (`&trial: no such variable`).
 - Cause: a `let` vector lives in the plot that was current; each analysis makes a new plot.
 - Fix: the search keeps its state in control variables (`set code = ...`).
+
+## 7. The sign test found |Z| = 50 ohm, not the best match (findings R11, R21)
+- Seen (review): Re(Gamma) < 0 is |Z| < 50 ohm; Gamma moves along a slanted line as the code
+  steps, so ff_hot stopped at code 1 and the ss corners ran to 15.
+- Fix: `benches/lib/trim_search.ctl` keeps the bit while D = (Re S11 + Im S11)/sqrt(2) < 0, S11 =
+  v(modin) - 1 at the module input, computed in `.control`. With the PTAT reference (note 8)
+  and the estimated layout loads (note 9), codes were tt 9, ss_cold 9, ss_hot 9, ff_cold 8,
+  ff_hot 8 (`signoff sim ... ac` at each corner, Cp 20 units, Lext 45.6 nH).
+
+## 8. IBIAS did not follow temperature (finding R12)
+- Fix: the bench's reference is a B-source of `temper`, 10 uA x T/300.15 K, in
+  `benches/lib/parts.spice`. The search prints ibias_trim_ua at its `option temp=27` and ac prints
+  ibias_ua at the corner: 9.93 uA at 27 C (the 1:1 mirror's error), 8.22 uA at ss_cold, 11.76 uA
+  at ss_hot, 12.03 uA at ff_hot, so the source follows the search's temperature.
+
+## 9. No room for the layout's parasitics (finding R13)
+- The MIM model holds no bottom plate. Estimated from the kit's Magic extraction rules (met3 to
+  substrate 12.4 aF/um2, 41 aF/um of edge): Cdc's 11 met3 plates 0.19 pF on g1, Cg2's 3 plates
+  51 fF on g2, Cc's 10 fF on fg; wiring estimates raised to 25 fF (g1), 15 fF (g2), 40 fF (out),
+  30 fF (vcore). Every one is a Cw* capacitor with its basis in a comment.
+- Seen: with them, Cp 20 units and Lext 45.6 nH, ss_cold and ss_hot read S11 -11.4 and -11.5 dB
+  (`signoff sim ... ac`), though still trimmed to code 9.
+- Fix (hand copies of the ac deck over Cp 14 to 23 units and Lext 38 to 53 nH): Cp 16 units and
+  Lext 47.5 nH gave codes 8, 9, 9, 6, 6 and S11 -17.4 dB or better at the five corners; NF then
+  2.98 dB at tt, 3.46 dB at ss_hot, 3.50 dB at ff_hot (`signoff sim ... noise`).
+
+## 10. The clamp diodes held the transient at picosecond steps
+- Seen: `signoff sim ... whole --corner ff_cold` ran for 25 minutes without ending; a hand copy
+  of 0.1 us of it took 154 s and 19834 points, with 2 to 3 mV of broadband ripple at out and RFOUT
+  that tightening reltol from 1e-4 to 1e-6 cut to 0.56 mV: numerical, not a circuit signal.
+- Cause: the kit's diode subcircuits (diode_pw2nd_05v5, diode_pd2nw_05v5) set a series resistance
+  rs_int of about 1e-9 ohm, an internal node of about 1e9 S per diode at g1.
+- Fix: rs_int=0 on the clamp's 8 units, as the kit's own ESD diode wrappers set it. The same 0.1 us
+  then took 0.66 s and 108 points with no ripple, and the whole bench takes about 6 s a corner. The
+  clamp's capacitance is 17 fF at tt (14 to 19 fF over the corners), from tests/cases/clamp_cap.sp.
+
+## 11. The whole bench started from a powered circuit
+- Seen: the transient's operating point took Vdd's dc value ({vdd}, left by the search), so the
+  circuit began powered, and the supply dropped to 0 V at the first step before its ramp.
+- Fix: `alter vdd dc=0` before the transient in `benches/whole.sp`, so the ramp starts from 0 V.
+
+## 12. Waking overstressed the follower's gate (finding R16)
+- Seen: whole now prints vterm_max_v, the largest gate-to-source, drain or bulk voltage of the
+  devices on fg, g1, g2 and out. First cut (Rb 60 kohm to pdb): 2.23 V at ff_cold, fg to VSS,
+  0.2 us after PD's release: out overshoots to 1.05 V while the amplifier's self-bias settles,
+  and Cc passes the step to fg, already at VDD.
+- Tried (hand copies of the whole deck at ff_cold, RF 4.9 kohm): pbias decap x2 and x4, 2.18 and
+  2.21 V (the header only wakes later); Rb 10 kohm, 2.08 V; Rb 150, 200 and 300 kohm (a slower
+  fg), 1.97, 1.90 and 1.90 V. Rb 300 kohm held at RF 4.9 kohm, but with RF 17.7 kohm (note 13) the
+  self-bias settles through RF into Cdc and the source, out rises to 1.7 V (near vcore) for about
+  0.1 us, and fg read 1.96 V at tt (RF 9.7 kohm: 1.96 V at ss_cold): a race between two time
+  constants, not a design.
+- Tried: Rb returned to a late copy of pdb (about 1 us later) with no hold: fg stays at VSS during
+  the overshoot, but out's fall afterwards pulls fg 0.4 V below VSS (fg to VDD 2.29 V at tt).
+- Fix: an ordered wake in lna_buf. fg is held at VSS by a switch (XFH, w 2 um) until pdl falls,
+  about 1 us after PD's release or the supply's ramp (a 0.45 uA pull-up charging 0.8 pF of gate,
+  emptied at once in power-down), and Rb returns to pdbl; out's steps reach fg some 30-fold
+  smaller. vterm_max_v: 1.82 V at tt, 1.72 and 1.73 V at ss, 1.90 and 1.91 V at ff (there it is
+  fg to VSS in operation, VDD plus the tone); startup 0.72 to 1.57 us, wake 0.83 to 1.70 us; gain
+  unchanged (`signoff sim ... whole` at each corner).
+
+## 13. The noise figure's stretch row, 2.5 dB at tt
+- Seen: 2.98 dB at tt after note 9 (Cp 16, Lext 47.5 nH, RF 4.9 kohm). Noise summary (hand copy
+  of the noise deck), relative to the source: M1 0.43, M2 0.23, RF 0.12, the follower 0.09, Lext's
+  loss 0.085, the sink 0.027. Forcing codes 4, 8, 12 and 15 at tt gave 3.39, 2.98, 2.72 and
+  2.57 dB: current alone (0.66 mA at code 15) does not reach 2.5 dB within the supply row.
+- Attempt 1 (hand copies of ac and noise, re-centred): M2 480 um wide with a fourth Cg2 unit,
+  Cp 13, Lext 48.5 nH: 2.94 dB at tt, 0.65 dB less gain. Not kept.
+- Attempt 2: RF longer. l 24 um (5.9 kohm), Cp 15, Lext 49.5: 2.83 dB, IIP3 -19.8 dBm; l 28 um
+  (6.9 kohm), Cp 13, Lext 50: 2.65 dB, IIP3 -20.0 dBm at tt (the IIP3 stretch row at its limit).
+  At 403 MHz Zo is set by the output capacitance, so RF lifts Rin (and the match's lift) while
+  the core gain hardly moves: the transistors' noise referred to the source falls as 1/(gm*Rin).
+- Attempt 3: the buffer's sink 18 units instead of 15 (IIP3 at tt -20.0 to -18.4 dBm, RF 6.9
+  kohm, idd +0.03 mA), then RF l 32, 40, 50 and 70 um: 2.56, 2.44, 2.34 and 2.23 dB at tt, IIP3
+  -18.6 to -19.0 dBm, S11 -17.7 dB or better at every corner. With Lext at 0.95x and 1.05x of
+  54 nH the trim still reached S11 -16.1 dB or better (hand copies of ac, four outer corners).
+- Kept: RF l 70 um (17.7 kohm), sink 18 units, Cp 10 units, Lext 54 nH (note 14). NF 2.27 dB at
+  tt, 2.06 to 2.68 dB at the other corners (`signoff sim ... noise`); the stretch row is met at
+  tt. Noise summary at tt now: M1 0.28, M2 0.17, Lext's loss 0.10, the follower 0.06, RF 0.04.
+
+## 14. The code found lies up to 3 codes from the best one (finding R12's check)
+- Seen: `match` prints best_code, the code of least |S11| at the corner's own temperature and
+  supply. With RF 17.7 kohm, Cp 10 and Lext 53 nH the gaps were 0, 1, 0, 3, 2 (tt, ss_cold,
+  ss_hot, ff_cold, ff_hot); with the RF 4.9 kohm design of note 9 they had been 1, 3, 1, 2, 2.
+- Cause: D's sign test is the line through the origin at 135 degrees; it meets Gamma's trajectory
+  at its point of least |Gamma| only where the trajectory runs at 45 degrees. The trajectories (a
+  hand copy of match printing S11 at all codes) run at 63 degrees at tt, 48 to 52 at ss and 72 to
+  75 at ff, and miss the origin by |Gamma| 0.06 to 0.09 at the outer corners, so at ff the
+  crossing falls two codes short. The temperature's own share is at most one code (PTAT).
+- Tried (hand copies of match, five corners): Cp 10 with Lext 52, 53.5 and 54 nH, Cp 9 with 54
+  and 56, Cp 11 with 51.5, 52.3, 53 and 55: the largest gap is 2 at best. Kept Cp 10, Lext 54 nH:
+  gaps 0, 1, 0, 2, 1, S11 -19.3 dB or better at the code found, tt at code 7. Pending
+  (trim_best_code).
