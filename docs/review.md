@@ -48,3 +48,8 @@ Cout (terminal runs at 250 and 650 MHz) and no device name. Its stretch rows: wo
 pending: working_lift). The 20 mismatch samples at tt: gain 26.00 to 26.29 dB (sigma 0.084 dB),
 S11 -33.2 to -29.7 dB, codes 5 to 8; the bench's own IBIAS mirror draws mismatch too (9.08 to
 10.77 uA), which stands for the host reference's tolerance.
+
+R2's planted fault (rb_to_vdd) follows the buffer's new Rb line (now to pdbl): in power-down Rb
+then conducts from VDD into fg's hold. In a copy of the project with the patch applied, `signoff
+sim signoff/brume_lna.toml supply --samples 0` read ipd 29.5 uA (tt), 26.0 uA (ss_cold) and
+33.9 uA (ff_hot) against 0.5 uA: caught.
