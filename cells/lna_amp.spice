@@ -4,8 +4,8 @@
 * M1 is self-biased through RF (out = g1 = Vgs1 at DC). M2's gate is AC-coupled from g1 by Cg2 and
 * held at VSS by Rg2, so vcore = Vsg2 (about 1.09 V at tt) and the stack fits 1.71 V.
 * With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) = 47 ohm, Q = w*Rin*Cg1.
-* Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
-* estimated wire loads (schematic only; they go when the core is drawn and extracted).
+* Junction areas: finger formula with 0.29 um diffusion strips. The core is drawn
+* (layout/lna_core.tcl): its wire loads come from the extraction, so no estimated ones stand here.
 .subckt lna_amp rfin out vcore vdd vss
 
 * M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 at 0.37 mA (moderate inversion; tt,
@@ -113,10 +113,4 @@ XCd10 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=
 XCd11 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCd12 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Estimated wire loads (schematic only).
-Cwg1 g1 vss 20f
-Cwg2 g2 vss 10f
-Cwout out vss 20f
-Cwvc vcore vss 15f
-Cwin rfin vss 15f
 .ends lna_amp

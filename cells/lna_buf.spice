@@ -46,7 +46,4 @@ XCN4 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=2
 * left on it, and adds under 2 fF to RFOUT.
 XMH out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads (schematic only).
-Cwfg fg vss 10f
-Cwout out vss 20f
 .ends lna_buf

@@ -1,0 +1,751 @@
+# lna_core.tcl: the drawn core of brume-lna (cells/lna_core.spice and the four blocks it
+# includes), placed by hand coordinates from the kit's Magic device generators.
+# Run in build/layout (Magic writes its .mag files where it runs):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl
+# Writes lna_core.gds and lna_core.lef. Coordinates are in um in this file and go to Magic in
+# internal units (5 nm) through [u]; every device is a generator cell centred on its origin.
+
+# ---- counts (each a one-line change; the schematic holds the same counts) ----
+set N_CP      20   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
+set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
+set N_CG2      3   ;# Cg2: 30 x 30 um m3_1 units, g1 to g2
+set N_CLAMP    4   ;# g1 clamp: units of each diode (pw2nd to vss, pd2nw to vdd)
+set N_DECAP   12   ;# vcore decap: 10 x 10 um nfet gates
+set NF_M      32   ;# M1 and M2: 10 um fingers
+set N_FIX      8   ;# header: fixed units (gates on pbias); bits add 1, 2, 4, 8 units
+set NF_UNIT    9   ;# header unit: 2 um fingers (w 18 l 0.5 nf 9)
+set NF_REF     4   ;# Iref diode and the nbias copy: 2 um fingers each
+set N_SINK    15   ;# follower sink: w 1 l 3 units of the nbias diode
+set N_CN       4   ;# nbias filter: 10 x 10 um nfet gates
+set NSEG_RG2   4   ;# Rg2: w 0.35 segments in series (l 118 in all)
+set NSEG_RB    2   ;# Rb: w 0.35 segments in series (l 60 in all)
+set COLS_CP    5   ;# array columns
+set COLS_CDC   4
+
+# ---- helpers ----
+snap internal
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# A via (or contact) with the kit's enclosures, over the box given.
+proc via {kind x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::${kind}_draw
+}
+# A generator device as its own cell, made once.
+proc dev {cell type params} {
+    load $cell
+    box values 0 0 0 0
+    set p [dict merge [sky130::${type}_defaults] $params]
+    set p [sky130::${type}_check $p]
+    sky130::${type}_draw $p
+    save $cell
+}
+# Place a cell with its origin at (x, y) in the edit cell; flip "h" mirrors it left to right.
+proc put {cell x y {orient ""}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$orient == ""} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
+}
+proc pin {name layer x1 y1 x2 y2 use} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+    port use $use
+    port class inout
+}
+
+# Wiring of a fingered MOS drawn with a dummy finger at each end (generator nf = active + 2,
+# guard ring with met1 on its left and right sides). Stripe j (0..nf) lies at cx + s0 + p*j;
+# stripes 0, 1, 3, ..., nf-1, nf are sources, 2, 4, ..., nf-2 drains; the dummies' gates are
+# tied to their outer stripes (source), so each dummy is shorted. Gate pads (half width pw,
+# y from py1 to py2 off the centre) are joined into bars at top and bottom, with via1 onto met2
+# bars; alt = 1 where the generator alternates the pads (l under 0.26). Met2 straps: sources
+# at cy - st2 .. cy - st1, drains at cy + st1 .. cy + st2.
+proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring} {
+    set sx [list]
+    for {set j 0} {$j <= $nf} {incr j} { lappend sx [expr {$cx + $s0 + $p * $j}] }
+    set fx0 [expr {$cx + $s0 + $p * 0.5}]
+    set last [expr {$nf - 1}]
+    # end stripes bridged (both sources), dummy gate pads tied to the outer stripes
+    foreach {a b} [list 0 1 [expr {$nf - 1}] $nf] {
+        rect m1 [expr {[lindex $sx $a] - 0.115}] [expr {$cy - 5.0}] [expr {[lindex $sx $b] + 0.115}] [expr {$cy + 5.0}]
+    }
+    set xa [expr {[lindex $sx 0] - 0.115}]; set xb [expr {$fx0 + $pw - 0.21}]
+    set xc [expr {$cx + $s0 + $p * ($nf - 0.5) - $pw + 0.21}]; set xd [expr {[lindex $sx $nf] + 0.115}]
+    foreach side {1 -1} {
+        set y1 [expr {$cy + $side * $py1}]; set y2 [expr {$cy + $side * $py2}]
+        set ya [expr {$side > 0 ? $cy + 4.9 : $y2}]; set yb [expr {$side > 0 ? $y2 : $cy - 4.9}]
+        # which dummy pads lie on this side
+        set d0 [expr {!$alt || $side < 0}]
+        set d1 [expr {!$alt || ($last % 2 == 1 ? $side > 0 : $side < 0)}]
+        if {$d0} { rect m1 $xa $ya $xb $yb }
+        if {$d1} { rect m1 $xc $ya $xd $yb }
+        # gate bar over the active fingers whose pads lie on this side
+        set ks [list]
+        for {set k 1} {$k < $last} {incr k} {
+            if {!$alt || ($side > 0 && $k % 2 == 1) || ($side < 0 && $k % 2 == 0)} { lappend ks $k }
+        }
+        set xl [expr {$fx0 + $p * [lindex $ks 0] - $pw}]
+        set xr [expr {$fx0 + $p * [lindex $ks end] + $pw}]
+        set yo [expr {$cy + $side * ($py1 + 0.44)}]
+        rect m1 $xl [expr {min($y1, $yo)}] $xr [expr {max($y1, $yo)}]
+        set vy [expr {$cy + $side * ($py1 + 0.19)}]
+        via via1 [expr {$xl + 0.1}] [expr {min($vy - $side * 0.13, $vy + $side * 0.13)}] [expr {$xr - 0.1}] [expr {max($vy - $side * 0.13, $vy + $side * 0.13)}]
+    }
+    # straps: via1 on each source (odd) and drain (even) stripe
+    for {set j 1} {$j < $nf} {incr j} {
+        set x [lindex $sx $j]
+        if {$j % 2 == 1} {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$cy + $st1 + 0.05}] [expr {$x + 0.13}] [expr {$cy + $st2 - 0.05}]
+        }
+    }
+    # sources strap reaches the ring's met1 sides (at +-ring), with a via onto each
+    foreach x [list [expr {$cx - $ring}] [expr {$cx + $ring}]] {
+        via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+    }
+    rect m2 [expr {$cx - $ring - 0.13}] [expr {$cy - $st2}] [expr {$cx + $ring + 0.13}] [expr {$cy - $st1}]
+    rect m2 [lindex $sx 1] [expr {$cy + $st1}] [lindex $sx [expr {$nf - 1}]] [expr {$cy + $st2}]
+}
+
+# A guard ring drawn by the kit's own ring routine (well type "n" or "p"), centred at (cx, cy),
+# gw x gh between its contact centre lines, with met1 on the sides listed; a tap strip of
+# length len (horizontal) at (cx, cy).
+proc ring {cx cy gw gh type sides} {
+    set d [dict merge $sky130::ruleset [dict create plus_diff_type ${type}sd plus_contact_type ${type}sc \
+        sub_type [expr {$type == "n" ? "nwell" : "pwell"}] full_metal 1]]
+    foreach side {l r t b} { dict set d viag$side [expr {[string first $side $sides] >= 0 ? 90 : 0}] }
+    box values [u $cx] [u $cy] [u $cx] [u $cy]
+    sky130::guard_ring $gw $gh $d
+    property FIXED_BBOX {}
+}
+proc tapstrip {cx cy len type} {
+    box values [u $cx] [u $cy] [u $cx] [u $cy]
+    sky130::draw_contact $len 0 0 0.08 0.17 ${type}sd ${type}sc li horz
+}
+
+# ---- device cells ----
+set MIM1 sky130_fd_pr__cap_mim_m3_1
+set MIM2 sky130_fd_pr__cap_mim_m3_2
+dev cp_unit  $MIM1 {w 7 l 7}
+dev c30_m31  $MIM1 {w 30 l 30}
+dev c30_m32  $MIM2 {w 30 l 30}
+set NFET sky130_fd_pr__nfet_01v8
+set PFET sky130_fd_pr__pfet_01v8
+set nfm [expr {$NF_M + 2}]
+dev m1_dev   $NFET [list w 10 l 0.2 nf $nfm guard 1 viagl 100 viagr 100]
+dev m2_dev   $PFET [list w 10 l 0.5 nf $nfm guard 1 viagl 100 viagr 100]
+dev rf_dev   sky130_fd_pr__res_high_po_1p41 {l 20 nx 3 viagl 100 viagr 100}
+set l_rg2 [expr {118.0 / $NSEG_RG2}]
+dev rg2_dev  sky130_fd_pr__res_high_po_0p35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
+dev dn_dev   sky130_fd_pr__diode_pw2nd_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
+dev dp_dev   sky130_fd_pr__diode_pd2nw_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
+set nd_a [expr {($N_DECAP + 1) / 2}]; set nd_b [expr {$N_DECAP / 2}]
+dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
+dev h_unit   $PFET [list w 2 l 0.5 nf $NF_UNIT guard 0]
+dev h_half   $PFET [list w 2 l 0.5 nf [expr {$NF_REF / 2}] guard 0]
+dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
+dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
+
+# small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
+dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
+dev s_p     $PFET {w 0.42 l 0.25 nf 1 guard 1}
+dev s_p2    $PFET {w 0.84 l 0.25 nf 1 guard 1}
+dev s_sw    $NFET {w 2 l 0.5 nf 1 guard 1}
+dev s_pu    $PFET {w 1 l 0.5 nf 1 guard 1}
+dev s_npd   $NFET {w 0.5 l 0.5 nf 1 guard 1}
+dev s_nd    $NFET {w 1 l 3 nf 1 guard 1}
+set ncd [expr {8}]
+dev cd_dev  $PFET [list w 11.5 l 4 nf $ncd guard 1 viagl 100 viagr 100]
+# their geometry (from the generator): stripe met1 inner and outer x, stripe half height, gate
+# pad half width, pad inner and outer y, ring li outer x and y, stripe li inner and outer x
+array set sd {
+    s_n   {0.105 0.335 0.21 0.145 0.37 0.6 0.875 1.08 0.135 0.305}
+    s_p   {0.155 0.385 0.21 0.145 0.415 0.645 0.925 1.125 0.185 0.355}
+    s_p2  {0.155 0.385 0.42 0.145 0.625 0.855 0.925 1.335 0.185 0.355}
+    s_sw  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
+    s_pu  {0.28 0.51 0.5 0.23 0.705 0.935 1.05 1.415 0.31 0.48}
+    s_npd {0.28 0.51 0.25 0.23 0.41 0.64 1.05 1.12 0.31 0.48}
+    s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
+}
+# stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
+proc stub {cell x y side tx} {
+    lassign $::sd($cell) si so
+    set ex [expr {$x + $side * ($si + $so) / 2}]
+    rect m1 [expr {min($ex, $tx) - 0.13}] [expr {$y - 0.13}] [expr {max($ex, $tx) + 0.13}] [expr {$y + 0.13}]
+    via via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
+}
+# the ring tied to a stripe in li (the device's source is its body)
+proc rtie {cell x y side} {
+    lassign $::sd($cell) - - - - - - rx - li lo
+    set a [expr {$x + $side * $rx}]; set b [expr {$x + $side * $li}]
+    rect li [expr {min($a, $b)}] [expr {$y - 0.085}] [expr {max($a, $b)}] [expr {$y + 0.085}]
+}
+# the ring's side (side -1 left, 1 right) at height ty out in met1 to a via1 at tx
+proc rtap {cell x y side ty tx} {
+    lassign $::sd($cell) - - - - - - rx
+    set cx [expr {$x + $side * ($rx - 0.085)}]
+    box values [u [expr {$cx - 0.085}]] [u [expr {$ty - 0.085}]] [u [expr {$cx + 0.085}]] [u [expr {$ty + 0.085}]]
+    sky130::mcon_draw vert
+    rect m1 [expr {min($cx, $tx) - 0.13}] [expr {$ty - 0.13}] [expr {max($cx, $tx) + 0.13}] [expr {$ty + 0.13}]
+    via via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
+}
+# a gate pad (side 1 top, -1 bottom) as a box list, optionally grown outward by g
+proc padbox {cell x y side {g 0}} {
+    lassign $::sd($cell) - - - pw p1 p2
+    set y1 [expr {$y + $side * $p1}]; set y2 [expr {$y + $side * ($p2 + $g)}]
+    return [list [expr {$x - $pw}] [expr {min($y1, $y2)}] [expr {$x + $pw}] [expr {max($y1, $y2)}]]
+}
+# join the facing pads of two devices stacked at (x, y1) below and (x, y2) above
+proc padjoin {c1 y1 c2 y2 x} {
+    lassign [padbox $c1 $x $y1 1] x1 a - -
+    lassign [padbox $c2 $x $y2 -1] - - - b
+    lassign $::sd($c1) - - - pw1
+    lassign $::sd($c2) - - - pw2
+    set pw [expr {min($pw1, $pw2)}]
+    rect m1 [expr {$x - $pw}] $a [expr {$x + $pw}] $b
+}
+
+# =====================================================================================
+# lna_amp (ports rfin out vcore vdd vss)
+# =====================================================================================
+load lna_amp
+
+# ---- Cp: N_CP units of 7 x 7 um, top plates (met4) on g1, bottom plates (met3) on vss ----
+# Unit cell: capm -4.23..2.77, top met4 -4.035..2.575 (+-3.305), bottom-plate strip met4
+# 3.93..4.41 (+-3.64), met3 +-4.43 x +-3.7.
+set cp_x0 5.0; set cp_y0 78.0; set cp_px 9.4; set cp_py 8.2
+set cp_rows [expr {($N_CP + $COLS_CP - 1) / $COLS_CP}]
+for {set k 0} {$k < $N_CP} {incr k} {
+    set c [expr {$k % $COLS_CP}]; set r [expr {$k / $COLS_CP}]
+    put cp_unit [expr {$cp_x0 + $c * $cp_px}] [expr {$cp_y0 + $r * $cp_py}]
+}
+set cp_top [expr {$cp_y0 + ($cp_rows - 1) * $cp_py}]
+set cp_ncol [expr {$N_CP < $COLS_CP ? $N_CP : $COLS_CP}]
+set cp_right [expr {$cp_x0 + ($cp_ncol - 1) * $cp_px}]
+# one met3 sheet of bottom plates (vss)
+rect m3 [expr {$cp_x0 - 4.43}] [expr {$cp_y0 - 3.7}] [expr {$cp_right + 4.43}] [expr {$cp_top + 3.7}]
+for {set c 0} {$c < $cp_ncol} {incr c} {
+    set x [expr {$cp_x0 + $c * $cp_px}]
+    set n [expr {($N_CP - $c + $COLS_CP - 1) / $COLS_CP}]
+    set ytop [expr {$cp_y0 + ($n - 1) * $cp_py}]
+    # top plates: a met4 spine from below the array up to the g1 bus
+    rect m4 [expr {$x - 4.035}] [expr {$cp_y0 - 8.0}] [expr {$x + 2.575}] 107.5
+    # bottom-plate strips joined in the column
+    rect m4 [expr {$x + 3.93}] [expr {$cp_y0 - 3.64}] [expr {$x + 4.41}] [expr {$ytop + 3.64}]
+}
+
+# ---- Cg2: N_CG2 units of 30 x 30 um in a row, top plates (met4) on g1, bottoms (met3) on g2 ----
+# Unit cell: capm -15.73..14.27, top met4 -15.535..14.075 (+-14.805), strip met4 15.43..15.91,
+# met3 +-15.93 x +-15.2.
+set cg_x0 68.0; set cg_y0 90.0; set cg_px 34.0
+for {set k 0} {$k < $N_CG2} {incr k} {
+    set x [expr {$cg_x0 + $k * $cg_px}]
+    put c30_m31 $x $cg_y0
+    rect m4 [expr {$x - 15.535}] [expr {$cg_y0 + 14.0}] [expr {$x + 14.075}] 107.5
+}
+set cg_right [expr {$cg_x0 + ($N_CG2 - 1) * $cg_px}]
+rect m3 [expr {$cg_x0 - 15.93}] [expr {$cg_y0 - 15.2}] [expr {$cg_right + 15.93}] [expr {$cg_y0 + 15.2}]
+
+# ---- g1 bus (met4) under the Cdc array ----
+rect m4 0.5 107.0 152.0 109.0
+
+# ---- Cdc: N_CDC stacked pairs, m3_1 (met3 g1 under met4 rfin) and, above it, an m3_2
+# (met4 rfin under met5 g1) mirrored and set 2.275 um west, so that its capm2 lies 0.2 um off
+# the m3_1's capm (an exact stack puts capm2 1.16 um from the m3_1's bottom-plate strip:
+# cap2m.11). Per unit: the m5 top plate drops through via4 onto the widened strip (g1). ----
+set cd_x0 20.0; set cd_y0 125.5; set cd_px 38.0; set cd_py 32.6
+set cd_rows [expr {($N_CDC + $COLS_CDC - 1) / $COLS_CDC}]
+set cd_ncol [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
+for {set k 0} {$k < $N_CDC} {incr k} {
+    set c [expr {$k % $COLS_CDC}]; set r [expr {$k / $COLS_CDC}]
+    set x [expr {$cd_x0 + $c * $cd_px}]; set y [expr {$cd_y0 + $r * $cd_py}]
+    put c30_m31 $x $y
+    put c30_m32 [expr {$x - 2.275}] $y h
+    # m5 top plate (g1) down to the m3_1's bottom-plate strip
+    rect m4 [expr {$x + 15.43}] [expr {$y - 14.0}] [expr {$x + 17.1}] [expr {$y + 14.0}]
+    rect m5 [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 16.9}] [expr {$y + 14.0}]
+    via via4 [expr {$x + 15.6}] [expr {$y - 13.8}] [expr {$x + 16.78}] [expr {$y + 13.8}]
+}
+set cd_top [expr {$cd_y0 + ($cd_rows - 1) * $cd_py}]
+set cd_right [expr {$cd_x0 + ($cd_ncol - 1) * $cd_px}]
+# met3 of the m3_1 bottom plates (g1), column by column and down over the g1 bus, with
+# via3 onto it; rfin (met4 plates) joined in each column, then by a bus above the top row
+via via3 [expr {$cd_x0 - 15.5}] 107.6 [expr {$cd_right + 15.5}] 108.9
+for {set c 0} {$c < $cd_ncol} {incr c} {
+    set x [expr {$cd_x0 + $c * $cd_px}]
+    set n [expr {($N_CDC - $c + $COLS_CDC - 1) / $COLS_CDC}]
+    set ytop [expr {$cd_y0 + ($n - 1) * $cd_py}]
+    set xr [expr {$c < $cd_ncol - 1 ? $x + $cd_px - 15.93 : $x + 15.93}]
+    rect m3 [expr {$x - 15.93}] 107.5 $xr [expr {$ytop + 15.2}]
+    rect m4 [expr {$x - 19.02}] [expr {$cd_y0}] [expr {$x + 14.47}] [expr {$ytop + 15.5}]
+    if {$ytop < $cd_top} {
+        rect m4 [expr {$x - 19.02}] [expr {$ytop}] [expr {$x - 17.0}] [expr {$cd_top + 15.5}]
+    }
+}
+rect m4 [expr {$cd_x0 - 19.02}] [expr {$cd_top + 15.45}] [expr {$cd_right + 14.47}] [expr {$cd_top + 17.45}]
+
+# ---- M1 (nfet 32 x 10 um / 0.2 um) with a dummy finger at each end; its ring is vss ----
+set m1x 13.0; set m1y 56.0
+put m1_dev $m1x $m1y
+set m1r [expr {$nfm * 0.49 / 2 + 0.57}]
+fingers $m1x $m1y $nfm 0.49 [expr {-$nfm * 0.49 / 2}] 0.145 5.16 5.39 1 1.9 3.1 $m1r
+# ---- M2 (pfet 32 x 10 um / 0.5 um), dummies; its n-well and ring are vcore ----
+set m2x 80.0; set m2y 56.0
+put m2_dev $m2x $m2y
+set m2r [expr {$nfm * 0.79 / 2 + 0.57}]
+fingers $m2x $m2y $nfm 0.79 [expr {-$nfm * 0.79 / 2}] 0.23 5.205 5.435 0 1.9 3.1 $m2r
+
+# ---- g1: from the Cp spines of columns 0 and 1 (met4) down to a met3/met2 plate, to M1's
+# gates (a met2 riser at M1's left), RF's top head and the clamps ----
+rect m4 [expr {$cp_x0 - 4.035}] 66.0 [expr {$cp_x0 + $cp_px + 2.575}] [expr {$cp_y0 - 8.0}]
+via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$cp_x0 + $cp_px + 2.3}] 68.3
+via via2 [expr {$cp_x0 - 3.7}] 66.3 [expr {$cp_x0 + $cp_px + 2.2}] 68.2
+set g1x1 [expr {$m1x - 10.2}]; set g1x2 [expr {$m1x - 9.6}]
+rect m2 $g1x1 40.5 $g1x2 68.25
+rect m2 $g1x1 65.5 29.6 68.25
+rect m2 $g1x1 [expr {$m1y + 5.17}] [expr {$m1x}] [expr {$m1y + 5.53}]
+rect m2 $g1x1 [expr {$m1y - 5.53}] [expr {$m1x}] [expr {$m1y - 5.17}]
+
+# ---- RF (1p41, l 20) between two dummies tied to the ring (vss): top head g1, bottom out ----
+set rfx 29.0; set rfy 55.0
+put rf_dev $rfx $rfy
+foreach sx {-1 1} {
+    set hx [expr {$rfx + $sx * 1.89}]
+    foreach sy {-1 1} {
+        set y1 [expr {$rfy + $sy * 10.3}]; set y2 [expr {$rfy + $sy * 11.7}]
+        rect m1 [expr {min($hx, $rfx + $sx * 3.275)}] [expr {min($y1, $y2)}] [expr {max($hx, $rfx + $sx * 3.275)}] [expr {max($y1, $y2)}]
+    }
+}
+via via1 [expr {$rfx - 0.5}] [expr {$rfy + 10.2}] [expr {$rfx + 0.5}] [expr {$rfy + 11.8}]
+via via1 [expr {$rfx - 0.5}] [expr {$rfy - 11.8}] [expr {$rfx + 0.5}] [expr {$rfy - 10.2}]
+
+# ---- out: M1's drains to M2's drains (met2), down to RF's bottom head ----
+rect m2 [expr {$m1x - 8.0}] [expr {$m1y + 1.9}] [expr {$m2x + 8.0}] [expr {$m1y + 3.1}]
+rect m2 [expr {$rfx - 0.4}] [expr {$rfy - 11.8}] [expr {$rfx + 0.4}] [expr {$m1y + 3.1}]
+
+# ---- clamps at g1: pw2nd (cathode g1, ring vss) and pd2nw (anode g1, n ring vdd) ----
+set dnx $m1x; set dny 46.5; set dpx $m1x; set dpy 41.0
+put dn_dev $dnx $dny
+put dp_dev $dpx $dpy
+set dw [expr {$N_CLAMP * 3.16 / 2}]
+for {set i 0} {$i < $N_CLAMP} {incr i} {
+    set x [expr {$dnx - $dw + 1.58 + $i * 3.16}]
+    via via1 [expr {$x - 0.5}] [expr {$dny - 0.4}] [expr {$x + 0.5}] [expr {$dny + 0.4}]
+    via via1 [expr {$x - 0.5}] [expr {$dpy - 0.4}] [expr {$x + 0.5}] [expr {$dpy + 0.4}]
+}
+rect m2 $g1x1 [expr {$dny - 0.45}] [expr {$dnx + $dw - 1.0}] [expr {$dny + 0.45}]
+rect m2 $g1x1 [expr {$dpy - 0.45}] [expr {$dpx + $dw - 1.0}] [expr {$dpy + 0.45}]
+# rings: the pw2nd anodes (vss) and the pd2nw cathodes (vdd) joined along their bottom sides
+rect m1 [expr {$dnx - $dw + 0.3}] [expr {$dny - 1.29}] [expr {$m1x + $m1r + 0.115}] [expr {$dny - 1.06}]
+rect m1 [expr {$dpx - $dw - 1.5}] [expr {$dpy - 1.29}] [expr {$dpx + $dw - 0.3}] [expr {$dpy - 1.06}]
+rect m1 [expr {$dpx + $dw}] [expr {$dpy - 1.98}] [expr {$m1x + $m1r + 0.115}] [expr {$dpy - 1.75}]
+
+# ---- g2: the Cg2 sheet (met3) down onto M2's top gate bar; a met2 riser at M2's right joins
+# the bottom bar and Rg2 ----
+rect m3 [expr {$m2x - 10.0}] 62.0 [expr {$m2x + 10.0}] [expr {$cg_y0 - 15.0}]
+rect m2 [expr {$m2x - 10.0}] 61.2 [expr {$m2x + 10.0}] 63.2
+via via2 [expr {$m2x - 9.8}] 62.3 [expr {$m2x + 9.8}] 63.0
+set g2x1 [expr {$m2x + $m2r + 0.4}]; set g2x2 [expr {$g2x1 + 0.6}]
+rect m2 [expr {$m2x + 12.0}] [expr {$m2y + 5.215}] $g2x2 [expr {$m2y + 5.575}]
+rect m2 [expr {$m2x + 12.0}] [expr {$m2y - 5.575}] $g2x2 [expr {$m2y - 5.215}]
+
+# ---- Rg2: NSEG_RG2 segments in series, a dummy at each end tied to the ring (vss) ----
+set rgx 103.0; set rgy 56.0
+put rg2_dev $rgx $rgy
+set rgn [expr {$NSEG_RG2 + 2}]
+set rgh1 [expr {$l_rg2 / 2 - 0.055}]; set rgh2 [expr {$l_rg2 / 2 + 2.05}]
+set rgring [expr {$rgn * 0.83 / 2 + 0.325}]
+proc rgx_of {j} { global rgx rgn; return [expr {$rgx + ($j - ($rgn - 1) / 2.0) * 0.83}] }
+proc head {x y sy} {
+    global rgh1 rgh2
+    return [list [expr {$x - 0.125}] [expr {$y + $sy * ($sy > 0 ? $rgh1 : $rgh2)}] [expr {$x + 0.125}] [expr {$y + $sy * ($sy > 0 ? $rgh2 : $rgh1)}]]
+}
+for {set i 1} {$i < $NSEG_RG2} {incr i} {
+    set sy [expr {$i % 2 == 1 ? 1 : -1}]
+    lassign [head [rgx_of $i] $rgy $sy] x1 y1 - y2
+    lassign [head [rgx_of [expr {$i + 1}]] $rgy $sy] - - x2 -
+    rect m1 $x1 $y1 $x2 $y2
+}
+# free end of the last segment to the right dummy; dummies to the ring
+set sy [expr {$NSEG_RG2 % 2 == 0 ? -1 : 1}]
+lassign [head [rgx_of $NSEG_RG2] $rgy $sy] x1 y1 - y2
+rect m1 $x1 $y1 [expr {$rgx + $rgring + 0.115}] $y2
+foreach sy {1 -1} {
+    lassign [head [rgx_of 0] $rgy $sy] - y1 x2 y2
+    rect m1 [expr {$rgx - $rgring - 0.115}] $y1 $x2 $y2
+    lassign [head [rgx_of [expr {$rgn - 1}]] $rgy $sy] x1 y1 - y2
+    rect m1 $x1 $y1 [expr {$rgx + $rgring + 0.115}] $y2
+}
+set x [rgx_of 1]
+via via1 [expr {$x - 0.13}] [expr {$rgy - $rgh2 + 0.2}] [expr {$x + 0.13}] [expr {$rgy - $rgh1 - 0.2}]
+rect m2 $g2x1 [expr {$rgy - $rgh2 + 0.15}] [expr {$x + 0.13}] [expr {$rgy - $rgh1 - 0.15}]
+rect m2 $g2x1 [expr {$rgy - $rgh2 + 0.15}] $g2x2 63.2
+
+# ---- vcore: M2's source strap and ring, down to the decap gates ----
+set vcx1 [expr {$m2x - $m2r - 2.6}]; set vcx2 [expr {$vcx1 + 0.8}]
+rect m2 $vcx1 [expr {$m2y - 3.1}] [expr {$m2x - $m2r}] [expr {$m2y - 1.9}]
+rect m2 $vcx1 5.9 $vcx2 [expr {$m2y - 1.9}]
+
+# ---- decap: N_DECAP nfet gates (10 x 10 um) on vcore in two rows, the rest on vss ----
+set dcx 100.0
+foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
+    put $cell $dcx $cy
+    set hw [expr {$n * 10.29 / 2}]
+    foreach side {1 -1} {
+        set y1 [expr {$cy + $side * 5.16}]; set y2 [expr {$cy + $side * 5.6}]
+        rect m1 [expr {$dcx - $hw + 0.165}] [expr {min($y1, $y2)}] [expr {$dcx + $hw - 0.165}] [expr {max($y1, $y2)}]
+        set vy [expr {$cy + $side * 5.35}]
+        via via1 [expr {$dcx - $hw + 0.3}] [expr {$vy - 0.13}] [expr {$dcx + $hw - 0.3}] [expr {$vy + 0.13}]
+        rect m2 $vcx1 [expr {$vy - 0.18}] [expr {$dcx - $hw + 0.35}] [expr {$vy + 0.18}]
+    }
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$dcx - $hw + $j * 10.29}]
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    foreach x [list [expr {$dcx - $hw - 0.57}] [expr {$dcx + $hw + 0.57}]] {
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    rect m2 [expr {$dcx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$dcx + $hw + 0.7}] [expr {$cy + 0.6}]
+}
+
+# ---- vss: a met3 trunk at x 34 (from the Cp sheet down to the rail) and a met3 drop at x 110
+# (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
+set vsa 34.0; set vsb 110.0
+rect m3 $vsa 0.5 [expr {$vsa + 1.5}] [expr {$cp_y0 - 3.7}]
+rect m3 0.0 0.5 152.0 3.5
+# RF's ring (right side) and M1's ring, with the clamp rings, onto the trunk
+rect m1 [expr {$rfx + 3.045}] 49.0 [expr {$vsa + 1.4}] 50.0
+via via1 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
+via via2 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
+rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$m1x + $m1r + 0.115}] [expr {$m1y - 5.0}]
+rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$vsa + 1.4}] 39.5
+via via1 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
+via via2 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
+# Rg2's ring (left side) and the decaps' source straps onto the drop
+rect m3 $vsb 0.5 [expr {$vsb + 1.5}] [expr {$rgy - 5.0}]
+set x [expr {$rgx + $rgring}]
+rect m1 [expr {$x - 0.115}] [expr {$rgy - 6.0}] [expr {$vsb + 1.4}] [expr {$rgy - 5.0}]
+via via1 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
+via via2 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
+foreach cy {25.5 11.5} {
+    via via2 [expr {$vsb + 0.2}] [expr {$cy - 0.5}] [expr {$vsb + 1.3}] [expr {$cy + 0.5}]
+}
+# Cp's bottom plates (met3 sheet) meet the trunk directly
+
+# ---- vdd: the pd2nw cathode rings, down a met2 riser to a met3 island and met4 rail ----
+rect m1 4.0 [expr {$dpy - 2.5}] [expr {$dpx - $dw - 1.4}] [expr {$dpy - 1.06}]
+via via1 4.1 [expr {$dpy - 2.4}] 5.5 [expr {$dpy - 1.7}]
+rect m2 4.0 6.0 5.6 [expr {$dpy - 1.7}]
+via via2 4.1 6.1 5.5 7.5
+via via3 4.1 6.1 5.5 7.5
+rect m4 4.0 0.5 5.6 7.6
+rect m4 0.0 0.5 152.0 3.5
+
+# ---- out leaves east on met3 ----
+via via2 86.0 [expr {$m1y + 2.0}] 87.8 [expr {$m1y + 3.0}]
+rect m3 86.0 [expr {$m1y + 1.9}] 152.0 [expr {$m1y + 3.1}]
+
+# ---- block ports ----
+pin rfin  m4 1.0 [expr {$cd_top + 15.6}] 3.0 [expr {$cd_top + 17.3}] signal
+pin out   m3 150.0 [expr {$m1y + 1.95}] 152.0 [expr {$m1y + 3.05}] signal
+pin vcore m2 $vcx1 40.0 $vcx2 42.0 signal
+pin vss   m3 0.0 0.5 2.0 3.5 ground
+pin vdd   m4 0.0 0.5 2.0 3.5 power
+save lna_amp
+
+# =====================================================================================
+# lna_dac (ports vdd vss ibias t0 t1 t2 t3 pd pdb vcore nbias)
+# =====================================================================================
+load lna_dac
+
+# ---- header array: slots of one unit each (2 um fingers, l 0.5), common-centroid about the
+# middle slot. Each bit's units, the fixed units and the reference pair (the Iref diode and the
+# nbias copy, each split in two halves) lie in point-symmetric pairs; an odd unit (bit 0) takes
+# the middle; spare slots get dummy units. A dummy unit closes each row at both ends. ----
+set COLS_H 5
+set sw [expr {$NF_UNIT * 0.79 + 1.6}]; set rh 7.6
+set nslot [expr {$N_FIX + 15 + 2}]
+set rows_h [expr {($nslot + $COLS_H - 1) / $COLS_H}]
+if {$rows_h % 2 == 0} { incr rows_h }
+set nsl [expr {$rows_h * $COLS_H}]
+set ax 10.0; set ay 6.0
+# groups: name, gate net, units
+set groups [list [list fix pbias $N_FIX] [list b3 g3 8] [list b2 g2 4] [list b1 g1 2] [list b0 g0 1]]
+# slot pairs by distance from the middle
+set mid [expr {$nsl / 2}]
+set pairs [list]
+for {set i 0} {$i < $mid} {incr i} {
+    set r [expr {$i / $COLS_H}]; set c [expr {$i % $COLS_H}]
+    set d [expr {hypot(($r - ($rows_h - 1) / 2.0) * $rh, ($c - ($COLS_H - 1) / 2.0) * $sw)}]
+    lappend pairs [list $d $i [expr {$nsl - 1 - $i}]]
+}
+set pairs [lsort -real -index 0 $pairs]
+array set slot {}
+for {set i 0} {$i < $nsl} {incr i} { set slot($i) dummy }
+# the reference pair nearest the middle
+set p0 [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
+set slot([lindex $p0 1]) refa; set slot([lindex $p0 2]) refb
+# odd units: the first takes the middle, the others a pair with a dummy
+set left [list]; set odd [list]
+foreach g $groups {
+    lassign $g name net n
+    if {$n % 2} { lappend odd $net }
+    lappend left [list $net [expr {$n / 2}] [expr {$n / 2}]]
+}
+if {[llength $odd]} { set slot($mid) [lindex $odd 0] }
+foreach net [lrange $odd 1 end] {
+    set pp [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
+    set slot([lindex $pp 1]) $net
+}
+# pairs to the groups in turn, each time to the one with most of its share still to place
+foreach pp $pairs {
+    set best -1; set bestf 0.0
+    for {set g 0} {$g < [llength $left]} {incr g} {
+        lassign [lindex $left $g] net rem tot
+        if {$rem > 0 && double($rem) / $tot > $bestf} { set best $g; set bestf [expr {double($rem) / $tot}] }
+    }
+    if {$best < 0} { break }
+    lassign [lindex $left $best] net rem tot
+    lset left $best [list $net [expr {$rem - 1}] $tot]
+    set slot([lindex $pp 1]) $net; set slot([lindex $pp 2]) $net
+}
+# print the map, top row first (pbias: fixed units; g0..g3: bits; ref: the reference halves)
+for {set r [expr {$rows_h - 1}]} {$r >= 0} {incr r -1} {
+    set row [list]
+    for {set c 0} {$c < $COLS_H} {incr c} { lappend row [format %-6s $slot([expr {$r * $COLS_H + $c}])] }
+    puts "header row $r: [join $row]"
+}
+# channel above each row: met2 lines, bottom to top
+set chan [list pbias nbias g0 g1 g2 g3]
+proc line_y {r net} {
+    global ay rh chan
+    return [expr {$ay + $r * $rh + 2.2 + 0.6 * [lsearch $chan $net]}]
+}
+set xl_vc -3.0; set xl_vdd 1.2; set xcol 56.0
+proc col_x {net} { global xcol chan; return [expr {$xcol + 0.8 * [lsearch $chan $net]}] }
+set xend [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 1.5}]
+# one unit: sources (even stripes) to the row's vdd line, drains to its vcore line; the gate
+# bar rises in met1 to its net's line in the channel above. "vdd" as gate makes a dummy.
+proc h_wire {x y nf gate {drain vcore}} {
+    set s0 [expr {-$nf * 0.79 / 2}]
+    set xl [expr {$x + $s0 + 0.165}]; set xr [expr {$x - $s0 - 0.165}]
+    rect m1 $xl [expr {$y + 1.205}] $xr [expr {$y + 1.6}]
+    rect m1 $xl [expr {$y - 1.435}] $xr [expr {$y - 1.205}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x + $s0 + 0.79 * $j}]
+        if {$j % 2 == 0 || $gate == "vdd"} {
+            via via1 [expr {$sx - 0.13}] [expr {$y - 0.7}] [expr {$sx + 0.13}] [expr {$y - 0.44}]
+        } elseif {$drain == "vcore"} {
+            via via1 [expr {$sx - 0.13}] [expr {$y + 0.44}] [expr {$sx + 0.13}] [expr {$y + 0.7}]
+        } else {
+            # a reference drain: via stack to a met3 riser up to its line
+            via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+            via via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
+            set ly [line_y [expr {int(round(($y - $::ay) / $::rh))}] $drain]
+            rect m3 [expr {$sx - 0.15}] [expr {$y - 0.14}] [expr {$sx + 0.15}] [expr {$ly + 0.14}]
+            via via2 [expr {$sx - 0.14}] [expr {$ly - 0.14}] [expr {$sx + 0.14}] [expr {$ly + 0.14}]
+        }
+    }
+    if {$gate == "vdd"} {
+        # dummy: gate bar tied to the first stripe
+        set sx [expr {$x + $s0}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y + 0.9}] [expr {$sx + 0.5}] [expr {$y + 1.435}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y - 1.435}] [expr {$sx + 0.5}] [expr {$y - 0.9}]
+    } else {
+        set ly [line_y [expr {int(round(($y - $::ay) / $::rh))}] $gate]
+        set gx [expr {$x + ($nf % 2 ? 0.0 : 0.395)}]
+        rect m1 [expr {$gx - 0.15}] [expr {$y + 1.4}] [expr {$gx + 0.15}] [expr {$ly + 0.18}]
+        via via1 [expr {$gx - 0.13}] [expr {$ly - 0.13}] [expr {$gx + 0.13}] [expr {$ly + 0.13}]
+    }
+}
+set nfh [expr {$NF_REF / 2}]
+for {set r 0} {$r < $rows_h} {incr r} {
+    set y [expr {$ay + $r * $rh}]
+    for {set c 0} {$c < $COLS_H} {incr c} {
+        set i [expr {$r * $COLS_H + $c}]
+        set x [expr {$ax + $c * $sw}]
+        switch $slot($i) {
+            refa - refb {
+                # Iref diode half and nbias-copy half; mirrored in the partner slot
+                set sdir [expr {$slot($i) == "refa" ? -1 : 1}]
+                put h_half [expr {$x + $sdir * 2.2}] $y
+                put h_half [expr {$x - $sdir * 2.2}] $y
+                h_wire [expr {$x + $sdir * 2.2}] $y $nfh pbias pbias
+                h_wire [expr {$x - $sdir * 2.2}] $y $nfh pbias nbias
+            }
+            dummy { put h_unit $x $y; h_wire $x $y $NF_UNIT vdd }
+            default { put h_unit $x $y; h_wire $x $y $NF_UNIT $slot($i) }
+        }
+    }
+    foreach x [list [expr {$ax - 5.945}] [expr {$ax + ($COLS_H - 1) * $sw + 5.945}]] {
+        put h_dummy $x $y
+        h_wire $x $y 2 vdd
+    }
+    # row lines: vdd (sources) and vcore (drains) to the trunks at the left
+    rect m2 $xl_vdd [expr {$y - 0.75}] [expr {$xend - 0.45}] [expr {$y - 0.39}]
+    rect m2 $xl_vc [expr {$y + 0.39}] [expr {$xend - 0.45}] [expr {$y + 0.75}]
+    via via2 [expr {$xl_vdd + 0.1}] [expr {$y - 0.72}] [expr {$xl_vdd + 1.4}] [expr {$y - 0.42}]
+    via via2 [expr {$xl_vc + 0.1}] [expr {$y + 0.42}] [expr {$xl_vc + 1.4}] [expr {$y + 0.72}]
+    # channel lines to their collectors at the right
+    foreach net $chan {
+        set ly [line_y $r $net]
+        rect m2 [expr {$ax - 5.0}] [expr {$ly - 0.18}] [expr {[col_x $net] + 0.2}] [expr {$ly + 0.18}]
+        via via2 [expr {[col_x $net] - 0.14}] [expr {$ly - 0.14}] [expr {[col_x $net] + 0.14}] [expr {$ly + 0.14}]
+    }
+}
+set ytop [expr {$ay + ($rows_h - 1) * $rh}]
+# n-well ring (vdd) round the array, and a tap strip in each channel between rows (LU.3)
+set hx1 [expr {$ax - 5.945 - 0.935 - 1.22}]; set hx2 [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22}]
+set hy1 [expr {$ay - 2.6}]; set hy2 [expr {$ytop + 2.6}]
+ring [expr {($hx1 + $hx2) / 2}] [expr {($hy1 + $hy2) / 2}] [expr {$hx2 - $hx1}] [expr {$hy2 - $hy1}] n lr
+for {set r 0} {$r < $rows_h - 1} {incr r} {
+    tapstrip [expr {($hx1 + $hx2) / 2}] [expr {$ay + $r * $rh + 1.95}] [expr {$hx2 - $hx1}] n
+}
+# the ring's left side meets each row's vdd line
+for {set r 0} {$r < $rows_h} {incr r} {
+    set y [expr {$ay + $r * $rh}]
+    via via1 [expr {$hx1 - 0.13}] [expr {$y - 0.7}] [expr {$hx1 + 0.13}] [expr {$y - 0.44}]
+}
+rect m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ytop + 1.0}]
+rect m3 $xl_vdd [expr {$ay - 2.0}] [expr {$xl_vdd + 1.5}] [expr {$ytop + 1.0}]
+foreach net $chan {
+    set x [col_x $net]
+    set yl [expr {$net == "pbias" ? -16.3 : ($net == "nbias" ? 1.6 : -1.2 + 0.8 * [string index $net 1])}]
+    rect m3 [expr {$x - 0.2}] $yl [expr {$x + 0.2}] [expr {[line_y [expr {$rows_h - 1}] $net] + 0.2}]
+}
+
+# ---- bit switches: for bit b, t_b high joins the gate line g_b to pbias (transmission gate
+# XTbN/XTbP), t_b low pulls it to vdd (XUb); XIbN/XIbP invert t_b. One column per bit,
+# devices stacked with their gates in one met1 chain; met2 lines at the column's sides:
+# pbias, vdd, vss on the left, tbb and g_b on the right. Rails (met3) below the columns. ----
+set xsw0 65.0; set psw 6.6; set yb -14.0
+set yj0 -1.0
+set r_pb [expr {$yb - 2.0}]; set r_vdd [expr {$yb - 3.0}]; set r_vss [expr {$yb - 4.0}]
+set ybot -19.5
+proc vline {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.13}] }
+proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+for {set b 0} {$b < 4} {incr b} {
+    set xc [expr {$xsw0 + $b * $psw}]
+    set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]
+    set R1 [expr {$xc + 1.55}]; set R2 [expr {$xc + 2.15}]
+    set yTN $yb; set yIN [expr {$yb + 2.8}]; set yIP [expr {$yb + 5.6}]
+    set yU [expr {$yb + 8.4}]; set yTP [expr {$yb + 11.0}]
+    put s_n $xc $yTN; put s_n $xc $yIN; put s_p2 $xc $yIP; put s_p $xc $yU; put s_p $xc $yTP
+    # gates: t on XTN, XIN, XIP, XU (one chain); tbb on XTP's bottom pad
+    padjoin s_n $yTN s_n $yIN $xc
+    padjoin s_n $yIN s_p2 $yIP $xc
+    padjoin s_p2 $yIP s_p $yU $xc
+    rect m1 {*}[padbox s_p $xc $yU 1 0.07]
+    rect m1 {*}[padbox s_p $xc $yTP 1 0.07]
+    lassign [padbox s_p $xc $yTP -1] x1 y1 - y2
+    rect m1 $x1 $y1 [expr {$R1 + 0.13}] $y2
+    via via1 [expr {$R1 - 0.13}] [expr {$y1 - 0.015}] [expr {$R1 + 0.13}] [expr {$y2 + 0.015}]
+    # t input: XTN's bottom pad down to the block's edge
+    lassign [padbox s_n $xc $yTN -1 0.0] x1 y1 x2 y2
+    rect m1 $x1 [expr {$yTN - 1.5}] $x2 $y2
+    via via1 [expr {$xc - 0.13}] [expr {$yTN - 1.5}] [expr {$xc + 0.13}] [expr {$yTN - 1.24}]
+    rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yTN - 1.19}]
+    pin t$b m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+    # stripes
+    stub s_n $xc $yTN -1 $L3; stub s_n $xc $yTN 1 $R2
+    stub s_n $xc $yIN -1 $L1; stub s_n $xc $yIN 1 $R1; rtie s_n $xc $yIN -1
+    stub s_p2 $xc $yIP -1 $L2; stub s_p2 $xc $yIP 1 $R1; rtie s_p2 $xc $yIP -1
+    stub s_p $xc $yU -1 $L2; stub s_p $xc $yU 1 $R2; rtie s_p $xc $yU -1
+    stub s_p $xc $yTP -1 $L3; stub s_p $xc $yTP 1 $R2
+    # rings that are not their device's source: XTN's to vss, XTP's to vdd
+    rtap s_n $xc $yTN -1 [expr {$yTN - 0.75}] $L1
+    rtap s_p $xc $yTP -1 [expr {$yTP + 0.75}] $L2
+    # lines
+    vline $L3 $r_pb $yTP; v2 $L3 $r_pb
+    vline $L2 $r_vdd [expr {$yTP + 0.75}]; v2 $L2 $r_vdd
+    vline $L1 $r_vss $yIN; v2 $L1 $r_vss
+    vline $R1 $yIN [expr {$yTP - 0.53}]
+    set yj [expr {$yj0 + 0.8 * $b}]
+    vline $R2 $yTN $yj
+    set xg [col_x g$b]
+    rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R2 + 0.18}] [expr {$yj + 0.18}]
+    v2 $xg $yj
+}
+
+# ---- the IBIAS switch XSW (gate pdb, pbias to ibias) and pull-up XPU (gate pdb, pbias to vdd) ----
+set xc [expr {$xsw0 + 4 * $psw}]
+set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]; set R2 [expr {$xc + 2.15}]
+set ySW $yb; set yPU [expr {$yb + 3.7}]
+put s_sw $xc $ySW; put s_pu $xc $yPU
+padjoin s_sw $ySW s_pu $yPU $xc
+rect m1 {*}[padbox s_pu $xc $yPU 1 0.07]
+lassign [padbox s_sw $xc $ySW -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$ySW - 2.4}] $x2 $y2
+via via1 [expr {$xc - 0.13}] [expr {$ySW - 2.4}] [expr {$xc + 0.13}] [expr {$ySW - 2.14}]
+rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ySW - 2.09}]
+pin pdb m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+stub s_sw $xc $ySW -1 $L3; stub s_sw $xc $ySW 1 $R2
+stub s_pu $xc $yPU -1 $L2; stub s_pu $xc $yPU 1 $R2; rtie s_pu $xc $yPU -1
+rtap s_sw $xc $ySW -1 [expr {$ySW - 1.4}] $L1
+vline $L3 $ybot $ySW
+pin ibias m2 [expr {$L3 - 0.18}] $ybot [expr {$L3 + 0.18}] [expr {$ybot + 0.5}] signal
+vline $L2 $r_vdd $yPU; v2 $L2 $r_vdd
+vline $L1 $r_vss [expr {$ySW - 1.4}]; v2 $L1 $r_vss
+vline $R2 $r_pb $yPU; v2 $R2 $r_pb
+
+# ---- nbias: the diode XND (w 1 l 3, the sink's unit) and its power-down pull-down XNPD ----
+set xc [expr {$xsw0 + 5 * $psw}]
+set L1 [expr {$xc - 2.75}]; set R1 [expr {$xc + 2.75}]
+set yNP $yb; set yND [expr {$yb + 3.2}]
+put s_npd $xc $yNP; put s_nd $xc $yND
+rect m1 {*}[padbox s_npd $xc $yNP 1 0.07]
+lassign [padbox s_npd $xc $yNP -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$yNP - 2.4}] $x2 $y2
+via via1 [expr {$xc - 0.13}] [expr {$yNP - 2.4}] [expr {$xc + 0.13}] [expr {$yNP - 2.14}]
+rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yNP - 2.09}]
+pin pd m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+stub s_npd $xc $yNP -1 $L1; stub s_npd $xc $yNP 1 $R1; rtie s_npd $xc $yNP -1
+stub s_nd $xc $yND -1 $L1; stub s_nd $xc $yND 1 $R1; rtie s_nd $xc $yND -1
+# XND's gate (top pad) to its drain
+rect m1 [expr {$xc + 1.3}] [expr {$yND + 0.4}] [expr {$xc + 1.76}] [expr {$yND + 0.89}]
+vline $L1 $r_vss $yND; v2 $L1 $r_vss
+set yj [expr {$yj0 + 0.8 * 4}]
+vline $R1 $yNP $yj
+set xg [col_x nbias]
+rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 0.18}]
+v2 $xg $yj
+pin nbias m2 [expr {$R1 - 0.18}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 0.18}] signal
+
+# ---- XCD: pbias decap (pfet 8 x 11.5 um / 4 um), gate on pbias, the rest on vdd ----
+set cdx 20.0; set cdy -9.0
+put cd_dev $cdx $cdy
+set hw [expr {$ncd * 4.29 / 2}]
+rect m1 [expr {$cdx - $hw + 0.165}] [expr {$cdy + 5.955}] [expr {$cdx + $hw - 0.165}] [expr {$cdy + 6.4}]
+via via1 [expr {$cdx - $hw + 0.3}] [expr {$cdy + 6.015}] [expr {$cdx + $hw - 0.3}] [expr {$cdy + 6.275}]
+rect m2 [expr {$cdx - $hw + 0.3}] [expr {$cdy + 5.965}] [expr {[col_x pbias] + 0.2}] [expr {$cdy + 6.325}]
+v2 [col_x pbias] [expr {$cdy + 6.145}]
+for {set j 0} {$j <= $ncd} {incr j} {
+    set x [expr {$cdx - $hw + $j * 4.29}]
+    via via1 [expr {$x - 0.13}] [expr {$cdy - 0.55}] [expr {$x + 0.13}] [expr {$cdy + 0.55}]
+}
+foreach x [list [expr {$cdx - $hw - 0.57}] [expr {$cdx + $hw + 0.57}]] {
+    via via1 [expr {$x - 0.13}] [expr {$cdy - 0.55}] [expr {$x + 0.13}] [expr {$cdy + 0.55}]
+}
+rect m2 $xl_vdd [expr {$cdy - 0.6}] [expr {$cdx + $hw + 0.7}] [expr {$cdy + 0.6}]
+via via2 [expr {$xl_vdd + 0.1}] [expr {$cdy - 0.5}] [expr {$xl_vdd + 1.4}] [expr {$cdy + 0.5}]
+
+# ---- rails and ports ----
+set xr [expr {$xsw0 + 5 * $psw + 3.2}]
+rect m3 [expr {[col_x pbias] - 0.2}] [expr {$r_pb - 0.3}] $xr [expr {$r_pb + 0.3}]
+rect m3 $xl_vdd [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}]
+rect m3 $xl_vdd [expr {$r_vdd - 0.3}] [expr {$xl_vdd + 1.5}] [expr {$ay - 2.0}]
+rect m3 [expr {[col_x pbias] - 0.2}] [expr {$r_vss - 0.3}] $xr [expr {$r_vss + 0.3}]
+pin vdd m3 [expr {$xr - 1.0}] [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}] power
+pin vss m3 [expr {$xr - 1.0}] [expr {$r_vss - 0.3}] $xr [expr {$r_vss + 0.3}] ground
+pin vcore m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ay - 1.0}] signal
+save lna_dac
+quit -noprompt
