@@ -1,13 +1,16 @@
 # brume-lna: `make run` is the main job (the typical corner's benches, the results table and the
-# datasheet's plots); `make test` is what CI runs (tests, then signoff on each configuration, then
-# the list of what is not yet met).
+# datasheet's plots); `make test` is what CI runs (tests, the layout built from source, then
+# signoff on each configuration, then the list of what is not yet met); `make layout` builds the
+# layout and redraws its picture.
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
 BENCHES := ac noise twotone supply whole match
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
 
-.PHONY: run plots test pytest signoff pending
+.PHONY: run plots test pytest signoff pending layout gds
 
 # Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
 run:
@@ -24,7 +27,23 @@ plots:
 	  --noise build/signoff/brume_lna.sim.noise/spec/noise/$(CORNER) --out docs/img \
 	  --run "signoff sim signoff/brume_lna.toml ac, noise --corner $(CORNER); schematic"
 
-test: pytest signoff pending
+test: pytest gds signoff pending
+
+# The drawn core: Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and
+# writes lna_core.gds and lna_core.lef; `make layout` also redraws docs/img/layout.png from the
+# GDS (klayout's Python, $$PYTHON_EXE).
+gds:
+	@test -n "$(PDK_ROOT)" || { echo "make gds: PDK_ROOT is not set"; exit 1; }
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; echo "make gds: magic failed"; exit 1; }
+	@test -s $(LAYOUT)/lna_core.gds && test -s $(LAYOUT)/lna_core.lef || \
+	  { tail -20 $(LAYOUT)/magic.log; echo "make gds: no GDS or LEF written"; exit 1; }
+	@grep "header row\|lna_core.tcl:" $(LAYOUT)/magic.log
+
+layout: gds
+	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (python with klayout) is not set"; exit 1; }
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/lna_core.gds docs/img/layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,8 @@
 # Writes lna_core.gds and lna_core.lef. Coordinates are in um in this file and go to Magic in
 # internal units (5 nm) through [u]; every device is a generator cell centred on its origin.
 
+if {[catch {
+
 # ---- counts (each a one-line change; the schematic holds the same counts) ----
 set N_CP      20   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
 set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
@@ -17,8 +19,10 @@ set NF_UNIT    9   ;# header unit: 2 um fingers (w 18 l 0.5 nf 9)
 set NF_REF     4   ;# Iref diode and the nbias copy: 2 um fingers each
 set N_SINK    15   ;# follower sink: w 1 l 3 units of the nbias diode
 set N_CN       4   ;# nbias filter: 10 x 10 um nfet gates
-set NSEG_RG2   4   ;# Rg2: w 0.35 segments in series (l 118 in all)
-set NSEG_RB    2   ;# Rb: w 0.35 segments in series (l 60 in all)
+set NF_MF     16   ;# follower: 6 um fingers (w 96 l 0.15)
+set NF_CD      8   ;# pbias decap: 11.5 um fingers (w 92 l 4)
+set NSEG_RG2   8   ;# Rg2: w 0.35 segments in series (l 118 in all)
+set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l 60 in all)
 set COLS_CP    5   ;# array columns
 set COLS_CDC   4
 
@@ -31,6 +35,10 @@ proc rect {layer x1 y1 x2 y2} {
 }
 # A via (or contact) with the kit's enclosures, over the box given.
 proc via {kind x1 y1 x2 y2} {
+    set min [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
+    if {$x2 - $x1 < $min - 1e-6 || $y2 - $y1 < $min - 1e-6} {
+        error "$kind at ($x1, $y1) is under $min um"
+    }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     sky130::${kind}_draw
 }
@@ -67,21 +75,22 @@ proc pin {name layer x1 y1 x2 y2 use} {
 # tied to their outer stripes (source), so each dummy is shorted. Gate pads (half width pw,
 # y from py1 to py2 off the centre) are joined into bars at top and bottom, with via1 onto met2
 # bars; alt = 1 where the generator alternates the pads (l under 0.26). Met2 straps: sources
-# at cy - st2 .. cy - st1, drains at cy + st1 .. cy + st2.
-proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring} {
+# at cy - st2 .. cy - st1, drains at cy + st1 .. cy + st2; hw is the finger's half width;
+# ringv 0 leaves the ring off the source strap.
+proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
     set sx [list]
     for {set j 0} {$j <= $nf} {incr j} { lappend sx [expr {$cx + $s0 + $p * $j}] }
     set fx0 [expr {$cx + $s0 + $p * 0.5}]
     set last [expr {$nf - 1}]
     # end stripes bridged (both sources), dummy gate pads tied to the outer stripes
     foreach {a b} [list 0 1 [expr {$nf - 1}] $nf] {
-        rect m1 [expr {[lindex $sx $a] - 0.115}] [expr {$cy - 5.0}] [expr {[lindex $sx $b] + 0.115}] [expr {$cy + 5.0}]
+        rect m1 [expr {[lindex $sx $a] - 0.115}] [expr {$cy - $hw}] [expr {[lindex $sx $b] + 0.115}] [expr {$cy + $hw}]
     }
     set xa [expr {[lindex $sx 0] - 0.115}]; set xb [expr {$fx0 + $pw - 0.21}]
     set xc [expr {$cx + $s0 + $p * ($nf - 0.5) - $pw + 0.21}]; set xd [expr {[lindex $sx $nf] + 0.115}]
     foreach side {1 -1} {
         set y1 [expr {$cy + $side * $py1}]; set y2 [expr {$cy + $side * $py2}]
-        set ya [expr {$side > 0 ? $cy + 4.9 : $y2}]; set yb [expr {$side > 0 ? $y2 : $cy - 4.9}]
+        set ya [expr {$side > 0 ? $cy + $hw - 0.1 : $y2}]; set yb [expr {$side > 0 ? $y2 : $cy - $hw + 0.1}]
         # which dummy pads lie on this side
         set d0 [expr {!$alt || $side < 0}]
         set d1 [expr {!$alt || ($last % 2 == 1 ? $side > 0 : $side < 0)}]
@@ -108,12 +117,63 @@ proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring} {
             via via1 [expr {$x - 0.13}] [expr {$cy + $st1 + 0.05}] [expr {$x + 0.13}] [expr {$cy + $st2 - 0.05}]
         }
     }
-    # sources strap reaches the ring's met1 sides (at +-ring), with a via onto each
-    foreach x [list [expr {$cx - $ring}] [expr {$cx + $ring}]] {
-        via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+    # sources strap reaches the ring's met1 sides (at +-ring), with a via onto each (ringv 1)
+    if {$ringv} {
+        foreach x [list [expr {$cx - $ring}] [expr {$cx + $ring}]] {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+        }
     }
     rect m2 [expr {$cx - $ring - 0.13}] [expr {$cy - $st2}] [expr {$cx + $ring + 0.13}] [expr {$cy - $st1}]
     rect m2 [lindex $sx 1] [expr {$cy + $st1}] [lindex $sx [expr {$nf - 1}]] [expr {$cy + $st2}]
+}
+
+# A MOS used as a capacitor (guard ring with met1 sides): n fingers at pitch p, gate pads from
+# pyi off the centre; the gate pads joined into bars (sides: 1 top, -1 bottom) with via1 onto
+# met2 bars at cy +- (pyi + 0.19); every stripe and the ring's sides on one met2 strap at cy.
+proc capfet {cx cy n p pyi sides} {
+    set hw [expr {$n * $p / 2}]
+    foreach side $sides {
+        set y1 [expr {$cy + $side * $pyi}]; set y2 [expr {$cy + $side * ($pyi + 0.44)}]
+        rect m1 [expr {$cx - $hw + 0.165}] [expr {min($y1, $y2)}] [expr {$cx + $hw - 0.165}] [expr {max($y1, $y2)}]
+        set vy [expr {$cy + $side * ($pyi + 0.19)}]
+        via via1 [expr {$cx - $hw + 0.3}] [expr {$vy - 0.13}] [expr {$cx + $hw - 0.3}] [expr {$vy + 0.13}]
+    }
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$cx - $hw + $j * $p}]
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    foreach x [list [expr {$cx - $hw - 0.57}] [expr {$cx + $hw + 0.57}]] {
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    rect m2 [expr {$cx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$cx + $hw + 0.7}] [expr {$cy + 0.6}]
+}
+
+# A chain of nseg poly segments (generator nx = nseg + 2, pitch 0.83, length l) at (x, y): the
+# segments in series and both dummies (the outer two) on the ring (met1 sides at
+# +-(n * 0.83 / 2 + 0.325)); the free end of the last segment too where tail is 1. Returns the
+# head boxes of the first segment's bottom end and of the last segment's free end.
+proc reschain {x y nseg l tail} {
+    set n [expr {$nseg + 2}]
+    set h1 [expr {$l / 2 - 0.055}]; set h2 [expr {$l / 2 + 2.05}]
+    set rr [expr {$n * 0.83 / 2 + 0.325}]
+    set xs [list]
+    for {set j 0} {$j < $n} {incr j} { lappend xs [expr {$x + ($j - ($n - 1) / 2.0) * 0.83}] }
+    set hy(1) [list [expr {$y + $h1}] [expr {$y + $h2}]]
+    set hy(-1) [list [expr {$y - $h2}] [expr {$y - $h1}]]
+    for {set i 1} {$i < $nseg} {incr i} {
+        set sy [expr {$i % 2 == 1 ? 1 : -1}]
+        rect m1 [expr {[lindex $xs $i] - 0.125}] [lindex $hy($sy) 0] [expr {[lindex $xs [expr {$i + 1}]] + 0.125}] [lindex $hy($sy) 1]
+    }
+    set sy [expr {$nseg % 2 == 0 ? -1 : 1}]
+    set xn [lindex $xs $nseg]
+    set last [list [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$xn + 0.125}] [lindex $hy($sy) 1]]
+    if {$tail} { rect m1 [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1] }
+    foreach sy {1 -1} {
+        rect m1 [expr {$x - $rr - 0.115}] [lindex $hy($sy) 0] [expr {[lindex $xs 0] + 0.125}] [lindex $hy($sy) 1]
+        rect m1 [expr {[lindex $xs end] - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1]
+    }
+    set x1 [lindex $xs 1]
+    return [list [list [expr {$x1 - 0.125}] [lindex $hy(-1) 0] [expr {$x1 + 0.125}] [lindex $hy(-1) 1]] $last]
 }
 
 # A guard ring drawn by the kit's own ring routine (well type "n" or "p"), centred at (cx, cy),
@@ -153,6 +213,16 @@ dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
 dev h_unit   $PFET [list w 2 l 0.5 nf $NF_UNIT guard 0]
 dev h_half   $PFET [list w 2 l 0.5 nf [expr {$NF_REF / 2}] guard 0]
 dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
+dev cc_dev   $MIM1 {w 22 l 22}
+set nfmf [expr {$NF_MF + 2}]
+dev mf_dev   $NFET [list w 6 l 0.15 nf $nfmf guard 1 viagl 100 viagr 100]
+set l_rb [expr {60.0 / $NSEG_RB}]
+dev rb_dev   sky130_fd_pr__res_high_po_0p35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
+dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
+dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
+dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
+dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
+dev pd_pu    $PFET {w 0.42 l 20 nf 1 guard 1}
 dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
 
 # small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
@@ -163,7 +233,7 @@ dev s_sw    $NFET {w 2 l 0.5 nf 1 guard 1}
 dev s_pu    $PFET {w 1 l 0.5 nf 1 guard 1}
 dev s_npd   $NFET {w 0.5 l 0.5 nf 1 guard 1}
 dev s_nd    $NFET {w 1 l 3 nf 1 guard 1}
-set ncd [expr {8}]
+set ncd $NF_CD
 dev cd_dev  $PFET [list w 11.5 l 4 nf $ncd guard 1 viagl 100 viagr 100]
 # their geometry (from the generator): stripe met1 inner and outer x, stripe half height, gate
 # pad half width, pad inner and outer y, ring li outer x and y, stripe li inner and outer x
@@ -175,6 +245,8 @@ array set sd {
     s_pu  {0.28 0.51 0.5 0.23 0.705 0.935 1.05 1.415 0.31 0.48}
     s_npd {0.28 0.51 0.25 0.23 0.41 0.64 1.05 1.12 0.31 0.48}
     s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
+    s_h   {0.105 0.335 0.5 0.145 0.66 0.89 0.875 1.37 0.135 0.305}
+    pd_pu {10.03 10.26 0.21 9.98 0.415 0.645 10.8 1.125 10.06 10.23}
 }
 # stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
 proc stub {cell x y side tx} {
@@ -361,34 +433,12 @@ rect m2 [expr {$m2x + 12.0}] [expr {$m2y - 5.575}] $g2x2 [expr {$m2y - 5.215}]
 # ---- Rg2: NSEG_RG2 segments in series, a dummy at each end tied to the ring (vss) ----
 set rgx 103.0; set rgy 56.0
 put rg2_dev $rgx $rgy
-set rgn [expr {$NSEG_RG2 + 2}]
-set rgh1 [expr {$l_rg2 / 2 - 0.055}]; set rgh2 [expr {$l_rg2 / 2 + 2.05}]
-set rgring [expr {$rgn * 0.83 / 2 + 0.325}]
-proc rgx_of {j} { global rgx rgn; return [expr {$rgx + ($j - ($rgn - 1) / 2.0) * 0.83}] }
-proc head {x y sy} {
-    global rgh1 rgh2
-    return [list [expr {$x - 0.125}] [expr {$y + $sy * ($sy > 0 ? $rgh1 : $rgh2)}] [expr {$x + 0.125}] [expr {$y + $sy * ($sy > 0 ? $rgh2 : $rgh1)}]]
-}
-for {set i 1} {$i < $NSEG_RG2} {incr i} {
-    set sy [expr {$i % 2 == 1 ? 1 : -1}]
-    lassign [head [rgx_of $i] $rgy $sy] x1 y1 - y2
-    lassign [head [rgx_of [expr {$i + 1}]] $rgy $sy] - - x2 -
-    rect m1 $x1 $y1 $x2 $y2
-}
-# free end of the last segment to the right dummy; dummies to the ring
-set sy [expr {$NSEG_RG2 % 2 == 0 ? -1 : 1}]
-lassign [head [rgx_of $NSEG_RG2] $rgy $sy] x1 y1 - y2
-rect m1 $x1 $y1 [expr {$rgx + $rgring + 0.115}] $y2
-foreach sy {1 -1} {
-    lassign [head [rgx_of 0] $rgy $sy] - y1 x2 y2
-    rect m1 [expr {$rgx - $rgring - 0.115}] $y1 $x2 $y2
-    lassign [head [rgx_of [expr {$rgn - 1}]] $rgy $sy] x1 y1 - y2
-    rect m1 $x1 $y1 [expr {$rgx + $rgring + 0.115}] $y2
-}
-set x [rgx_of 1]
-via via1 [expr {$x - 0.13}] [expr {$rgy - $rgh2 + 0.2}] [expr {$x + 0.13}] [expr {$rgy - $rgh1 - 0.2}]
-rect m2 $g2x1 [expr {$rgy - $rgh2 + 0.15}] [expr {$x + 0.13}] [expr {$rgy - $rgh1 - 0.15}]
-rect m2 $g2x1 [expr {$rgy - $rgh2 + 0.15}] $g2x2 63.2
+lassign [lindex [reschain $rgx $rgy $NSEG_RG2 $l_rg2 1] 0] x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 $g2x1 [expr {$y1 + 0.15}] [expr {$x2 + 0.005}] [expr {$y2 - 0.15}]
+set rgring [expr {($NSEG_RG2 + 2) * 0.83 / 2 + 0.325}]
+set rgy1 $y1
+rect m2 $g2x1 [expr {$rgy1 + 0.15}] $g2x2 63.2
 
 # ---- vcore: M2's source strap and ring, down to the decap gates ----
 set vcx1 [expr {$m2x - $m2r - 2.6}]; set vcx2 [expr {$vcx1 + 0.8}]
@@ -399,22 +449,12 @@ rect m2 $vcx1 5.9 $vcx2 [expr {$m2y - 1.9}]
 set dcx 100.0
 foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
     put $cell $dcx $cy
+    capfet $dcx $cy $n 10.29 5.16 {1 -1}
     set hw [expr {$n * 10.29 / 2}]
     foreach side {1 -1} {
-        set y1 [expr {$cy + $side * 5.16}]; set y2 [expr {$cy + $side * 5.6}]
-        rect m1 [expr {$dcx - $hw + 0.165}] [expr {min($y1, $y2)}] [expr {$dcx + $hw - 0.165}] [expr {max($y1, $y2)}]
         set vy [expr {$cy + $side * 5.35}]
-        via via1 [expr {$dcx - $hw + 0.3}] [expr {$vy - 0.13}] [expr {$dcx + $hw - 0.3}] [expr {$vy + 0.13}]
         rect m2 $vcx1 [expr {$vy - 0.18}] [expr {$dcx - $hw + 0.35}] [expr {$vy + 0.18}]
     }
-    for {set j 0} {$j <= $n} {incr j} {
-        set x [expr {$dcx - $hw + $j * 10.29}]
-        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
-    }
-    foreach x [list [expr {$dcx - $hw - 0.57}] [expr {$dcx + $hw + 0.57}]] {
-        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
-    }
-    rect m2 [expr {$dcx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$dcx + $hw + 0.7}] [expr {$cy + 0.6}]
 }
 
 # ---- vss: a met3 trunk at x 34 (from the Cp sheet down to the rail) and a met3 drop at x 110
@@ -724,17 +764,9 @@ pin nbias m2 [expr {$R1 - 0.18}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {
 set cdx 20.0; set cdy -9.0
 put cd_dev $cdx $cdy
 set hw [expr {$ncd * 4.29 / 2}]
-rect m1 [expr {$cdx - $hw + 0.165}] [expr {$cdy + 5.955}] [expr {$cdx + $hw - 0.165}] [expr {$cdy + 6.4}]
-via via1 [expr {$cdx - $hw + 0.3}] [expr {$cdy + 6.015}] [expr {$cdx + $hw - 0.3}] [expr {$cdy + 6.275}]
+capfet $cdx $cdy $ncd 4.29 5.955 {1}
 rect m2 [expr {$cdx - $hw + 0.3}] [expr {$cdy + 5.965}] [expr {[col_x pbias] + 0.2}] [expr {$cdy + 6.325}]
 v2 [col_x pbias] [expr {$cdy + 6.145}]
-for {set j 0} {$j <= $ncd} {incr j} {
-    set x [expr {$cdx - $hw + $j * 4.29}]
-    via via1 [expr {$x - 0.13}] [expr {$cdy - 0.55}] [expr {$x + 0.13}] [expr {$cdy + 0.55}]
-}
-foreach x [list [expr {$cdx - $hw - 0.57}] [expr {$cdx + $hw + 0.57}]] {
-    via via1 [expr {$x - 0.13}] [expr {$cdy - 0.55}] [expr {$x + 0.13}] [expr {$cdy + 0.55}]
-}
 rect m2 $xl_vdd [expr {$cdy - 0.6}] [expr {$cdx + $hw + 0.7}] [expr {$cdy + 0.6}]
 via via2 [expr {$xl_vdd + 0.1}] [expr {$cdy - 0.5}] [expr {$xl_vdd + 1.4}] [expr {$cdy + 0.5}]
 
@@ -748,4 +780,297 @@ pin vdd m3 [expr {$xr - 1.0}] [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}] po
 pin vss m3 [expr {$xr - 1.0}] [expr {$r_vss - 0.3}] $xr [expr {$r_vss + 0.3}] ground
 pin vcore m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ay - 1.0}] signal
 save lna_dac
+
+# =====================================================================================
+# lna_buf (ports in out vdd vss nbias pd pdb)
+# =====================================================================================
+load lna_buf
+set yin 60.5
+
+# ---- Cc: 22 x 22 um m3_1, top plate (met4) on in, bottom plate (met3) on fg ----
+# cell: capm -11.73..10.27, top met4 -11.535..10.075 (+-10.805), met3 +-11.93 x +-11.2
+set ccx 14.0; set ccy 62.0
+put cc_dev $ccx $ccy
+rect m3 -4.0 [expr {$yin - 0.6}] -0.5 [expr {$yin + 0.6}]
+via via3 -2.0 [expr {$yin - 0.5}] -0.7 [expr {$yin + 0.5}]
+rect m4 -2.1 [expr {$yin - 0.6}] [expr {$ccx - 11.0}] [expr {$yin + 0.6}]
+# fg: a met3 tab under the plate, down to met2
+rect m3 4.0 45.6 8.0 [expr {$ccy - 11.0}]
+via via2 4.1 45.7 7.9 46.6
+rect m2 4.0 45.6 8.0 46.7
+
+# ---- MF: follower nfet 16 x 6 um / 0.15 um with a dummy at each end; drain vdd (the outer
+# stripes and the dummies), source out, ring vss ----
+set mfx 12.0; set mfy 38.0
+put mf_dev $mfx $mfy
+set mfr [expr {$nfmf * 0.48 / 2 + 0.57}]
+fingers $mfx $mfy $nfmf 0.48 [expr {-$nfmf * 0.48 / 2}] 0.145 3.16 3.39 1 0.5 1.5 $mfr 3.0 0
+# gate (fg): the tab down to the top bar, a riser at the left to the bottom bar
+set fgx1 [expr {$mfx - $mfr - 1.0}]
+rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$fgx1 + 0.6}] 46.7
+rect m2 $fgx1 45.6 8.0 46.7
+rect m2 $fgx1 [expr {$mfy + 3.17}] [expr {$mfx + 3.0}] [expr {$mfy + 3.53}]
+rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$mfx + 3.0}] [expr {$mfy - 3.17}]
+
+# ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdb, dummies on the ring (vss) ----
+set rbx 31.0; set rby 56.0
+put rb_dev $rbx $rby
+lassign [reschain $rbx $rby $NSEG_RB $l_rb 0] rb_first rb_last
+lassign $rb_first x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 8.0 45.6 [expr {$x2 + 0.005}] 46.7
+rect m2 [expr {$x1 - 0.005}] 45.6 [expr {$x2 + 0.005}] [expr {$y2 - 0.15}]
+lassign $rb_last x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 [expr {$x1 - 0.005}] [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}]
+pin pdb m2 58.5 [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}] signal
+set ypdb [expr {$y1 + 0.4}]
+
+# ---- sink: N_SINK units (nfet w 1 l 3) stacked on one ladder of shared rings (vss), gates
+# in one met1 chain from nbias, drains to the out line at the right ----
+set skx 45.0; set sky0 4.0; set skp 2.57
+set skR [expr {$skx + 2.75}]
+for {set k 0} {$k < $N_SINK} {incr k} {
+    set y [expr {$sky0 + $k * $skp}]
+    put s_nd $skx $y
+    rtie s_nd $skx $y -1
+    stub s_nd $skx $y 1 $skR
+    if {$k > 0} { padjoin s_nd [expr {$y - $skp}] s_nd $y $skx }
+}
+set sktop [expr {$sky0 + ($N_SINK - 1) * $skp}]
+rect m1 {*}[padbox s_nd $skx $sktop 1]
+vline $skR $sky0 [expr {$sktop + 6.0}]
+# nbias into the chain at the bottom unit's bottom pad
+lassign [padbox s_nd $skx $sky0 -1] x1 y1 x2 y2
+rect m1 [expr {$skx - 0.3}] [expr {$sky0 - 2.4}] [expr {$skx + 0.3}] $y2
+via via1 [expr {$skx - 0.13}] [expr {$sky0 - 2.4}] [expr {$skx + 0.13}] [expr {$sky0 - 2.14}]
+# the ladder to vss at its left
+rtap s_nd $skx $sky0 -1 [expr {$sky0 - 0.7}] [expr {$skx - 3.2}]
+
+# ---- XCN: nbias filter, N_CN nfet gates of 10 x 10 um, the rest vss ----
+set cnx 20.0; set cny 8.0
+put cn_dev $cnx $cny
+capfet $cnx $cny $N_CN 10.29 5.16 {1}
+set hw [expr {$N_CN * 10.29 / 2}]
+# gate bar (nbias) to the chain's input
+rect m2 [expr {$cnx - $hw + 0.3}] [expr {$cny + 5.17}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
+rect m2 [expr {$skx - 0.18}] [expr {$sky0 - 2.45}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
+
+# ---- MH: the hold nfet (w 1, l 0.15), gate pd, out to vss ----
+set mhx 52.0; set mhy 20.0
+put s_h $mhx $mhy
+stub s_h $mhx $mhy -1 $skR
+rtie s_h $mhx $mhy 1
+lassign [padbox s_h $mhx $mhy -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$mhy - 2.4}] $x2 $y2
+via via1 [expr {$mhx - 0.13}] [expr {$mhy - 2.4}] [expr {$mhx + 0.13}] [expr {$mhy - 2.14}]
+rect m1 {*}[padbox s_h $mhx $mhy 1 0.07]
+rect m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] [expr {$mhy - 2.09}]
+pin pd m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] -5.0 signal
+
+# ---- out (the follower's source) to the sink's out line ----
+rect m2 [expr {$mfx + 3.0}] [expr {$mfy + 0.5}] [expr {$skR + 0.18}] [expr {$mfy + 1.5}]
+
+# ---- vss: a met3 trunk at the left and a rail at the bottom; vdd: a rail above it ----
+rect m3 -6.0 -4.0 -4.5 45.0
+rect m3 -6.0 -4.0 56.0 -2.5
+rect m2 -6.0 [expr {$cny - 0.6}] [expr {$cnx - $hw}] [expr {$cny + 0.6}]
+via via2 -5.9 [expr {$cny - 0.5}] -4.6 [expr {$cny + 0.5}]
+set x [expr {$mfx - $mfr}]
+rect m1 -6.0 [expr {$mfy - 3.0}] [expr {$x + 0.115}] [expr {$mfy - 2.0}]
+via via1 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
+via via2 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
+set x [expr {$rbx - (($NSEG_RB + 2) * 0.83 / 2 + 0.325)}]
+rect m1 -6.0 49.5 [expr {$x + 0.115}] 50.5
+rect m3 -6.0 44.0 -4.5 51.0
+via via1 -5.9 49.6 -4.6 50.4
+via via2 -5.9 49.6 -4.6 50.4
+rect m2 -6.0 [expr {$sky0 - 0.88}] [expr {$skx - 3.0}] [expr {$sky0 - 0.52}]
+via via2 -5.9 [expr {$sky0 - 0.84}] -4.6 [expr {$sky0 - 0.56}]
+stub s_h $mhx $mhy 1 [expr {$mhx + 2.0}]
+vline [expr {$mhx + 2.0}] -3.25 $mhy
+v2 [expr {$mhx + 2.0}] -3.25
+pin vss m3 54.5 -4.0 56.0 -2.5 ground
+# vdd: the follower's drain strap to a met3 line down to the rail
+rect m2 [expr {$mfx + $mfr}] [expr {$mfy - 1.5}] 21.0 [expr {$mfy - 0.5}]
+via via2 19.6 [expr {$mfy - 1.4}] 20.9 [expr {$mfy - 0.6}]
+rect m3 19.5 -1.5 21.0 [expr {$mfy - 0.5}]
+rect m3 15.0 -1.5 56.0 -0.5
+pin vdd m3 54.5 -1.5 56.0 -0.5 power
+
+# ---- ports ----
+pin in m3 -4.0 [expr {$yin - 0.6}] -3.0 [expr {$yin + 0.6}] signal
+via via2 [expr {$skR - 0.14}] [expr {$sktop + 3.5}] [expr {$skR + 0.14}] [expr {$sktop + 4.5}]
+rect m3 [expr {$skR - 0.2}] [expr {$sktop + 3.45}] 62.0 [expr {$sktop + 4.55}]
+pin out m3 61.0 [expr {$sktop + 3.45}] 62.0 [expr {$sktop + 4.55}] signal
+rect m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] [expr {$sky0 - 2.09}]
+pin nbias m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] -5.0 signal
+save lna_buf
+
+# =====================================================================================
+# lna_pd (ports pdin pd pdb vdd vss)
+# =====================================================================================
+load lna_pd
+set r_lo -2.7; set r_hi 7.8
+rect m3 0.0 [expr {$r_lo - 0.3}] 40.0 [expr {$r_lo + 0.3}]
+rect m3 0.0 [expr {$r_hi - 0.3}] 40.0 [expr {$r_hi + 0.3}]
+
+# ---- pull-up: two pfets (0.42 / 20 um) in series, gates on vss, their rings shared ----
+set pux 12.0; set puy 2.0; set puy2 [expr {$puy + 2.08}]
+put pd_pu $pux $puy; put pd_pu $pux $puy2
+padjoin pd_pu $puy pd_pu $puy2 $pux
+rtie pd_pu $pux $puy -1
+stub pd_pu $pux $puy -1 0.5
+stub pd_pu $pux $puy2 -1 1.2
+stub pd_pu $pux $puy 1 [expr {$pux + 10.65}]
+stub pd_pu $pux $puy2 1 [expr {$pux + 10.65}]
+rect m1 [expr {$pux + 10.52}] $puy [expr {$pux + 10.78}] $puy2
+vline 0.5 $puy $r_hi; v2 0.5 $r_hi
+# gates to vss
+via via1 3.0 [expr {$puy + 0.8}] 4.0 [expr {$puy + 1.3}]
+vline 3.5 $r_lo [expr {$puy + 1.05}]; v2 3.5 $r_lo
+# pdin: down to the port, across in met3 to the first inverter
+vline 1.2 -4.5 $puy2
+pin pdin m2 1.02 -4.5 1.38 -4.0 signal
+v2 1.2 -1.2
+rect m3 1.0 -1.5 26.95 -0.9
+
+# ---- two inverters: pdin -> pdb -> pd. nfet w 2 (2 fingers), pfet w 12 (6 fingers of 2 um),
+# gate pads (alternating) joined by a met1 riser at the left; outputs on a met2 riser at the
+# right; supplies out through via2 to the rails ----
+proc inverter {xc y0 in_x in_y out_name} {
+    global r_lo r_hi
+    set y1 [expr {$y0 + 4.2}]
+    put pd_n $xc $y0; put pd_p $xc $y1
+    set xg [expr {$xc - 2.3}]
+    # nfet pads: finger 1 top, finger 0 bottom; pfet pads: 1 3 5 top, 0 2 4 bottom
+    rect m1 [expr {$xc + 0.095}] [expr {$y0 + 1.16}] [expr {$xc + 0.385}] [expr {$y1 - 1.205}]
+    rect m1 [expr {$xc - 1.495}] [expr {$y1 - 1.6}] [expr {$xc + 0.955}] [expr {$y1 - 1.205}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y1 + 1.205}] [expr {$xc + 1.495}] [expr {$y1 + 1.6}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y0 - 1.39}] [expr {$xc - 0.095}] [expr {$y0 - 1.16}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y0 - 1.39}] [expr {$xg + 0.15}] [expr {$y1 + 1.6}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y1 - 1.6}] [expr {$xc - 1.495}] [expr {$y1 - 1.205}]
+    via via1 [expr {$xg - 0.13}] [expr {$in_y - 0.13}] [expr {$xg + 0.13}] [expr {$in_y + 0.13}]
+    rect m2 [expr {min($in_x, $xg) - 0.18}] [expr {$in_y - 0.18}] [expr {max($in_x, $xg) + 0.18}] [expr {$in_y + 0.18}]
+    # nfet: sources (outer stripes) vss and its ring; drain (middle) out
+    foreach x [list [expr {$xc - 0.48}] [expr {$xc + 0.48}]] {
+        via via1 [expr {$x - 0.13}] [expr {$y0 - 0.75}] [expr {$x + 0.13}] [expr {$y0 - 0.35}]
+    }
+    rect li [expr {$xc - 1.135}] [expr {$y0 - 0.085}] [expr {$xc - 0.48}] [expr {$y0 + 0.085}]
+    via via1 [expr {$xc - 0.13}] [expr {$y0 + 0.35}] [expr {$xc + 0.13}] [expr {$y0 + 0.75}]
+    rect m2 [expr {$xc - 0.61}] [expr {$y0 - 0.8}] [expr {$xc + 0.61}] [expr {$y0 - 0.3}]
+    via via2 [expr {$xc - 0.5}] [expr {$y0 - 0.76}] [expr {$xc + 0.5}] [expr {$y0 - 0.34}]
+    rect m3 [expr {$xc - 0.6}] [expr {$r_lo}] [expr {$xc + 0.6}] [expr {$y0 - 0.3}]
+    # pfet: sources (even stripes) vdd and its ring; drains (odd) out
+    for {set j 0} {$j <= 6} {incr j} {
+        set x [expr {$xc - 1.62 + 0.54 * $j}]
+        if {$j % 2 == 0} {
+            via via1 [expr {$x - 0.13}] [expr {$y1 + 0.35}] [expr {$x + 0.13}] [expr {$y1 + 0.75}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$y1 - 0.75}] [expr {$x + 0.13}] [expr {$y1 - 0.35}]
+        }
+    }
+    rect li [expr {$xc - 2.275}] [expr {$y1 - 0.085}] [expr {$xc - 1.62}] [expr {$y1 + 0.085}]
+    rect m2 [expr {$xc - 1.75}] [expr {$y1 + 0.3}] [expr {$xc + 1.75}] [expr {$y1 + 0.8}]
+    via via2 [expr {$xc - 0.5}] [expr {$y1 + 0.34}] [expr {$xc + 0.5}] [expr {$y1 + 0.76}]
+    rect m3 [expr {$xc - 0.6}] [expr {$y1 + 0.3}] [expr {$xc + 0.6}] [expr {$r_hi}]
+    # out: the nfet's drain (its strap) and the pfet's drains (theirs) on a riser at the right
+    set xo [expr {$xc + 2.5}]
+    rect m2 [expr {$xc - 0.18}] [expr {$y0 + 0.3}] [expr {$xo + 0.18}] [expr {$y0 + 0.8}]
+    rect m2 [expr {$xc - 1.21}] [expr {$y1 - 0.8}] [expr {$xo + 0.18}] [expr {$y1 - 0.3}]
+    rect m2 [expr {$xo - 0.18}] [expr {$r_lo - 1.8}] [expr {$xo + 0.18}] [expr {$r_hi + 1.5}]
+    pin $out_name m2 [expr {$xo - 0.18}] [expr {$r_hi + 1.0}] [expr {$xo + 0.18}] [expr {$r_hi + 1.5}] signal
+    return $xo
+}
+set xo [inverter 29.0 0.0 26.7 -1.2 pdb]
+via via2 26.56 -1.34 26.84 -1.06
+inverter 36.0 0.0 $xo 1.8 pd
+pin vss m3 0.0 [expr {$r_lo - 0.3}] 1.0 [expr {$r_lo + 0.3}] ground
+pin vdd m3 0.0 [expr {$r_hi - 0.3}] 1.0 [expr {$r_hi + 0.3}] power
+save lna_pd
+
+# =====================================================================================
+# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd): the four blocks and their wires
+# =====================================================================================
+load lna_core
+put lna_amp 0.0 70.0
+put lna_dac 8.0 24.0
+put lna_pd 165.0 30.0
+put lna_buf 160.0 68.0
+# out (amp) to in (buffer)
+rect m3 151.0 127.9 156.5 129.1
+# vss: a met3 trunk at x 111 from the DAC's rail up to the amp's; the pd and buffer rails to it
+rect m3 109.0 5.7 113.0 6.3
+rect m3 111.0 5.7 113.0 73.5
+rect m3 111.0 27.0 165.5 27.6
+rect m3 113.0 64.0 154.5 65.5
+# vdd: a met4 trunk at x 114.5 up to the amp's met4 rail; the DAC, pd and buffer rails onto it
+rect m3 109.0 6.7 110.5 7.3
+via via3 109.5 6.7 110.4 7.3
+rect m4 109.4 6.7 116.5 7.3
+rect m4 114.5 6.7 116.5 73.5
+via via3 165.5 37.5 166.5 38.1
+rect m4 114.5 37.5 166.6 38.1
+via via3 175.5 66.6 176.5 67.4
+rect m4 114.5 66.5 176.6 67.5
+# vcore: the DAC's trunk up, across under the amp, up the amp's met2 riser
+rect m3 5.0 61.0 6.5 68.5
+rect m3 5.0 67.0 64.3 68.5
+via via2 63.5 67.2 64.1 68.3
+rect m2 63.4 67.0 64.2 76.0
+# nbias: DAC to the buffer's sink and filter
+rect m2 108.6 26.02 120.1 26.38
+rect m2 119.6 26.02 120.0 30.3
+via via2 119.66 29.9 119.94 30.18
+rect m3 119.5 29.8 120.1 61.6
+rect m3 119.5 61.0 205.3 61.6
+via via2 204.86 61.16 205.14 61.44
+rect m2 204.82 61.1 205.18 62.6
+# pdb: the pd block to the DAC (met3 under the DAC) and up a met4 riser to the buffer's Rb
+rect m2 196.32 2.3 196.68 25.6
+via via2 196.36 2.46 196.64 2.74
+rect m3 99.2 2.3 196.7 2.9
+via via2 99.26 2.46 99.54 2.74
+rect m2 99.22 2.3 99.58 4.6
+rect m2 196.32 39.2 196.68 41.1
+via via2 196.36 40.66 196.64 40.94
+rect m3 196.3 40.5 219.6 41.1
+via via3 218.5 40.55 219.5 41.05
+rect m4 218.4 40.5 219.6 115.1
+rect m2 218.0 114.6 219.6 115.1
+via via2 218.5 114.71 219.5 114.99
+via via3 218.5 114.6 219.5 115.1
+# pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
+rect m2 203.32 1.2 203.68 25.6
+via via2 203.36 1.36 203.64 1.64
+rect m3 105.8 1.2 203.7 1.8
+via via2 105.86 1.36 106.14 1.64
+rect m2 105.82 1.2 106.18 4.6
+rect m2 203.32 39.2 203.68 50.3
+rect m2 203.32 49.7 212.18 50.3
+rect m2 211.82 49.7 212.18 62.6
+# ports
+for {set b 0} {$b < 4} {incr b} {
+    set x [expr {73.0 + 6.6 * $b}]
+    rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 4.6
+    pin t$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+}
+rect m2 96.47 0.0 96.83 4.6
+pin ibias m2 96.47 0.0 96.83 0.5 signal
+rect m2 166.02 0.0 166.38 25.6
+pin pd m2 166.02 0.0 166.38 0.5 signal
+pin rfin m4 1.0 276.3 3.0 278.0 signal
+rect m3 219.0 111.43 222.0 112.53
+pin rfout m3 221.0 111.43 222.0 112.53 signal
+pin vss m3 0.0 70.5 2.0 73.5 ground
+pin vdd m4 0.0 70.5 2.0 73.5 power
+save lna_core
+gds write lna_core.gds
+lef write lna_core.lef
+
+} err]} {
+    puts stderr "lna_core.tcl: $err"
+    exit 1
+}
+puts "lna_core.tcl: wrote lna_core.gds and lna_core.lef"
 quit -noprompt
