@@ -23,8 +23,14 @@ set NF_MF     16   ;# follower: 6 um fingers (w 96 l 0.15)
 set NF_CD      8   ;# pbias decap: 11.5 um fingers (w 92 l 4)
 set NSEG_RG2   8   ;# Rg2: w 0.35 segments in series (l 118 in all)
 set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l 60 in all)
-set COLS_CP    5   ;# array columns
+set ROWS_CP    4   ;# array shapes: Cp rows, Cdc columns, header rows (odd)
 set COLS_CDC   4
+set ROWS_H     5
+
+# counts that the floorplan does not stretch for
+if {$N_CLAMP > 4} { error "N_CLAMP $N_CLAMP: the clamp rows under M1 hold 4 units" }
+if {$N_CN > 4} { error "N_CN $N_CN: the nbias filter row beside the sink holds 4 gates" }
+if {$N_CP < 9} { error "N_CP $N_CP: the Cp sheet must reach the vss trunk right of RF (9 units or more)" }
 
 # ---- helpers ----
 snap internal
@@ -291,23 +297,37 @@ proc padjoin {c1 y1 c2 y2 x} {
 # =====================================================================================
 load lna_amp
 
+# ---- plan: where the blocks of the amp lie (x); the amp's width ----
+set cg_x0 [expr {5.0 + (($N_CP + $ROWS_CP - 1) / $ROWS_CP - 1) * 9.4 + 4.43 + 5.04 + 15.93}]
+set cg_px 34.0
+set cg_right [expr {$cg_x0 + ($N_CG2 - 1) * $cg_px}]
+set m1x 13.0; set m1y 56.0
+set m2x [expr {$cg_x0 + 12.0}]; set m2y 56.0
+set rgx [expr {$m2x + 23.0}]; set rgy 56.0
+set nd_hw [expr {(($N_DECAP + 1) / 2) * 10.29 / 2}]
+set dcx [expr {$m2x - (($NF_M + 2) * 0.79 / 2 + 0.57) - 1.8 + 4.0 + $nd_hw + 0.85}]
+set vsb [expr {$rgx + 7.0}]
+set cd_ncol0 [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
+set amp_w [expr {max(20.0 + ($cd_ncol0 - 1) * 38.0 + 18.0, $cg_right + 16.07, $dcx + $nd_hw + 2.0, $vsb + 3.0)}]
+
 # ---- Cp: N_CP units of 7 x 7 um, top plates (met4) on g1, bottom plates (met3) on vss ----
 # Unit cell: capm -4.23..2.77, top met4 -4.035..2.575 (+-3.305), bottom-plate strip met4
 # 3.93..4.41 (+-3.64), met3 +-4.43 x +-3.7.
+# The array grows by columns (ROWS_CP rows); Cg2, M2, Rg2 and the decap follow its right edge.
 set cp_x0 5.0; set cp_y0 78.0; set cp_px 9.4; set cp_py 8.2
-set cp_rows [expr {($N_CP + $COLS_CP - 1) / $COLS_CP}]
+set cp_rows [expr {$N_CP < $ROWS_CP ? $N_CP : $ROWS_CP}]
+set cp_ncol [expr {($N_CP + $ROWS_CP - 1) / $ROWS_CP}]
 for {set k 0} {$k < $N_CP} {incr k} {
-    set c [expr {$k % $COLS_CP}]; set r [expr {$k / $COLS_CP}]
+    set c [expr {$k / $ROWS_CP}]; set r [expr {$k % $ROWS_CP}]
     put cp_unit [expr {$cp_x0 + $c * $cp_px}] [expr {$cp_y0 + $r * $cp_py}]
 }
 set cp_top [expr {$cp_y0 + ($cp_rows - 1) * $cp_py}]
-set cp_ncol [expr {$N_CP < $COLS_CP ? $N_CP : $COLS_CP}]
 set cp_right [expr {$cp_x0 + ($cp_ncol - 1) * $cp_px}]
 # one met3 sheet of bottom plates (vss)
 rect m3 [expr {$cp_x0 - 4.43}] [expr {$cp_y0 - 3.7}] [expr {$cp_right + 4.43}] [expr {$cp_top + 3.7}]
 for {set c 0} {$c < $cp_ncol} {incr c} {
     set x [expr {$cp_x0 + $c * $cp_px}]
-    set n [expr {($N_CP - $c + $COLS_CP - 1) / $COLS_CP}]
+    set n [expr {min($ROWS_CP, $N_CP - $c * $ROWS_CP)}]
     set ytop [expr {$cp_y0 + ($n - 1) * $cp_py}]
     # top plates: a met4 spine from below the array up to the g1 bus
     rect m4 [expr {$x - 4.035}] [expr {$cp_y0 - 8.0}] [expr {$x + 2.575}] 107.5
@@ -318,17 +338,16 @@ for {set c 0} {$c < $cp_ncol} {incr c} {
 # ---- Cg2: N_CG2 units of 30 x 30 um in a row, top plates (met4) on g1, bottoms (met3) on g2 ----
 # Unit cell: capm -15.73..14.27, top met4 -15.535..14.075 (+-14.805), strip met4 15.43..15.91,
 # met3 +-15.93 x +-15.2.
-set cg_x0 68.0; set cg_y0 90.0; set cg_px 34.0
+set cg_y0 90.0
 for {set k 0} {$k < $N_CG2} {incr k} {
     set x [expr {$cg_x0 + $k * $cg_px}]
     put c30_m31 $x $cg_y0
     rect m4 [expr {$x - 15.535}] [expr {$cg_y0 + 14.0}] [expr {$x + 14.075}] 107.5
 }
-set cg_right [expr {$cg_x0 + ($N_CG2 - 1) * $cg_px}]
 rect m3 [expr {$cg_x0 - 15.93}] [expr {$cg_y0 - 15.2}] [expr {$cg_right + 15.93}] [expr {$cg_y0 + 15.2}]
 
 # ---- g1 bus (met4) under the Cdc array ----
-rect m4 0.5 107.0 152.0 109.0
+rect m4 0.5 107.0 $amp_w 109.0
 
 # ---- Cdc: N_CDC stacked pairs, m3_1 (met3 g1 under met4 rfin) and, above it, an m3_2
 # (met4 rfin under met5 g1) mirrored and set 2.275 um west, so that its capm2 lies 0.2 um off
@@ -366,21 +385,20 @@ for {set c 0} {$c < $cd_ncol} {incr c} {
 rect m4 [expr {$cd_x0 - 19.02}] [expr {$cd_top + 15.45}] [expr {$cd_right + 14.47}] [expr {$cd_top + 17.45}]
 
 # ---- M1 (nfet 32 x 10 um / 0.2 um) with a dummy finger at each end; its ring is vss ----
-set m1x 13.0; set m1y 56.0
 put m1_dev $m1x $m1y
 set m1r [expr {$nfm * 0.49 / 2 + 0.57}]
 fingers $m1x $m1y $nfm 0.49 [expr {-$nfm * 0.49 / 2}] 0.145 5.16 5.39 1 1.9 3.1 $m1r
 # ---- M2 (pfet 32 x 10 um / 0.5 um), dummies; its n-well and ring are vcore ----
-set m2x 80.0; set m2y 56.0
 put m2_dev $m2x $m2y
 set m2r [expr {$nfm * 0.79 / 2 + 0.57}]
 fingers $m2x $m2y $nfm 0.79 [expr {-$nfm * 0.79 / 2}] 0.23 5.205 5.435 0 1.9 3.1 $m2r
 
 # ---- g1: from the Cp spines of columns 0 and 1 (met4) down to a met3/met2 plate, to M1's
 # gates (a met2 riser at M1's left), RF's top head and the clamps ----
-rect m4 [expr {$cp_x0 - 4.035}] 66.0 [expr {$cp_x0 + $cp_px + 2.575}] [expr {$cp_y0 - 8.0}]
-via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$cp_x0 + $cp_px + 2.3}] 68.3
-via via2 [expr {$cp_x0 - 3.7}] 66.3 [expr {$cp_x0 + $cp_px + 2.2}] 68.2
+set x2 [expr {$cp_x0 + ($cp_ncol > 1 ? $cp_px : 0.0) + 2.575}]
+rect m4 [expr {$cp_x0 - 4.035}] 66.0 $x2 [expr {$cp_y0 - 8.0}]
+via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$x2 - 0.275}] 68.3
+via via2 [expr {$cp_x0 - 3.7}] 66.3 [expr {$x2 - 0.375}] 68.2
 set g1x1 [expr {$m1x - 10.2}]; set g1x2 [expr {$m1x - 9.6}]
 rect m2 $g1x1 40.5 $g1x2 68.25
 rect m2 $g1x1 65.5 29.6 68.25
@@ -431,7 +449,6 @@ rect m2 [expr {$m2x + 12.0}] [expr {$m2y + 5.215}] $g2x2 [expr {$m2y + 5.575}]
 rect m2 [expr {$m2x + 12.0}] [expr {$m2y - 5.575}] $g2x2 [expr {$m2y - 5.215}]
 
 # ---- Rg2: NSEG_RG2 segments in series, a dummy at each end tied to the ring (vss) ----
-set rgx 103.0; set rgy 56.0
 put rg2_dev $rgx $rgy
 lassign [lindex [reschain $rgx $rgy $NSEG_RG2 $l_rg2 1] 0] x1 y1 x2 y2
 via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
@@ -446,7 +463,6 @@ rect m2 $vcx1 [expr {$m2y - 3.1}] [expr {$m2x - $m2r}] [expr {$m2y - 1.9}]
 rect m2 $vcx1 5.9 $vcx2 [expr {$m2y - 1.9}]
 
 # ---- decap: N_DECAP nfet gates (10 x 10 um) on vcore in two rows, the rest on vss ----
-set dcx 100.0
 foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
     put $cell $dcx $cy
     capfet $dcx $cy $n 10.29 5.16 {1 -1}
@@ -459,11 +475,11 @@ foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
 
 # ---- vss: a met3 trunk at x 34 (from the Cp sheet down to the rail) and a met3 drop at x 110
 # (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
-set vsa 34.0; set vsb 110.0
+set vsa [expr {min(34.0, $cp_right + 4.43 - 1.6)}]
 rect m3 $vsa 0.5 [expr {$vsa + 1.5}] [expr {$cp_y0 - 3.7}]
-rect m3 0.0 0.5 152.0 3.5
+rect m3 0.0 0.5 $amp_w 3.5
 # RF's ring (right side) and M1's ring, with the clamp rings, onto the trunk
-rect m1 [expr {$rfx + 3.045}] 49.0 [expr {$vsa + 1.4}] 50.0
+rect m1 [expr {min($rfx + 3.045, $vsa + 0.1)}] 49.0 [expr {max($rfx + 3.275, $vsa + 1.4)}] 50.0
 via via1 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
 via via2 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
 rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$m1x + $m1r + 0.115}] [expr {$m1y - 5.0}]
@@ -488,15 +504,15 @@ rect m2 4.0 6.0 5.6 [expr {$dpy - 1.7}]
 via via2 4.1 6.1 5.5 7.5
 via via3 4.1 6.1 5.5 7.5
 rect m4 4.0 0.5 5.6 7.6
-rect m4 0.0 0.5 152.0 3.5
+rect m4 0.0 0.5 $amp_w 3.5
 
 # ---- out leaves east on met3 ----
-via via2 86.0 [expr {$m1y + 2.0}] 87.8 [expr {$m1y + 3.0}]
-rect m3 86.0 [expr {$m1y + 1.9}] 152.0 [expr {$m1y + 3.1}]
+via via2 [expr {$m2x + 6.0}] [expr {$m1y + 2.0}] [expr {$m2x + 7.8}] [expr {$m1y + 3.0}]
+rect m3 [expr {$m2x + 6.0}] [expr {$m1y + 1.9}] $amp_w [expr {$m1y + 3.1}]
 
 # ---- block ports ----
 pin rfin  m4 1.0 [expr {$cd_top + 15.6}] 3.0 [expr {$cd_top + 17.3}] signal
-pin out   m3 150.0 [expr {$m1y + 1.95}] 152.0 [expr {$m1y + 3.05}] signal
+pin out   m3 [expr {$amp_w - 2.0}] [expr {$m1y + 1.95}] $amp_w [expr {$m1y + 3.05}] signal
 pin vcore m2 $vcx1 40.0 $vcx2 42.0 signal
 pin vss   m3 0.0 0.5 2.0 3.5 ground
 pin vdd   m4 0.0 0.5 2.0 3.5 power
@@ -510,12 +526,14 @@ load lna_dac
 # ---- header array: slots of one unit each (2 um fingers, l 0.5), common-centroid about the
 # middle slot. Each bit's units, the fixed units and the reference pair (the Iref diode and the
 # nbias copy, each split in two halves) lie in point-symmetric pairs; an odd unit (bit 0) takes
-# the middle; spare slots get dummy units. A dummy unit closes each row at both ends. ----
-set COLS_H 5
+# the middle (where the slots are odd in number; else it pairs with a dummy); spare slots get
+# dummy units. A dummy unit closes each row at both ends. ROWS_H rows; the columns follow the
+# count, and all that lies right of the array follows its width. ----
+if {$NF_REF % 2} { error "NF_REF must be even: the reference devices are split in halves" }
+set rows_h $ROWS_H
 set sw [expr {$NF_UNIT * 0.79 + 1.6}]; set rh 7.6
 set nslot [expr {$N_FIX + 15 + 2}]
-set rows_h [expr {($nslot + $COLS_H - 1) / $COLS_H}]
-if {$rows_h % 2 == 0} { incr rows_h }
+set COLS_H [expr {($nslot + $rows_h - 1) / $rows_h}]
 set nsl [expr {$rows_h * $COLS_H}]
 set ax 10.0; set ay 6.0
 # groups: name, gate net, units
@@ -541,8 +559,8 @@ foreach g $groups {
     if {$n % 2} { lappend odd $net }
     lappend left [list $net [expr {$n / 2}] [expr {$n / 2}]]
 }
-if {[llength $odd]} { set slot($mid) [lindex $odd 0] }
-foreach net [lrange $odd 1 end] {
+if {[llength $odd] && $nsl % 2} { set slot($mid) [lindex $odd 0]; set odd [lrange $odd 1 end] }
+foreach net $odd {
     set pp [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
     set slot([lindex $pp 1]) $net
 }
@@ -570,7 +588,8 @@ proc line_y {r net} {
     global ay rh chan
     return [expr {$ay + $r * $rh + 2.2 + 0.6 * [lsearch $chan $net]}]
 }
-set xl_vc -3.0; set xl_vdd 1.2; set xcol 56.0
+set xl_vc -3.0; set xl_vdd 1.2
+set xcol [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22 + 3.06}]
 proc col_x {net} { global xcol chan; return [expr {$xcol + 0.8 * [lsearch $chan $net]}] }
 set xend [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 1.5}]
 # one unit: sources (even stripes) to the row's vdd line, drains to its vcore line; the gate
@@ -667,7 +686,7 @@ foreach net $chan {
 # XTbN/XTbP), t_b low pulls it to vdd (XUb); XIbN/XIbP invert t_b. One column per bit,
 # devices stacked with their gates in one met1 chain; met2 lines at the column's sides:
 # pbias, vdd, vss on the left, tbb and g_b on the right. Rails (met3) below the columns. ----
-set xsw0 65.0; set psw 6.6; set yb -14.0
+set xsw0 [expr {$xcol + 9.0}]; set psw 6.6; set yb -14.0
 set yj0 -1.0
 set r_pb [expr {$yb - 2.0}]; set r_vdd [expr {$yb - 3.0}]; set r_vss [expr {$yb - 4.0}]
 set ybot -19.5
@@ -813,7 +832,7 @@ rect m2 $fgx1 [expr {$mfy + 3.17}] [expr {$mfx + 3.0}] [expr {$mfy + 3.53}]
 rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$mfx + 3.0}] [expr {$mfy - 3.17}]
 
 # ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdb, dummies on the ring (vss) ----
-set rbx 31.0; set rby 56.0
+set rbx 31.0; set rby [expr {max(56.0, 4.0 + ($N_SINK - 1) * 2.57 + 13.3)}]
 put rb_dev $rbx $rby
 lassign [reschain $rbx $rby $NSEG_RB $l_rb 0] rb_first rb_last
 lassign $rb_first x1 y1 x2 y2
@@ -839,7 +858,7 @@ for {set k 0} {$k < $N_SINK} {incr k} {
 }
 set sktop [expr {$sky0 + ($N_SINK - 1) * $skp}]
 rect m1 {*}[padbox s_nd $skx $sktop 1]
-vline $skR $sky0 [expr {$sktop + 6.0}]
+vline $skR $sky0 [expr {$sktop + 2.6}]
 # nbias into the chain at the bottom unit's bottom pad
 lassign [padbox s_nd $skx $sky0 -1] x1 y1 x2 y2
 rect m1 [expr {$skx - 0.3}] [expr {$sky0 - 2.4}] [expr {$skx + 0.3}] $y2
@@ -900,9 +919,10 @@ pin vdd m3 54.5 -1.5 56.0 -0.5 power
 
 # ---- ports ----
 pin in m3 -4.0 [expr {$yin - 0.6}] -3.0 [expr {$yin + 0.6}] signal
-via via2 [expr {$skR - 0.14}] [expr {$sktop + 3.5}] [expr {$skR + 0.14}] [expr {$sktop + 4.5}]
-rect m3 [expr {$skR - 0.2}] [expr {$sktop + 3.45}] 62.0 [expr {$sktop + 4.55}]
-pin out m3 61.0 [expr {$sktop + 3.45}] 62.0 [expr {$sktop + 4.55}] signal
+set yo1 [expr {$sktop + 1.6}]; set yo2 [expr {$sktop + 2.6}]
+via via2 [expr {$skR - 0.14}] [expr {$yo1 + 0.05}] [expr {$skR + 0.14}] [expr {$yo2 - 0.05}]
+rect m3 [expr {$skR - 0.2}] $yo1 62.0 $yo2
+pin out m3 61.0 $yo1 62.0 $yo2 signal
 rect m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] [expr {$sky0 - 2.09}]
 pin nbias m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] -5.0 signal
 save lna_buf
@@ -993,77 +1013,97 @@ save lna_pd
 # lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd): the four blocks and their wires
 # =====================================================================================
 load lna_core
-put lna_amp 0.0 70.0
-put lna_dac 8.0 24.0
-put lna_pd 165.0 30.0
-put lna_buf 160.0 68.0
+# block origins: the DAC under the amp's left half, the buffer right of the amp (its in at the
+# height of the amp's out), the pd block under the buffer; wires follow the blocks' variables
+set dx 8.0; set dy 24.0
+set ayo 70.0
+set bx [expr {$amp_w + 8.0}]; set by [expr {$ayo + $m1y + 2.5 - $yin}]
+set px [expr {$bx + 5.0}]; set py 30.0
+put lna_amp 0.0 $ayo
+put lna_dac $dx $dy
+put lna_pd $px $py
+put lna_buf $bx $by
+set xd [expr {$dx + $xr}]
+set vsx [expr {$xd + 1.8}]; set vdx [expr {$vsx + 3.5}]; set nbx [expr {$vdx + 5.0}]
+set rail_top [expr {$ayo + 3.5}]
 # out (amp) to in (buffer)
-rect m3 151.0 127.9 156.5 129.1
-# vss: a met3 trunk at x 111 from the DAC's rail up to the amp's; the pd and buffer rails to it
-rect m3 109.0 5.7 113.0 6.3
-rect m3 111.0 5.7 113.0 73.5
-rect m3 111.0 27.0 165.5 27.6
-rect m3 113.0 64.0 154.5 65.5
-# vdd: a met4 trunk at x 114.5 up to the amp's met4 rail; the DAC, pd and buffer rails onto it
-rect m3 109.0 6.7 110.5 7.3
-via via3 109.5 6.7 110.4 7.3
-rect m4 109.4 6.7 116.5 7.3
-rect m4 114.5 6.7 116.5 73.5
-via via3 165.5 37.5 166.5 38.1
-rect m4 114.5 37.5 166.6 38.1
-via via3 175.5 66.6 176.5 67.4
-rect m4 114.5 66.5 176.6 67.5
+rect m3 [expr {$amp_w - 1.0}] [expr {$ayo + $m1y + 1.9}] [expr {$bx - 3.5}] [expr {$ayo + $m1y + 3.1}]
+# vss: a met3 trunk beside the DAC up to the amp's rail; the pd block's and the buffer's rails to it
+rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] [expr {$dy + $r_vss + 0.3}]
+rect m3 $vsx [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] $rail_top
+rect m3 $vsx [expr {$py + $r_lo - 0.3}] [expr {$px + 0.5}] [expr {$py + $r_lo + 0.3}]
+rect m3 [expr {$vsx + 2.0}] [expr {$by - 4.0}] [expr {$bx - 5.5}] [expr {$by - 2.5}]
+# vdd: a met4 trunk up to the amp's met4 rail; the DAC's, the pd block's and the buffer's rails
+rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.3}] [expr {$dy + $r_vdd + 0.3}]
+via via3 [expr {$xd + 0.3}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.2}] [expr {$dy + $r_vdd + 0.3}]
+rect m4 [expr {$xd + 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$vdx + 2.0}] [expr {$dy + $r_vdd + 0.3}]
+rect m4 $vdx [expr {$dy + $r_vdd - 0.3}] [expr {$vdx + 2.0}] $rail_top
+via via3 [expr {$px + 0.5}] [expr {$py + $r_hi - 0.3}] [expr {$px + 1.5}] [expr {$py + $r_hi + 0.3}]
+rect m4 $vdx [expr {$py + $r_hi - 0.3}] [expr {$px + 1.6}] [expr {$py + $r_hi + 0.3}]
+via via3 [expr {$bx + 15.5}] [expr {$by - 1.4}] [expr {$bx + 16.5}] [expr {$by - 0.6}]
+rect m4 $vdx [expr {$by - 1.5}] [expr {$bx + 16.6}] [expr {$by - 0.5}]
 # vcore: the DAC's trunk up, across under the amp, up the amp's met2 riser
-rect m3 5.0 61.0 6.5 68.5
-rect m3 5.0 67.0 64.3 68.5
-via via2 63.5 67.2 64.1 68.3
-rect m2 63.4 67.0 64.2 76.0
-# nbias: DAC to the buffer's sink and filter
-rect m2 108.6 26.02 120.1 26.38
-rect m2 119.6 26.02 120.0 30.3
-via via2 119.66 29.9 119.94 30.18
-rect m3 119.5 29.8 120.1 61.6
-rect m3 119.5 61.0 205.3 61.6
-via via2 204.86 61.16 205.14 61.44
-rect m2 204.82 61.1 205.18 62.6
+set xv [expr {$dx + $xl_vc}]
+rect m3 $xv [expr {$dy + $ytop}] [expr {$xv + 1.5}] [expr {$ayo - 1.5}]
+rect m3 $xv [expr {$ayo - 3.0}] [expr {$vcx2 + 0.1}] [expr {$ayo - 1.5}]
+via via2 [expr {$vcx1 + 0.1}] [expr {$ayo - 2.8}] [expr {$vcx2 - 0.1}] [expr {$ayo - 1.7}]
+rect m2 $vcx1 [expr {$ayo - 3.0}] $vcx2 [expr {$ayo + 6.0}]
+# nbias: DAC to the buffer's sink and filter (met2 past the pd rail, then met3)
+set xn [expr {$dx + $xsw0 + 5 * $psw + 2.75}]; set yn [expr {$dy + $yj0 + 3.2}]
+set ynb [expr {$by - 7.0}]
+rect m2 [expr {$xn - 0.18}] [expr {$yn - 0.18}] [expr {$nbx + 0.6}] [expr {$yn + 0.18}]
+rect m2 [expr {$nbx + 0.1}] [expr {$yn - 0.18}] [expr {$nbx + 0.5}] [expr {$py + $r_lo + 2.7}]
+via via2 [expr {$nbx + 0.16}] [expr {$py + $r_lo + 2.3}] [expr {$nbx + 0.44}] [expr {$py + $r_lo + 2.58}]
+rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
+rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
+via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
+rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
 # pdb: the pd block to the DAC (met3 under the DAC) and up a met4 riser to the buffer's Rb
-rect m2 196.32 2.3 196.68 25.6
-via via2 196.36 2.46 196.64 2.74
-rect m3 99.2 2.3 196.7 2.9
-via via2 99.26 2.46 99.54 2.74
-rect m2 99.22 2.3 99.58 4.6
-rect m2 196.32 39.2 196.68 41.1
-via via2 196.36 40.66 196.64 40.94
-rect m3 196.3 40.5 219.6 41.1
-via via3 218.5 40.55 219.5 41.05
-rect m4 218.4 40.5 219.6 115.1
-rect m2 218.0 114.6 219.6 115.1
-via via2 218.5 114.71 219.5 114.99
-via via3 218.5 114.6 219.5 115.1
+set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
+set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
+set ypb [expr {$by + $ypdb}]; set xr4 [expr {$bx + 59.0}]
+rect m2 [expr {$xp1 - 0.18}] 2.3 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
+via via2 [expr {$xp1 - 0.14}] 2.46 [expr {$xp1 + 0.14}] 2.74
+rect m3 [expr {$xq1 - 0.2}] 2.3 [expr {$xp1 + 0.2}] 2.9
+via via2 [expr {$xq1 - 0.14}] 2.46 [expr {$xq1 + 0.14}] 2.74
+rect m2 [expr {$xq1 - 0.18}] 2.3 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
+rect m2 [expr {$xp1 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp1 + 0.18}] [expr {$py + $r_hi + 3.3}]
+via via2 [expr {$xp1 - 0.14}] [expr {$py + $r_hi + 2.86}] [expr {$xp1 + 0.14}] [expr {$py + $r_hi + 3.14}]
+rect m3 [expr {$xp1 - 0.2}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$py + $r_hi + 3.3}]
+via via3 [expr {$xr4 - 0.5}] [expr {$py + $r_hi + 2.75}] [expr {$xr4 + 0.5}] [expr {$py + $r_hi + 3.25}]
+rect m4 [expr {$xr4 - 0.6}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
+rect m2 [expr {$xr4 - 1.0}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
+via via2 [expr {$xr4 - 0.5}] [expr {$ypb - 0.14}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.14}]
+via via3 [expr {$xr4 - 0.5}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.25}]
 # pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
-rect m2 203.32 1.2 203.68 25.6
-via via2 203.36 1.36 203.64 1.64
-rect m3 105.8 1.2 203.7 1.8
-via via2 105.86 1.36 106.14 1.64
-rect m2 105.82 1.2 106.18 4.6
-rect m2 203.32 39.2 203.68 50.3
-rect m2 203.32 49.7 212.18 50.3
-rect m2 211.82 49.7 212.18 62.6
+rect m2 [expr {$xp2 - 0.18}] 1.2 [expr {$xp2 + 0.18}] [expr {$py + $r_lo - 1.7}]
+via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
+rect m3 [expr {$xq2 - 0.2}] 1.2 [expr {$xp2 + 0.2}] 1.8
+via via2 [expr {$xq2 - 0.14}] 1.36 [expr {$xq2 + 0.14}] 1.64
+rect m2 [expr {$xq2 - 0.18}] 1.2 [expr {$xq2 + 0.18}] [expr {$dy + $ybot + 0.1}]
+set yh [expr {$py + $r_hi + 11.0}]
+rect m2 [expr {$xp2 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp2 + 0.18}] [expr {$yh + 0.3}]
+rect m2 [expr {$xp2 - 0.18}] [expr {$yh - 0.3}] [expr {$bx + $mhx + 0.18}] [expr {$yh + 0.3}]
+rect m2 [expr {$bx + $mhx - 0.18}] [expr {$yh - 0.3}] [expr {$bx + $mhx + 0.18}] [expr {$by - 5.4}]
 # ports
 for {set b 0} {$b < 4} {incr b} {
-    set x [expr {73.0 + 6.6 * $b}]
-    rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 4.6
+    set x [expr {$dx + $xsw0 + $b * $psw}]
+    rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
     pin t$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
 }
-rect m2 96.47 0.0 96.83 4.6
-pin ibias m2 96.47 0.0 96.83 0.5 signal
-rect m2 166.02 0.0 166.38 25.6
-pin pd m2 166.02 0.0 166.38 0.5 signal
-pin rfin m4 1.0 276.3 3.0 278.0 signal
-rect m3 219.0 111.43 222.0 112.53
-pin rfout m3 221.0 111.43 222.0 112.53 signal
-pin vss m3 0.0 70.5 2.0 73.5 ground
-pin vdd m4 0.0 70.5 2.0 73.5 power
+set x [expr {$dx + $xsw0 + 4 * $psw - 2.75}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
+pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+set x [expr {$px + 1.2}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$py - 4.4}]
+pin pd m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+set y [expr {$ayo + $cd_top + 15.6}]
+pin rfin m4 1.0 $y 3.0 [expr {$y + 1.7}] signal
+set xe [expr {$bx + 62.0}]
+rect m3 [expr {$xe - 3.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}]
+pin rfout m3 [expr {$xe - 1.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}] signal
+pin vss m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] ground
+pin vdd m4 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] power
 save lna_core
 gds write lna_core.gds
 lef write lna_core.lef
