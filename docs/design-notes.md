@@ -67,3 +67,94 @@ current; figures from them say so.
 - Seen: the first search lost its code after the first `ac` (`&trial: no such variable`).
 - Cause: a `let` vector lives in the plot that was current; each analysis makes a new plot.
 - Fix: the search keeps its state in control variables (`set code = ...`).
+
+## Layout
+
+The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
+generators placed by hand coordinates: four block cells (lna_amp, lna_dac, lna_buf, lna_pd, as in
+the schematic) under the top cell lna_core, wires as boxes and vias. Every count (Cp, Cdc and Cg2
+units, clamp units, decap and filter gates, fingers, header units, sink units, resistor segments)
+is a variable at the top of the script; the floorplan follows them (tried on copies: Cp 9 to 25,
+Cdc 13 with Cg2 4, fixed header units 7 and 9, sink 18, decap 15 all passed DRC and LVS), and the
+few it does not stretch for stop the script with a message. `make layout` writes
+build/layout/lna_core.gds and .lef (about 2 s) and redraws `docs/img/layout.png` with
+`layout/png.py`; `make test` builds the GDS and LEF (`make gds`) before `signoff run`. The drawn
+core has no estimated wire loads any more: the Cw* capacitors are gone from cells/lna_amp.spice
+and cells/lna_buf.spice (the schematic alone at tt now trims to code 8, not 9).
+
+![Drawn core, the layout itself (no simulation): make layout, layout/png.py on build/layout/lna_core.gds from layout/lna_core.tcl as committed with the picture](img/layout.png)
+
+- Size 222.07 x 278.15 um, 0.0618 mm² (budget 0.09). The amp takes the left: the Cdc array (11
+  stacked pairs, 4 x 3) at the top with rfin on its met4 bus, under it the g1 met4 bus, Cp (20
+  units in 4 rows) and the Cg2 row, then M1, RF, the clamps, M2, Rg2 and the decap. The DAC lies
+  under the amp's left half, the buffer right of the amp with its input at the height of the
+  amp's out, the pd block under the buffer.
+- Matching: the header is a common-centroid array of 5 x 5 slots (one 9-finger unit each; the
+  Iref diode and the nbias copy split in halves of 2 fingers in one point-symmetric pair of
+  slots), every group point-symmetric about the middle slot, which takes bit 0; a dummy unit
+  closes each row at both ends, all in one n-well ring with an n-tap strip in each channel. The
+  script prints the map (rows top first: g3 pbias g1 g3 pbias / g2 g2 ref g3 g3 / pbias pbias g0
+  pbias pbias / g3 g3 ref g2 g2 / pbias g3 g1 pbias g3). M1, M2 and the follower each have a
+  shorted dummy finger at both ends; RF, Rg2 (8 segments of 14.75 um) and Rb (4 of 15 um) have a
+  dummy segment at both ends on their ring; every device sits in a guard ring.
+- Stacked Cdc: each m3_1 unit (met3 g1 under met4 rfin) carries a mirrored m3_2 (met4 rfin under
+  met5 g1) set 2.275 um west, so that its capm2 lies 0.2 um off the m3_1's capm and 1.36 um from
+  the m3_1's bottom-plate strip (cap2m.11 asks 1.34 um; an exact stack gives 1.16). Each m5 plate
+  drops through via4 onto its unit's strip, which carries g1.
+- `signoff run signoff/lna_core.toml` (about 21 s): SIGNOFF PASS. DRC clean in the KLayout deck
+  and in Magic's full rules, LVS match, the LEF check passed; row core_gain on the extraction
+  24.70 dB (tt), 25.05 dB (ss_cold), 23.72 dB (ff_hot) against 16 dB. lna_core.wiring_fF 4031 fF.
+  148 devices in the schematic, 476 in the extraction (fingers apart, 26 dummy MOS fingers and 6
+  dummy resistor segments among them).
+- Planted fault header_bit0_on_g1 (`tests/faults/header_bit0_on_g1.patch`: bit 0's unit drawn on
+  the bit-1 gate line), `make gds` then lvs: caught ("pfet_01v8: 25 in the layout, 26 in the
+  schematic ... unmatched nets of the schematic: vcore, xdac/g0, xdac/g1").
+- The extraction moves the match: of the 2.46 pF of wiring at g1, 1.85 pF lies across Cdc
+  (Magic's plate parasitics on its 40 pF), 0.35 pF to vss (about 0.2 pF the Cdc bottom-plate met3
+  over the substrate, about 0.09 pF Magic's addition on Cp) and 0.25 pF to g2. At tt
+  (`signoff sim signoff/brume_lna.toml BENCH --corner tt --samples 0`, with and without
+  `--schematic`):
+
+  | bench | schematic | extracted |
+  |---|---|---|
+  | ac: trim code | 8 | 15 (trim_end 1: out of range) |
+  | ac: S11, 401 to 406 MHz | -27.2 dB | -13.3 dB |
+  | ac: gain at 403 MHz | 25.87 dB | 24.70 dB |
+  | ac: supply current (die A) | 0.510 mA | 0.659 mA |
+  | ac: K min / \|Delta\| max | 19.3 / 0.803 | 26.5 / 0.807 |
+  | noise: NF at 403 MHz | 3.01 dB | 3.05 dB |
+  | match | Re(Gamma) -0.172 / -0.006 / +0.058 | no figure: the bench probes M1's, M2's and RF's device parameters, renamed in the extraction |
+
+  Re-centring is a count: with N_CP and the schematic's Cp both set to 16, 15, 14 and 13 units on
+  a copy (not committed), the extracted ac at tt trims to codes 13, 11, 8 and 6 (S11 -21.9,
+  -34.3, -21.3, -16.3 dB; at 14 units gain 23.77 dB, supply 0.510 mA). The supply bench at tt
+  was started too, schematic and extracted, and stopped after 15 minutes without a figure.
+
+Failures met while drawing, each mended:
+
+1. Header units drawn 9 times too wide. Cause: the generator's w is the finger's width, and the
+   first cells were given the schematic's total (w 18 for nf 9); the units overlapped (KLayout
+   poly.2, licon, npc). Fix: w 2 for the 2 um fingers (the schematic keeps w as the total).
+2. Header array: nwell.2a, nwell.4 and LU.3 (a p-diffusion more than 15 um from an n-tap).
+   Cause: each generated unit had its own n-well and no tap. Fix: one n-well under the kit's
+   guard-ring routine round the array, and an n-tap strip in every channel between rows.
+3. m2.2 at the header ring: a via stack on the ring's side came 0.1 um from a row's vdd line.
+   Fix: the ring meets each row's vdd line with a via1 where the line crosses it.
+4. LVS of the DAC: 26 pfets against 21 and five stray nets. Cause: the rows' vdd lines stopped
+   short of the right-end dummies' last stripe. Fix: the lines run past it.
+5. met3.6 (minimum area) on the DAC's via2 pads while its rails were not drawn yet; gone with
+   the rails.
+6. LVS of the buffer: out shorted to pdb, and the follower's gate to its source. Cause: Rb drawn
+   as 2 segments of 30 um (its count not yet the planned 4 of 15 um) reached down over the
+   follower's out line, and its pdb strap crossed that line. Fix: 4 segments; Rb now stands above
+   the sink column, whatever its count.
+7. LVS of the buffer: "the device reaches the rest of its net only through the well or
+   substrate". Cause: the via2 from the sink's ring ladder to the vss trunk was 0.26 um high, and
+   the kit's via routine only warned and drew nothing. Fix: a 0.28 um via2; the script's via
+   helper now stops with an error on any via under its minimum.
+8. met1.2 in lna_pd: the inverter's gate riser 0.1 um from the pfet's source via. Fix: the riser
+   0.25 um further out.
+9. Counts tried on copies: with Cp at 9 units the vss trunk, kept 1.6 um inside the Cp sheet,
+   moved left of RF's ring and the ring's stub no longer reached its via (met1.2 at the gap); at
+   6 units the trunk fell among the clamps' wiring. Fix: the stub spans ring and trunk from
+   either side; below 9 units the script stops with a message.
