@@ -198,38 +198,43 @@ proc tapstrip {cx cy len type} {
     sky130::draw_contact $len 0 0 0.08 0.17 ${type}sd ${type}sc li horz
 }
 
-# ---- device cells ----
+# ---- device cells (one generator cell for each size; w is the finger's width) ----
 set MIM1 sky130_fd_pr__cap_mim_m3_1
 set MIM2 sky130_fd_pr__cap_mim_m3_2
+set NFET sky130_fd_pr__nfet_01v8
+set PFET sky130_fd_pr__pfet_01v8
+set RP35 sky130_fd_pr__res_high_po_0p35
+# lna_amp
 dev cp_unit  $MIM1 {w 7 l 7}
 dev c30_m31  $MIM1 {w 30 l 30}
 dev c30_m32  $MIM2 {w 30 l 30}
-set NFET sky130_fd_pr__nfet_01v8
-set PFET sky130_fd_pr__pfet_01v8
 set nfm [expr {$NF_M + 2}]
 dev m1_dev   $NFET [list w 10 l 0.2 nf $nfm guard 1 viagl 100 viagr 100]
 dev m2_dev   $PFET [list w 10 l 0.5 nf $nfm guard 1 viagl 100 viagr 100]
 dev rf_dev   sky130_fd_pr__res_high_po_1p41 {l 20 nx 3 viagl 100 viagr 100}
 set l_rg2 [expr {118.0 / $NSEG_RG2}]
-dev rg2_dev  sky130_fd_pr__res_high_po_0p35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
+dev rg2_dev  $RP35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
 dev dn_dev   sky130_fd_pr__diode_pw2nd_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
 dev dp_dev   sky130_fd_pr__diode_pd2nw_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
 set nd_a [expr {($N_DECAP + 1) / 2}]; set nd_b [expr {$N_DECAP / 2}]
 dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
+dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
+# lna_dac (the array's devices; the small ones below)
 dev h_unit   $PFET [list w 2 l 0.5 nf $NF_UNIT guard 0]
 dev h_half   $PFET [list w 2 l 0.5 nf [expr {$NF_REF / 2}] guard 0]
 dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
+# lna_buf
 dev cc_dev   $MIM1 {w 22 l 22}
 set nfmf [expr {$NF_MF + 2}]
 dev mf_dev   $NFET [list w 6 l 0.15 nf $nfmf guard 1 viagl 100 viagr 100]
 set l_rb [expr {60.0 / $NSEG_RB}]
-dev rb_dev   sky130_fd_pr__res_high_po_0p35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
+dev rb_dev   $RP35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
 dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
 dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
+# lna_pd
 dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
 dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
 dev pd_pu    $PFET {w 0.42 l 20 nf 1 guard 1}
-dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
 
 # small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
 dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
