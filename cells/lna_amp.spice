@@ -6,9 +6,8 @@
 * With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) near 50 ohm less the
 * inductor's loss, Q = w*Rin*Cg1. Figures below are schematic, at tt after the trim (code 7), from
 * `signoff sim signoff/brume_lna.toml match --corner tt` unless they name another run.
-* Junction areas: finger formula with 0.29 um diffusion strips. Capacitors named Cw* are
-* estimated loads of the drawn core, wires and MIM bottom plates (schematic only; they go when the
-* core is drawn and extracted).
+* Junction areas: finger formula with 0.29 um diffusion strips. The core is drawn
+* (layout/lna_core.tcl): its wire loads come from the extraction, so no estimated ones stand here.
 .subckt lna_amp rfin out vcore vdd vss
 
 * M1: W 320 um (32 x 10 um), L 0.2 um: gm/Id about 21 (moderate inversion), gmn 7.0 mS at
@@ -112,26 +111,4 @@ XCd10 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=
 XCd11 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCd12 vss vcore vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Estimated loads of the drawn core (schematic only: every Cw* goes when the core is drawn, and its
-* extraction holds them instead). Basis: the kit's Magic extraction rules (nominal style) to
-* substrate, met3 12.4 aF/um2 and 41 aF/um of edge, met2 17.5 aF/um2 and 38 aF/um, met1
-* 25.8 aF/um2 and 41 aF/um; a MIM's met3 bottom plate taken as 31 x 31 um for a 30 x 30 um cell.
-* The MIM model itself holds no bottom-plate capacitance.
-* Cdc's 11 met3 bottom plates on g1: 11 x (961 um2 x 12.4 aF + 124 um x 41 aF) = 0.19 pF.
-CwCdc g1 vss 190f
-* Cg2's 3 met3 bottom plates on g2: 3 x 17 fF.
-CwCg2 g2 vss 51f
-* Cp's bottom plates are on VSS, and Cdc's m3_2 top plates (met5, on g1) lie over its own met3.
-* Wiring, g1: M1's gate straps (met1 along both ends of 32 fingers, 2 x 28 um) and about 80 um of
-* met2 from the Cdc and Cp arrays to M1, Cg2, RF and the clamp.
-Cwg1 g1 vss 25f
-* g2: M2's gate straps and the route from Cg2 and Rg2.
-Cwg2 g2 vss 15f
-* out: M1's and M2's drain straps (16 met1 strips of 10 um each, a met2 bus each) joined, with
-* the routes to RF and Cc.
-Cwout out vss 40f
-* vcore: M2's source straps, the header's drain bus and the decap.
-Cwvc vcore vss 30f
-* rfin: the pad's route to Cdc's top plates.
-Cwin rfin vss 15f
 .ends lna_amp

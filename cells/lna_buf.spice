@@ -74,10 +74,4 @@ XCN4 vss nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=2
 * left on it, and adds under 2 fF to RFOUT.
 XMH out pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated loads of the drawn core (schematic only; the extraction holds them instead), on the
-* basis given in lna_amp. Cc's met3 bottom plate is on fg: 23 x 23 um2 x 12.4 aF + 92 um x 41 aF.
-CwCc fg vss 10f
-* Wiring: fg (Cc to the follower's gate straps and Rb); RFOUT (follower sources, sink, hold, pin).
-Cwfg fg vss 10f
-Cwout out vss 20f
 .ends lna_buf

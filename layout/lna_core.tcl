@@ -1,0 +1,1121 @@
+# lna_core.tcl: the drawn core of brume-lna (cells/lna_core.spice and the four blocks it
+# includes), placed by hand coordinates from the kit's Magic device generators.
+# Run in build/layout (Magic writes its .mag files where it runs):
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl
+# Writes lna_core.gds and lna_core.lef. Coordinates are in um in this file and go to Magic in
+# internal units (5 nm) through [u]; every device is a generator cell centred on its origin.
+
+if {[catch {
+
+# ---- counts (each a one-line change; the schematic holds the same counts) ----
+set N_CP      20   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
+set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
+set N_CG2      3   ;# Cg2: 30 x 30 um m3_1 units, g1 to g2
+set N_CLAMP    4   ;# g1 clamp: units of each diode (pw2nd to vss, pd2nw to vdd)
+set N_DECAP   12   ;# vcore decap: 10 x 10 um nfet gates
+set NF_M      32   ;# M1 and M2: 10 um fingers
+set N_FIX      8   ;# header: fixed units (gates on pbias); bits add 1, 2, 4, 8 units
+set NF_UNIT    9   ;# header unit: 2 um fingers (w 18 l 0.5 nf 9)
+set NF_REF     4   ;# Iref diode and the nbias copy: 2 um fingers each
+set N_SINK    15   ;# follower sink: w 1 l 3 units of the nbias diode
+set N_CN       4   ;# nbias filter: 10 x 10 um nfet gates
+set NF_MF     16   ;# follower: 6 um fingers (w 96 l 0.15)
+set NF_CD      8   ;# pbias decap: 11.5 um fingers (w 92 l 4)
+set NSEG_RG2   8   ;# Rg2: w 0.35 segments in series (l 118 in all)
+set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l 60 in all)
+set ROWS_CP    4   ;# array shapes: Cp rows, Cdc columns, header rows (odd)
+set COLS_CDC   4
+set ROWS_H     5
+
+# counts that the floorplan does not stretch for
+if {$N_CLAMP > 4} { error "N_CLAMP $N_CLAMP: the clamp rows under M1 hold 4 units" }
+if {$N_CN > 4} { error "N_CN $N_CN: the nbias filter row beside the sink holds 4 gates" }
+if {$N_CP < 9} { error "N_CP $N_CP: the Cp sheet must reach the vss trunk right of RF (9 units or more)" }
+
+# ---- helpers ----
+snap internal
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+# A via (or contact) with the kit's enclosures, over the box given.
+proc via {kind x1 y1 x2 y2} {
+    set min [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
+    if {$x2 - $x1 < $min - 1e-6 || $y2 - $y1 < $min - 1e-6} {
+        error "$kind at ($x1, $y1) is under $min um"
+    }
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    sky130::${kind}_draw
+}
+# A generator device as its own cell, made once.
+proc dev {cell type params} {
+    load $cell
+    box values 0 0 0 0
+    set p [dict merge [sky130::${type}_defaults] $params]
+    set p [sky130::${type}_check $p]
+    sky130::${type}_draw $p
+    save $cell
+}
+# Place a cell with its origin at (x, y) in the edit cell; flip "h" mirrors it left to right.
+proc put {cell x y {orient ""}} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$orient == ""} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
+}
+proc pin {name layer x1 y1 x2 y2 use} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make
+    port use $use
+    port class inout
+}
+
+# Wiring of a fingered MOS drawn with a dummy finger at each end (generator nf = active + 2,
+# guard ring with met1 on its left and right sides). Stripe j (0..nf) lies at cx + s0 + p*j;
+# stripes 0, 1, 3, ..., nf-1, nf are sources, 2, 4, ..., nf-2 drains; the dummies' gates are
+# tied to their outer stripes (source), so each dummy is shorted. Gate pads (half width pw,
+# y from py1 to py2 off the centre) are joined into bars at top and bottom, with via1 onto met2
+# bars; alt = 1 where the generator alternates the pads (l under 0.26). Met2 straps: sources
+# at cy - st2 .. cy - st1, drains at cy + st1 .. cy + st2; hw is the finger's half width;
+# ringv 0 leaves the ring off the source strap.
+proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
+    set sx [list]
+    for {set j 0} {$j <= $nf} {incr j} { lappend sx [expr {$cx + $s0 + $p * $j}] }
+    set fx0 [expr {$cx + $s0 + $p * 0.5}]
+    set last [expr {$nf - 1}]
+    # end stripes bridged (both sources), dummy gate pads tied to the outer stripes
+    foreach {a b} [list 0 1 [expr {$nf - 1}] $nf] {
+        rect m1 [expr {[lindex $sx $a] - 0.115}] [expr {$cy - $hw}] [expr {[lindex $sx $b] + 0.115}] [expr {$cy + $hw}]
+    }
+    set xa [expr {[lindex $sx 0] - 0.115}]; set xb [expr {$fx0 + $pw - 0.21}]
+    set xc [expr {$cx + $s0 + $p * ($nf - 0.5) - $pw + 0.21}]; set xd [expr {[lindex $sx $nf] + 0.115}]
+    foreach side {1 -1} {
+        set y1 [expr {$cy + $side * $py1}]; set y2 [expr {$cy + $side * $py2}]
+        set ya [expr {$side > 0 ? $cy + $hw - 0.1 : $y2}]; set yb [expr {$side > 0 ? $y2 : $cy - $hw + 0.1}]
+        # which dummy pads lie on this side
+        set d0 [expr {!$alt || $side < 0}]
+        set d1 [expr {!$alt || ($last % 2 == 1 ? $side > 0 : $side < 0)}]
+        if {$d0} { rect m1 $xa $ya $xb $yb }
+        if {$d1} { rect m1 $xc $ya $xd $yb }
+        # gate bar over the active fingers whose pads lie on this side
+        set ks [list]
+        for {set k 1} {$k < $last} {incr k} {
+            if {!$alt || ($side > 0 && $k % 2 == 1) || ($side < 0 && $k % 2 == 0)} { lappend ks $k }
+        }
+        set xl [expr {$fx0 + $p * [lindex $ks 0] - $pw}]
+        set xr [expr {$fx0 + $p * [lindex $ks end] + $pw}]
+        set yo [expr {$cy + $side * ($py1 + 0.44)}]
+        rect m1 $xl [expr {min($y1, $yo)}] $xr [expr {max($y1, $yo)}]
+        set vy [expr {$cy + $side * ($py1 + 0.19)}]
+        via via1 [expr {$xl + 0.1}] [expr {min($vy - $side * 0.13, $vy + $side * 0.13)}] [expr {$xr - 0.1}] [expr {max($vy - $side * 0.13, $vy + $side * 0.13)}]
+    }
+    # straps: via1 on each source (odd) and drain (even) stripe
+    for {set j 1} {$j < $nf} {incr j} {
+        set x [lindex $sx $j]
+        if {$j % 2 == 1} {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$cy + $st1 + 0.05}] [expr {$x + 0.13}] [expr {$cy + $st2 - 0.05}]
+        }
+    }
+    # sources strap reaches the ring's met1 sides (at +-ring), with a via onto each (ringv 1)
+    if {$ringv} {
+        foreach x [list [expr {$cx - $ring}] [expr {$cx + $ring}]] {
+            via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
+        }
+    }
+    rect m2 [expr {$cx - $ring - 0.13}] [expr {$cy - $st2}] [expr {$cx + $ring + 0.13}] [expr {$cy - $st1}]
+    rect m2 [lindex $sx 1] [expr {$cy + $st1}] [lindex $sx [expr {$nf - 1}]] [expr {$cy + $st2}]
+}
+
+# A MOS used as a capacitor (guard ring with met1 sides): n fingers at pitch p, gate pads from
+# pyi off the centre; the gate pads joined into bars (sides: 1 top, -1 bottom) with via1 onto
+# met2 bars at cy +- (pyi + 0.19); every stripe and the ring's sides on one met2 strap at cy.
+proc capfet {cx cy n p pyi sides} {
+    set hw [expr {$n * $p / 2}]
+    foreach side $sides {
+        set y1 [expr {$cy + $side * $pyi}]; set y2 [expr {$cy + $side * ($pyi + 0.44)}]
+        rect m1 [expr {$cx - $hw + 0.165}] [expr {min($y1, $y2)}] [expr {$cx + $hw - 0.165}] [expr {max($y1, $y2)}]
+        set vy [expr {$cy + $side * ($pyi + 0.19)}]
+        via via1 [expr {$cx - $hw + 0.3}] [expr {$vy - 0.13}] [expr {$cx + $hw - 0.3}] [expr {$vy + 0.13}]
+    }
+    for {set j 0} {$j <= $n} {incr j} {
+        set x [expr {$cx - $hw + $j * $p}]
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    foreach x [list [expr {$cx - $hw - 0.57}] [expr {$cx + $hw + 0.57}]] {
+        via via1 [expr {$x - 0.13}] [expr {$cy - 0.55}] [expr {$x + 0.13}] [expr {$cy + 0.55}]
+    }
+    rect m2 [expr {$cx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$cx + $hw + 0.7}] [expr {$cy + 0.6}]
+}
+
+# A chain of nseg poly segments (generator nx = nseg + 2, pitch 0.83, length l) at (x, y): the
+# segments in series and both dummies (the outer two) on the ring (met1 sides at
+# +-(n * 0.83 / 2 + 0.325)); the free end of the last segment too where tail is 1. Returns the
+# head boxes of the first segment's bottom end and of the last segment's free end.
+proc reschain {x y nseg l tail} {
+    set n [expr {$nseg + 2}]
+    set h1 [expr {$l / 2 - 0.055}]; set h2 [expr {$l / 2 + 2.05}]
+    set rr [expr {$n * 0.83 / 2 + 0.325}]
+    set xs [list]
+    for {set j 0} {$j < $n} {incr j} { lappend xs [expr {$x + ($j - ($n - 1) / 2.0) * 0.83}] }
+    set hy(1) [list [expr {$y + $h1}] [expr {$y + $h2}]]
+    set hy(-1) [list [expr {$y - $h2}] [expr {$y - $h1}]]
+    for {set i 1} {$i < $nseg} {incr i} {
+        set sy [expr {$i % 2 == 1 ? 1 : -1}]
+        rect m1 [expr {[lindex $xs $i] - 0.125}] [lindex $hy($sy) 0] [expr {[lindex $xs [expr {$i + 1}]] + 0.125}] [lindex $hy($sy) 1]
+    }
+    set sy [expr {$nseg % 2 == 0 ? -1 : 1}]
+    set xn [lindex $xs $nseg]
+    set last [list [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$xn + 0.125}] [lindex $hy($sy) 1]]
+    if {$tail} { rect m1 [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1] }
+    foreach sy {1 -1} {
+        rect m1 [expr {$x - $rr - 0.115}] [lindex $hy($sy) 0] [expr {[lindex $xs 0] + 0.125}] [lindex $hy($sy) 1]
+        rect m1 [expr {[lindex $xs end] - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1]
+    }
+    set x1 [lindex $xs 1]
+    return [list [list [expr {$x1 - 0.125}] [lindex $hy(-1) 0] [expr {$x1 + 0.125}] [lindex $hy(-1) 1]] $last]
+}
+
+# A guard ring drawn by the kit's own ring routine (well type "n" or "p"), centred at (cx, cy),
+# gw x gh between its contact centre lines, with met1 on the sides listed; a tap strip of
+# length len (horizontal) at (cx, cy).
+proc ring {cx cy gw gh type sides} {
+    set d [dict merge $sky130::ruleset [dict create plus_diff_type ${type}sd plus_contact_type ${type}sc \
+        sub_type [expr {$type == "n" ? "nwell" : "pwell"}] full_metal 1]]
+    foreach side {l r t b} { dict set d viag$side [expr {[string first $side $sides] >= 0 ? 90 : 0}] }
+    box values [u $cx] [u $cy] [u $cx] [u $cy]
+    sky130::guard_ring $gw $gh $d
+    property FIXED_BBOX {}
+}
+proc tapstrip {cx cy len type} {
+    box values [u $cx] [u $cy] [u $cx] [u $cy]
+    sky130::draw_contact $len 0 0 0.08 0.17 ${type}sd ${type}sc li horz
+}
+
+# ---- device cells (one generator cell for each size; w is the finger's width) ----
+set MIM1 sky130_fd_pr__cap_mim_m3_1
+set MIM2 sky130_fd_pr__cap_mim_m3_2
+set NFET sky130_fd_pr__nfet_01v8
+set PFET sky130_fd_pr__pfet_01v8
+set RP35 sky130_fd_pr__res_high_po_0p35
+# lna_amp
+dev cp_unit  $MIM1 {w 7 l 7}
+dev c30_m31  $MIM1 {w 30 l 30}
+dev c30_m32  $MIM2 {w 30 l 30}
+set nfm [expr {$NF_M + 2}]
+dev m1_dev   $NFET [list w 10 l 0.2 nf $nfm guard 1 viagl 100 viagr 100]
+dev m2_dev   $PFET [list w 10 l 0.5 nf $nfm guard 1 viagl 100 viagr 100]
+dev rf_dev   sky130_fd_pr__res_high_po_1p41 {l 20 nx 3 viagl 100 viagr 100}
+set l_rg2 [expr {118.0 / $NSEG_RG2}]
+dev rg2_dev  $RP35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
+dev dn_dev   sky130_fd_pr__diode_pw2nd_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
+dev dp_dev   sky130_fd_pr__diode_pd2nw_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
+set nd_a [expr {($N_DECAP + 1) / 2}]; set nd_b [expr {$N_DECAP / 2}]
+dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
+dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
+# lna_dac (the array's devices; the small ones below)
+dev h_unit   $PFET [list w 2 l 0.5 nf $NF_UNIT guard 0]
+dev h_half   $PFET [list w 2 l 0.5 nf [expr {$NF_REF / 2}] guard 0]
+dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
+# lna_buf
+dev cc_dev   $MIM1 {w 22 l 22}
+set nfmf [expr {$NF_MF + 2}]
+dev mf_dev   $NFET [list w 6 l 0.15 nf $nfmf guard 1 viagl 100 viagr 100]
+set l_rb [expr {60.0 / $NSEG_RB}]
+dev rb_dev   $RP35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
+dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
+dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
+# lna_pd
+dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
+dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
+dev pd_pu    $PFET {w 0.42 l 20 nf 1 guard 1}
+
+# small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
+dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
+dev s_p     $PFET {w 0.42 l 0.25 nf 1 guard 1}
+dev s_p2    $PFET {w 0.84 l 0.25 nf 1 guard 1}
+dev s_sw    $NFET {w 2 l 0.5 nf 1 guard 1}
+dev s_pu    $PFET {w 1 l 0.5 nf 1 guard 1}
+dev s_npd   $NFET {w 0.5 l 0.5 nf 1 guard 1}
+dev s_nd    $NFET {w 1 l 3 nf 1 guard 1}
+set ncd $NF_CD
+dev cd_dev  $PFET [list w 11.5 l 4 nf $ncd guard 1 viagl 100 viagr 100]
+# their geometry (from the generator): stripe met1 inner and outer x, stripe half height, gate
+# pad half width, pad inner and outer y, ring li outer x and y, stripe li inner and outer x
+array set sd {
+    s_n   {0.105 0.335 0.21 0.145 0.37 0.6 0.875 1.08 0.135 0.305}
+    s_p   {0.155 0.385 0.21 0.145 0.415 0.645 0.925 1.125 0.185 0.355}
+    s_p2  {0.155 0.385 0.42 0.145 0.625 0.855 0.925 1.335 0.185 0.355}
+    s_sw  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
+    s_pu  {0.28 0.51 0.5 0.23 0.705 0.935 1.05 1.415 0.31 0.48}
+    s_npd {0.28 0.51 0.25 0.23 0.41 0.64 1.05 1.12 0.31 0.48}
+    s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
+    s_h   {0.105 0.335 0.5 0.145 0.66 0.89 0.875 1.37 0.135 0.305}
+    pd_pu {10.03 10.26 0.21 9.98 0.415 0.645 10.8 1.125 10.06 10.23}
+}
+# stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
+proc stub {cell x y side tx} {
+    lassign $::sd($cell) si so
+    set ex [expr {$x + $side * ($si + $so) / 2}]
+    rect m1 [expr {min($ex, $tx) - 0.13}] [expr {$y - 0.13}] [expr {max($ex, $tx) + 0.13}] [expr {$y + 0.13}]
+    via via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
+}
+# the ring tied to a stripe in li (the device's source is its body)
+proc rtie {cell x y side} {
+    lassign $::sd($cell) - - - - - - rx - li lo
+    set a [expr {$x + $side * $rx}]; set b [expr {$x + $side * $li}]
+    rect li [expr {min($a, $b)}] [expr {$y - 0.085}] [expr {max($a, $b)}] [expr {$y + 0.085}]
+}
+# the ring's side (side -1 left, 1 right) at height ty out in met1 to a via1 at tx
+proc rtap {cell x y side ty tx} {
+    lassign $::sd($cell) - - - - - - rx
+    set cx [expr {$x + $side * ($rx - 0.085)}]
+    box values [u [expr {$cx - 0.085}]] [u [expr {$ty - 0.085}]] [u [expr {$cx + 0.085}]] [u [expr {$ty + 0.085}]]
+    sky130::mcon_draw vert
+    rect m1 [expr {min($cx, $tx) - 0.13}] [expr {$ty - 0.13}] [expr {max($cx, $tx) + 0.13}] [expr {$ty + 0.13}]
+    via via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
+}
+# a gate pad (side 1 top, -1 bottom) as a box list, optionally grown outward by g
+proc padbox {cell x y side {g 0}} {
+    lassign $::sd($cell) - - - pw p1 p2
+    set y1 [expr {$y + $side * $p1}]; set y2 [expr {$y + $side * ($p2 + $g)}]
+    return [list [expr {$x - $pw}] [expr {min($y1, $y2)}] [expr {$x + $pw}] [expr {max($y1, $y2)}]]
+}
+# join the facing pads of two devices stacked at (x, y1) below and (x, y2) above
+proc padjoin {c1 y1 c2 y2 x} {
+    lassign [padbox $c1 $x $y1 1] x1 a - -
+    lassign [padbox $c2 $x $y2 -1] - - - b
+    lassign $::sd($c1) - - - pw1
+    lassign $::sd($c2) - - - pw2
+    set pw [expr {min($pw1, $pw2)}]
+    rect m1 [expr {$x - $pw}] $a [expr {$x + $pw}] $b
+}
+
+# =====================================================================================
+# lna_amp (ports rfin out vcore vdd vss)
+# =====================================================================================
+load lna_amp
+
+# ---- plan: where the blocks of the amp lie (x); the amp's width ----
+set cg_x0 [expr {5.0 + (($N_CP + $ROWS_CP - 1) / $ROWS_CP - 1) * 9.4 + 4.43 + 5.04 + 15.93}]
+set cg_px 34.0
+set cg_right [expr {$cg_x0 + ($N_CG2 - 1) * $cg_px}]
+set m1x 13.0; set m1y 56.0
+set m2x [expr {$cg_x0 + 12.0}]; set m2y 56.0
+set rgx [expr {$m2x + 23.0}]; set rgy 56.0
+set nd_hw [expr {(($N_DECAP + 1) / 2) * 10.29 / 2}]
+set dcx [expr {$m2x - (($NF_M + 2) * 0.79 / 2 + 0.57) - 1.8 + 4.0 + $nd_hw + 0.85}]
+set vsb [expr {$rgx + 7.0}]
+set cd_ncol0 [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
+set amp_w [expr {max(20.0 + ($cd_ncol0 - 1) * 38.0 + 18.0, $cg_right + 16.07, $dcx + $nd_hw + 2.0, $vsb + 3.0)}]
+
+# ---- Cp: N_CP units of 7 x 7 um, top plates (met4) on g1, bottom plates (met3) on vss ----
+# Unit cell: capm -4.23..2.77, top met4 -4.035..2.575 (+-3.305), bottom-plate strip met4
+# 3.93..4.41 (+-3.64), met3 +-4.43 x +-3.7.
+# The array grows by columns (ROWS_CP rows); Cg2, M2, Rg2 and the decap follow its right edge.
+set cp_x0 5.0; set cp_y0 78.0; set cp_px 9.4; set cp_py 8.2
+set cp_rows [expr {$N_CP < $ROWS_CP ? $N_CP : $ROWS_CP}]
+set cp_ncol [expr {($N_CP + $ROWS_CP - 1) / $ROWS_CP}]
+for {set k 0} {$k < $N_CP} {incr k} {
+    set c [expr {$k / $ROWS_CP}]; set r [expr {$k % $ROWS_CP}]
+    put cp_unit [expr {$cp_x0 + $c * $cp_px}] [expr {$cp_y0 + $r * $cp_py}]
+}
+set cp_top [expr {$cp_y0 + ($cp_rows - 1) * $cp_py}]
+set cp_right [expr {$cp_x0 + ($cp_ncol - 1) * $cp_px}]
+# one met3 sheet of bottom plates (vss)
+rect m3 [expr {$cp_x0 - 4.43}] [expr {$cp_y0 - 3.7}] [expr {$cp_right + 4.43}] [expr {$cp_top + 3.7}]
+for {set c 0} {$c < $cp_ncol} {incr c} {
+    set x [expr {$cp_x0 + $c * $cp_px}]
+    set n [expr {min($ROWS_CP, $N_CP - $c * $ROWS_CP)}]
+    set ytop [expr {$cp_y0 + ($n - 1) * $cp_py}]
+    # top plates: a met4 spine from below the array up to the g1 bus
+    rect m4 [expr {$x - 4.035}] [expr {$cp_y0 - 8.0}] [expr {$x + 2.575}] 107.5
+    # bottom-plate strips joined in the column
+    rect m4 [expr {$x + 3.93}] [expr {$cp_y0 - 3.64}] [expr {$x + 4.41}] [expr {$ytop + 3.64}]
+}
+
+# ---- Cg2: N_CG2 units of 30 x 30 um in a row, top plates (met4) on g1, bottoms (met3) on g2 ----
+# Unit cell: capm -15.73..14.27, top met4 -15.535..14.075 (+-14.805), strip met4 15.43..15.91,
+# met3 +-15.93 x +-15.2.
+set cg_y0 90.0
+for {set k 0} {$k < $N_CG2} {incr k} {
+    set x [expr {$cg_x0 + $k * $cg_px}]
+    put c30_m31 $x $cg_y0
+    rect m4 [expr {$x - 15.535}] [expr {$cg_y0 + 14.0}] [expr {$x + 14.075}] 107.5
+}
+rect m3 [expr {$cg_x0 - 15.93}] [expr {$cg_y0 - 15.2}] [expr {$cg_right + 15.93}] [expr {$cg_y0 + 15.2}]
+
+# ---- g1 bus (met4) under the Cdc array ----
+rect m4 0.5 107.0 $amp_w 109.0
+
+# ---- Cdc: N_CDC stacked pairs, m3_1 (met3 g1 under met4 rfin) and, above it, an m3_2
+# (met4 rfin under met5 g1) mirrored and set 2.275 um west, so that its capm2 lies 0.2 um off
+# the m3_1's capm (an exact stack puts capm2 1.16 um from the m3_1's bottom-plate strip:
+# cap2m.11). Per unit: the m5 top plate drops through via4 onto the widened strip (g1). ----
+set cd_x0 20.0; set cd_y0 125.5; set cd_px 38.0; set cd_py 32.6
+set cd_rows [expr {($N_CDC + $COLS_CDC - 1) / $COLS_CDC}]
+set cd_ncol [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
+for {set k 0} {$k < $N_CDC} {incr k} {
+    set c [expr {$k % $COLS_CDC}]; set r [expr {$k / $COLS_CDC}]
+    set x [expr {$cd_x0 + $c * $cd_px}]; set y [expr {$cd_y0 + $r * $cd_py}]
+    put c30_m31 $x $y
+    put c30_m32 [expr {$x - 2.275}] $y h
+    # m5 top plate (g1) down to the m3_1's bottom-plate strip
+    rect m4 [expr {$x + 15.43}] [expr {$y - 14.0}] [expr {$x + 17.1}] [expr {$y + 14.0}]
+    rect m5 [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 16.9}] [expr {$y + 14.0}]
+    via via4 [expr {$x + 15.6}] [expr {$y - 13.8}] [expr {$x + 16.78}] [expr {$y + 13.8}]
+}
+set cd_top [expr {$cd_y0 + ($cd_rows - 1) * $cd_py}]
+set cd_right [expr {$cd_x0 + ($cd_ncol - 1) * $cd_px}]
+# met3 of the m3_1 bottom plates (g1), column by column and down over the g1 bus, with
+# via3 onto it; rfin (met4 plates) joined in each column, then by a bus above the top row
+via via3 [expr {$cd_x0 - 15.5}] 107.6 [expr {$cd_right + 15.5}] 108.9
+for {set c 0} {$c < $cd_ncol} {incr c} {
+    set x [expr {$cd_x0 + $c * $cd_px}]
+    set n [expr {($N_CDC - $c + $COLS_CDC - 1) / $COLS_CDC}]
+    set ytop [expr {$cd_y0 + ($n - 1) * $cd_py}]
+    set xr [expr {$c < $cd_ncol - 1 ? $x + $cd_px - 15.93 : $x + 15.93}]
+    rect m3 [expr {$x - 15.93}] 107.5 $xr [expr {$ytop + 15.2}]
+    rect m4 [expr {$x - 19.02}] [expr {$cd_y0}] [expr {$x + 14.47}] [expr {$ytop + 15.5}]
+    if {$ytop < $cd_top} {
+        rect m4 [expr {$x - 19.02}] [expr {$ytop}] [expr {$x - 17.0}] [expr {$cd_top + 15.5}]
+    }
+}
+rect m4 [expr {$cd_x0 - 19.02}] [expr {$cd_top + 15.45}] [expr {$cd_right + 14.47}] [expr {$cd_top + 17.45}]
+
+# ---- M1 (nfet 32 x 10 um / 0.2 um) with a dummy finger at each end; its ring is vss ----
+put m1_dev $m1x $m1y
+set m1r [expr {$nfm * 0.49 / 2 + 0.57}]
+fingers $m1x $m1y $nfm 0.49 [expr {-$nfm * 0.49 / 2}] 0.145 5.16 5.39 1 1.9 3.1 $m1r
+# ---- M2 (pfet 32 x 10 um / 0.5 um), dummies; its n-well and ring are vcore ----
+put m2_dev $m2x $m2y
+set m2r [expr {$nfm * 0.79 / 2 + 0.57}]
+fingers $m2x $m2y $nfm 0.79 [expr {-$nfm * 0.79 / 2}] 0.23 5.205 5.435 0 1.9 3.1 $m2r
+
+# ---- g1: from the Cp spines of columns 0 and 1 (met4) down to a met3/met2 plate, to M1's
+# gates (a met2 riser at M1's left), RF's top head and the clamps ----
+set x2 [expr {$cp_x0 + ($cp_ncol > 1 ? $cp_px : 0.0) + 2.575}]
+rect m4 [expr {$cp_x0 - 4.035}] 66.0 $x2 [expr {$cp_y0 - 8.0}]
+via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$x2 - 0.275}] 68.3
+via via2 [expr {$cp_x0 - 3.7}] 66.3 [expr {$x2 - 0.375}] 68.2
+set g1x1 [expr {$m1x - 10.2}]; set g1x2 [expr {$m1x - 9.6}]
+rect m2 $g1x1 40.5 $g1x2 68.25
+rect m2 $g1x1 65.5 29.6 68.25
+rect m2 $g1x1 [expr {$m1y + 5.17}] [expr {$m1x}] [expr {$m1y + 5.53}]
+rect m2 $g1x1 [expr {$m1y - 5.53}] [expr {$m1x}] [expr {$m1y - 5.17}]
+
+# ---- RF (1p41, l 20) between two dummies tied to the ring (vss): top head g1, bottom out ----
+set rfx 29.0; set rfy 55.0
+put rf_dev $rfx $rfy
+foreach sx {-1 1} {
+    set hx [expr {$rfx + $sx * 1.89}]
+    foreach sy {-1 1} {
+        set y1 [expr {$rfy + $sy * 10.3}]; set y2 [expr {$rfy + $sy * 11.7}]
+        rect m1 [expr {min($hx, $rfx + $sx * 3.275)}] [expr {min($y1, $y2)}] [expr {max($hx, $rfx + $sx * 3.275)}] [expr {max($y1, $y2)}]
+    }
+}
+via via1 [expr {$rfx - 0.5}] [expr {$rfy + 10.2}] [expr {$rfx + 0.5}] [expr {$rfy + 11.8}]
+via via1 [expr {$rfx - 0.5}] [expr {$rfy - 11.8}] [expr {$rfx + 0.5}] [expr {$rfy - 10.2}]
+
+# ---- out: M1's drains to M2's drains (met2), down to RF's bottom head ----
+rect m2 [expr {$m1x - 8.0}] [expr {$m1y + 1.9}] [expr {$m2x + 8.0}] [expr {$m1y + 3.1}]
+rect m2 [expr {$rfx - 0.4}] [expr {$rfy - 11.8}] [expr {$rfx + 0.4}] [expr {$m1y + 3.1}]
+
+# ---- clamps at g1: pw2nd (cathode g1, ring vss) and pd2nw (anode g1, n ring vdd) ----
+set dnx $m1x; set dny 46.5; set dpx $m1x; set dpy 41.0
+put dn_dev $dnx $dny
+put dp_dev $dpx $dpy
+set dw [expr {$N_CLAMP * 3.16 / 2}]
+for {set i 0} {$i < $N_CLAMP} {incr i} {
+    set x [expr {$dnx - $dw + 1.58 + $i * 3.16}]
+    via via1 [expr {$x - 0.5}] [expr {$dny - 0.4}] [expr {$x + 0.5}] [expr {$dny + 0.4}]
+    via via1 [expr {$x - 0.5}] [expr {$dpy - 0.4}] [expr {$x + 0.5}] [expr {$dpy + 0.4}]
+}
+rect m2 $g1x1 [expr {$dny - 0.45}] [expr {$dnx + $dw - 1.0}] [expr {$dny + 0.45}]
+rect m2 $g1x1 [expr {$dpy - 0.45}] [expr {$dpx + $dw - 1.0}] [expr {$dpy + 0.45}]
+# rings: the pw2nd anodes (vss) and the pd2nw cathodes (vdd) joined along their bottom sides
+rect m1 [expr {$dnx - $dw + 0.3}] [expr {$dny - 1.29}] [expr {$m1x + $m1r + 0.115}] [expr {$dny - 1.06}]
+rect m1 [expr {$dpx - $dw - 1.5}] [expr {$dpy - 1.29}] [expr {$dpx + $dw - 0.3}] [expr {$dpy - 1.06}]
+rect m1 [expr {$dpx + $dw}] [expr {$dpy - 1.98}] [expr {$m1x + $m1r + 0.115}] [expr {$dpy - 1.75}]
+
+# ---- g2: the Cg2 sheet (met3) down onto M2's top gate bar; a met2 riser at M2's right joins
+# the bottom bar and Rg2 ----
+rect m3 [expr {$m2x - 10.0}] 62.0 [expr {$m2x + 10.0}] [expr {$cg_y0 - 15.0}]
+rect m2 [expr {$m2x - 10.0}] 61.2 [expr {$m2x + 10.0}] 63.2
+via via2 [expr {$m2x - 9.8}] 62.3 [expr {$m2x + 9.8}] 63.0
+set g2x1 [expr {$m2x + $m2r + 0.4}]; set g2x2 [expr {$g2x1 + 0.6}]
+rect m2 [expr {$m2x + 12.0}] [expr {$m2y + 5.215}] $g2x2 [expr {$m2y + 5.575}]
+rect m2 [expr {$m2x + 12.0}] [expr {$m2y - 5.575}] $g2x2 [expr {$m2y - 5.215}]
+
+# ---- Rg2: NSEG_RG2 segments in series, a dummy at each end tied to the ring (vss) ----
+put rg2_dev $rgx $rgy
+lassign [lindex [reschain $rgx $rgy $NSEG_RG2 $l_rg2 1] 0] x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 $g2x1 [expr {$y1 + 0.15}] [expr {$x2 + 0.005}] [expr {$y2 - 0.15}]
+set rgring [expr {($NSEG_RG2 + 2) * 0.83 / 2 + 0.325}]
+set rgy1 $y1
+rect m2 $g2x1 [expr {$rgy1 + 0.15}] $g2x2 63.2
+
+# ---- vcore: M2's source strap and ring, down to the decap gates ----
+set vcx1 [expr {$m2x - $m2r - 2.6}]; set vcx2 [expr {$vcx1 + 0.8}]
+rect m2 $vcx1 [expr {$m2y - 3.1}] [expr {$m2x - $m2r}] [expr {$m2y - 1.9}]
+rect m2 $vcx1 5.9 $vcx2 [expr {$m2y - 1.9}]
+
+# ---- decap: N_DECAP nfet gates (10 x 10 um) on vcore in two rows, the rest on vss ----
+foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
+    put $cell $dcx $cy
+    capfet $dcx $cy $n 10.29 5.16 {1 -1}
+    set hw [expr {$n * 10.29 / 2}]
+    foreach side {1 -1} {
+        set vy [expr {$cy + $side * 5.35}]
+        rect m2 $vcx1 [expr {$vy - 0.18}] [expr {$dcx - $hw + 0.35}] [expr {$vy + 0.18}]
+    }
+}
+
+# ---- vss: a met3 trunk at x 34 (from the Cp sheet down to the rail) and a met3 drop at x 110
+# (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
+set vsa [expr {min(34.0, $cp_right + 4.43 - 1.6)}]
+rect m3 $vsa 0.5 [expr {$vsa + 1.5}] [expr {$cp_y0 - 3.7}]
+rect m3 0.0 0.5 $amp_w 3.5
+# RF's ring (right side) and M1's ring, with the clamp rings, onto the trunk
+rect m1 [expr {min($rfx + 3.045, $vsa + 0.1)}] 49.0 [expr {max($rfx + 3.275, $vsa + 1.4)}] 50.0
+via via1 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
+via via2 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
+rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$m1x + $m1r + 0.115}] [expr {$m1y - 5.0}]
+rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$vsa + 1.4}] 39.5
+via via1 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
+via via2 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
+# Rg2's ring (left side) and the decaps' source straps onto the drop
+rect m3 $vsb 0.5 [expr {$vsb + 1.5}] [expr {$rgy - 5.0}]
+set x [expr {$rgx + $rgring}]
+rect m1 [expr {$x - 0.115}] [expr {$rgy - 6.0}] [expr {$vsb + 1.4}] [expr {$rgy - 5.0}]
+via via1 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
+via via2 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
+foreach cy {25.5 11.5} {
+    via via2 [expr {$vsb + 0.2}] [expr {$cy - 0.5}] [expr {$vsb + 1.3}] [expr {$cy + 0.5}]
+}
+# Cp's bottom plates (met3 sheet) meet the trunk directly
+
+# ---- vdd: the pd2nw cathode rings, down a met2 riser to a met3 island and met4 rail ----
+rect m1 4.0 [expr {$dpy - 2.5}] [expr {$dpx - $dw - 1.4}] [expr {$dpy - 1.06}]
+via via1 4.1 [expr {$dpy - 2.4}] 5.5 [expr {$dpy - 1.7}]
+rect m2 4.0 6.0 5.6 [expr {$dpy - 1.7}]
+via via2 4.1 6.1 5.5 7.5
+via via3 4.1 6.1 5.5 7.5
+rect m4 4.0 0.5 5.6 7.6
+rect m4 0.0 0.5 $amp_w 3.5
+
+# ---- out leaves east on met3 ----
+via via2 [expr {$m2x + 6.0}] [expr {$m1y + 2.0}] [expr {$m2x + 7.8}] [expr {$m1y + 3.0}]
+rect m3 [expr {$m2x + 6.0}] [expr {$m1y + 1.9}] $amp_w [expr {$m1y + 3.1}]
+
+# ---- block ports ----
+pin rfin  m4 1.0 [expr {$cd_top + 15.6}] 3.0 [expr {$cd_top + 17.3}] signal
+pin out   m3 [expr {$amp_w - 2.0}] [expr {$m1y + 1.95}] $amp_w [expr {$m1y + 3.05}] signal
+pin vcore m2 $vcx1 40.0 $vcx2 42.0 signal
+pin vss   m3 0.0 0.5 2.0 3.5 ground
+pin vdd   m4 0.0 0.5 2.0 3.5 power
+save lna_amp
+
+# =====================================================================================
+# lna_dac (ports vdd vss ibias t0 t1 t2 t3 pd pdb vcore nbias)
+# =====================================================================================
+load lna_dac
+
+# ---- header array: slots of one unit each (2 um fingers, l 0.5), common-centroid about the
+# middle slot. Each bit's units, the fixed units and the reference pair (the Iref diode and the
+# nbias copy, each split in two halves) lie in point-symmetric pairs; an odd unit (bit 0) takes
+# the middle (where the slots are odd in number; else it pairs with a dummy); spare slots get
+# dummy units. A dummy unit closes each row at both ends. ROWS_H rows; the columns follow the
+# count, and all that lies right of the array follows its width. ----
+if {$NF_REF % 2} { error "NF_REF must be even: the reference devices are split in halves" }
+set rows_h $ROWS_H
+set sw [expr {$NF_UNIT * 0.79 + 1.6}]; set rh 7.6
+set nslot [expr {$N_FIX + 15 + 2}]
+set COLS_H [expr {($nslot + $rows_h - 1) / $rows_h}]
+set nsl [expr {$rows_h * $COLS_H}]
+set ax 10.0; set ay 6.0
+# groups: name, gate net, units
+set groups [list [list fix pbias $N_FIX] [list b3 g3 8] [list b2 g2 4] [list b1 g1 2] [list b0 g0 1]]
+# slot pairs by distance from the middle
+set mid [expr {$nsl / 2}]
+set pairs [list]
+for {set i 0} {$i < $mid} {incr i} {
+    set r [expr {$i / $COLS_H}]; set c [expr {$i % $COLS_H}]
+    set d [expr {hypot(($r - ($rows_h - 1) / 2.0) * $rh, ($c - ($COLS_H - 1) / 2.0) * $sw)}]
+    lappend pairs [list $d $i [expr {$nsl - 1 - $i}]]
+}
+set pairs [lsort -real -index 0 $pairs]
+array set slot {}
+for {set i 0} {$i < $nsl} {incr i} { set slot($i) dummy }
+# the reference pair nearest the middle
+set p0 [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
+set slot([lindex $p0 1]) refa; set slot([lindex $p0 2]) refb
+# odd units: the first takes the middle, the others a pair with a dummy
+set left [list]; set odd [list]
+foreach g $groups {
+    lassign $g name net n
+    if {$n % 2} { lappend odd $net }
+    lappend left [list $net [expr {$n / 2}] [expr {$n / 2}]]
+}
+if {[llength $odd] && $nsl % 2} { set slot($mid) [lindex $odd 0]; set odd [lrange $odd 1 end] }
+foreach net $odd {
+    set pp [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
+    set slot([lindex $pp 1]) $net
+}
+# pairs to the groups in turn, each time to the one with most of its share still to place
+foreach pp $pairs {
+    set best -1; set bestf 0.0
+    for {set g 0} {$g < [llength $left]} {incr g} {
+        lassign [lindex $left $g] net rem tot
+        if {$rem > 0 && double($rem) / $tot > $bestf} { set best $g; set bestf [expr {double($rem) / $tot}] }
+    }
+    if {$best < 0} { break }
+    lassign [lindex $left $best] net rem tot
+    lset left $best [list $net [expr {$rem - 1}] $tot]
+    set slot([lindex $pp 1]) $net; set slot([lindex $pp 2]) $net
+}
+# print the map, top row first (pbias: fixed units; g0..g3: bits; ref: the reference halves)
+for {set r [expr {$rows_h - 1}]} {$r >= 0} {incr r -1} {
+    set row [list]
+    for {set c 0} {$c < $COLS_H} {incr c} { lappend row [format %-6s $slot([expr {$r * $COLS_H + $c}])] }
+    puts "header row $r: [join $row]"
+}
+# channel above each row: met2 lines, bottom to top
+set chan [list pbias nbias g0 g1 g2 g3]
+proc line_y {r net} {
+    global ay rh chan
+    return [expr {$ay + $r * $rh + 2.2 + 0.6 * [lsearch $chan $net]}]
+}
+set xl_vc -3.0; set xl_vdd 1.2
+set xcol [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22 + 3.06}]
+proc col_x {net} { global xcol chan; return [expr {$xcol + 0.8 * [lsearch $chan $net]}] }
+set xend [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 1.5}]
+# one unit: sources (even stripes) to the row's vdd line, drains to its vcore line; the gate
+# bar rises in met1 to its net's line in the channel above. "vdd" as gate makes a dummy.
+proc h_wire {x y nf gate {drain vcore}} {
+    set s0 [expr {-$nf * 0.79 / 2}]
+    set xl [expr {$x + $s0 + 0.165}]; set xr [expr {$x - $s0 - 0.165}]
+    rect m1 $xl [expr {$y + 1.205}] $xr [expr {$y + 1.6}]
+    rect m1 $xl [expr {$y - 1.435}] $xr [expr {$y - 1.205}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set sx [expr {$x + $s0 + 0.79 * $j}]
+        if {$j % 2 == 0 || $gate == "vdd"} {
+            via via1 [expr {$sx - 0.13}] [expr {$y - 0.7}] [expr {$sx + 0.13}] [expr {$y - 0.44}]
+        } elseif {$drain == "vcore"} {
+            via via1 [expr {$sx - 0.13}] [expr {$y + 0.44}] [expr {$sx + 0.13}] [expr {$y + 0.7}]
+        } else {
+            # a reference drain: via stack to a met3 riser up to its line
+            via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
+            via via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
+            set ly [line_y [expr {int(round(($y - $::ay) / $::rh))}] $drain]
+            rect m3 [expr {$sx - 0.15}] [expr {$y - 0.14}] [expr {$sx + 0.15}] [expr {$ly + 0.14}]
+            via via2 [expr {$sx - 0.14}] [expr {$ly - 0.14}] [expr {$sx + 0.14}] [expr {$ly + 0.14}]
+        }
+    }
+    if {$gate == "vdd"} {
+        # dummy: gate bar tied to the first stripe
+        set sx [expr {$x + $s0}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y + 0.9}] [expr {$sx + 0.5}] [expr {$y + 1.435}]
+        rect m1 [expr {$sx - 0.115}] [expr {$y - 1.435}] [expr {$sx + 0.5}] [expr {$y - 0.9}]
+    } else {
+        set ly [line_y [expr {int(round(($y - $::ay) / $::rh))}] $gate]
+        set gx [expr {$x + ($nf % 2 ? 0.0 : 0.395)}]
+        rect m1 [expr {$gx - 0.15}] [expr {$y + 1.4}] [expr {$gx + 0.15}] [expr {$ly + 0.18}]
+        via via1 [expr {$gx - 0.13}] [expr {$ly - 0.13}] [expr {$gx + 0.13}] [expr {$ly + 0.13}]
+    }
+}
+set nfh [expr {$NF_REF / 2}]
+for {set r 0} {$r < $rows_h} {incr r} {
+    set y [expr {$ay + $r * $rh}]
+    for {set c 0} {$c < $COLS_H} {incr c} {
+        set i [expr {$r * $COLS_H + $c}]
+        set x [expr {$ax + $c * $sw}]
+        switch $slot($i) {
+            refa - refb {
+                # Iref diode half and nbias-copy half; mirrored in the partner slot
+                set sdir [expr {$slot($i) == "refa" ? -1 : 1}]
+                put h_half [expr {$x + $sdir * 2.2}] $y
+                put h_half [expr {$x - $sdir * 2.2}] $y
+                h_wire [expr {$x + $sdir * 2.2}] $y $nfh pbias pbias
+                h_wire [expr {$x - $sdir * 2.2}] $y $nfh pbias nbias
+            }
+            dummy { put h_unit $x $y; h_wire $x $y $NF_UNIT vdd }
+            default { put h_unit $x $y; h_wire $x $y $NF_UNIT $slot($i) }
+        }
+    }
+    foreach x [list [expr {$ax - 5.945}] [expr {$ax + ($COLS_H - 1) * $sw + 5.945}]] {
+        put h_dummy $x $y
+        h_wire $x $y 2 vdd
+    }
+    # row lines: vdd (sources) and vcore (drains) to the trunks at the left
+    rect m2 $xl_vdd [expr {$y - 0.75}] [expr {$xend - 0.45}] [expr {$y - 0.39}]
+    rect m2 $xl_vc [expr {$y + 0.39}] [expr {$xend - 0.45}] [expr {$y + 0.75}]
+    via via2 [expr {$xl_vdd + 0.1}] [expr {$y - 0.72}] [expr {$xl_vdd + 1.4}] [expr {$y - 0.42}]
+    via via2 [expr {$xl_vc + 0.1}] [expr {$y + 0.42}] [expr {$xl_vc + 1.4}] [expr {$y + 0.72}]
+    # channel lines to their collectors at the right
+    foreach net $chan {
+        set ly [line_y $r $net]
+        rect m2 [expr {$ax - 5.0}] [expr {$ly - 0.18}] [expr {[col_x $net] + 0.2}] [expr {$ly + 0.18}]
+        via via2 [expr {[col_x $net] - 0.14}] [expr {$ly - 0.14}] [expr {[col_x $net] + 0.14}] [expr {$ly + 0.14}]
+    }
+}
+set ytop [expr {$ay + ($rows_h - 1) * $rh}]
+# n-well ring (vdd) round the array, and a tap strip in each channel between rows (LU.3)
+set hx1 [expr {$ax - 5.945 - 0.935 - 1.22}]; set hx2 [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22}]
+set hy1 [expr {$ay - 2.6}]; set hy2 [expr {$ytop + 2.6}]
+ring [expr {($hx1 + $hx2) / 2}] [expr {($hy1 + $hy2) / 2}] [expr {$hx2 - $hx1}] [expr {$hy2 - $hy1}] n lr
+for {set r 0} {$r < $rows_h - 1} {incr r} {
+    tapstrip [expr {($hx1 + $hx2) / 2}] [expr {$ay + $r * $rh + 1.95}] [expr {$hx2 - $hx1}] n
+}
+# the ring's left side meets each row's vdd line
+for {set r 0} {$r < $rows_h} {incr r} {
+    set y [expr {$ay + $r * $rh}]
+    via via1 [expr {$hx1 - 0.13}] [expr {$y - 0.7}] [expr {$hx1 + 0.13}] [expr {$y - 0.44}]
+}
+rect m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ytop + 1.0}]
+rect m3 $xl_vdd [expr {$ay - 2.0}] [expr {$xl_vdd + 1.5}] [expr {$ytop + 1.0}]
+foreach net $chan {
+    set x [col_x $net]
+    set yl [expr {$net == "pbias" ? -16.3 : ($net == "nbias" ? 1.6 : -1.2 + 0.8 * [string index $net 1])}]
+    rect m3 [expr {$x - 0.2}] $yl [expr {$x + 0.2}] [expr {[line_y [expr {$rows_h - 1}] $net] + 0.2}]
+}
+
+# ---- bit switches: for bit b, t_b high joins the gate line g_b to pbias (transmission gate
+# XTbN/XTbP), t_b low pulls it to vdd (XUb); XIbN/XIbP invert t_b. One column per bit,
+# devices stacked with their gates in one met1 chain; met2 lines at the column's sides:
+# pbias, vdd, vss on the left, tbb and g_b on the right. Rails (met3) below the columns. ----
+set xsw0 [expr {$xcol + 9.0}]; set psw 6.6; set yb -14.0
+set yj0 -1.0
+set r_pb [expr {$yb - 2.0}]; set r_vdd [expr {$yb - 3.0}]; set r_vss [expr {$yb - 4.0}]
+set ybot -19.5
+proc vline {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.13}] }
+proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
+for {set b 0} {$b < 4} {incr b} {
+    set xc [expr {$xsw0 + $b * $psw}]
+    set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]
+    set R1 [expr {$xc + 1.55}]; set R2 [expr {$xc + 2.15}]
+    set yTN $yb; set yIN [expr {$yb + 2.8}]; set yIP [expr {$yb + 5.6}]
+    set yU [expr {$yb + 8.4}]; set yTP [expr {$yb + 11.0}]
+    put s_n $xc $yTN; put s_n $xc $yIN; put s_p2 $xc $yIP; put s_p $xc $yU; put s_p $xc $yTP
+    # gates: t on XTN, XIN, XIP, XU (one chain); tbb on XTP's bottom pad
+    padjoin s_n $yTN s_n $yIN $xc
+    padjoin s_n $yIN s_p2 $yIP $xc
+    padjoin s_p2 $yIP s_p $yU $xc
+    rect m1 {*}[padbox s_p $xc $yU 1 0.07]
+    rect m1 {*}[padbox s_p $xc $yTP 1 0.07]
+    lassign [padbox s_p $xc $yTP -1] x1 y1 - y2
+    rect m1 $x1 $y1 [expr {$R1 + 0.13}] $y2
+    via via1 [expr {$R1 - 0.13}] [expr {$y1 - 0.015}] [expr {$R1 + 0.13}] [expr {$y2 + 0.015}]
+    # t input: XTN's bottom pad down to the block's edge
+    lassign [padbox s_n $xc $yTN -1 0.0] x1 y1 x2 y2
+    rect m1 $x1 [expr {$yTN - 1.5}] $x2 $y2
+    via via1 [expr {$xc - 0.13}] [expr {$yTN - 1.5}] [expr {$xc + 0.13}] [expr {$yTN - 1.24}]
+    rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yTN - 1.19}]
+    pin t$b m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+    # stripes
+    stub s_n $xc $yTN -1 $L3; stub s_n $xc $yTN 1 $R2
+    stub s_n $xc $yIN -1 $L1; stub s_n $xc $yIN 1 $R1; rtie s_n $xc $yIN -1
+    stub s_p2 $xc $yIP -1 $L2; stub s_p2 $xc $yIP 1 $R1; rtie s_p2 $xc $yIP -1
+    stub s_p $xc $yU -1 $L2; stub s_p $xc $yU 1 $R2; rtie s_p $xc $yU -1
+    stub s_p $xc $yTP -1 $L3; stub s_p $xc $yTP 1 $R2
+    # rings that are not their device's source: XTN's to vss, XTP's to vdd
+    rtap s_n $xc $yTN -1 [expr {$yTN - 0.75}] $L1
+    rtap s_p $xc $yTP -1 [expr {$yTP + 0.75}] $L2
+    # lines
+    vline $L3 $r_pb $yTP; v2 $L3 $r_pb
+    vline $L2 $r_vdd [expr {$yTP + 0.75}]; v2 $L2 $r_vdd
+    vline $L1 $r_vss $yIN; v2 $L1 $r_vss
+    vline $R1 $yIN [expr {$yTP - 0.53}]
+    set yj [expr {$yj0 + 0.8 * $b}]
+    vline $R2 $yTN $yj
+    set xg [col_x g$b]
+    rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R2 + 0.18}] [expr {$yj + 0.18}]
+    v2 $xg $yj
+}
+
+# ---- the IBIAS switch XSW (gate pdb, pbias to ibias) and pull-up XPU (gate pdb, pbias to vdd) ----
+set xc [expr {$xsw0 + 4 * $psw}]
+set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]; set R2 [expr {$xc + 2.15}]
+set ySW $yb; set yPU [expr {$yb + 3.7}]
+put s_sw $xc $ySW; put s_pu $xc $yPU
+padjoin s_sw $ySW s_pu $yPU $xc
+rect m1 {*}[padbox s_pu $xc $yPU 1 0.07]
+lassign [padbox s_sw $xc $ySW -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$ySW - 2.4}] $x2 $y2
+via via1 [expr {$xc - 0.13}] [expr {$ySW - 2.4}] [expr {$xc + 0.13}] [expr {$ySW - 2.14}]
+rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ySW - 2.09}]
+pin pdb m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+stub s_sw $xc $ySW -1 $L3; stub s_sw $xc $ySW 1 $R2
+stub s_pu $xc $yPU -1 $L2; stub s_pu $xc $yPU 1 $R2; rtie s_pu $xc $yPU -1
+rtap s_sw $xc $ySW -1 [expr {$ySW - 1.4}] $L1
+vline $L3 $ybot $ySW
+pin ibias m2 [expr {$L3 - 0.18}] $ybot [expr {$L3 + 0.18}] [expr {$ybot + 0.5}] signal
+vline $L2 $r_vdd $yPU; v2 $L2 $r_vdd
+vline $L1 $r_vss [expr {$ySW - 1.4}]; v2 $L1 $r_vss
+vline $R2 $r_pb $yPU; v2 $R2 $r_pb
+
+# ---- nbias: the diode XND (w 1 l 3, the sink's unit) and its power-down pull-down XNPD ----
+set xc [expr {$xsw0 + 5 * $psw}]
+set L1 [expr {$xc - 2.75}]; set R1 [expr {$xc + 2.75}]
+set yNP $yb; set yND [expr {$yb + 3.2}]
+put s_npd $xc $yNP; put s_nd $xc $yND
+rect m1 {*}[padbox s_npd $xc $yNP 1 0.07]
+lassign [padbox s_npd $xc $yNP -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$yNP - 2.4}] $x2 $y2
+via via1 [expr {$xc - 0.13}] [expr {$yNP - 2.4}] [expr {$xc + 0.13}] [expr {$yNP - 2.14}]
+rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yNP - 2.09}]
+pin pd m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+stub s_npd $xc $yNP -1 $L1; stub s_npd $xc $yNP 1 $R1; rtie s_npd $xc $yNP -1
+stub s_nd $xc $yND -1 $L1; stub s_nd $xc $yND 1 $R1; rtie s_nd $xc $yND -1
+# XND's gate (top pad) to its drain
+rect m1 [expr {$xc + 1.3}] [expr {$yND + 0.4}] [expr {$xc + 1.76}] [expr {$yND + 0.89}]
+vline $L1 $r_vss $yND; v2 $L1 $r_vss
+set yj [expr {$yj0 + 0.8 * 4}]
+vline $R1 $yNP $yj
+set xg [col_x nbias]
+rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 0.18}]
+v2 $xg $yj
+pin nbias m2 [expr {$R1 - 0.18}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 0.18}] signal
+
+# ---- XCD: pbias decap (pfet 8 x 11.5 um / 4 um), gate on pbias, the rest on vdd ----
+set cdx 20.0; set cdy -9.0
+put cd_dev $cdx $cdy
+set hw [expr {$ncd * 4.29 / 2}]
+capfet $cdx $cdy $ncd 4.29 5.955 {1}
+rect m2 [expr {$cdx - $hw + 0.3}] [expr {$cdy + 5.965}] [expr {[col_x pbias] + 0.2}] [expr {$cdy + 6.325}]
+v2 [col_x pbias] [expr {$cdy + 6.145}]
+rect m2 $xl_vdd [expr {$cdy - 0.6}] [expr {$cdx + $hw + 0.7}] [expr {$cdy + 0.6}]
+via via2 [expr {$xl_vdd + 0.1}] [expr {$cdy - 0.5}] [expr {$xl_vdd + 1.4}] [expr {$cdy + 0.5}]
+
+# ---- rails and ports ----
+set xr [expr {$xsw0 + 5 * $psw + 3.2}]
+rect m3 [expr {[col_x pbias] - 0.2}] [expr {$r_pb - 0.3}] $xr [expr {$r_pb + 0.3}]
+rect m3 $xl_vdd [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}]
+rect m3 $xl_vdd [expr {$r_vdd - 0.3}] [expr {$xl_vdd + 1.5}] [expr {$ay - 2.0}]
+rect m3 [expr {[col_x pbias] - 0.2}] [expr {$r_vss - 0.3}] $xr [expr {$r_vss + 0.3}]
+pin vdd m3 [expr {$xr - 1.0}] [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}] power
+pin vss m3 [expr {$xr - 1.0}] [expr {$r_vss - 0.3}] $xr [expr {$r_vss + 0.3}] ground
+pin vcore m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ay - 1.0}] signal
+save lna_dac
+
+# =====================================================================================
+# lna_buf (ports in out vdd vss nbias pd pdb)
+# =====================================================================================
+load lna_buf
+set yin 60.5
+
+# ---- Cc: 22 x 22 um m3_1, top plate (met4) on in, bottom plate (met3) on fg ----
+# cell: capm -11.73..10.27, top met4 -11.535..10.075 (+-10.805), met3 +-11.93 x +-11.2
+set ccx 14.0; set ccy 62.0
+put cc_dev $ccx $ccy
+rect m3 -4.0 [expr {$yin - 0.6}] -0.5 [expr {$yin + 0.6}]
+via via3 -2.0 [expr {$yin - 0.5}] -0.7 [expr {$yin + 0.5}]
+rect m4 -2.1 [expr {$yin - 0.6}] [expr {$ccx - 11.0}] [expr {$yin + 0.6}]
+# fg: a met3 tab under the plate, down to met2
+rect m3 4.0 45.6 8.0 [expr {$ccy - 11.0}]
+via via2 4.1 45.7 7.9 46.6
+rect m2 4.0 45.6 8.0 46.7
+
+# ---- MF: follower nfet 16 x 6 um / 0.15 um with a dummy at each end; drain vdd (the outer
+# stripes and the dummies), source out, ring vss ----
+set mfx 12.0; set mfy 38.0
+put mf_dev $mfx $mfy
+set mfr [expr {$nfmf * 0.48 / 2 + 0.57}]
+fingers $mfx $mfy $nfmf 0.48 [expr {-$nfmf * 0.48 / 2}] 0.145 3.16 3.39 1 0.5 1.5 $mfr 3.0 0
+# gate (fg): the tab down to the top bar, a riser at the left to the bottom bar
+set fgx1 [expr {$mfx - $mfr - 1.0}]
+rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$fgx1 + 0.6}] 46.7
+rect m2 $fgx1 45.6 8.0 46.7
+rect m2 $fgx1 [expr {$mfy + 3.17}] [expr {$mfx + 3.0}] [expr {$mfy + 3.53}]
+rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$mfx + 3.0}] [expr {$mfy - 3.17}]
+
+# ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdb, dummies on the ring (vss) ----
+set rbx 31.0; set rby [expr {max(56.0, 4.0 + ($N_SINK - 1) * 2.57 + 13.3)}]
+put rb_dev $rbx $rby
+lassign [reschain $rbx $rby $NSEG_RB $l_rb 0] rb_first rb_last
+lassign $rb_first x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 8.0 45.6 [expr {$x2 + 0.005}] 46.7
+rect m2 [expr {$x1 - 0.005}] 45.6 [expr {$x2 + 0.005}] [expr {$y2 - 0.15}]
+lassign $rb_last x1 y1 x2 y2
+via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
+rect m2 [expr {$x1 - 0.005}] [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}]
+pin pdb m2 58.5 [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}] signal
+set ypdb [expr {$y1 + 0.4}]
+
+# ---- sink: N_SINK units (nfet w 1 l 3) stacked on one ladder of shared rings (vss), gates
+# in one met1 chain from nbias, drains to the out line at the right ----
+set skx 45.0; set sky0 4.0; set skp 2.57
+set skR [expr {$skx + 2.75}]
+for {set k 0} {$k < $N_SINK} {incr k} {
+    set y [expr {$sky0 + $k * $skp}]
+    put s_nd $skx $y
+    rtie s_nd $skx $y -1
+    stub s_nd $skx $y 1 $skR
+    if {$k > 0} { padjoin s_nd [expr {$y - $skp}] s_nd $y $skx }
+}
+set sktop [expr {$sky0 + ($N_SINK - 1) * $skp}]
+rect m1 {*}[padbox s_nd $skx $sktop 1]
+vline $skR $sky0 [expr {$sktop + 2.6}]
+# nbias into the chain at the bottom unit's bottom pad
+lassign [padbox s_nd $skx $sky0 -1] x1 y1 x2 y2
+rect m1 [expr {$skx - 0.3}] [expr {$sky0 - 2.4}] [expr {$skx + 0.3}] $y2
+via via1 [expr {$skx - 0.13}] [expr {$sky0 - 2.4}] [expr {$skx + 0.13}] [expr {$sky0 - 2.14}]
+# the ladder to vss at its left
+rtap s_nd $skx $sky0 -1 [expr {$sky0 - 0.7}] [expr {$skx - 3.2}]
+
+# ---- XCN: nbias filter, N_CN nfet gates of 10 x 10 um, the rest vss ----
+set cnx 20.0; set cny 8.0
+put cn_dev $cnx $cny
+capfet $cnx $cny $N_CN 10.29 5.16 {1}
+set hw [expr {$N_CN * 10.29 / 2}]
+# gate bar (nbias) to the chain's input
+rect m2 [expr {$cnx - $hw + 0.3}] [expr {$cny + 5.17}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
+rect m2 [expr {$skx - 0.18}] [expr {$sky0 - 2.45}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
+
+# ---- MH: the hold nfet (w 1, l 0.15), gate pd, out to vss ----
+set mhx 52.0; set mhy 20.0
+put s_h $mhx $mhy
+stub s_h $mhx $mhy -1 $skR
+rtie s_h $mhx $mhy 1
+lassign [padbox s_h $mhx $mhy -1] x1 y1 x2 y2
+rect m1 $x1 [expr {$mhy - 2.4}] $x2 $y2
+via via1 [expr {$mhx - 0.13}] [expr {$mhy - 2.4}] [expr {$mhx + 0.13}] [expr {$mhy - 2.14}]
+rect m1 {*}[padbox s_h $mhx $mhy 1 0.07]
+rect m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] [expr {$mhy - 2.09}]
+pin pd m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] -5.0 signal
+
+# ---- out (the follower's source) to the sink's out line ----
+rect m2 [expr {$mfx + 3.0}] [expr {$mfy + 0.5}] [expr {$skR + 0.18}] [expr {$mfy + 1.5}]
+
+# ---- vss: a met3 trunk at the left and a rail at the bottom; vdd: a rail above it ----
+rect m3 -6.0 -4.0 -4.5 45.0
+rect m3 -6.0 -4.0 56.0 -2.5
+rect m2 -6.0 [expr {$cny - 0.6}] [expr {$cnx - $hw}] [expr {$cny + 0.6}]
+via via2 -5.9 [expr {$cny - 0.5}] -4.6 [expr {$cny + 0.5}]
+set x [expr {$mfx - $mfr}]
+rect m1 -6.0 [expr {$mfy - 3.0}] [expr {$x + 0.115}] [expr {$mfy - 2.0}]
+via via1 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
+via via2 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
+set x [expr {$rbx - (($NSEG_RB + 2) * 0.83 / 2 + 0.325)}]
+rect m1 -6.0 49.5 [expr {$x + 0.115}] 50.5
+rect m3 -6.0 44.0 -4.5 51.0
+via via1 -5.9 49.6 -4.6 50.4
+via via2 -5.9 49.6 -4.6 50.4
+rect m2 -6.0 [expr {$sky0 - 0.88}] [expr {$skx - 3.0}] [expr {$sky0 - 0.52}]
+via via2 -5.9 [expr {$sky0 - 0.84}] -4.6 [expr {$sky0 - 0.56}]
+stub s_h $mhx $mhy 1 [expr {$mhx + 2.0}]
+vline [expr {$mhx + 2.0}] -3.25 $mhy
+v2 [expr {$mhx + 2.0}] -3.25
+pin vss m3 54.5 -4.0 56.0 -2.5 ground
+# vdd: the follower's drain strap to a met3 line down to the rail
+rect m2 [expr {$mfx + $mfr}] [expr {$mfy - 1.5}] 21.0 [expr {$mfy - 0.5}]
+via via2 19.6 [expr {$mfy - 1.4}] 20.9 [expr {$mfy - 0.6}]
+rect m3 19.5 -1.5 21.0 [expr {$mfy - 0.5}]
+rect m3 15.0 -1.5 56.0 -0.5
+pin vdd m3 54.5 -1.5 56.0 -0.5 power
+
+# ---- ports ----
+pin in m3 -4.0 [expr {$yin - 0.6}] -3.0 [expr {$yin + 0.6}] signal
+set yo1 [expr {$sktop + 1.6}]; set yo2 [expr {$sktop + 2.6}]
+via via2 [expr {$skR - 0.14}] [expr {$yo1 + 0.05}] [expr {$skR + 0.14}] [expr {$yo2 - 0.05}]
+rect m3 [expr {$skR - 0.2}] $yo1 62.0 $yo2
+pin out m3 61.0 $yo1 62.0 $yo2 signal
+rect m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] [expr {$sky0 - 2.09}]
+pin nbias m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] -5.0 signal
+save lna_buf
+
+# =====================================================================================
+# lna_pd (ports pdin pd pdb vdd vss)
+# =====================================================================================
+load lna_pd
+set r_lo -2.7; set r_hi 7.8
+rect m3 0.0 [expr {$r_lo - 0.3}] 40.0 [expr {$r_lo + 0.3}]
+rect m3 0.0 [expr {$r_hi - 0.3}] 40.0 [expr {$r_hi + 0.3}]
+
+# ---- pull-up: two pfets (0.42 / 20 um) in series, gates on vss, their rings shared ----
+set pux 12.0; set puy 2.0; set puy2 [expr {$puy + 2.08}]
+put pd_pu $pux $puy; put pd_pu $pux $puy2
+padjoin pd_pu $puy pd_pu $puy2 $pux
+rtie pd_pu $pux $puy -1
+stub pd_pu $pux $puy -1 0.5
+stub pd_pu $pux $puy2 -1 1.2
+stub pd_pu $pux $puy 1 [expr {$pux + 10.65}]
+stub pd_pu $pux $puy2 1 [expr {$pux + 10.65}]
+rect m1 [expr {$pux + 10.52}] $puy [expr {$pux + 10.78}] $puy2
+vline 0.5 $puy $r_hi; v2 0.5 $r_hi
+# gates to vss
+via via1 3.0 [expr {$puy + 0.8}] 4.0 [expr {$puy + 1.3}]
+vline 3.5 $r_lo [expr {$puy + 1.05}]; v2 3.5 $r_lo
+# pdin: down to the port, across in met3 to the first inverter
+vline 1.2 -4.5 $puy2
+pin pdin m2 1.02 -4.5 1.38 -4.0 signal
+v2 1.2 -1.2
+rect m3 1.0 -1.5 26.95 -0.9
+
+# ---- two inverters: pdin -> pdb -> pd. nfet w 2 (2 fingers), pfet w 12 (6 fingers of 2 um),
+# gate pads (alternating) joined by a met1 riser at the left; outputs on a met2 riser at the
+# right; supplies out through via2 to the rails ----
+proc inverter {xc y0 in_x in_y out_name} {
+    global r_lo r_hi
+    set y1 [expr {$y0 + 4.2}]
+    put pd_n $xc $y0; put pd_p $xc $y1
+    set xg [expr {$xc - 2.3}]
+    # nfet pads: finger 1 top, finger 0 bottom; pfet pads: 1 3 5 top, 0 2 4 bottom
+    rect m1 [expr {$xc + 0.095}] [expr {$y0 + 1.16}] [expr {$xc + 0.385}] [expr {$y1 - 1.205}]
+    rect m1 [expr {$xc - 1.495}] [expr {$y1 - 1.6}] [expr {$xc + 0.955}] [expr {$y1 - 1.205}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y1 + 1.205}] [expr {$xc + 1.495}] [expr {$y1 + 1.6}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y0 - 1.39}] [expr {$xc - 0.095}] [expr {$y0 - 1.16}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y0 - 1.39}] [expr {$xg + 0.15}] [expr {$y1 + 1.6}]
+    rect m1 [expr {$xg - 0.15}] [expr {$y1 - 1.6}] [expr {$xc - 1.495}] [expr {$y1 - 1.205}]
+    via via1 [expr {$xg - 0.13}] [expr {$in_y - 0.13}] [expr {$xg + 0.13}] [expr {$in_y + 0.13}]
+    rect m2 [expr {min($in_x, $xg) - 0.18}] [expr {$in_y - 0.18}] [expr {max($in_x, $xg) + 0.18}] [expr {$in_y + 0.18}]
+    # nfet: sources (outer stripes) vss and its ring; drain (middle) out
+    foreach x [list [expr {$xc - 0.48}] [expr {$xc + 0.48}]] {
+        via via1 [expr {$x - 0.13}] [expr {$y0 - 0.75}] [expr {$x + 0.13}] [expr {$y0 - 0.35}]
+    }
+    rect li [expr {$xc - 1.135}] [expr {$y0 - 0.085}] [expr {$xc - 0.48}] [expr {$y0 + 0.085}]
+    via via1 [expr {$xc - 0.13}] [expr {$y0 + 0.35}] [expr {$xc + 0.13}] [expr {$y0 + 0.75}]
+    rect m2 [expr {$xc - 0.61}] [expr {$y0 - 0.8}] [expr {$xc + 0.61}] [expr {$y0 - 0.3}]
+    via via2 [expr {$xc - 0.5}] [expr {$y0 - 0.76}] [expr {$xc + 0.5}] [expr {$y0 - 0.34}]
+    rect m3 [expr {$xc - 0.6}] [expr {$r_lo}] [expr {$xc + 0.6}] [expr {$y0 - 0.3}]
+    # pfet: sources (even stripes) vdd and its ring; drains (odd) out
+    for {set j 0} {$j <= 6} {incr j} {
+        set x [expr {$xc - 1.62 + 0.54 * $j}]
+        if {$j % 2 == 0} {
+            via via1 [expr {$x - 0.13}] [expr {$y1 + 0.35}] [expr {$x + 0.13}] [expr {$y1 + 0.75}]
+        } else {
+            via via1 [expr {$x - 0.13}] [expr {$y1 - 0.75}] [expr {$x + 0.13}] [expr {$y1 - 0.35}]
+        }
+    }
+    rect li [expr {$xc - 2.275}] [expr {$y1 - 0.085}] [expr {$xc - 1.62}] [expr {$y1 + 0.085}]
+    rect m2 [expr {$xc - 1.75}] [expr {$y1 + 0.3}] [expr {$xc + 1.75}] [expr {$y1 + 0.8}]
+    via via2 [expr {$xc - 0.5}] [expr {$y1 + 0.34}] [expr {$xc + 0.5}] [expr {$y1 + 0.76}]
+    rect m3 [expr {$xc - 0.6}] [expr {$y1 + 0.3}] [expr {$xc + 0.6}] [expr {$r_hi}]
+    # out: the nfet's drain (its strap) and the pfet's drains (theirs) on a riser at the right
+    set xo [expr {$xc + 2.5}]
+    rect m2 [expr {$xc - 0.18}] [expr {$y0 + 0.3}] [expr {$xo + 0.18}] [expr {$y0 + 0.8}]
+    rect m2 [expr {$xc - 1.21}] [expr {$y1 - 0.8}] [expr {$xo + 0.18}] [expr {$y1 - 0.3}]
+    rect m2 [expr {$xo - 0.18}] [expr {$r_lo - 1.8}] [expr {$xo + 0.18}] [expr {$r_hi + 1.5}]
+    pin $out_name m2 [expr {$xo - 0.18}] [expr {$r_hi + 1.0}] [expr {$xo + 0.18}] [expr {$r_hi + 1.5}] signal
+    return $xo
+}
+set xo [inverter 29.0 0.0 26.7 -1.2 pdb]
+via via2 26.56 -1.34 26.84 -1.06
+inverter 36.0 0.0 $xo 1.8 pd
+pin vss m3 0.0 [expr {$r_lo - 0.3}] 1.0 [expr {$r_lo + 0.3}] ground
+pin vdd m3 0.0 [expr {$r_hi - 0.3}] 1.0 [expr {$r_hi + 0.3}] power
+save lna_pd
+
+# =====================================================================================
+# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd): the four blocks and their wires
+# =====================================================================================
+load lna_core
+# block origins: the DAC under the amp's left half, the buffer right of the amp (its in at the
+# height of the amp's out), the pd block under the buffer; wires follow the blocks' variables
+set dx 8.0; set dy 24.0
+set ayo 70.0
+set bx [expr {$amp_w + 8.0}]; set by [expr {$ayo + $m1y + 2.5 - $yin}]
+set px [expr {$bx + 5.0}]; set py 30.0
+put lna_amp 0.0 $ayo
+put lna_dac $dx $dy
+put lna_pd $px $py
+put lna_buf $bx $by
+set xd [expr {$dx + $xr}]
+set vsx [expr {$xd + 1.8}]; set vdx [expr {$vsx + 3.5}]; set nbx [expr {$vdx + 5.0}]
+set rail_top [expr {$ayo + 3.5}]
+# out (amp) to in (buffer)
+rect m3 [expr {$amp_w - 1.0}] [expr {$ayo + $m1y + 1.9}] [expr {$bx - 3.5}] [expr {$ayo + $m1y + 3.1}]
+# vss: a met3 trunk beside the DAC up to the amp's rail; the pd block's and the buffer's rails to it
+rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] [expr {$dy + $r_vss + 0.3}]
+rect m3 $vsx [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] $rail_top
+rect m3 $vsx [expr {$py + $r_lo - 0.3}] [expr {$px + 0.5}] [expr {$py + $r_lo + 0.3}]
+rect m3 [expr {$vsx + 2.0}] [expr {$by - 4.0}] [expr {$bx - 5.5}] [expr {$by - 2.5}]
+# vdd: a met4 trunk up to the amp's met4 rail; the DAC's, the pd block's and the buffer's rails
+rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.3}] [expr {$dy + $r_vdd + 0.3}]
+via via3 [expr {$xd + 0.3}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.2}] [expr {$dy + $r_vdd + 0.3}]
+rect m4 [expr {$xd + 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$vdx + 2.0}] [expr {$dy + $r_vdd + 0.3}]
+rect m4 $vdx [expr {$dy + $r_vdd - 0.3}] [expr {$vdx + 2.0}] $rail_top
+via via3 [expr {$px + 0.5}] [expr {$py + $r_hi - 0.3}] [expr {$px + 1.5}] [expr {$py + $r_hi + 0.3}]
+rect m4 $vdx [expr {$py + $r_hi - 0.3}] [expr {$px + 1.6}] [expr {$py + $r_hi + 0.3}]
+via via3 [expr {$bx + 15.5}] [expr {$by - 1.4}] [expr {$bx + 16.5}] [expr {$by - 0.6}]
+rect m4 $vdx [expr {$by - 1.5}] [expr {$bx + 16.6}] [expr {$by - 0.5}]
+# vcore: the DAC's trunk up, across under the amp, up the amp's met2 riser
+set xv [expr {$dx + $xl_vc}]
+rect m3 $xv [expr {$dy + $ytop}] [expr {$xv + 1.5}] [expr {$ayo - 1.5}]
+rect m3 $xv [expr {$ayo - 3.0}] [expr {$vcx2 + 0.1}] [expr {$ayo - 1.5}]
+via via2 [expr {$vcx1 + 0.1}] [expr {$ayo - 2.8}] [expr {$vcx2 - 0.1}] [expr {$ayo - 1.7}]
+rect m2 $vcx1 [expr {$ayo - 3.0}] $vcx2 [expr {$ayo + 6.0}]
+# nbias: DAC to the buffer's sink and filter (met2 past the pd rail, then met3)
+set xn [expr {$dx + $xsw0 + 5 * $psw + 2.75}]; set yn [expr {$dy + $yj0 + 3.2}]
+set ynb [expr {$by - 7.0}]
+rect m2 [expr {$xn - 0.18}] [expr {$yn - 0.18}] [expr {$nbx + 0.6}] [expr {$yn + 0.18}]
+rect m2 [expr {$nbx + 0.1}] [expr {$yn - 0.18}] [expr {$nbx + 0.5}] [expr {$py + $r_lo + 2.7}]
+via via2 [expr {$nbx + 0.16}] [expr {$py + $r_lo + 2.3}] [expr {$nbx + 0.44}] [expr {$py + $r_lo + 2.58}]
+rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
+rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
+via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
+rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
+# pdb: the pd block to the DAC (met3 under the DAC) and up a met4 riser to the buffer's Rb
+set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
+set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
+set ypb [expr {$by + $ypdb}]; set xr4 [expr {$bx + 59.0}]
+rect m2 [expr {$xp1 - 0.18}] 2.3 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
+via via2 [expr {$xp1 - 0.14}] 2.46 [expr {$xp1 + 0.14}] 2.74
+rect m3 [expr {$xq1 - 0.2}] 2.3 [expr {$xp1 + 0.2}] 2.9
+via via2 [expr {$xq1 - 0.14}] 2.46 [expr {$xq1 + 0.14}] 2.74
+rect m2 [expr {$xq1 - 0.18}] 2.3 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
+rect m2 [expr {$xp1 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp1 + 0.18}] [expr {$py + $r_hi + 3.3}]
+via via2 [expr {$xp1 - 0.14}] [expr {$py + $r_hi + 2.86}] [expr {$xp1 + 0.14}] [expr {$py + $r_hi + 3.14}]
+rect m3 [expr {$xp1 - 0.2}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$py + $r_hi + 3.3}]
+via via3 [expr {$xr4 - 0.5}] [expr {$py + $r_hi + 2.75}] [expr {$xr4 + 0.5}] [expr {$py + $r_hi + 3.25}]
+rect m4 [expr {$xr4 - 0.6}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
+rect m2 [expr {$xr4 - 1.0}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
+via via2 [expr {$xr4 - 0.5}] [expr {$ypb - 0.14}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.14}]
+via via3 [expr {$xr4 - 0.5}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.25}]
+# pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
+rect m2 [expr {$xp2 - 0.18}] 1.2 [expr {$xp2 + 0.18}] [expr {$py + $r_lo - 1.7}]
+via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
+rect m3 [expr {$xq2 - 0.2}] 1.2 [expr {$xp2 + 0.2}] 1.8
+via via2 [expr {$xq2 - 0.14}] 1.36 [expr {$xq2 + 0.14}] 1.64
+rect m2 [expr {$xq2 - 0.18}] 1.2 [expr {$xq2 + 0.18}] [expr {$dy + $ybot + 0.1}]
+set yh [expr {$py + $r_hi + 11.0}]
+rect m2 [expr {$xp2 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp2 + 0.18}] [expr {$yh + 0.3}]
+rect m2 [expr {$xp2 - 0.18}] [expr {$yh - 0.3}] [expr {$bx + $mhx + 0.18}] [expr {$yh + 0.3}]
+rect m2 [expr {$bx + $mhx - 0.18}] [expr {$yh - 0.3}] [expr {$bx + $mhx + 0.18}] [expr {$by - 5.4}]
+# ports
+for {set b 0} {$b < 4} {incr b} {
+    set x [expr {$dx + $xsw0 + $b * $psw}]
+    rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
+    pin t$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+}
+set x [expr {$dx + $xsw0 + 4 * $psw - 2.75}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
+pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+set x [expr {$px + 1.2}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$py - 4.4}]
+pin pd m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+set y [expr {$ayo + $cd_top + 15.6}]
+pin rfin m4 1.0 $y 3.0 [expr {$y + 1.7}] signal
+set xe [expr {$bx + 62.0}]
+rect m3 [expr {$xe - 3.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}]
+pin rfout m3 [expr {$xe - 1.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}] signal
+pin vss m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] ground
+pin vdd m4 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] power
+save lna_core
+gds write lna_core.gds
+lef write lna_core.lef
+
+} err]} {
+    puts stderr "lna_core.tcl: $err"
+    exit 1
+}
+puts "lna_core.tcl: wrote lna_core.gds and lna_core.lef"
+quit -noprompt
