@@ -54,22 +54,24 @@ XCp08 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp09 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp10 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-* Secondary clamp at g1 (finding R14): 4 units of n+/p-well diode to VSS and 4 of p+/n-well diode
-* to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). Their
-* capacitance at g1 is 17 fF at tt, 14 fF (ff_cold) to 19 fF (ss_hot), nearly flat over g1 = 0.55
-* to 0.70 V (tests/cases/clamp_cap.sp, the eight diodes alone), absorbed into Cp; reverse biased
-* in operation (g1 at about 0.65 V), they leak pA. The pad's primary protection is outside the
-* macro, inside the 0.25 pF pad model. rs_int=0, as the kit's own ESD diode wrappers set it: the
-* model's default series resistance (about 1e-9 ohm) adds an internal node of about 1e9 S whose round-off
-* held the whole bench's transient at picosecond steps with millivolts of numerical noise at out.
-XDCL1 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
-XDCL2 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
-XDCL3 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
-XDCL4 vss g1 sky130_fd_pr__diode_pw2nd_05v5 area=2.25 perim=6 rs_int=0
-XDCH1 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
-XDCH2 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
-XDCH3 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
-XDCH4 g1 vdd sky130_fd_pr__diode_pd2nw_05v5 area=2.25 perim=6 rs_int=0
+* Secondary clamp at g1 (finding R14), behind Cdc (which limits the charge a fast edge at RFIN
+* brings): 4 gate-grounded nfet units to VSS and 4 gate-to-VDD pfet units to VDD, each w 2 l 0.5.
+* Off in operation; a swing of g1 below VSS or above VDD turns the channel on (besides the drain
+* junction), so g1 and g2 stay within about a threshold of the rails. l 0.5 keeps the pfets' leak
+* at pA with 1.89 V across them in power-down (at l 0.15 a pfet_01v8 leaks about 40 nA/um at
+* ff_hot). Capacitance at g1 about 9.6 fF at tt (8.7 to 10.6 fF over the corners, flat over
+* g1 = 0.55 to 0.70 V; tests/cases/clamp_cap.sp), absorbed into Cp. MOS, not the kit's diodes:
+* the diode subcircuits carry a series resistance of about 1e-9 ohm (rs_int), whose internal node
+* held every transient at picosecond steps, and an extracted netlist cannot set it to zero
+* (design notes, 10). The pad's primary protection is outside the macro, in the 0.25 pF pad model.
+XCLN1 g1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLN2 g1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLN3 g1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLN4 g1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLP1 g1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLP2 g1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLP3 g1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCLP4 g1 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cdc: on-chip DC block, 40 pF (10 ohm at 403 MHz): 11 m3_1 cells (met3 bottom on the g1 side,
 * where Cp absorbs its parasitic) under 11 m3_2 cells on the same area, in parallel.

@@ -1,8 +1,8 @@
 """The g1 clamp of lna_amp (finding R14): its capacitance, which Cp absorbs, and its leakage.
 
 The clamp's lines are taken from cells/lna_amp.spice as written, so the figures in its comment
-(17 fF at tt, 14 to 19 fF over the corners, flat over g1 = 0.55 to 0.70 V) are checked here, and
-the transient-friendly rs_int=0 is kept on every unit.
+(9.6 fF at tt, 8.7 to 10.6 fF over the corners, flat over g1 = 0.55 to 0.70 V) are checked here,
+and every unit is a MOS whose gate, source and bulk sit on the rail it clamps to.
 """
 
 import re
@@ -16,18 +16,20 @@ CELL = ROOT / "cells" / "lna_amp.spice"
 
 
 def clamp_lines():
-    lines = [l for l in CELL.read_text().splitlines() if re.match(r"XDC[LH]\d+ ", l)]
-    assert len(lines) == 8, "the clamp is 4 + 4 diode units"
-    assert all(l.split()[1:3] in (["vss", "g1"], ["g1", "vdd"]) for l in lines)
+    lines = [l for l in CELL.read_text().splitlines() if re.match(r"XCL[NP]\d+ ", l)]
+    assert len(lines) == 8, "the clamp is 4 + 4 MOS units"
     return lines
 
 
-def test_every_unit_has_no_internal_series_node():
-    assert all("rs_int=0" in l.split() for l in clamp_lines())
+def test_every_unit_is_off_with_its_gate_on_its_rail():
+    for line in clamp_lines():
+        nodes, model = line.split()[1:5], line.split()[5]
+        rail = "vss" if "nfet" in model else "vdd"
+        assert nodes == ["g1", rail, rail, rail], line
 
 
-@pytest.mark.parametrize("corner, low, high", [("tt", 15.5, 18.5), ("ss_hot", 17.5, 20.5),
-                                               ("ff_cold", 12.5, 15.5)])
+@pytest.mark.parametrize("corner, low, high", [("tt", 9.0, 10.2), ("ss_hot", 9.9, 11.1),
+                                               ("ff_cold", 8.1, 9.3)])
 @pytest.mark.parametrize("vg1", [0.55, 0.70])
 def test_clamp_capacitance(tmp_path, corner, low, high, vg1):
     (tmp_path / "hdr.spice").write_text(kit_header(corner))

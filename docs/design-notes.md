@@ -114,6 +114,13 @@ same start-up file; figures from them say "hand copy". All figures are schematic
 - Fix: rs_int=0 on the clamp's 8 units, as the kit's own ESD diode wrappers set it. The same 0.1 us
   then took 0.66 s and 108 points with no ripple, and the whole bench takes about 6 s a corner. The
   clamp's capacitance is 17 fF at tt (14 to 19 fF over the corners), from tests/cases/clamp_cap.sp.
+- Seen again on the drawn core: the extraction writes the diodes as the kit's subcircuits with
+  area and perim only, so rs_int fell back to its default and the extracted `supply` bench at tt
+  ran for over 20 minutes without ending; the same extracted deck with rs_int=0 added by hand
+  to its eight diode lines ran in 8 s (idd 0.518 mA).
+- Fix: the clamp is now MOS (4 gate-grounded nfets to VSS, 4 gate-to-VDD pfets to VDD, each
+  w 2 l 0.5), which clamps by its channel as well as its drain junction and has no such node:
+  9.6 fF at g1 at tt, 8.7 to 10.6 fF over the corners (tests/test_clamp.py).
 
 ## 11. The whole bench started from a powered circuit
 - Seen: the transient's operating point took Vdd's dc value ({vdd}, left by the search), so the
