@@ -7,7 +7,28 @@ CORNER ?= tt
 BENCHES := ac noise twotone supply whole match
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run plots test pytest signoff pending
+# Records outside CI (`make mc`, `make crossings`): each renews its record in docs/ from scratch,
+# one `signoff sim` at a time, at most SIM_JOBS ngspice runs at once (one thread each).
+SIM_JOBS ?= 2
+MC_SAMPLES ?= 200
+MC_CORNER := tt
+CROSS_BENCHES := ac noise supply whole
+# The crossings, each NAME:CONFIG:CORNER:AT (AT "-" for none). Process against R and C needs corners
+# of its own (crossings/brume_lna.crossings.toml includes the project's configuration); supply and
+# Lext against the locked corners are --at runs of the project's configuration.
+CROSS_OWN := crossings/brume_lna.crossings.toml
+CROSS_CASES := \
+  ss_lowrc_cold:$(CROSS_OWN):ss_lowrc_cold:- \
+  ff_highrc_hot:$(CROSS_OWN):ff_highrc_hot:- \
+  ff_hot_1v71:signoff/brume_lna.toml:ff_hot:vdd=1.71 \
+  tt_lext_0.95:signoff/brume_lna.toml:tt:lext_scale=0.95 \
+  tt_lext_1.05:signoff/brume_lna.toml:tt:lext_scale=1.05 \
+  ss_hot_lext_0.95:signoff/brume_lna.toml:ss_hot:lext_scale=0.95 \
+  ss_hot_lext_1.05:signoff/brume_lna.toml:ss_hot:lext_scale=1.05 \
+  ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
+  ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
+
+.PHONY: run plots test pytest signoff pending mc crossings
 
 # Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
 run:
@@ -36,3 +57,29 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not yet met or not yet built"
 	@cat signoff/pending
+
+# Runs one `signoff sim` into build/DIR/sim and leaves beside it what brume_lna.records reads:
+# command, stdout (both streams), exit and seconds. $(call sim_case,DIR,ARGUMENTS)
+define sim_case
+dir=build/$(1); mkdir -p $$dir; \
+echo "$(SIGNOFF) sim $(2) -j $(SIM_JOBS) --out $$dir/sim" | tr -s ' ' > $$dir/command; \
+echo "== $$(cat $$dir/command)"; start=$$(date +%s); \
+$$(cat $$dir/command) > $$dir/stdout 2>&1; echo $$? > $$dir/exit; \
+echo $$(( $$(date +%s) - start )) > $$dir/seconds; tail -n 1 $$dir/stdout
+endef
+
+# 200 fixed-seed mismatch samples of ac and noise at tt, then docs/mc.md.
+mc:
+	@rm -rf build/mc; \
+	$(call sim_case,mc,signoff/brume_lna.toml ac noise --corner $(MC_CORNER) --samples $(MC_SAMPLES)); \
+	$(PYTHON) -m brume_lna.records mc build/mc --samples $(MC_SAMPLES) --out docs/mc.md
+
+# ac, noise, supply and whole at each crossing, one case at a time, then docs/crossings.md.
+crossings:
+	@rm -rf build/crossings; folders=""; \
+	for case in $(CROSS_CASES); do \
+	  set -- $$(echo $$case | tr : ' '); at=""; test "$$4" = "-" || at="--at $$4"; \
+	  $(call sim_case,crossings/$$1,$$2 $(CROSS_BENCHES) --corner $$3 --samples 0 $$at); \
+	  folders="$$folders build/crossings/$$1"; \
+	done; \
+	$(PYTHON) -m brume_lna.records crossings $$folders --benches $$(echo $(CROSS_BENCHES) | tr " " ,) --out docs/crossings.md

@@ -7,4 +7,7 @@ Each module reads a file that ngspice writes with ``wrdata`` (``set wr_singlesca
 - ``stability``: Rollett K (least) and |Delta| (greatest) from S-parameters over a band.
 - ``twotone``: input IP3 from a two-tone transient, worse of the two IM3 sides.
 - ``noise``: noise figure from ``.noise`` spectra, source at 290 K.
+
+``records`` writes the Monte Carlo and crossings records (docs/mc.md, docs/crossings.md) from what
+``signoff sim`` leaves (values.csv, its output, the runs' logs).
 """

@@ -5,9 +5,12 @@
 * (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and the pad (0.25 pF at RFIN).
 * Lext = 45.6 nH resonates the chip's input (about 47 - j115 ohm at the pad, tt, mid-code).
 .param lext = 45.6n
+* lext_scale: the board part's tolerance (1 nominal; the crossings run it at 0.95 and 1.05, with Q
+* still 30, so the series R follows the scaled value).
+.param lext_scale = 1
 .subckt board modin rfin gnd
-Lext modin n1 {lext}
-Rext n1 n2 {2*3.14159265*403e6*lext/30}
+Lext modin n1 {lext*lext_scale}
+Rext n1 n2 {2*3.14159265*403e6*lext*lext_scale/30}
 Lbw n2 n3 1n
 Rbw n3 rfin 0.1
 Cpad rfin gnd 0.25p
