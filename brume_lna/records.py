@@ -413,11 +413,11 @@ def mc_record(case: Case, config: dict, samples: int) -> tuple[str, bool]:
         f"- Command: `{case.command}`",
         f"- Netlist: {netlist} lna_core ({'no layout key on lna_core in ' + case.config if netlist == 'schematic' else 'from ' + case.config}); "
         f"signoff said: \"{case.closing.split(';')[0]}\".",
-        f"- Corner {corner}; {samples} fixed-seed mismatch samples (signoff's seeds 1 to {samples}, "
-        "drawn per device from the kit's mismatch sections); each run does the bench's own trim search "
-        "(as production does, at 27 C and 1.8 V) on its own sample, then measures.",
-        f"- Run time: {case.seconds:.0f} s of wall time, at most two ngspice runs at once (-j 2), one thread each; "
-        f"exit code {case.exit}.",
+        f"- Corner {corner}; {samples} fixed-seed mismatch samples (signoff's samples 1 to {samples}, "
+        f"--seed {case.option('--seed', 'not given')}; device mismatch drawn per instance from the kit's "
+        "mismatch sections); each run does its bench's own trim search on its own sample, then measures.",
+        f"- Run time: {case.seconds:.0f} s of wall time, at most {case.option('-j', '(all cores)')} ngspice "
+        f"runs at once (-j), one thread each; exit code {case.exit}.",
         "",
         "## Spread over the samples",
         "",
@@ -481,9 +481,6 @@ def mc_record(case: Case, config: dict, samples: int) -> tuple[str, bool]:
 
 # ---------------------------------------------------------------- crossings
 
-CROSS_FIGURE_NAMES = {"trim_code": "trim code", "trim_end": "search ended on 0 or 15"}
-
-
 def _about(case: Case, config: dict) -> str:
     corners = {corner["name"]: corner for corner in config.get("corner", [])}
     name = case.option("--corner")
@@ -526,7 +523,8 @@ def crossings_record(cases: list[Case], config_of, benches: list[str]) -> tuple[
         "specification holds at fewer corners: those are marked and left out of the verdicts.",
         "",
         f"Netlist: {netlist} lna_core. Run time: {total:.0f} s of wall time in all, one case at a "
-        "time, at most two ngspice runs at once (-j 2), one thread each.",
+        f"time, at most {', '.join(sorted({case.option('-j', '(all cores)') for case in cases}))} ngspice "
+        "runs at once (-j), one thread each.",
         "",
         "## Cases",
         "",
@@ -563,7 +561,8 @@ def crossings_record(cases: list[Case], config_of, benches: list[str]) -> tuple[
             entry = rows[row.name]
             bench = entry["figure"].split(".")[0]
             why_not = _applies(entry, corner)
-            shown = "; ".join(f"{_g(value, 5)}" for _, value, _, _ in row.values) or row.text
+            lacking = f"none: the {bench} run failed" if bench in failed else row.text
+            shown = "; ".join(f"{_g(value, 5)}" for _, value, _, _ in row.values) or lacking
             status = row.status.replace(" on the schematic", "")
             if why_not:
                 status = f"{status} ({why_not})"
@@ -572,7 +571,7 @@ def crossings_record(cases: list[Case], config_of, benches: list[str]) -> tuple[
             elif status in ("missed", "not measured"):
                 missed += 1
                 misses.append(f"- {case.name}, {bench}: row {row.name} {status} (limit {limit_text(entry)}): "
-                              f"{'; '.join(f'{_g(value, 5)} {unit}'.strip() for _, value, unit, _ in row.values) or row.text}")
+                              f"{'; '.join(f'{_g(value, 5)} {unit}'.strip() for _, value, unit, _ in row.values) or lacking}")
             if not why_not and row.values:
                 values_by_row.setdefault(row.name, []).extend((case.name, value) for _, value, _, _ in row.values)
             table.append(f"| {case.name} | {bench} | {entry['figure'].split('.')[1]} | {shown} | "
@@ -586,6 +585,8 @@ def crossings_record(cases: list[Case], config_of, benches: list[str]) -> tuple[
     lines += ["", "## Worst case of each row over the crossings", "",
               "| row | limit | worst | case |", "|---|---|---|---|"]
     rows_all = {name: row for config in configs.values() for name, row in _rows_of(config).items()}
+    if not values_by_row:
+        lines.append("| (none: no row that binds gave a value) | | | |")
     for name, found in values_by_row.items():
         where, value = worst_case(rows_all[name], found)
         shown = f"{_g(value, 5)} {rows_all[name].get('unit', '')}".strip()

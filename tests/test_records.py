@@ -159,7 +159,8 @@ def test_crossings_record(root):
     assert "- cross_miss, ac: row s11 missed (limit <= -10 dB): -8.6 dB" in text
     assert "- cross_miss: the trim search ended at an end of its range (trim_end = 1) in ac (code 0), supply (code 0)" in text
     assert "- cross_fail, supply: the run failed: ngspice: Timestep too small" in text
-    assert "- cross_fail, supply: row idd not measured (limit <= 0.65 mA): 1 of 1 runs gave no value" in text
+    assert "- cross_fail, supply: row idd not measured (limit <= 0.65 mA): none: the supply run failed" in text
+    assert "| cross_fail | supply | idd_ma | none: the supply run failed | idd | <= 0.65 mA | not measured |" in text
     assert "Netlist: schematic lna_core" in text
 
 
