@@ -7,9 +7,12 @@
 * tt, code 7; `signoff sim signoff/brume_lna.toml match --corner tt`, schematic). Its value stays a
 * single .param, the board's one centring knob beside Cp's unit count.
 .param lext = 54n
+* lext_scale: the board part's tolerance (1 nominal; the crossings run it at 0.95 and 1.05, with Q
+* still 30, so the series R follows the scaled value).
+.param lext_scale = 1
 .subckt board modin rfin gnd
-Lext modin n1 {lext}
-Rext n1 n2 {2*3.14159265*403e6*lext/30}
+Lext modin n1 {lext*lext_scale}
+Rext n1 n2 {2*3.14159265*403e6*lext*lext_scale/30}
 Lbw n2 n3 1n
 Rbw n3 rfin 0.1
 Cpad rfin gnd 0.25p
