@@ -52,7 +52,6 @@ XCp06 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp07 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp08 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp09 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCp10 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * Secondary clamp at g1 (finding R14): 4 units of n+/p-well diode to VSS and 4 of p+/n-well diode
 * to VDD, each 1.5 x 1.5 um, behind Cdc (which limits the charge a fast edge at RFIN brings). Their

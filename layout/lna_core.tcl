@@ -8,7 +8,7 @@
 if {[catch {
 
 # ---- counts (each a one-line change; the schematic holds the same counts) ----
-set N_CP      20   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
+set N_CP      9   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
 set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
 set N_CG2      3   ;# Cg2: 30 x 30 um m3_1 units, g1 to g2
 set N_CLAMP    4   ;# g1 clamp: units of each diode (pw2nd to vss, pd2nw to vdd)
@@ -17,20 +17,27 @@ set NF_M      32   ;# M1 and M2: 10 um fingers
 set N_FIX      8   ;# header: fixed units (gates on pbias); bits add 1, 2, 4, 8 units
 set NF_UNIT    9   ;# header unit: 2 um fingers (w 18 l 0.5 nf 9)
 set NF_REF     4   ;# Iref diode and the nbias copy: 2 um fingers each
-set N_SINK    15   ;# follower sink: w 1 l 3 units of the nbias diode
+set N_SINK    18   ;# follower sink: w 1 l 3 units of the nbias diode
 set N_CN       4   ;# nbias filter: 10 x 10 um nfet gates
 set NF_MF     16   ;# follower: 6 um fingers (w 96 l 0.15)
 set NF_CD      8   ;# pbias decap: 11.5 um fingers (w 92 l 4)
-set NSEG_RG2   8   ;# Rg2: w 0.35 segments in series (l 118 in all)
-set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l 60 in all)
+set NSEG_RF    2   ;# RF: w 1.41 segments in series (l L_RF in all), both ends at its top
+set NSEG_RG2   8   ;# Rg2: w 0.35 segments in series (l L_RG2 in all)
+set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l L_RB in all)
 set ROWS_CP    4   ;# array shapes: Cp rows, Cdc columns, header rows (odd)
 set COLS_CDC   4
 set ROWS_H     5
+# lengths from the schematic (um): the resistors' total l, the pull-ups' l (lna_pd, lna_buf)
+set L_RF      70.0
+set L_RG2    118.0
+set L_RB      60.0
+set L_PU      12.0
 
 # counts that the floorplan does not stretch for
 if {$N_CLAMP > 4} { error "N_CLAMP $N_CLAMP: the clamp rows under M1 hold 4 units" }
 if {$N_CN > 4} { error "N_CN $N_CN: the nbias filter row beside the sink holds 4 gates" }
-if {$N_CP < 9} { error "N_CP $N_CP: the Cp sheet must reach the vss trunk right of RF (9 units or more)" }
+if {$N_CP < 1} { error "N_CP $N_CP: Cp needs one unit at least" }
+if {$NSEG_RF % 2} { error "NSEG_RF $NSEG_RF: RF's two ends must lie at its top (an even count)" }
 
 # ---- helpers ----
 snap internal
@@ -48,6 +55,14 @@ proc via {kind x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     sky130::${kind}_draw
 }
+# via1 and via2 stacked on one box (a met1 wire onto a met3 trunk or rail)
+proc via12 {x1 y1 x2 y2} {
+    via via1 $x1 $y1 $x2 $y2
+    via via2 $x1 $y1 $x2 $y2
+}
+# a met2 line at x from y1 to y2 (met2 ends 0.13 past them), and a via2 centred at (x, y)
+proc vline {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.13}] }
+proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 # A generator device as its own cell, made once.
 proc dev {cell type params} {
     load $cell
@@ -154,32 +169,33 @@ proc capfet {cx cy n p pyi sides} {
     rect m2 [expr {$cx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$cx + $hw + 0.7}] [expr {$cy + 0.6}]
 }
 
-# A chain of nseg poly segments (generator nx = nseg + 2, pitch 0.83, length l) at (x, y): the
-# segments in series and both dummies (the outer two) on the ring (met1 sides at
-# +-(n * 0.83 / 2 + 0.325)); the free end of the last segment too where tail is 1. Returns the
-# head boxes of the first segment's bottom end and of the last segment's free end.
-proc reschain {x y nseg l tail} {
+# A chain of nseg poly segments (generator nx = nseg + 2 at pitch p, length l, head half width
+# hw) at (x, y): the segments in series and both dummies (the outer two) on the ring (met1 sides
+# at +-(n * p / 2 + 0.325)); the free end of the last segment too where tail is 1. The chain
+# starts at the first segment's bottom end (start -1) or top end (start 1). Returns the head
+# boxes of the first segment's starting end and of the last segment's free end.
+proc reschain {x y nseg l tail {p 0.83} {hw 0.125} {start -1}} {
     set n [expr {$nseg + 2}]
     set h1 [expr {$l / 2 - 0.055}]; set h2 [expr {$l / 2 + 2.05}]
-    set rr [expr {$n * 0.83 / 2 + 0.325}]
+    set rr [expr {$n * $p / 2 + 0.325}]
     set xs [list]
-    for {set j 0} {$j < $n} {incr j} { lappend xs [expr {$x + ($j - ($n - 1) / 2.0) * 0.83}] }
+    for {set j 0} {$j < $n} {incr j} { lappend xs [expr {$x + ($j - ($n - 1) / 2.0) * $p}] }
     set hy(1) [list [expr {$y + $h1}] [expr {$y + $h2}]]
     set hy(-1) [list [expr {$y - $h2}] [expr {$y - $h1}]]
     for {set i 1} {$i < $nseg} {incr i} {
-        set sy [expr {$i % 2 == 1 ? 1 : -1}]
-        rect m1 [expr {[lindex $xs $i] - 0.125}] [lindex $hy($sy) 0] [expr {[lindex $xs [expr {$i + 1}]] + 0.125}] [lindex $hy($sy) 1]
+        set sy [expr {$i % 2 == 1 ? -$start : $start}]
+        rect m1 [expr {[lindex $xs $i] - $hw}] [lindex $hy($sy) 0] [expr {[lindex $xs [expr {$i + 1}]] + $hw}] [lindex $hy($sy) 1]
     }
-    set sy [expr {$nseg % 2 == 0 ? -1 : 1}]
+    set sy [expr {$nseg % 2 == 0 ? $start : -$start}]
     set xn [lindex $xs $nseg]
-    set last [list [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$xn + 0.125}] [lindex $hy($sy) 1]]
-    if {$tail} { rect m1 [expr {$xn - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1] }
+    set last [list [expr {$xn - $hw}] [lindex $hy($sy) 0] [expr {$xn + $hw}] [lindex $hy($sy) 1]]
+    if {$tail} { rect m1 [expr {$xn - $hw}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1] }
     foreach sy {1 -1} {
-        rect m1 [expr {$x - $rr - 0.115}] [lindex $hy($sy) 0] [expr {[lindex $xs 0] + 0.125}] [lindex $hy($sy) 1]
-        rect m1 [expr {[lindex $xs end] - 0.125}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1]
+        rect m1 [expr {$x - $rr - 0.115}] [lindex $hy($sy) 0] [expr {[lindex $xs 0] + $hw}] [lindex $hy($sy) 1]
+        rect m1 [expr {[lindex $xs end] - $hw}] [lindex $hy($sy) 0] [expr {$x + $rr + 0.115}] [lindex $hy($sy) 1]
     }
     set x1 [lindex $xs 1]
-    return [list [list [expr {$x1 - 0.125}] [lindex $hy(-1) 0] [expr {$x1 + 0.125}] [lindex $hy(-1) 1]] $last]
+    return [list [list [expr {$x1 - $hw}] [lindex $hy($start) 0] [expr {$x1 + $hw}] [lindex $hy($start) 1]] $last]
 }
 
 # A guard ring drawn by the kit's own ring routine (well type "n" or "p"), centred at (cx, cy),
@@ -211,8 +227,9 @@ dev c30_m32  $MIM2 {w 30 l 30}
 set nfm [expr {$NF_M + 2}]
 dev m1_dev   $NFET [list w 10 l 0.2 nf $nfm guard 1 viagl 100 viagr 100]
 dev m2_dev   $PFET [list w 10 l 0.5 nf $nfm guard 1 viagl 100 viagr 100]
-dev rf_dev   sky130_fd_pr__res_high_po_1p41 {l 20 nx 3 viagl 100 viagr 100}
-set l_rg2 [expr {118.0 / $NSEG_RG2}]
+set l_rf [expr {$L_RF / $NSEG_RF}]
+dev rf_dev   sky130_fd_pr__res_high_po_1p41 [list l $l_rf nx [expr {$NSEG_RF + 2}] viagl 100 viagr 100]
+set l_rg2 [expr {$L_RG2 / $NSEG_RG2}]
 dev rg2_dev  $RP35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
 dev dn_dev   sky130_fd_pr__diode_pw2nd_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
 dev dp_dev   sky130_fd_pr__diode_pd2nw_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
@@ -227,14 +244,16 @@ dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
 dev cc_dev   $MIM1 {w 22 l 22}
 set nfmf [expr {$NF_MF + 2}]
 dev mf_dev   $NFET [list w 6 l 0.15 nf $nfmf guard 1 viagl 100 viagr 100]
-set l_rb [expr {60.0 / $NSEG_RB}]
+set l_rb [expr {$L_RB / $NSEG_RB}]
 dev rb_dev   $RP35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
 dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
 dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
+dev s_fh     $NFET {w 2 l 0.15 nf 1 guard 1}
+dev cw_dev   $NFET {w 10 l 10 nf 1 guard 1 viagl 100 viagr 100}
 # lna_pd
 dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
 dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
-dev pd_pu    $PFET {w 0.42 l 20 nf 1 guard 1}
+dev pd_pu    $PFET [list w 0.42 l $L_PU nf 1 guard 1]
 
 # small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
 dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
@@ -257,8 +276,11 @@ array set sd {
     s_npd {0.28 0.51 0.25 0.23 0.41 0.64 1.05 1.12 0.31 0.48}
     s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
     s_h   {0.105 0.335 0.5 0.145 0.66 0.89 0.875 1.37 0.135 0.305}
-    pd_pu {10.03 10.26 0.21 9.98 0.415 0.645 10.8 1.125 10.06 10.23}
+    s_fh  {0.105 0.335 1.0 0.145 1.16 1.39 0.875 1.87 0.135 0.305}
 }
+# the pull-up pfet (w 0.42) follows its l: stripes and ring at l/2 plus the generator's margins
+set hl [expr {$L_PU / 2}]
+set sd(pd_pu) [list [expr {$hl + 0.03}] [expr {$hl + 0.26}] 0.21 [expr {$hl - 0.02}] 0.415 0.645 [expr {$hl + 0.8}] 1.125 [expr {$hl + 0.06}] [expr {$hl + 0.23}]]
 # stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
 proc stub {cell x y side tx} {
     lassign $::sd($cell) si so
@@ -296,14 +318,55 @@ proc padjoin {c1 y1 c2 y2 x} {
     set pw [expr {min($pw1, $pw2)}]
     rect m1 [expr {$x - $pw}] $a [expr {$x + $pw}] $b
 }
+# a gate pad (side 1 top, -1 bottom) out in met1 to a via1 at d from the device's centre;
+# returns the via's centre y
+proc padvia {cell x y side d} {
+    lassign [padbox $cell $x $y $side] x1 y1 x2 y2
+    set yv [expr {$y + $side * $d}]
+    rect m1 $x1 [expr {min($y1, $yv)}] $x2 [expr {max($y2, $yv)}]
+    set yc [expr {$yv - $side * 0.13}]
+    via via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
+    return $yc
+}
+# a gate pad (bottom) down to a met2 line to the block's edge at ybot, with the port there
+proc padpin {name cell x y d ybot} {
+    set yc [padvia $cell $x $y -1 $d]
+    rect m2 [expr {$x - 0.18}] $ybot [expr {$x + 0.18}] [expr {$yc + 0.18}]
+    pin $name m2 [expr {$x - 0.18}] $ybot [expr {$x + 0.18}] [expr {$ybot + 0.5}] signal
+}
+# an inverter: nfet s_n at (xc, y), pfet s_p2 2.8 um above, gates joined; sources (left
+# stripes, tied to their rings) to via1s at L1 (vss) and L2 (vdd), drains to via1s at R1
+proc invpair {xc y L1 L2 R1} {
+    set yp [expr {$y + 2.8}]
+    put s_n $xc $y; put s_p2 $xc $yp
+    padjoin s_n $y s_p2 $yp $xc
+    stub s_n $xc $y -1 $L1; stub s_n $xc $y 1 $R1; rtie s_n $xc $y -1
+    stub s_p2 $xc $yp -1 $L2; stub s_p2 $xc $yp 1 $R1; rtie s_p2 $xc $yp -1
+}
+# two pull-up pfets (pd_pu) in series, at (x, y) and 2.08 um above, rings shared, gates joined:
+# the lower one's left stripe is tied to the ring (its source, vdd), the right stripes are
+# joined (the middle node); the caller wires the gates and the upper one's left stripe
+proc pupair {x y} {
+    set y2 [expr {$y + 2.08}]
+    set e [expr {$::L_PU / 2 + 0.65}]
+    put pd_pu $x $y; put pd_pu $x $y2
+    padjoin pd_pu $y pd_pu $y2 $x
+    rtie pd_pu $x $y -1
+    stub pd_pu $x $y 1 [expr {$x + $e}]
+    stub pd_pu $x $y2 1 [expr {$x + $e}]
+    rect m1 [expr {$x + $e - 0.13}] $y [expr {$x + $e + 0.13}] $y2
+}
 
 # =====================================================================================
 # lna_amp (ports rfin out vcore vdd vss)
 # =====================================================================================
 load lna_amp
 
-# ---- plan: where the blocks of the amp lie (x); the amp's width ----
-set cg_x0 [expr {5.0 + (($N_CP + $ROWS_CP - 1) / $ROWS_CP - 1) * 9.4 + 4.43 + 5.04 + 15.93}]
+# ---- plan: where the blocks of the amp lie (x); the amp's width. The Cp sheet spans three
+# columns of units at least (cp_span), so that below 13 units the floorplan stays put. ----
+set cp_ncol [expr {($N_CP + $ROWS_CP - 1) / $ROWS_CP}]
+set cp_span [expr {max($cp_ncol, 3)}]
+set cg_x0 [expr {5.0 + ($cp_span - 1) * 9.4 + 4.43 + 5.04 + 15.93}]
 set cg_px 34.0
 set cg_right [expr {$cg_x0 + ($N_CG2 - 1) * $cg_px}]
 set m1x 13.0; set m1y 56.0
@@ -318,17 +381,17 @@ set amp_w [expr {max(20.0 + ($cd_ncol0 - 1) * 38.0 + 18.0, $cg_right + 16.07, $d
 # ---- Cp: N_CP units of 7 x 7 um, top plates (met4) on g1, bottom plates (met3) on vss ----
 # Unit cell: capm -4.23..2.77, top met4 -4.035..2.575 (+-3.305), bottom-plate strip met4
 # 3.93..4.41 (+-3.64), met3 +-4.43 x +-3.7.
-# The array grows by columns (ROWS_CP rows); Cg2, M2, Rg2 and the decap follow its right edge.
+# The array grows by columns (ROWS_CP rows); past cp_span's three columns, Cg2, M2, Rg2 and the
+# decap follow its right edge.
 set cp_x0 5.0; set cp_y0 78.0; set cp_px 9.4; set cp_py 8.2
 set cp_rows [expr {$N_CP < $ROWS_CP ? $N_CP : $ROWS_CP}]
-set cp_ncol [expr {($N_CP + $ROWS_CP - 1) / $ROWS_CP}]
 for {set k 0} {$k < $N_CP} {incr k} {
     set c [expr {$k / $ROWS_CP}]; set r [expr {$k % $ROWS_CP}]
     put cp_unit [expr {$cp_x0 + $c * $cp_px}] [expr {$cp_y0 + $r * $cp_py}]
 }
 set cp_top [expr {$cp_y0 + ($cp_rows - 1) * $cp_py}]
-set cp_right [expr {$cp_x0 + ($cp_ncol - 1) * $cp_px}]
-# one met3 sheet of bottom plates (vss)
+set cp_right [expr {$cp_x0 + ($cp_span - 1) * $cp_px}]
+# one met3 sheet of bottom plates (vss), over cp_span columns
 rect m3 [expr {$cp_x0 - 4.43}] [expr {$cp_y0 - 3.7}] [expr {$cp_right + 4.43}] [expr {$cp_top + 3.7}]
 for {set c 0} {$c < $cp_ncol} {incr c} {
     set x [expr {$cp_x0 + $c * $cp_px}]
@@ -399,33 +462,35 @@ set m2r [expr {$nfm * 0.79 / 2 + 0.57}]
 fingers $m2x $m2y $nfm 0.79 [expr {-$nfm * 0.79 / 2}] 0.23 5.205 5.435 0 1.9 3.1 $m2r
 
 # ---- g1: from the Cp spines of columns 0 and 1 (met4) down to a met3/met2 plate, to M1's
-# gates (a met2 riser at M1's left), RF's top head and the clamps ----
+# gates (a met2 riser at M1's left), RF's first head (along M1's bottom gate bar) and the
+# clamps ----
 set x2 [expr {$cp_x0 + ($cp_ncol > 1 ? $cp_px : 0.0) + 2.575}]
 rect m4 [expr {$cp_x0 - 4.035}] 66.0 $x2 [expr {$cp_y0 - 8.0}]
 via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$x2 - 0.275}] 68.3
 via via2 [expr {$cp_x0 - 3.7}] 66.3 [expr {$x2 - 0.375}] 68.2
 set g1x1 [expr {$m1x - 10.2}]; set g1x2 [expr {$m1x - 9.6}]
 rect m2 $g1x1 40.5 $g1x2 68.25
-rect m2 $g1x1 65.5 29.6 68.25
 rect m2 $g1x1 [expr {$m1y + 5.17}] [expr {$m1x}] [expr {$m1y + 5.53}]
-rect m2 $g1x1 [expr {$m1y - 5.53}] [expr {$m1x}] [expr {$m1y - 5.17}]
 
-# ---- RF (1p41, l 20) between two dummies tied to the ring (vss): top head g1, bottom out ----
-set rfx 29.0; set rfy 55.0
+# ---- RF (1p41, NSEG_RF segments of l_rf in series) between two dummies tied to the ring
+# (vss), under M1's right: both ends at the top, their heads at the height of M1's bottom gate
+# bar, which runs on to the first head (g1); a met2 riser from the last head meets out ----
+set rfx 30.5; set rfr [expr {($NSEG_RF + 2) * 1.89 / 2 + 0.325}]
+set ygb [expr {$m1y - 5.35}]
+set rfy [expr {$ygb - $l_rf / 2 - 1.0}]
 put rf_dev $rfx $rfy
-foreach sx {-1 1} {
-    set hx [expr {$rfx + $sx * 1.89}]
-    foreach sy {-1 1} {
-        set y1 [expr {$rfy + $sy * 10.3}]; set y2 [expr {$rfy + $sy * 11.7}]
-        rect m1 [expr {min($hx, $rfx + $sx * 3.275)}] [expr {min($y1, $y2)}] [expr {max($hx, $rfx + $sx * 3.275)}] [expr {max($y1, $y2)}]
-    }
+lassign [reschain $rfx $rfy $NSEG_RF $l_rf 0 1.89 0.655 1] rf_a rf_b
+foreach h [list $rf_a $rf_b] {
+    set hx [expr {([lindex $h 0] + [lindex $h 2]) / 2}]
+    via via1 [expr {$hx - 0.5}] [expr {$ygb - 0.8}] [expr {$hx + 0.5}] [expr {$ygb + 0.8}]
 }
-via via1 [expr {$rfx - 0.5}] [expr {$rfy + 10.2}] [expr {$rfx + 0.5}] [expr {$rfy + 11.8}]
-via via1 [expr {$rfx - 0.5}] [expr {$rfy - 11.8}] [expr {$rfx + 0.5}] [expr {$rfy - 10.2}]
+set xa [expr {([lindex $rf_a 0] + [lindex $rf_a 2]) / 2}]
+set xb [expr {([lindex $rf_b 0] + [lindex $rf_b 2]) / 2}]
+rect m2 $g1x1 [expr {$ygb - 0.18}] [expr {$xa + 0.5}] [expr {$ygb + 0.18}]
+rect m2 [expr {$xb - 0.4}] [expr {$ygb - 0.8}] [expr {$xb + 0.4}] [expr {$m1y + 3.1}]
 
-# ---- out: M1's drains to M2's drains (met2), down to RF's bottom head ----
+# ---- out: M1's drains to M2's drains (met2), over RF's riser ----
 rect m2 [expr {$m1x - 8.0}] [expr {$m1y + 1.9}] [expr {$m2x + 8.0}] [expr {$m1y + 3.1}]
-rect m2 [expr {$rfx - 0.4}] [expr {$rfy - 11.8}] [expr {$rfx + 0.4}] [expr {$m1y + 3.1}]
 
 # ---- clamps at g1: pw2nd (cathode g1, ring vss) and pd2nw (anode g1, n ring vdd) ----
 set dnx $m1x; set dny 46.5; set dpx $m1x; set dpy 41.0
@@ -478,25 +543,23 @@ foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
     }
 }
 
-# ---- vss: a met3 trunk at x 34 (from the Cp sheet down to the rail) and a met3 drop at x 110
-# (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
-set vsa [expr {min(34.0, $cp_right + 4.43 - 1.6)}]
+# ---- vss: a met3 trunk between M1 and RF (from the Cp sheet down to the rail) and a met3
+# drop right of Rg2 (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
+set vsa [expr {$m1x + $m1r + 1.0}]
+if {$cp_right + 4.43 < $vsa + 3.1} { error "the Cp sheet does not reach the vss trunk" }
 rect m3 $vsa 0.5 [expr {$vsa + 1.5}] [expr {$cp_y0 - 3.7}]
 rect m3 0.0 0.5 $amp_w 3.5
-# RF's ring (right side) and M1's ring, with the clamp rings, onto the trunk
-rect m1 [expr {min($rfx + 3.045, $vsa + 0.1)}] 49.0 [expr {max($rfx + 3.275, $vsa + 1.4)}] 50.0
-via via1 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
-via via2 [expr {$vsa + 0.2}] 49.1 [expr {$vsa + 1.3}] 49.9
+# RF's ring (left side), and M1's ring with the clamp rings, onto the trunk
+rect m1 [expr {$vsa + 0.1}] [expr {$rfy - 0.5}] [expr {$rfx - $rfr + 0.115}] [expr {$rfy + 0.5}]
+via12 [expr {$vsa + 0.2}] [expr {$rfy - 0.4}] [expr {$vsa + 1.3}] [expr {$rfy + 0.4}]
 rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$m1x + $m1r + 0.115}] [expr {$m1y - 5.0}]
 rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$vsa + 1.4}] 39.5
-via via1 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
-via via2 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
+via12 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
 # Rg2's ring (left side) and the decaps' source straps onto the drop
 rect m3 $vsb 0.5 [expr {$vsb + 1.5}] [expr {$rgy - 5.0}]
 set x [expr {$rgx + $rgring}]
 rect m1 [expr {$x - 0.115}] [expr {$rgy - 6.0}] [expr {$vsb + 1.4}] [expr {$rgy - 5.0}]
-via via1 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
-via via2 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
+via12 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 5.1}]
 foreach cy {25.5 11.5} {
     via via2 [expr {$vsb + 0.2}] [expr {$cy - 0.5}] [expr {$vsb + 1.3}] [expr {$cy + 0.5}]
 }
@@ -695,18 +758,16 @@ set xsw0 [expr {$xcol + 9.0}]; set psw 6.6; set yb -14.0
 set yj0 -1.0
 set r_pb [expr {$yb - 2.0}]; set r_vdd [expr {$yb - 3.0}]; set r_vss [expr {$yb - 4.0}]
 set ybot -19.5
-proc vline {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.13}] }
-proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
 for {set b 0} {$b < 4} {incr b} {
     set xc [expr {$xsw0 + $b * $psw}]
     set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]
     set R1 [expr {$xc + 1.55}]; set R2 [expr {$xc + 2.15}]
     set yTN $yb; set yIN [expr {$yb + 2.8}]; set yIP [expr {$yb + 5.6}]
     set yU [expr {$yb + 8.4}]; set yTP [expr {$yb + 11.0}]
-    put s_n $xc $yTN; put s_n $xc $yIN; put s_p2 $xc $yIP; put s_p $xc $yU; put s_p $xc $yTP
     # gates: t on XTN, XIN, XIP, XU (one chain); tbb on XTP's bottom pad
+    invpair $xc $yIN $L1 $L2 $R1
+    put s_n $xc $yTN; put s_p $xc $yU; put s_p $xc $yTP
     padjoin s_n $yTN s_n $yIN $xc
-    padjoin s_n $yIN s_p2 $yIP $xc
     padjoin s_p2 $yIP s_p $yU $xc
     rect m1 {*}[padbox s_p $xc $yU 1 0.07]
     rect m1 {*}[padbox s_p $xc $yTP 1 0.07]
@@ -714,15 +775,9 @@ for {set b 0} {$b < 4} {incr b} {
     rect m1 $x1 $y1 [expr {$R1 + 0.13}] $y2
     via via1 [expr {$R1 - 0.13}] [expr {$y1 - 0.015}] [expr {$R1 + 0.13}] [expr {$y2 + 0.015}]
     # t input: XTN's bottom pad down to the block's edge
-    lassign [padbox s_n $xc $yTN -1 0.0] x1 y1 x2 y2
-    rect m1 $x1 [expr {$yTN - 1.5}] $x2 $y2
-    via via1 [expr {$xc - 0.13}] [expr {$yTN - 1.5}] [expr {$xc + 0.13}] [expr {$yTN - 1.24}]
-    rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yTN - 1.19}]
-    pin t$b m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+    padpin t$b s_n $xc $yTN 1.5 $ybot
     # stripes
     stub s_n $xc $yTN -1 $L3; stub s_n $xc $yTN 1 $R2
-    stub s_n $xc $yIN -1 $L1; stub s_n $xc $yIN 1 $R1; rtie s_n $xc $yIN -1
-    stub s_p2 $xc $yIP -1 $L2; stub s_p2 $xc $yIP 1 $R1; rtie s_p2 $xc $yIP -1
     stub s_p $xc $yU -1 $L2; stub s_p $xc $yU 1 $R2; rtie s_p $xc $yU -1
     stub s_p $xc $yTP -1 $L3; stub s_p $xc $yTP 1 $R2
     # rings that are not their device's source: XTN's to vss, XTP's to vdd
@@ -747,11 +802,7 @@ set ySW $yb; set yPU [expr {$yb + 3.7}]
 put s_sw $xc $ySW; put s_pu $xc $yPU
 padjoin s_sw $ySW s_pu $yPU $xc
 rect m1 {*}[padbox s_pu $xc $yPU 1 0.07]
-lassign [padbox s_sw $xc $ySW -1] x1 y1 x2 y2
-rect m1 $x1 [expr {$ySW - 2.4}] $x2 $y2
-via via1 [expr {$xc - 0.13}] [expr {$ySW - 2.4}] [expr {$xc + 0.13}] [expr {$ySW - 2.14}]
-rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ySW - 2.09}]
-pin pdb m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+padpin pdb s_sw $xc $ySW 2.4 $ybot
 stub s_sw $xc $ySW -1 $L3; stub s_sw $xc $ySW 1 $R2
 stub s_pu $xc $yPU -1 $L2; stub s_pu $xc $yPU 1 $R2; rtie s_pu $xc $yPU -1
 rtap s_sw $xc $ySW -1 [expr {$ySW - 1.4}] $L1
@@ -767,11 +818,7 @@ set L1 [expr {$xc - 2.75}]; set R1 [expr {$xc + 2.75}]
 set yNP $yb; set yND [expr {$yb + 3.2}]
 put s_npd $xc $yNP; put s_nd $xc $yND
 rect m1 {*}[padbox s_npd $xc $yNP 1 0.07]
-lassign [padbox s_npd $xc $yNP -1] x1 y1 x2 y2
-rect m1 $x1 [expr {$yNP - 2.4}] $x2 $y2
-via via1 [expr {$xc - 0.13}] [expr {$yNP - 2.4}] [expr {$xc + 0.13}] [expr {$yNP - 2.14}]
-rect m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$yNP - 2.09}]
-pin pd m2 [expr {$xc - 0.18}] $ybot [expr {$xc + 0.18}] [expr {$ybot + 0.5}] signal
+padpin pd s_npd $xc $yNP 2.4 $ybot
 stub s_npd $xc $yNP -1 $L1; stub s_npd $xc $yNP 1 $R1; rtie s_npd $xc $yNP -1
 stub s_nd $xc $yND -1 $L1; stub s_nd $xc $yND 1 $R1; rtie s_nd $xc $yND -1
 # XND's gate (top pad) to its drain
@@ -806,7 +853,7 @@ pin vcore m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ay - 1.0}] 
 save lna_dac
 
 # =====================================================================================
-# lna_buf (ports in out vdd vss nbias pd pdb)
+# lna_buf (ports in out vdd vss nbias pd; pdb, in the schematic's port list, drives nothing here)
 # =====================================================================================
 load lna_buf
 set yin 60.5
@@ -836,7 +883,7 @@ rect m2 $fgx1 45.6 8.0 46.7
 rect m2 $fgx1 [expr {$mfy + 3.17}] [expr {$mfx + 3.0}] [expr {$mfy + 3.53}]
 rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$mfx + 3.0}] [expr {$mfy - 3.17}]
 
-# ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdb, dummies on the ring (vss) ----
+# ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdbl, dummies on the ring (vss) ----
 set rbx 31.0; set rby [expr {max(56.0, 4.0 + ($N_SINK - 1) * 2.57 + 13.3)}]
 put rb_dev $rbx $rby
 lassign [reschain $rbx $rby $NSEG_RB $l_rb 0] rb_first rb_last
@@ -846,9 +893,7 @@ rect m2 8.0 45.6 [expr {$x2 + 0.005}] 46.7
 rect m2 [expr {$x1 - 0.005}] 45.6 [expr {$x2 + 0.005}] [expr {$y2 - 0.15}]
 lassign $rb_last x1 y1 x2 y2
 via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
-rect m2 [expr {$x1 - 0.005}] [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}]
-pin pdb m2 58.5 [expr {$y1 + 0.15}] 59.0 [expr {$y1 + 0.65}] signal
-set ypdb [expr {$y1 + 0.4}]
+set rb_end [list [expr {$x1 - 0.005}] [expr {$y1 + 0.15}] [expr {$y1 + 0.65}]]
 
 # ---- sink: N_SINK units (nfet w 1 l 3) stacked on one ladder of shared rings (vss), gates
 # in one met1 chain from nbias, drains to the out line at the right ----
@@ -885,30 +930,87 @@ set mhx 52.0; set mhy 20.0
 put s_h $mhx $mhy
 stub s_h $mhx $mhy -1 $skR
 rtie s_h $mhx $mhy 1
-lassign [padbox s_h $mhx $mhy -1] x1 y1 x2 y2
-rect m1 $x1 [expr {$mhy - 2.4}] $x2 $y2
-via via1 [expr {$mhx - 0.13}] [expr {$mhy - 2.4}] [expr {$mhx + 0.13}] [expr {$mhy - 2.14}]
-rect m1 {*}[padbox s_h $mhx $mhy 1 0.07]
-rect m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] [expr {$mhy - 2.09}]
-pin pd m2 [expr {$mhx - 0.18}] -5.5 [expr {$mhx + 0.18}] -5.0 signal
+padpin pd s_h $mhx $mhy 2.4 -5.5
+# pd on up from the top pad to the wake's delay (XDN, XDU1, XDU2) above the block
+set ypd [padvia s_h $mhx $mhy 1 1.73]
+
+# ---- ordered wake (above Cc and Rb): XDU1 and XDU2 (pull-up pfets in series, gates pd)
+# charge XCW's gate nw, XDN (gate pd) empties it; XI1 (nw -> pdl) and XI2 (pdl -> pdbl); XFH
+# (gate pdl) holds fg, its drain on Cc's bottom plate. The row's rails (met3): vss below,
+# vdd above, fed by met2 risers at the block's right from the bottom rails ----
+set yw 78.5; set wvs [expr {$yw - 2.7}]; set wvd [expr {$yw + 5.0}]; set ypl [expr {$yw + 6.5}]
+set xvs 59.5; set xvd 61.0
+rect m3 29.0 [expr {$wvs - 0.3}] [expr {$xvs + 0.3}] [expr {$wvs + 0.3}]
+rect m3 29.0 [expr {$wvd - 0.3}] [expr {$xvd + 0.3}] [expr {$wvd + 0.3}]
+# XFH (nfet w 2 l 0.15): drain (left) on a met3 tab into Cc's bottom plate, source (right) vss,
+# gate up to the pdl line
+set fhx 28.5
+put s_fh $fhx $yw
+stub s_fh $fhx $yw -1 26.6; v2 26.6 $yw
+rect m3 25.4 [expr {$ccy + 10.8}] 26.9 [expr {$yw + 0.3}]
+stub s_fh $fhx $yw 1 30.0; rtie s_fh $fhx $yw 1
+vline 30.0 $wvs $yw; v2 30.0 $wvs
+vline $fhx [padvia s_fh $fhx $yw 1 2.93] $ypl
+rect m1 {*}[padbox s_fh $fhx $yw -1 0.07]
+# XI2 at xi2, XI1 at xi1: sources down to the vss rail and up to the vdd rail
+set xi2 33.5; set xi1 38.5
+foreach xc [list $xi2 $xi1] {
+    invpair $xc $yw [expr {$xc - 1.55}] [expr {$xc - 2.15}] [expr {$xc + 1.55}]
+    vline [expr {$xc - 1.55}] $wvs $yw; v2 [expr {$xc - 1.55}] $wvs
+    vline [expr {$xc - 2.15}] [expr {$yw + 2.8}] $wvd; v2 [expr {$xc - 2.15}] $wvd
+}
+# the free pads grown to met1's minimum area: XI2's bottom, XI1's top
+rect m1 {*}[padbox s_n $xi2 $yw -1 0.07]
+rect m1 {*}[padbox s_p2 $xi1 [expr {$yw + 2.8}] 1 0.07]
+# pdl: XI1's drains up to the line, XI2's gates (its pfet's top pad) down from it
+vline [expr {$xi1 + 1.55}] $yw $ypl
+padvia s_p2 $xi2 [expr {$yw + 2.8}] 1 [expr {$ypl - $yw - 2.8 + 0.13}]
+rect m2 [expr {$fhx - 0.18}] [expr {$ypl - 0.18}] [expr {$xi1 + 1.73}] [expr {$ypl + 0.18}]
+# pdbl: XI2's drains down to Rb's free end
+lassign $rb_end x1 y1 y2
+rect m2 $x1 $y1 [expr {$xi2 + 1.73}] $y2
+vline [expr {$xi2 + 1.55}] $y1 [expr {$yw + 2.8}]
+# the delay: XDN (w 1 l 0.15) under the pull-up pair, gates joined, pd from below; nw on a
+# met2 line at xnw (XDN's and XDU2's drains, XCW's gate, XI1's gates)
+set xd $mhx; set xnw [expr {$xd - 8.7}]; set xdv [expr {$xd - 7.5}]
+put s_h $xd $yw
+pupair $xd [expr {$yw + 3.0}]
+padjoin s_h $yw pd_pu [expr {$yw + 3.0}] $xd
+vline $xd $ypd [padvia s_h $xd $yw -1 1.73]
+stub s_h $xd $yw -1 $xnw
+stub s_h $xd $yw 1 [expr {$xd + 1.5}]; rtie s_h $xd $yw 1
+vline [expr {$xd + 1.5}] $wvs $yw; v2 [expr {$xd + 1.5}] $wvs
+stub pd_pu $xd [expr {$yw + 3.0}] -1 $xdv
+vline $xdv [expr {$yw + 3.0}] $wvd; v2 $xdv $wvd
+stub pd_pu $xd [expr {$yw + 5.08}] -1 $xnw
+set yin1 [padvia s_n $xi1 $yw -1 1.33]
+rect m2 [expr {$xi1 - 0.18}] [expr {$yin1 - 0.18}] [expr {$xnw + 0.18}] [expr {$yin1 + 0.18}]
+# XCW (nfet gate 10 x 10 um) above: gate bar (bottom) to the nw line, the rest vss
+set ycw [expr {$yw + 13.5}]
+put cw_dev $xd $ycw
+capfet $xd $ycw 1 10.29 5.16 {-1}
+rect m2 [expr {$xnw - 0.18}] [expr {$ycw - 5.48}] [expr {$xd - 4.8}] [expr {$ycw - 5.22}]
+vline $xnw $yin1 [expr {$ycw - 5.35}]
+rect m2 [expr {$xd + 5.8}] [expr {$ycw - 0.6}] [expr {$xvs + 0.18}] [expr {$ycw + 0.6}]
+# the risers: vss (xvs) and vdd (xvd) from the bottom rails
+vline $xvs -3.25 [expr {$ycw + 0.47}]; v2 $xvs -3.25; v2 $xvs $wvs
+vline $xvd -1.0 $wvd; v2 $xvd -1.0; v2 $xvd $wvd
 
 # ---- out (the follower's source) to the sink's out line ----
 rect m2 [expr {$mfx + 3.0}] [expr {$mfy + 0.5}] [expr {$skR + 0.18}] [expr {$mfy + 1.5}]
 
 # ---- vss: a met3 trunk at the left and a rail at the bottom; vdd: a rail above it ----
 rect m3 -6.0 -4.0 -4.5 45.0
-rect m3 -6.0 -4.0 56.0 -2.5
+rect m3 -6.0 -4.0 [expr {$xvs + 0.3}] -2.5
 rect m2 -6.0 [expr {$cny - 0.6}] [expr {$cnx - $hw}] [expr {$cny + 0.6}]
 via via2 -5.9 [expr {$cny - 0.5}] -4.6 [expr {$cny + 0.5}]
 set x [expr {$mfx - $mfr}]
 rect m1 -6.0 [expr {$mfy - 3.0}] [expr {$x + 0.115}] [expr {$mfy - 2.0}]
-via via1 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
-via via2 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
+via12 -5.9 [expr {$mfy - 2.9}] -4.6 [expr {$mfy - 2.1}]
 set x [expr {$rbx - (($NSEG_RB + 2) * 0.83 / 2 + 0.325)}]
 rect m1 -6.0 49.5 [expr {$x + 0.115}] 50.5
 rect m3 -6.0 44.0 -4.5 51.0
-via via1 -5.9 49.6 -4.6 50.4
-via via2 -5.9 49.6 -4.6 50.4
+via12 -5.9 49.6 -4.6 50.4
 rect m2 -6.0 [expr {$sky0 - 0.88}] [expr {$skx - 3.0}] [expr {$sky0 - 0.52}]
 via via2 -5.9 [expr {$sky0 - 0.84}] -4.6 [expr {$sky0 - 0.56}]
 stub s_h $mhx $mhy 1 [expr {$mhx + 2.0}]
@@ -919,7 +1021,7 @@ pin vss m3 54.5 -4.0 56.0 -2.5 ground
 rect m2 [expr {$mfx + $mfr}] [expr {$mfy - 1.5}] 21.0 [expr {$mfy - 0.5}]
 via via2 19.6 [expr {$mfy - 1.4}] 20.9 [expr {$mfy - 0.6}]
 rect m3 19.5 -1.5 21.0 [expr {$mfy - 0.5}]
-rect m3 15.0 -1.5 56.0 -0.5
+rect m3 15.0 -1.5 [expr {$xvd + 0.3}] -0.5
 pin vdd m3 54.5 -1.5 56.0 -0.5 power
 
 # ---- ports ----
@@ -940,20 +1042,16 @@ set r_lo -2.7; set r_hi 7.8
 rect m3 0.0 [expr {$r_lo - 0.3}] 40.0 [expr {$r_lo + 0.3}]
 rect m3 0.0 [expr {$r_hi - 0.3}] 40.0 [expr {$r_hi + 0.3}]
 
-# ---- pull-up: two pfets (0.42 / 20 um) in series, gates on vss, their rings shared ----
+# ---- pull-up: two pfets (w 0.42, l L_PU) in series, gates on vss, their rings shared ----
 set pux 12.0; set puy 2.0; set puy2 [expr {$puy + 2.08}]
-put pd_pu $pux $puy; put pd_pu $pux $puy2
-padjoin pd_pu $puy pd_pu $puy2 $pux
-rtie pd_pu $pux $puy -1
+pupair $pux $puy
 stub pd_pu $pux $puy -1 0.5
 stub pd_pu $pux $puy2 -1 1.2
-stub pd_pu $pux $puy 1 [expr {$pux + 10.65}]
-stub pd_pu $pux $puy2 1 [expr {$pux + 10.65}]
-rect m1 [expr {$pux + 10.52}] $puy [expr {$pux + 10.78}] $puy2
 vline 0.5 $puy $r_hi; v2 0.5 $r_hi
 # gates to vss
-via via1 3.0 [expr {$puy + 0.8}] 4.0 [expr {$puy + 1.3}]
-vline 3.5 $r_lo [expr {$puy + 1.05}]; v2 3.5 $r_lo
+set gx [expr {$pux - $L_PU / 2 + 1.5}]
+via via1 [expr {$gx - 0.5}] [expr {$puy + 0.8}] [expr {$gx + 0.5}] [expr {$puy + 1.3}]
+vline $gx $r_lo [expr {$puy + 1.05}]; v2 $gx $r_lo
 # pdin: down to the port, across in met3 to the first inverter
 vline 1.2 -4.5 $puy2
 pin pdin m2 1.02 -4.5 1.38 -4.0 signal
@@ -1063,23 +1161,15 @@ rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
 rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
 via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
 rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
-# pdb: the pd block to the DAC (met3 under the DAC) and up a met4 riser to the buffer's Rb
+# pdb: the pd block to the DAC (met3 under the DAC); the buffer takes pd alone (its Rb returns
+# to its own late copy, pdbl)
 set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
 set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
-set ypb [expr {$by + $ypdb}]; set xr4 [expr {$bx + 59.0}]
 rect m2 [expr {$xp1 - 0.18}] 2.3 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
 via via2 [expr {$xp1 - 0.14}] 2.46 [expr {$xp1 + 0.14}] 2.74
 rect m3 [expr {$xq1 - 0.2}] 2.3 [expr {$xp1 + 0.2}] 2.9
 via via2 [expr {$xq1 - 0.14}] 2.46 [expr {$xq1 + 0.14}] 2.74
 rect m2 [expr {$xq1 - 0.18}] 2.3 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
-rect m2 [expr {$xp1 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp1 + 0.18}] [expr {$py + $r_hi + 3.3}]
-via via2 [expr {$xp1 - 0.14}] [expr {$py + $r_hi + 2.86}] [expr {$xp1 + 0.14}] [expr {$py + $r_hi + 3.14}]
-rect m3 [expr {$xp1 - 0.2}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$py + $r_hi + 3.3}]
-via via3 [expr {$xr4 - 0.5}] [expr {$py + $r_hi + 2.75}] [expr {$xr4 + 0.5}] [expr {$py + $r_hi + 3.25}]
-rect m4 [expr {$xr4 - 0.6}] [expr {$py + $r_hi + 2.7}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
-rect m2 [expr {$xr4 - 1.0}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.6}] [expr {$ypb + 0.25}]
-via via2 [expr {$xr4 - 0.5}] [expr {$ypb - 0.14}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.14}]
-via via3 [expr {$xr4 - 0.5}] [expr {$ypb - 0.25}] [expr {$xr4 + 0.5}] [expr {$ypb + 0.25}]
 # pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
 rect m2 [expr {$xp2 - 0.18}] 1.2 [expr {$xp2 + 0.18}] [expr {$py + $r_lo - 1.7}]
 via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
