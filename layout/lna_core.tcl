@@ -11,7 +11,7 @@ if {[catch {
 set N_CP      9   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
 set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
 set N_CG2      3   ;# Cg2: 30 x 30 um m3_1 units, g1 to g2
-set N_CLAMP    4   ;# g1 clamp: units of each diode (pw2nd to vss, pd2nw to vdd)
+set N_CLAMP    4   ;# g1 clamp: units of each MOS (gate-grounded nfet, gate-to-vdd pfet)
 set N_DECAP   12   ;# vcore decap: 10 x 10 um nfet gates
 set NF_M      32   ;# M1 and M2: 10 um fingers
 set N_FIX      8   ;# header: fixed units (gates on pbias); bits add 1, 2, 4, 8 units
@@ -231,8 +231,8 @@ set l_rf [expr {$L_RF / $NSEG_RF}]
 dev rf_dev   sky130_fd_pr__res_high_po_1p41 [list l $l_rf nx [expr {$NSEG_RF + 2}] viagl 100 viagr 100]
 set l_rg2 [expr {$L_RG2 / $NSEG_RG2}]
 dev rg2_dev  $RP35 [list l $l_rg2 nx [expr {$NSEG_RG2 + 2}] viagl 100 viagr 100]
-dev dn_dev   sky130_fd_pr__diode_pw2nd_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
-dev dp_dev   sky130_fd_pr__diode_pd2nw_05v5 [list w 1.5 l 1.5 nx $N_CLAMP viagb 100]
+dev cl_n     $NFET {w 2 l 0.5 nf 1 guard 1 viagb 100 viagt 100}
+dev cl_p     $PFET {w 2 l 0.5 nf 1 guard 1 viagb 100 viagt 100}
 set nd_a [expr {($N_DECAP + 1) / 2}]; set nd_b [expr {$N_DECAP / 2}]
 dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
 dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
@@ -277,6 +277,8 @@ array set sd {
     s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
     s_h   {0.105 0.335 0.5 0.145 0.66 0.89 0.875 1.37 0.135 0.305}
     s_fh  {0.105 0.335 1.0 0.145 1.16 1.39 0.875 1.87 0.135 0.305}
+    cl_n  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
+    cl_p  {0.28 0.51 1.0 0.23 1.205 1.435 1.05 1.915 0.31 0.48}
 }
 # the pull-up pfet (w 0.42) follows its l: stripes and ring at l/2 plus the generator's margins
 set hl [expr {$L_PU / 2}]
@@ -492,22 +494,26 @@ rect m2 [expr {$xb - 0.4}] [expr {$ygb - 0.8}] [expr {$xb + 0.4}] [expr {$m1y + 
 # ---- out: M1's drains to M2's drains (met2), over RF's riser ----
 rect m2 [expr {$m1x - 8.0}] [expr {$m1y + 1.9}] [expr {$m2x + 8.0}] [expr {$m1y + 3.1}]
 
-# ---- clamps at g1: pw2nd (cathode g1, ring vss) and pd2nw (anode g1, n ring vdd) ----
+# ---- clamp at g1: N_CLAMP gate-grounded nfets (ring vss) in a row, N_CLAMP gate-to-vdd pfets
+# (n ring vdd) below, each unit in its own ring, the rings abutting at a pitch of 2.1 um. Each
+# unit: left stripe (source) tied to the ring, top gate pad joined to the ring's top side (met1),
+# right stripe (drain) up a via1 to the row's g1 line (met2); the rings' bottom sides (met1) run
+# to vss (the trunk right of M1) and to vdd (the riser at the left) ----
 set dnx $m1x; set dny 46.5; set dpx $m1x; set dpy 41.0
-put dn_dev $dnx $dny
-put dp_dev $dpx $dpy
-set dw [expr {$N_CLAMP * 3.16 / 2}]
-for {set i 0} {$i < $N_CLAMP} {incr i} {
-    set x [expr {$dnx - $dw + 1.58 + $i * 3.16}]
-    via via1 [expr {$x - 0.5}] [expr {$dny - 0.4}] [expr {$x + 0.5}] [expr {$dny + 0.4}]
-    via via1 [expr {$x - 0.5}] [expr {$dpy - 0.4}] [expr {$x + 0.5}] [expr {$dpy + 0.4}]
+set dw [expr {$N_CLAMP * 1.05}]
+foreach {cell cy} [list cl_n $dny cl_p $dpy] {
+    lassign $::sd($cell) - - - - p1 - - ry
+    for {set i 0} {$i < $N_CLAMP} {incr i} {
+        set x [expr {$dnx - $dw + 1.05 + $i * 2.1}]
+        put $cell $x $cy
+        rtie $cell $x $cy -1
+        stub $cell $x $cy 1 [expr {$x + 0.395}]
+        rect m1 [expr {$x - 0.2}] [expr {$cy + $p1}] [expr {$x + 0.2}] [expr {$cy + $ry - 0.03}]
+    }
+    rect m2 $g1x1 [expr {$cy - 0.45}] [expr {$x + 0.7}] [expr {$cy + 0.45}]
 }
-rect m2 $g1x1 [expr {$dny - 0.45}] [expr {$dnx + $dw - 1.0}] [expr {$dny + 0.45}]
-rect m2 $g1x1 [expr {$dpy - 0.45}] [expr {$dpx + $dw - 1.0}] [expr {$dpy + 0.45}]
-# rings: the pw2nd anodes (vss) and the pd2nw cathodes (vdd) joined along their bottom sides
-rect m1 [expr {$dnx - $dw + 0.3}] [expr {$dny - 1.29}] [expr {$m1x + $m1r + 0.115}] [expr {$dny - 1.06}]
-rect m1 [expr {$dpx - $dw - 1.5}] [expr {$dpy - 1.29}] [expr {$dpx + $dw - 0.3}] [expr {$dpy - 1.06}]
-rect m1 [expr {$dpx + $dw}] [expr {$dpy - 1.98}] [expr {$m1x + $m1r + 0.115}] [expr {$dpy - 1.75}]
+rect m1 [expr {$dnx - $dw + 0.03}] [expr {$dny - 1.87}] [expr {$m1x + $m1r + 0.115}] [expr {$dny - 1.70}]
+rect m1 4.0 [expr {$dpy - 1.915}] [expr {$dpx + $dw - 0.03}] [expr {$dpy - 1.745}]
 
 # ---- g2: the Cg2 sheet (met3) down onto M2's top gate bar; a met2 riser at M2's right joins
 # the bottom bar and Rg2 ----
@@ -565,8 +571,8 @@ foreach cy {25.5 11.5} {
 }
 # Cp's bottom plates (met3 sheet) meet the trunk directly
 
-# ---- vdd: the pd2nw cathode rings, down a met2 riser to a met3 island and met4 rail ----
-rect m1 4.0 [expr {$dpy - 2.5}] [expr {$dpx - $dw - 1.4}] [expr {$dpy - 1.06}]
+# ---- vdd: the clamp pfets' rings, down a met2 riser to a met3 island and met4 rail ----
+rect m1 4.0 [expr {$dpy - 2.5}] 5.6 [expr {$dpy - 1.06}]
 via via1 4.1 [expr {$dpy - 2.4}] 5.5 [expr {$dpy - 1.7}]
 rect m2 4.0 6.0 5.6 [expr {$dpy - 1.7}]
 via via2 4.1 6.1 5.5 7.5
