@@ -7,6 +7,10 @@
 * startup_us: from the supply reaching 95% (0.95 us) until supply current and RFOUT's level stay
 * within 2% of their settled values; wake_us likewise from PD's fall at 7 us.
 .include lib/die.spice
+* Gear integration: the trapezoidal rule left the supply current ringing sample to sample
+* (+-2.7% at ss_cold) after PD's release, through the ideal supply into the core's capacitance,
+* and the wake figure never settled to 2% (design notes).
+.option method=gear
 Vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 Vsrc src 0 dc 0 ac 2 sin(0 1m 403e6 9.6u)
 Vpd pdd 0 dc 0 pwl(0 0 6u 0 6.001u {vdd} 7u {vdd} 7.001u 0)

@@ -179,6 +179,20 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   and 56, Cp 11 with 51.5, 52.3, 53 and 55: the largest gap is 2 at best. Kept Cp 10, Lext 54 nH:
   gaps 0, 1, 0, 2, 1, S11 -19.3 dB or better at the code found, tt at code 7. Pending
   (trim_best_code).
+
+## 15. The wake figure never settled at ss_cold on the drawn core
+- Seen: `signoff sim signoff/brume_lna.toml whole --corner ss_cold --samples 0` on the extracted
+  core stopped with "the measure twake found nothing", and every row of the bench went unmeasured.
+- Cause: after PD's release the supply current through the ideal source alternated sample to
+  sample by +-2.7% (0.406 and 0.429 mA at 1 ns steps from 8.5 us on, a hand copy of the deck
+  writing i(vdd)), while before PD it held within 0.01%: the trapezoidal rule's undamped ringing
+  on a capacitive current into an ideal source. The 2% wake criterion could not be met; RFOUT
+  itself had settled to 0.1% by 9.0 us.
+- Fix: `.option method=gear` in `benches/whole.sp`. The same deck then gave wake 1.51 us at
+  ss_cold and the ripple under 0.02%; at tt the tone's gain reads 24.19 dB against 24.39 dB with
+  the trapezoidal rule (gear's damping of the 403 MHz tone; ac gives 24.55 dB), and the bench
+  ran in 31 s against 40 s.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
