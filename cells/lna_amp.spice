@@ -39,10 +39,12 @@ XCg2c g1 g2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * and its noise at g1 is divided by Cg2 against Rg2 (under 0.1 dB of NF).
 XRg2 g2 vss vss sky130_fd_pr__res_high_po w=0.35 l=118
 
-* Cp: 10 unit cells of 7 x 7 um (98 fF each, 0.98 pF), top plate on g1, met3 bottom on VSS.
-* With Cgs1, Cg2-coupled Cgs2, the Miller part, the clamp and the estimated loads below, the
-* chip's impedance at the RFIN pin is 53 - j151 ohm (Q 2.84). A counted unit (one unit moves the
-* crossing by about two codes), so that re-centring changes a count, not a geometry.
+* Cp: 9 unit cells of 7 x 7 um (98 fF each, 0.88 pF), top plate on g1, met3 bottom on VSS.
+* A counted unit (one unit moves the crossing by about two codes), so that re-centring changes a
+* count, not a geometry. Re-centred on the extraction (whose wiring at g1, mostly across Cdc's
+* plates, stands in for the estimates the schematic once held): with Lext 54 nH the drawn core
+* trims to code 7 at tt, 7 / 7 / 6 / 6 at ss_cold / ss_hot / ff_cold / ff_hot, S11 -19.6 dB or
+* better (extracted, `signoff sim signoff/brume_lna.toml ac --corner C --samples 0`).
 XCp01 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp02 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XCp03 g1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7

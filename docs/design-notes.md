@@ -177,8 +177,11 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   crossing falls two codes short. The temperature's own share is at most one code (PTAT).
 - Tried (hand copies of match, five corners): Cp 10 with Lext 52, 53.5 and 54 nH, Cp 9 with 54
   and 56, Cp 11 with 51.5, 52.3, 53 and 55: the largest gap is 2 at best. Kept Cp 10, Lext 54 nH:
-  gaps 0, 1, 0, 2, 1, S11 -19.3 dB or better at the code found, tt at code 7. Pending
-  (trim_best_code).
+  gaps 0, 1, 0, 2, 1, S11 -19.3 dB or better at the code found, tt at code 7.
+- On the extraction (Cp 9 units, Lext 54 nH; `signoff sim ... match`, five corners): gaps 0, 1,
+  0, 2, 1, S11 -19.6 dB or better at the code found. After these three attempts (RF 4.9 against
+  17.7 kohm, the schematic's Cp and Lext, the extraction's Cp) the gap at ff_cold is 2 at best:
+  pending (trim_best_code), S11 -21.2 dB at the code found there.
 
 ## 15. The wake figure never settled at ss_cold on the drawn core
 - Seen: `signoff sim signoff/brume_lna.toml whole --corner ss_cold --samples 0` on the extracted
@@ -209,51 +212,38 @@ and cells/lna_buf.spice (the schematic alone at tt now trims to code 8, not 9).
 
 ![Drawn core, the layout itself (no simulation): make layout, layout/png.py on build/layout/lna_core.gds from layout/lna_core.tcl as committed with the picture](img/layout.png)
 
-- Size 222.07 x 278.15 um, 0.0618 mm² (budget 0.09). The amp takes the left: the Cdc array (11
-  stacked pairs, 4 x 3) at the top with rfin on its met4 bus, under it the g1 met4 bus, Cp (20
-  units in 4 rows) and the Cg2 row, then M1, RF, the clamps, M2, Rg2 and the decap. The DAC lies
-  under the amp's left half, the buffer right of the amp with its input at the height of the
-  amp's out, the pd block under the buffer.
+- Size 222.00 x 278.15 um, 0.0617 mm² (budget 0.09). The amp takes the left: the Cdc array (11
+  stacked pairs, 4 x 3) at the top with rfin on its met4 bus, under it the g1 met4 bus, Cp (9
+  units) and the Cg2 row, then M1, RF (two segments of 35 um in
+  series between dummies, so that both heads lie at its top, by M1's gate bar), the
+  clamp (4 nfet and 4 pfet units of w 2 l 0.5, each in its ring, the rings abutting), M2, Rg2 and
+  the decap. The DAC lies under the amp's left half, the buffer (with its ordered-wake devices)
+  right of the amp with its input at the height of the amp's out, the pd block under the buffer.
 - Matching: the header is a common-centroid array of 5 x 5 slots (one 9-finger unit each; the
   Iref diode and the nbias copy split in halves of 2 fingers in one point-symmetric pair of
   slots), every group point-symmetric about the middle slot, which takes bit 0; a dummy unit
   closes each row at both ends, all in one n-well ring with an n-tap strip in each channel. The
-  script prints the map (rows top first: g3 pbias g1 g3 pbias / g2 g2 ref g3 g3 / pbias pbias g0
-  pbias pbias / g3 g3 ref g2 g2 / pbias g3 g1 pbias g3). M1, M2 and the follower each have a
+  script prints the map (rows top first: g3 pbias g1 g3 pbias / g2 g2 refb g3 g3 / pbias pbias g0
+  pbias pbias / g3 g3 refa g2 g2 / pbias g3 g1 pbias g3). M1, M2 and the follower each have a
   shorted dummy finger at both ends; RF, Rg2 (8 segments of 14.75 um) and Rb (4 of 15 um) have a
   dummy segment at both ends on their ring; every device sits in a guard ring.
 - Stacked Cdc: each m3_1 unit (met3 g1 under met4 rfin) carries a mirrored m3_2 (met4 rfin under
   met5 g1) set 2.275 um west, so that its capm2 lies 0.2 um off the m3_1's capm and 1.36 um from
   the m3_1's bottom-plate strip (cap2m.11 asks 1.34 um; an exact stack gives 1.16). Each m5 plate
   drops through via4 onto its unit's strip, which carries g1.
-- `signoff run signoff/lna_core.toml` (about 21 s): SIGNOFF PASS. DRC clean in the KLayout deck
-  and in Magic's full rules, LVS match, the LEF check passed; row core_gain on the extraction
-  24.70 dB (tt), 25.05 dB (ss_cold), 23.72 dB (ff_hot) against 16 dB. lna_core.wiring_fF 4031 fF.
-  148 devices in the schematic, 476 in the extraction (fingers apart, 26 dummy MOS fingers and 6
-  dummy resistor segments among them).
+- `signoff run signoff/lna_core.toml` (about 20 s): SIGNOFF PASS. DRC no violation, LVS match
+  (149 devices and 10 ports), the LEF check passed (10 pins, 222 by 278.15 um); row core_gain on
+  the extraction 24.55 dB (tt) to 24.28 dB (ff_hot) against 16 dB; lna_core.wiring_fF 4022 fF.
 - Planted fault header_bit0_on_g1 (`tests/faults/header_bit0_on_g1.patch`: bit 0's unit drawn on
-  the bit-1 gate line), `make gds` then lvs: caught ("pfet_01v8: 25 in the layout, 26 in the
-  schematic ... unmatched nets of the schematic: vcore, xdac/g0, xdac/g1").
-- The extraction moves the match: of the 2.46 pF of wiring at g1, 1.85 pF lies across Cdc
-  (Magic's plate parasitics on its 40 pF), 0.35 pF to vss (about 0.2 pF the Cdc bottom-plate met3
-  over the substrate, about 0.09 pF Magic's addition on Cp) and 0.25 pF to g2. At tt
-  (`signoff sim signoff/brume_lna.toml BENCH --corner tt --samples 0`, with and without
-  `--schematic`):
-
-  | bench | schematic | extracted |
-  |---|---|---|
-  | ac: trim code | 8 | 15 (trim_end 1: out of range) |
-  | ac: S11, 401 to 406 MHz | -27.2 dB | -13.3 dB |
-  | ac: gain at 403 MHz | 25.87 dB | 24.70 dB |
-  | ac: supply current (die A) | 0.510 mA | 0.659 mA |
-  | ac: K min / \|Delta\| max | 19.3 / 0.803 | 26.5 / 0.807 |
-  | noise: NF at 403 MHz | 3.01 dB | 3.05 dB |
-  | match | Re(Gamma) -0.172 / -0.006 / +0.058 | no figure: the bench probes M1's, M2's and RF's device parameters, renamed in the extraction |
-
-  Re-centring is a count: with N_CP and the schematic's Cp both set to 16, 15, 14 and 13 units on
-  a copy (not committed), the extracted ac at tt trims to codes 13, 11, 8 and 6 (S11 -21.9,
-  -34.3, -21.3, -16.3 dB; at 14 units gain 23.77 dB, supply 0.510 mA). The supply bench at tt
-  was started too, schematic and extracted, and stopped after 15 minutes without a figure.
+  the bit-1 gate line), applied by the same run to a copy: caught by lvs ("pfet_01v8: 30 in the
+  layout, 31 in the schematic ... unmatched nets of the schematic: vcore, xdac/g0, xdac/g1").
+- The extraction moves the match: of the wiring at g1, most lies across Cdc (Magic's plate
+  parasitics on its 40 pF), with Cdc's met3 bottom plates over the substrate and Magic's addition
+  on Cp to vss. The first drawing (Cp 20 units, Lext 45.6 nH, the schematic's estimated loads
+  removed) trimmed to code 15 at tt with S11 -13.3 dB and idd 0.659 mA; re-centring by count on
+  copies (Cp 16, 15, 14, 13: codes 13, 11, 8, 6) then with the noise work of note 13 (RF 17.7
+  kohm, Lext 54 nH) settled on Cp 9 units. The extracted core now trims to codes 7, 7, 7, 6, 6
+  (tt, ss_cold, ss_hot, ff_cold, ff_hot) with idd 0.518 mA at tt (the README's table).
 
 Failures met while drawing, each mended:
 
@@ -283,3 +273,6 @@ Failures met while drawing, each mended:
    moved left of RF's ring and the ring's stub no longer reached its via (met1.2 at the gap); at
    6 units the trunk fell among the clamps' wiring. Fix: the stub spans ring and trunk from
    either side; below 9 units the script stops with a message.
+10. The clamp redrawn as MOS units (note 10): the extracted diodes lost rs_int=0 and stalled the
+    transients. Each unit is now a w 2 l 0.5 device in its own ring, at a pitch of 2.1 um so
+    that the rings abut.
