@@ -46,7 +46,7 @@ run:
 plots:
 	$(PYTHON) -m brume_lna.plots --ac build/signoff/brume_lna.sim.ac/spec/ac/$(CORNER) \
 	  --noise build/signoff/brume_lna.sim.noise/spec/noise/$(CORNER) --out docs/img \
-	  --run "signoff sim signoff/brume_lna.toml ac, noise --corner $(CORNER); schematic"
+	  --run "signoff sim signoff/brume_lna.toml ac, noise --corner $(CORNER); extracted"
 
 test: pytest gds signoff pending
 

@@ -21,9 +21,12 @@ and the datasheet carry it.
 The locked configuration is of kind models, which simulates what stays schematic; only a
 configuration of kind analog simulates the extracted core, and the plan gave that configuration a
 single row. Layout would then add capacitance at g1 and out and resistance in the gate and MIM
-connections that no binding row would see. No layout exists yet, so nothing can be extracted. The
-rule stands in the pending list (lna_core_analog): signoff/lna_core.toml is to hold s11, gain, nf, k
-and delta at all five corners and idd at tt, on the extracted core, with the locked limits.
+connections that no binding row would see. Now lna_core has its layout key in
+signoff/brume_lna.toml, so every row of that configuration, at all five corners, simulates the
+extraction of the drawn core; signoff/lna_core.toml, of kind analog, holds DRC, LVS and the locked
+row core_gain on the same extraction. Run: ``signoff sim signoff/brume_lna.toml BENCH --corner C
+--samples 0`` for each bench and corner (the README's results table) and ``signoff run
+signoff/lna_core.toml`` (SIGNOFF PASS). Closed.
 
 3. Under mismatch the search and the measurement must use the same die
 ----------------------------------------------------------------------
@@ -32,6 +35,7 @@ In a mismatch run each lna_core instance draws its own device errors, so a code 
 instance and measured on another describes no trimmed die. The ac bench was built with this rule:
 die A has nothing but the 0.3 pF next stage on RFOUT, and the search, S11 and gain all run on it;
 die B, with the S-parameter ports, serves for K and delta only, at A's code. The other benches
-search and measure their one die. Run: the 20 mismatch samples of ``signoff run
-signoff/brume_lna.toml`` at tt: gain 25.62 to 25.81 dB and S11 -31.3 to -28.8 dB after each
-sample's own search.
+search and measure their one die. Run: the 20 mismatch samples of ``signoff sim
+signoff/brume_lna.toml ac --corner tt --samples 20`` on the extracted core: gain 24.35 to 24.62 dB
+and S11 -32.8 to -30.0 dB after each sample's own search (first cut, schematic: 25.62 to 25.81 dB,
+-31.3 to -28.8 dB).

@@ -3,8 +3,8 @@
 
 * Module input to the RFIN pad: off-chip series inductor Lext, lumped with Q = 30 at 403 MHz
 * (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and the pad (0.25 pF at RFIN).
-* Lext = 54 nH resonates the chip's input (53 - j151 ohm at the RFIN pin, with Cpad across it;
-* tt, code 7; `signoff sim signoff/brume_lna.toml match --corner tt`, schematic). Its value stays a
+* Lext = 54 nH resonates the chip's input (53.4 - j150.8 ohm at the RFIN pin, with Cpad across it;
+* tt, code 7; `signoff sim signoff/brume_lna.toml match --corner tt --samples 0`, extracted). Its value stays a
 * single .param, the board's one centring knob beside Cp's unit count.
 .param lext = 54n
 * lext_scale: the board part's tolerance (1 nominal; the crossings run it at 0.95 and 1.05, with Q

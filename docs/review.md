@@ -3,9 +3,9 @@
 One row for each finding R1 to R10 of the design review of the plan (the design review, its table),
 with the test or run that shows it in this project and what it showed. Runs: `signoff run
 signoff/brume_lna.toml` (all five corners, 20 mismatch samples at tt, the planted fault), and
-`signoff sim signoff/brume_lna.toml ac --corner C --samples 0 --at force_code=15` for R1. All
-figures are schematic simulations of lna_core (no layout exists yet). The figures of R1 to R10 are
-those of the first cut; the second table (R11 to R22) has the present design's.
+`signoff sim signoff/brume_lna.toml ac --corner C --samples 0 --at force_code=15` for R1. The
+figures of R1 to R10 are those of the first cut, schematic simulations of lna_core before it was
+drawn; the second table (R11 to R25) has the present design's, simulated on the extracted core.
 
 | id | finding | test or run | what it showed |
 |---|---|---|---|
@@ -23,33 +23,37 @@ those of the first cut; the second table (R11 to R22) has the present design's.
 ## Review of the first cut (R11 to R20) and of the plan for the corners (R21 to R25)
 
 Runs: each bench at each corner, `signoff sim signoff/brume_lna.toml BENCH --corner C --samples 0`
-(BENCH ac, noise, twotone, supply, whole, match; C tt, ss_cold, ss_hot, ff_cold, ff_hot), and
-`signoff sim signoff/brume_lna.toml ac --corner tt --samples 20`; `python3 -m pytest -q tests`.
-Corners in the order tt, ss_cold, ss_hot, ff_cold, ff_hot. Schematic, with the estimated loads.
-R20 and R23 to R25 belong to the model and the logic and have no row here yet; R21's own tests
-are trim.py's, not built yet (pending: trim_procedure).
+(BENCH ac, noise, twotone, supply, whole, match; C tt, ss_cold, ss_hot, ff_cold, ff_hot), with
+lna_core's layout key, so on the extraction of the drawn core (`make gds`); `signoff sim
+signoff/brume_lna.toml ac --corner tt --samples 20`; `make crossings`; `make mc`; `signoff run
+signoff/lna_core.toml`; `python3 -m pytest -q tests`. Corners in the order tt, ss_cold, ss_hot,
+ff_cold, ff_hot. R20, R24 and R25 come with the model and the logic, which are not built yet;
+R21's own tests are trim.py's, not built yet (pending: trim_procedure).
 
 | id | finding | test or run | what it showed |
 |---|---|---|---|
-| R11 | The sign test lands on \|Z\| = 50 ohm | `benches/lib/trim_search.ctl` keeps the bit while D = (Re S11 + Im S11)/sqrt(2) < 0 at 403 MHz, S11 = v(modin) - 1 at the module input, in `.control` (no line, no port extension); every bench prints trim_code; `match` prints D at all 16 codes (d_code0 to d_code15) and d_reversals | codes 7, 7, 7, 6, 6 (first cut: 9, 15, 15, 1, 1); S11 -32.6, -19.3, -19.5, -20.3, -22.2 dB; D monotonic in the code at every corner (d_reversals 0) |
-| R12 | The trimmed current ignores temperature | IBIAS a B-source of `temper` (10 uA x T/300.15 K) in `benches/lib/parts.spice`; the search prints ibias_trim_ua at its `option temp=27`, ac prints ibias_ua at the corner; `match` prints best_code (least \|S11\| at the corner's own temperature and supply) and code_gap | ibias_trim_ua 9.93 uA (9.90 ss, 9.97 ff: the mirror's error) at 27 C whatever the corner, so the source follows the search's temperature; ibias_ua 8.22 (ss_cold) to 12.03 uA (ff_hot). best_code 7, 8, 7, 8, 7: gap 0, 1, 0, 2, 1. ff_cold misses "within one" (pending: trim_best_code; design notes, 14) |
-| R13 | No room for the layout's parasitics | Cdc's met3 plates (0.19 pF on g1), Cg2's (51 fF on g2), Cc's (10 fF on fg) and the wiring of M1, M2 and out as Cw* estimates with their basis (the kit's Magic extraction rules) in lna_amp and lna_buf; trim_code and idd at tt | tt trims to code 7, idd 0.518 mA against 0.65 mA (supply). The extracted core is not built yet (pending: layout, extracted_rows) |
-| R14 | RFIN reaches thin gates with no clamp | tests/test_clamp.py: the clamp's lines of cells/lna_amp.spice alone (tests/cases/clamp_cap.sp) at tt, ss_hot, ff_cold, g1 at 0.55 and 0.70 V; ac and noise with the clamp; ipd at ff_hot | 17 fF at tt, 19 fF ss_hot, 14 fF ff_cold, within 0.3 fF over g1 0.55 to 0.70 V, leakage under 1 nA: the cell's comment now says so (it had said 25 fF). Every ac and noise figure here is with the clamp; ipd at ff_hot 0.0027 uA. The kit diodes' 1e-9 ohm series node had made the transient crawl: rs_int=0 (design notes, 10) |
-| R15 | No run covers Lext's tolerance | the crossings belong to another part of the work; here hand copies of the ac deck with Lext at 0.95x and 1.05x of 54 nH at the four outer corners | 0.95x: codes 10 (ss) and 8 (ff), S11 -23.5 to -18.7 dB (ff_cold the worst); 1.05x: codes 5 (ss) and 4 (ff), S11 -16.1 dB (ss_cold) or better. Not the crossings' record (pending: crossings) |
-| R16 | Wake overshoots a thin gate | `whole` prints vterm_max_v, the largest gate-to-source, drain or bulk voltage of the devices on fg, g1, g2 and out over the whole transient, and the node pair in its log; project row vterm at most 1.95 V | 1.82, 1.72, 1.73, 1.90, 1.91 V (first cut 2.23 V at ff_cold); the largest is fg to VSS in operation (VDD plus the tone). Fix: an ordered wake, fg held at VSS until about 1 us after the core wakes (design notes, 12); startup 0.72 to 1.57 us |
-| R17 | A device in a bin that fails the kit's check | PD pull-up w 0.42 l 12 (was l 20). tests/test_pd_modcheck.py runs tests/cases/lna_pd_modcheck.sp (lna_pd alone) at the five corners with a start-up file of its own that leaves ng_nomodcheck out; the ac deck of the whole core (run.sp and cells.spice as `signoff sim` left them) was rerun by hand the same way at the five corners | lna_pd: no error or warning at any corner; the pull-up draws 0.46, 0.33, 0.32, 0.64, 0.60 uA from a pin driven low, an open pin sits at 0.993 VDD or more. With l 20 the same deck stops at ss_cold and ss_hot: "Fatal: Pclm = -0.00102272 is not positive." The whole core ran to the end at every corner with no Fatal line; ngspice printed warnings of the check for logic-size bins: 192 "Pscbe2 = -1.96e-09 is not positive" and 240 "Eta0 ... is negative" at each ss corner, 264 "Eta0" and 24 "Pdibl2 ... is negative" at each ff corner, none at tt; trim codes and gain equal to those of the signoff runs |
-| R18 | The K and \|Delta\| sweep stops short of 5 GHz | ac appends a 5 GHz point to `sp dec 40 1e6 5e9` and prints sp_stop_ghz | sp_stop_ghz 5 at every corner; K 20.9, 19.6, 20.9, 21.5, 22.3; \|Delta\| 0.783, 0.800, 0.778, 0.789, 0.765 |
-| R19 | NF rests on an undocumented ngspice behaviour | `noise` keeps the source resistor's own contribution (one point per summary), and its post prints rsrc_temp_k and fails unless it is 290 K within 0.5%; pytest cases in tests/test_noise.py (290 K and 580 K known answers, 317, 291.6, 288.4, 145 and 580 K fail, 291.3 K passes, missing, garbled and column-less files fail); a hand copy of the tt noise deck with Rsrc's instance temp=16.85 | rsrc_temp_k 290.000 at every corner; with temp=16.85 the post read 317.00 K and failed (no nf_db printed) |
-| R22 | PTAT puts the hot corners near 1.2 mW | `supply` prints power_mw = VDD x the current counted in idd_ma; project row power at most 1.2 mW at tt | 0.932, 0.718, 1.047, 0.797, 1.160 mW; row met at tt (0.93 mW) |
+| R11 | The sign test lands on \|Z\| = 50 ohm | `benches/lib/trim_search.ctl` keeps the bit while D = (Re S11 + Im S11)/sqrt(2) < 0 at 403 MHz, S11 = v(modin) - 1 at the module input, in `.control` (no line, no port extension); every bench prints trim_code; `match` prints D at all 16 codes (d_code0 to d_code15) and d_reversals | codes 7, 7, 7, 6, 6 (first cut: 9, 15, 15, 1, 1); S11 -31.8, -19.6, -20.1, -21.2, -22.9 dB; D monotonic in the code at every corner (d_reversals 0) |
+| R12 | The trimmed current ignores temperature | IBIAS a B-source of `temper` (10 uA x T/300.15 K) in `benches/lib/parts.spice`; the search prints ibias_trim_ua at its `option temp=27`, ac prints ibias_ua at the corner; `match` prints best_code (least \|S11\| at the corner's own temperature and supply) and code_gap | ibias_trim_ua 9.93 uA (9.90 ss, 9.97 ff: the mirror's error) at 27 C whatever the corner, so the source follows the search's temperature; ibias_ua 8.22 (ss_cold) to 12.03 uA (ff_hot). best_code 7, 8, 7, 8, 7: gap 0, 1, 0, 2, 1. ff_cold misses "within one" after three recorded attempts (pending: trim_best_code; design notes, 14) |
+| R13 | No room for the layout's parasitics | the schematic carried estimated loads (Cw*) until the core was drawn; now every bench simulates the extraction (4022 fF of wiring); Cp re-centred by count (9 units) with Lext 54 nH; trim_code and idd at tt | tt trims to code 7, idd 0.518 mA against 0.65 mA (supply, extracted); the first drawing, before re-centring, trimmed to code 15 at 0.659 mA (design notes, Layout) |
+| R14 | RFIN reaches thin gates with no clamp | tests/test_clamp.py: the clamp's lines of cells/lna_amp.spice alone (tests/cases/clamp_cap.sp); ac and noise with the clamp drawn and extracted; ipd at ff_hot | the clamp is now MOS (4 gate-grounded nfets, 4 gate-to-VDD pfets, w 2 l 0.5): 9.6 fF at g1 at tt, 8.7 to 10.6 fF over the corners, leakage under 1 nA. The kit diodes of the first clamp stalled the extracted transients (design notes, 10). Every ac and noise figure here is with the clamp; ipd at ff_hot 0.0035 uA |
+| R15 | No run covers Lext's tolerance | `make crossings`: Lext 0.95x and 1.05x of 54 nH at tt, ss_hot and ff_hot (docs/crossings.md) | codes 9 / 5 (tt), 9 / 4 (ss_hot), 8 / 4 (ff_hot) at 0.95x / 1.05x; S11 -16.6 dB worst (ss_hot, 1.05x), NF 3.05 dB worst; every binding row met |
+| R16 | Wake overshoots a thin gate | `whole` prints vterm_max_v, the largest gate-to-source, drain or bulk voltage of the devices on fg, g1, g2 and out over the whole transient, and the node pair in its log; project row vterm at most 1.95 V | 1.81, 1.72, 1.73, 1.90, 1.91 V (first cut 2.23 V at ff_cold); at ff the largest is fg to VSS in operation (VDD plus the tone). Fix: an ordered wake, fg held at VSS until about 1 us after the core wakes (design notes, 12); startup 0.75 to 1.64 us, wake 0.87 to 1.78 us |
+| R17 | A device in a bin that fails the kit's check | PD pull-up w 0.42 l 12 (was l 20). tests/test_pd_modcheck.py runs tests/cases/lna_pd_modcheck.sp (lna_pd alone) at the five corners with a start-up file of its own that leaves ng_nomodcheck out | lna_pd: no error or warning at any corner; the pull-up draws 0.46, 0.33, 0.32, 0.64, 0.60 uA from a pin driven low; an open pin sits at 0.993 VDD or more. With l 20 the same deck stops at ss_cold and ss_hot: "Fatal: Pclm = -0.00102272 is not positive." (The whole core's deck was rerun that way on the schematic before the layout, with no Fatal line; not repeated on the extraction.) |
+| R18 | The K and \|Delta\| sweep stops short of 5 GHz | ac appends a 5 GHz point to `sp dec 40 1e6 5e9` and prints sp_stop_ghz | sp_stop_ghz 5 at every corner; K 23.9, 22.4, 23.7, 24.9, 25.6; \|Delta\| 0.787, 0.804, 0.783, 0.791, 0.768 |
+| R19 | NF rests on an undocumented ngspice behaviour | `noise` keeps the source resistor's own contribution, and its post prints rsrc_temp_k and fails unless it is 290 K within 0.5%; pytest cases in tests/test_noise.py (known answers and failing files) | rsrc_temp_k 290 at every corner; NF 2.35, 2.16, 2.76, 2.12, 2.74 dB |
+| R20 | The working of Rin is reproduced at no frequency | `match`'s working from terminal runs (RF, Cf, ro and Cout at 250 and 650 MHz, gm from DC steps between codes; no device name, so it runs on the extraction); stretch rows working_rin and working_lift | working_rin 0.58, 0.26, 0.51, 0.50, 0.71% (met); working_lift 0.64, 1.46, 1.22, 0.19, 0.07 dB (missed at ss; pending: working_lift). The model's share of R20 (the same equations) comes with the model, not built yet |
+| R21 | The reference plane applied twice or in the wrong direction | the decks compute D from S11 at the module input in `.control` with no line or port extension (R11's run) | the decks' half: as R11. trim.py's tests (a synthetic trajectory against planes 0, -22.5, +45 and -90 degrees; a file naming no plane refused) come with trim.py, not built yet (pending: trim_procedure) |
+| R22 | PTAT puts the hot corners near 1.2 mW | `supply` prints power_mw = VDD x the current counted in idd_ma; project row power at most 1.2 mW at tt | 0.932, 0.716, 1.045, 0.799, 1.162 mW; row met at tt (0.93 mW) |
+| R23 | The corner and layout work is serial | the work was split: bench repairs and corners, the layout script, and the crossing and Monte Carlo records, each on its own branch, merged onto the drawn core | the layout began from the first cut's sizes and took the corner work's changes (RF 17.7 kohm, sink 18, Cp as a count, the MOS clamp, the ordered wake) by its variables; `make mc` and `make crossings` were rerun on the extraction |
+| R24 | The working and the model would pass by construction | comes with the model (fit where it is not judged, a planted 20% gm error) | not built yet (pending: model, fault_model) |
+| R25 | A logic bench around the model cannot run in Icarus | comes with the logic (an ngspice deck with d_cosim driving the model's trim input; the reset test in Icarus) | not built yet (pending: lna_ctrl, model) |
 
-`match` works on an extracted core too: it reads gm (DC steps between codes), RF, Cf, ro and
-Cout (terminal runs at 250 and 650 MHz) and no device name. Its stretch rows: working_rin 0.90,
-0.54, 0.77, 0.90, 1.08% (met); working_lift 0.67, 1.54, 1.35, 0.12, 0.06 dB (missed at ss;
-pending: working_lift). The 20 mismatch samples at tt: gain 26.00 to 26.29 dB (sigma 0.084 dB),
-S11 -33.2 to -29.7 dB, codes 5 to 8; the bench's own IBIAS mirror draws mismatch too (9.08 to
-10.77 uA), which stands for the host reference's tolerance.
+The 20 mismatch samples at tt (extracted): gain 24.35 to 24.62 dB (sigma 0.080 dB), S11 -32.8 to
+-30.0 dB, codes 5 to 8; the bench's own IBIAS mirror draws mismatch too, which stands for the host
+reference's tolerance. The 200-sample record (`make mc`, docs/mc.md): codes 5 to 10, gain sigma
+0.077 dB, S11 -29.2 dB worst, NF 2.31 to 2.45 dB.
 
-R2's planted fault (rb_to_vdd) follows the buffer's new Rb line (now to pdbl): in power-down Rb
-then conducts from VDD into fg's hold. In a copy of the project with the patch applied, `signoff
-sim signoff/brume_lna.toml supply --samples 0` read ipd 29.5 uA (tt), 26.0 uA (ss_cold) and
-33.9 uA (ff_hot) against 0.5 uA: caught.
+R2's planted fault (rb_to_vdd) follows the buffer's Rb line (now to pdbl): in power-down Rb then
+conducts from VDD into fg's hold. `signoff run signoff/brume_lna.toml` applies the patch to a copy
+and runs the supply bench: caught when row ipd fails (on the schematic, before the layout:
+29.5 uA at tt, 26.0 uA at ss_cold and 33.9 uA at ff_hot against 0.5 uA).
