@@ -196,6 +196,16 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   the trapezoidal rule (gear's damping of the 403 MHz tone; ac gives 24.55 dB), and the bench
   ran in 31 s against 40 s.
 
+## 16. The planted fault rb_to_vdd caught nothing on the drawn core
+- Seen: the CI run of the drawn core (`make test` on a fresh clone) ended SIGNOFF FAIL with
+  "rb_to_vdd: no item of spec:ipd went from pass to fail": the patch changed Rb's line in
+  cells/lna_buf.spice, but every bench now simulates the extraction of the GDS, which the patch
+  did not touch.
+- Fix: the patch makes the slip in the layout too (the strap from Rb's free end drawn onto XI1's
+  source line, vdd, in place of XI2's drains), and the fault's entry in signoff/brume_lna.toml
+  remakes the GDS in the copy (build = "make gds"). `signoff run signoff/brume_lna.toml --only
+  faults`: caught, ipd 23.5 to 34.2 uA over the five corners.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device

@@ -53,7 +53,9 @@ The 20 mismatch samples at tt (extracted): gain 24.35 to 24.62 dB (sigma 0.080 d
 reference's tolerance. The 200-sample record (`make mc`, docs/mc.md): codes 5 to 10, gain sigma
 0.077 dB, S11 -29.2 dB worst, NF 2.31 to 2.45 dB.
 
-R2's planted fault (rb_to_vdd) follows the buffer's Rb line (now to pdbl): in power-down Rb then
-conducts from VDD into fg's hold. `signoff run signoff/brume_lna.toml` applies the patch to a copy
-and runs the supply bench: caught when row ipd fails (on the schematic, before the layout:
-29.5 uA at tt, 26.0 uA at ss_cold and 33.9 uA at ff_hot against 0.5 uA).
+R2's planted fault (rb_to_vdd) is the slip in both views: Rb returned to VDD in the schematic, and
+in the layout the strap from Rb's free end drawn one column too far, onto XI1's source line (vdd);
+its build remakes the GDS (`make gds`), since every bench simulates the extraction. `signoff run
+signoff/brume_lna.toml --only faults`: caught, ipd 23.5 to 34.2 uA over the five corners (34.2 uA
+at ff_cold) against 0.5 uA. Before the fault carried the layout's half it patched the schematic
+alone, and on the extracted core it caught nothing (design notes, 16).
