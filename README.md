@@ -133,7 +133,11 @@ make test
 benches on the extraction at five corners, 20 mismatch samples of `ac`, and the planted faults),
 then prints `signoff/pending`. `make run` runs the typical corner's benches through `signoff sim`,
 prints the results table and writes the plots; `make layout` builds the layout and redraws its
-picture. CI (`.ci/run`) installs the Python packages and calls `make test`; CI_TIME_LINE
+picture. CI (`.ci/run`) installs the Python packages and calls `make test`; on a fresh clone of the
+commit that added the layout fault's build, on an 8-core machine, it took 247 s of wall time (144
+tests, the layout, then `signoff run` on both configurations: brume_lna SIGNOFF OPEN with only its
+pending rows open, lna_core SIGNOFF PASS). CI's own machine has 2 cores; its time there was not
+measured here.
 
 Two records too long for CI are make targets, each rebuilt from scratch in one command, at most
 SIM_JOBS ngspice runs at once (2 unless set): `make mc` (200 fixed-seed mismatch samples of `ac` and
