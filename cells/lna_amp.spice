@@ -5,8 +5,9 @@
 * held at VSS by Rg2, so vcore = Vsg2 (about 1.1 V at tt) and the stack fits 1.71 V.
 * With the off-chip series inductor, Cp closes the L-section: Rin/(1 + Q^2) near 50 ohm less the
 * inductor's loss, Q = w*Rin*Cg1. Figures below are at tt after the trim (code 7), from
-* `signoff sim signoff/brume_lna.toml match --corner tt` unless they name another run; those
-* written before the core was drawn are schematic, the rest say extracted.
+* `signoff sim signoff/brume_lna.toml match --corner tt --samples 0` unless they name another run.
+* gmn, gmp and RF were first read on the schematic; the extracted core reads gmn 6.98 mS, gmp
+* 4.19 mS and RF 17.9 kohm at the same run. The NF history beside RF is schematic (design notes, 13).
 * Junction areas: finger formula with 0.29 um diffusion strips. The core is drawn
 * (layout/lna_core.tcl): its wire loads come from the extraction, so no estimated ones stand here.
 .subckt lna_amp rfin out vcore vdd vss
