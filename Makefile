@@ -31,7 +31,7 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots test pytest signoff pending layout gds mc crossings
+.PHONY: run plots test pytest signoff pending layout gds mc crossings views dcode
 
 # Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
 run:
@@ -102,3 +102,29 @@ crossings:
 	  folders="$$folders build/crossings/$$1"; \
 	done; \
 	$(PYTHON) -m brume_lna.records crossings $$folders --benches $$(echo $(CROSS_BENCHES) | tr " " ,) --out docs/crossings.md
+
+# The views a user of the macro takes (listed in the datasheet), under build/views: the core's GDS
+# and LEF, the compiled model, and a Touchstone .s2p of the extracted core at each corner, written
+# by brume_lna.views (scikit-rf) from the ac bench's S-parameters (port 1 at the module input,
+# port 2 on RFOUT through a DC block, the 0.3 pF next stage across RFOUT).
+VIEW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+views: gds osdi
+	@rm -rf build/views && mkdir -p build/views
+	cp $(LAYOUT)/lna_core.gds $(LAYOUT)/lna_core.lef build/model/lna.osdi build/views/
+	$(SIGNOFF) sim signoff/brume_lna.toml ac --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
+	  --out build/views/sim > build/views/sim.log 2>&1 || { tail -20 build/views/sim.log; exit 1; }
+	@for c in $$(echo $(VIEW_CORNERS) | tr , ' '); do \
+	  code=$$(sed -n 's/^trim_code = \([0-9]*\).*/\1/p' build/views/sim/spec/ac/$$c/run.log | tail -n 1); \
+	  $(PYTHON) -m brume_lna.views build/views/sim/spec/ac/$$c/sp.txt build/views/lna_core_$$c.s2p \
+	    --corner $$c --code "$$code" \
+	    --run "signoff sim signoff/brume_lna.toml ac --corner $(VIEW_CORNERS) --samples 0; extracted" || exit 1; \
+	done
+	@ls -l build/views
+
+# The datasheet's plot of D against the code: the match bench at the five corners.
+dcode:
+	@rm -rf build/dcode && mkdir -p build/dcode
+	$(SIGNOFF) sim signoff/brume_lna.toml match --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
+	  --out build/dcode/sim > build/dcode/sim.log 2>&1 || { tail -20 build/dcode/sim.log; exit 1; }
+	$(PYTHON) -m brume_lna.dplot build/dcode/sim/spec/match --corners $(VIEW_CORNERS) --out docs/img/d_code.png \
+	  --run "signoff sim signoff/brume_lna.toml match --corner $(VIEW_CORNERS) --samples 0; extracted"
