@@ -69,5 +69,10 @@ unset appendwrite
 let fstop = frequency
 let sp_stop_ghz = real(fstop)/1e9
 echo sp_stop_ghz = $&sp_stop_ghz
+* For the datasheet: S11 of die B as a 50 ohm two-port (port 2 on RFOUT), worst over the band,
+* beside s11_max_db, which die A gives with RFOUT on its 0.3 pF next stage alone.
+sp lin 51 401e6 406e6
+let s11p = db(s_1_1)
+meas sp s11_2port_max_db max s11p
 .endc
 .end
