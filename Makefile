@@ -5,7 +5,7 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES := ac noise twotone supply whole match
+BENCHES := ac noise twotone supply whole match trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
