@@ -142,7 +142,8 @@ class CornerResult:
         return self.s11_confirm_db <= S11_LIMIT_DB
 
     @property
-    def passed(self) -> bool:
+    def trimmed(self) -> bool:
+        """Confirmed, with the code inside the range: a die the procedure has trimmed."""
         return self.confirmed and not self.out_of_range
 
 
@@ -377,16 +378,19 @@ def format_report(results: list[CornerResult], source: str = "") -> str:
         lines.append(f"source: {source}")
     lines.append("")
     lines.append(f"{'corner':<16s} {'code':>4s}  {'S11 max (dB)':>12s}  {'D confirm':>10s}  "
-                 f"{'range':<12s} {'result':<6s}  steps (code: D, kept)")
+                 f"{'range':<12s} {'S11 ok':<6s}  steps (code: D, kept)")
     for r in sorted(results, key=lambda r: r.name):
         steps = "; ".join(f"{s.code}: {s.d:+.5f} {'kept' if s.kept else 'cleared'}" for s in r.steps)
         lines.append(f"{r.name:<16s} {r.code:>4d}  {r.s11_confirm_db:>12.2f}  {r.confirm_d:>+10.5f}  "
                      f"{'out of range' if r.out_of_range else 'in range':<12s} "
-                     f"{'pass' if r.passed else 'fail':<6s}  {steps}")
+                     f"{'pass' if r.confirmed else 'fail':<6s}  {steps}")
     lines.append("")
     lines.append(f"worst corner: {worst.name}, S11 {worst.s11_confirm_db:.2f} dB at code {worst.code}")
-    failed = [r.name for r in sorted(results, key=lambda r: r.name) if not r.passed]
-    lines.append("failed: " + (", ".join(failed) if failed else "none"))
+    ordered = sorted(results, key=lambda r: r.name)
+    failed = [r.name for r in ordered if not r.confirmed]
+    outside = [r.name for r in ordered if r.out_of_range]
+    lines.append("confirmation failed: " + (", ".join(failed) if failed else "none"))
+    lines.append("out of range: " + (", ".join(outside) if outside else "none"))
     return "\n".join(lines) + "\n"
 
 
@@ -446,10 +450,10 @@ def main(argv: list[str] | None = None) -> int:
     for r in sorted(results, key=lambda r: r.name):
         print(f"{r.name}: code {r.code}, S11 {r.s11_confirm_db:.2f} dB, "
               f"{'out of range' if r.out_of_range else 'in range'}, "
-              f"{'pass' if r.passed else 'fail'}")
+              f"confirmation {'pass' if r.confirmed else 'fail'}")
     worst = worst_corner(results)
     print(f"worst corner: {worst.name} (S11 {worst.s11_confirm_db:.2f} dB)")
-    return 0 if all(r.passed for r in results) else 1
+    return 0 if all(r.trimmed for r in results) else 1
 
 
 if __name__ == "__main__":

@@ -58,11 +58,14 @@ class SimulationError(RuntimeError):
 
 
 def _deck(title: str, header: Path, netlist: Path, control: list[str]) -> str:
+    # The header comes after the surroundings: of two .param lines for one name the later holds,
+    # so the corner's and signoff's --at parameters (lext_scale, for one) override the defaults
+    # of benches/lib/parts.spice, as they do in the deck benches.
     lines = [f"* {title} (written by brume_lna.trim_bench)",
-             f".include {header}",
              f".include {netlist}",
              f".include {LIB / 'around.spice'}",
              f".include {LIB / 'drivers.spice'}",
+             f".include {header}",
              "Vdd vdd 0 dc {vdd}",
              "Vsrc src 0 dc 0 ac 2",
              "Vpd pdd 0 dc 0",

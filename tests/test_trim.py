@@ -131,7 +131,7 @@ def test_known_code_on_synthetic_curve(tmp_path, k):
     r = trim.evaluate_corner(measure_die(tmp_path / "die", crossing_die(k + 0.5)))
     assert r.code == k
     assert not r.out_of_range
-    assert r.passed
+    assert r.confirmed and r.trimmed
     # MSB first from 0: each step's code is the code so far plus the next bit
     code, expect = 0, []
     for bit in (8, 4, 2, 1):
@@ -203,7 +203,7 @@ def test_reversed_slope_is_out_of_range(tmp_path, cross, code):
     """D falling with the code: the bisection runs to an end code and reports it out of range."""
     r = trim.evaluate_corner(measure_die(tmp_path / "die", lambda c: s11_with_d(-0.02 * (c - cross))))
     assert (r.code, r.out_of_range) == (code, True)
-    assert not r.passed
+    assert r.confirmed and not r.trimmed   # |S11| 0.05: confirmed, but no crossing found
 
 
 def test_confirmation_fails_above_minus_10_db(tmp_path):
@@ -215,7 +215,11 @@ def test_confirmation_fails_above_minus_10_db(tmp_path):
         trim.write_tester_file(folder / trim.CONFIRM_FILE, BAND, s, 6)
         r = trim.evaluate_corner(folder)
         assert r.s11_confirm_db == pytest.approx(20 * math.log10(mag), abs=1e-9)
-        assert r.confirmed is ok and r.passed is ok
+        assert r.confirmed is ok and r.trimmed is ok
+        p = run_cli("report", folder, "--out", tmp_path / f"report_{mag}.txt")
+        assert p.returncode == (0 if ok else 1), p.stderr
+        text = (tmp_path / f"report_{mag}.txt").read_text()
+        assert ("confirmation failed: none" in text) is ok
 
 
 # ---- the worst corner and the report ----
@@ -259,7 +263,7 @@ def test_report_exit_1_when_out_of_range(tmp_path):
     p = run_cli("report", good, bad, "--out", out)
     assert p.returncode == 1, p.stderr
     text = out.read_text()
-    assert "failed: ss" in text and "out of range" in text
+    assert "out of range: ss" in text and "confirmation failed: none" in text
 
 
 def test_next_cli_walks_the_bisection(tmp_path):
