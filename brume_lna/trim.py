@@ -95,12 +95,12 @@ class TesterFile:
 
     def s11_at(self, f0: float) -> complex:
         """S11 at the file's point at ``f0`` (within 1 kHz); an error if there is none."""
-        hit = np.flatnonzero(np.abs(self.f - f0) <= FREQ_TOL_HZ)
-        if hit.size == 0:
+        near = int(np.argmin(np.abs(self.f - f0)))
+        if abs(self.f[near] - f0) > FREQ_TOL_HZ:
             raise TrimFileError(f"{self.path}: no point at {f0 / 1e6:g} MHz (within "
                                 f"{FREQ_TOL_HZ:g} Hz); its points run {self.f[0] / 1e6:g} to "
                                 f"{self.f[-1] / 1e6:g} MHz")
-        return complex(self.s11[hit[0]])
+        return complex(self.s11[near])
 
     def band_s11_db(self, band: tuple[float, float] = BAND_HZ) -> float:
         """Greatest 20 log10 |S11| over the band; an error unless the file covers it closely."""
@@ -111,13 +111,17 @@ class TesterFile:
         inside = (self.f >= lo - FREQ_TOL_HZ) & (self.f <= hi + FREQ_TOL_HZ)
         # the steps that touch the band, counting those that enter it from outside
         idx = np.flatnonzero(inside)
+        if idx.size == 0:
+            raise TrimFileError(f"{self.path}: no point inside the band {lo / 1e6:g} to "
+                                f"{hi / 1e6:g} MHz")
         span = self.f[max(idx[0] - 1, 0): idx[-1] + 2]
         edges = np.clip(span, lo, hi)
         step = float(np.max(np.diff(edges))) if edges.size > 1 else math.inf
         if step > MAX_BAND_STEP_HZ:
             raise TrimFileError(f"{self.path}: a step of {step / 1e6:g} MHz inside the band; at "
                                 f"most {MAX_BAND_STEP_HZ / 1e6:g} MHz is needed")
-        return float(np.max(20.0 * np.log10(np.abs(self.s11[inside]))))
+        # |S11| floored at 1e-15 (-300 dB), so that a perfect match prints a number
+        return float(np.max(20.0 * np.log10(np.maximum(np.abs(self.s11[inside]), 1e-15))))
 
 
 @dataclass(frozen=True)

@@ -360,6 +360,16 @@ def _no_band(folder):
     trim.write_tester_file(folder / "confirm.s1p", f, np.full(41, s11_with_d(-0.01)), 6)
 
 
+def _coarse_band(folder):
+    f = np.array([401e6, 403e6, 406e6])
+    trim.write_tester_file(folder / "confirm.s1p", f, np.full(3, s11_with_d(-0.01)), 6)
+
+
+def _band_from_outside_points(folder):
+    f = np.array([300e6, 400e6, 403e6, 407e6])
+    trim.write_tester_file(folder / "confirm.s1p", f, np.full(4, s11_with_d(-0.01)), 6)
+
+
 def _wrong_code(folder):
     p = folder / "step2.s1p"
     p.write_text(p.read_text().replace("! code: 4", "! code: 12"))
@@ -384,6 +394,8 @@ REFUSALS = {
     "line_plane": (_line_plane, "refused"),
     "no_403_mhz": (_no_403, "no point at 403 MHz"),
     "no_band": (_no_band, "not the band 401 to 406 MHz"),
+    "coarse_band": (_coarse_band, "a step of 3 MHz inside the band"),
+    "band_from_outside_points": (_band_from_outside_points, "a step of 3 MHz inside the band"),
     "wrong_code": (_wrong_code, "measured at code 12; the procedure asked for code 4"),
     "reference_75_ohm": (_reference_75, "reference 75.0 ohm"),
 }
