@@ -31,7 +31,7 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots test pytest signoff pending layout gds mc crossings
+.PHONY: run plots test pytest signoff pending layout gds mc crossings cells
 
 # Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
 run:
@@ -65,6 +65,13 @@ gds:
 layout: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (python with klayout) is not set"; exit 1; }
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/lna_core.gds docs/img/layout.png
+
+# The trim register synthesised onto the kit's sky130_fd_sc_hd cells (Yosys), as SPICE instances
+# in each cell's .subckt port order: cells/lna_ctrl.spice, committed with its generator
+# (brume_lna/logic_cells.py); tests/test_lna_ctrl_cells.py checks that it equals a fresh one.
+cells:
+	@test -n "$(PDK_ROOT)" || { echo "make cells: PDK_ROOT is not set"; exit 1; }
+	$(PYTHON) -m brume_lna.logic_cells --out cells/lna_ctrl.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -12,7 +12,8 @@
 * The RTL has no corner: the supply is the nominal 1.8 V, the temperature ngspice's default.
 .param vdd = 1.8
 * The readback's constants, set here so that the decoding does not follow the model's fitted
-* defaults: 8 fixed header units of 21.5 uA and the buffer's 0.15 mA.
+* defaults: 8 fixed header units of 21.5 uA and the buffer's 0.15 mA (the .control block's iunit,
+* nfixed and ibuf hold the same values).
 .param i_unit = 21.5u
 .param n_fixed = 8
 .param i_buf = 0.15m
@@ -70,7 +71,7 @@ compose elock values 0 0 0 0 0 0 0 0 1 1 1 1 0 0 0 1 1 1
 let iunit = 21.5e-6
 let nfixed = 8
 let ibuf = 0.15e-3
-let vhalf = 0.9
+let vhalf = 0.5*v(vdd)[0]
 let failures = 0
 let checked = 0
 let k = 0
