@@ -47,7 +47,9 @@ iverilog -g2012 -Wall -s lna_ctrl_cosim -o "$dir/lna_ctrl_cosim.vvp" rtl/lna_ctr
   benches/logic/lna_ctrl_cosim.sv > "$dir/iverilog_cosim.log" 2>&1 ||
   fail "the d_cosim wrapper does not compile (see $dir/iverilog_cosim.log)"
 cp benches/logic.sp benches/logic/vectors.txt "$dir/"
-(cd "$dir" && timeout 300 ngspice -b logic.sp > ngspice.log 2>&1) ||
+# ngspice hangs when d_cosim cannot open the .vvp (seen here): the time-out ends it (a run takes
+# about a second).
+(cd "$dir" && timeout 120 ngspice -b logic.sp > ngspice.log 2>&1) ||
   fail "ngspice stopped (see $dir/ngspice.log)"
 if grep -q -i -E 'error|unable to open|aborted|interrupted|no such command|cannot open' \
   "$dir/ngspice.log"; then
