@@ -1,0 +1,41 @@
+#!/usr/bin/env bash
+# flow: lna_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME; flow/config.mk: sky130hd, slang,
+# corners slow and fast; flow/lna_ctrl.sdc: 50 MHz, 5% derate), then the slack of each corner read
+# with sta::worst_slack on 6_final.odb and its extraction (flow/slack.tcl, into slack.log), then
+# the figures of rows flow_violations, flow_setup and flow_hold (flow/figures.sh).
+# Works under build/flow (emptied first); the flow's own output goes to build/flow/flow.log, so its
+# 'name = number' lines are not read as figures. Exits non-zero when a tool is missing, the flow
+# fails, or a figure is not found.
+set -euo pipefail
+root=$(pwd)
+work=$root/build/flow
+log=$work/flow.log
+
+fail() {
+  echo "flow: $*" >&2
+  exit 1
+}
+[ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME has no stock flow"
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A" ] || fail "PDK_ROOT has no sky130A"
+for tool in make yosys openroad klayout; do
+  command -v "$tool" > /dev/null || fail "$tool is not on PATH"
+done
+
+rm -rf "$work"
+mkdir -p "$work"
+timeout 1800 make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" LNA_ROOT="$root" finish drc > "$log" 2>&1 ||
+  fail "the stock flow stopped (see $log)"
+
+results=$work/results/sky130hd/lna_ctrl/base
+[ -f "$results/6_final.odb" ] && [ -f "$results/6_final.spef" ] ||
+  fail "the flow wrote no 6_final.odb and 6_final.spef (see $log)"
+lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+FLOW_RESULTS=$results SLOW_LIB=$lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+  FAST_LIB=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib LNA_SDC=$root/flow/lna_ctrl.sdc \
+  timeout 300 openroad -no_init -exit "$root/flow/slack.tcl" > "$work/slack.log" 2>&1 ||
+  fail "openroad stopped reading the slack (see $work/slack.log)"
+if grep -q -E '\[ERROR|Error' "$work/slack.log"; then
+  fail "openroad reported an error (see $work/slack.log)"
+fi
+flow/figures.sh "$work"
