@@ -1,27 +1,86 @@
-* supply: brume-lna supply current, active after trim (idd_ma, and power_mw at the corner's VDD)
-* and in power-down (ipd_ua), from a transient. Counted: the IP's VDD and the currents its input
-* pins draw from their drivers (PD and the trim pins, each as a magnitude). Not counted: the
-* bench's reference supply vb and the IBIAS sink (the PTAT current comes from the IP's VDD through
-* its diode and is in I(VDD) already), the source.
-* PD rises at 2 us with a 1 ns edge; the logic's clock is static (the datasheet's pin condition).
-.include lib/die.spice
+* supply: brume-lna supply current on the macro (cells/brume_lna.spice: the core and the trim register as
+* kit-cell transistors), active after trim (idd_ma, and power_mw at the corner's VDD) and in
+* power-down (ipd_ua, CLK static: the datasheet's pin condition), from one transient; beside them
+* the power-down current with CLK running at 50 MHz (ipd_clocked_ua, finding R5: not a row).
+* Counted: the macro's VDD and the currents its input pins draw from their drivers (PD, CLK, RST_N,
+* WE, LOCK, D0 to D3, each as a magnitude). Not counted: the bench's reference supply and the
+* IBIAS sink (the PTAT current comes from the IP's VDD through its diode and is in I(VDD)
+* already), the source, and the search die.
+* The search die (lib/around.spice, its own supply, reference and source) finds the code at the
+* operating point (lib/trim_search.ctl); the host writes it into the macro through the pins.
+* Sequence (pins through 1 kohm with 1 ns edges): PD high and RST_N low through the operating
+* point; RST_N rises at 0.1 us; the write at 0.3 us (D holds the code, WE and LOCK high 0.29 to
+* 0.31 us, CLK rising at 0.30, 0.32 and 0.34 us), in power-down as the port contract asks; PD
+* falls at 0.5 us; idd over 2 to 3 us; PD rises at 3 us (1 ns edge); ipd over 5 to 6 us with CLK,
+* WE and D static; CLK at 50 MHz from 6 us (PD still high); ipd_clocked over 7 to 8 us.
+.include ../cells/brume_lna.spice
+.include lib/around.spice
 .include lib/drivers.spice
+* The search die's supply, source and PD driver.
 Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2
-Vpd pdd 0 dc 0 pwl(0 0 2u 0 2.001u {vdd})
+Vpd pdd 0 dc 0
+
+* The measured macro: its own supply, reference, 50 ohm source and board, RFOUT on its next stage.
+Vddm vddm 0 dc {vdd}
+Vbm vbm 0 dc {vdd}
+Xrefm ibiasm vbm 0 ibias_sink
+Rsrcm modinm 0 50
+Xbrdm modinm rfinm 0 board
+Xmac rfinm rfoutm vddm 0 ibiasm pdm clkm rstm wem lockm dm0 dm1 dm2 dm3 trm0 trm1 trm2 trm3
++ lockedm brume_lna
+Clm rfoutm 0 0.3p
+Vpdm pdmd 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3u 0 3.001u {vdd})
+Vrstm rstmd 0 dc 0 pwl(0 0 0.1u 0 0.101u {vdd})
+Vclkm clkmd 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.31u {vdd} 0.311u 0 0.32u 0 0.321u {vdd}
++ 0.33u {vdd} 0.331u 0 0.34u 0 0.341u {vdd} 0.35u {vdd} 0.351u 0 6u 0 6.001u {vdd} 6.01u {vdd}
++ 6.011u 0 6.02u 0 r=6u)
+Vwem wemd 0 dc 0 pwl(0 0 0.29u 0 0.291u {vdd} 0.31u {vdd} 0.311u 0)
+Vlockm lockmd 0 dc 0 pwl(0 0 0.29u 0 0.291u {vdd} 0.31u {vdd} 0.311u 0)
+* D follows the search die's trim drivers (the code found), static through the run.
+Bdm0 dm0d 0 V = v(t0d) > 0.5*{vdd} ? {vdd} : 0
+Bdm1 dm1d 0 V = v(t1d) > 0.5*{vdd} ? {vdd} : 0
+Bdm2 dm2d 0 V = v(t2d) > 0.5*{vdd} ? {vdd} : 0
+Bdm3 dm3d 0 V = v(t3d) > 0.5*{vdd} ? {vdd} : 0
+* Each D driver's current, read through a series source.
+Vidm0 dm0d dm0s dc 0
+Vidm1 dm1d dm1s dc 0
+Vidm2 dm2d dm2s dc 0
+Vidm3 dm3d dm3s dc 0
+Rpdm pdmd pdm 1k
+Rrstm rstmd rstm 1k
+Rclkm clkmd clkm 1k
+Rwem wemd wem 1k
+Rlockm lockmd lockm 1k
+Rdm0 dm0s dm0 1k
+Rdm1 dm1s dm1 1k
+Rdm2 dm2s dm2 1k
+Rdm3 dm3s dm3 1k
 
 .control
 .include lib/trim_search.ctl
-tran 2n 6u
-let itot = -i(vdd) + abs(i(vpd)) + abs(i(vt0)) + abs(i(vt1)) + abs(i(vt2)) + abs(i(vt3))
-meas tran iact avg itot from=1u to=2u
+save i(vddm) i(vpdm) i(vclkm) i(vrstm) i(vwem) i(vlockm) i(vidm0) i(vidm1) i(vidm2) i(vidm3) v(trm0) v(trm1) v(trm2) v(trm3)
+tran 2n 8u
+let itot = -i(vddm) + abs(i(vpdm)) + abs(i(vclkm)) + abs(i(vrstm)) + abs(i(vwem)) + abs(i(vlockm)) + abs(i(vidm0)) + abs(i(vidm1)) + abs(i(vidm2)) + abs(i(vidm3))
+meas tran iact avg itot from=2u to=3u
 meas tran ioff avg itot from=5u to=6u
+meas tran ioffc avg itot from=7u to=8u
+* The code the register holds while idd is measured (levels against half of vdd).
+meas tran vtr0 find v(trm0) at=2.5u
+meas tran vtr1 find v(trm1) at=2.5u
+meas tran vtr2 find v(trm2) at=2.5u
+meas tran vtr3 find v(trm3) at=2.5u
+let half = 0.5*$vcorner
+let written_code = (vtr0 gt half) + 2*(vtr1 gt half) + 4*(vtr2 gt half) + 8*(vtr3 gt half)
+echo written_code = $&written_code
 let idd_ma = 1000*iact
 let ipd_ua = 1e6*ioff
+let ipd_clocked_ua = 1e6*ioffc
 echo idd_ma = $&idd_ma
 * Power: the corner's VDD times the current counted in idd_ma (the IP's VDD and its pins' drivers).
 let power_mw = $vcorner*idd_ma
 echo power_mw = $&power_mw
 echo ipd_ua = $&ipd_ua
+echo ipd_clocked_ua = $&ipd_clocked_ua
 .endc
 .end
