@@ -206,6 +206,26 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   remakes the GDS in the copy (build = "make gds"). `signoff run signoff/brume_lna.toml --only
   faults`: caught, ipd 23.5 to 34.2 uA over the five corners.
 
+## 17. A trim write while active overstressed the follower's gate
+- Seen: the whole bench on the macro top, with the host's write (code 7 over the reset code 8,
+  with lock, three 50 MHz clock edges) made while the amplifier ran: `signoff sim
+  signoff/brume_lna.toml whole --corner tt --samples 0` (extracted core, register as kit cells)
+  missed vterm with 2.05 V, fg to VSS, 70 ns after the write. A hand copy of that run's deck
+  writing the DAC's nodes: pbias rose from 0.742 to 0.830 V within 10 ns of the clock edge, the
+  supply current fell from 0.54 to 0.23 mA, out fell from 0.655 to 0.067 V and rebounded to
+  0.81 V, and Cc carried the rebound onto fg, which sits at VDD.
+- Cause: turning a bit on joins its gate line, at VDD, to pbias through the transmission gate;
+  the line's charge (bits 0 to 2: 7 unit gates, 0.8 V) lands on pbias, whose only restoring
+  current is the 10 uA reference, so every header unit, the fixed ones too, loses most of its
+  current for some 100 ns. g1, held by Cdc, Cp and Cg2 through RF (about 0.8 us), cannot follow,
+  and out swings with the current. More pbias decap in proportion (about 10 times, to keep the
+  kick near 10 mV) would slow the wake tenfold; spreading the charge over a microsecond needs
+  switches of megohms.
+- Fix: the port contract. The host writes the code with PD high (the core's gate lines then all
+  sit at VDD with pbias, so the write moves nothing), and the core wakes at the new code through
+  the ordered wake of note 12. The whole bench now writes in power-down: vterm 1.82 V at tt,
+  written code 7, locked, and the settling after the write (PD's fall to 2%) 1.23 us.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
