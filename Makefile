@@ -1,7 +1,8 @@
 # brume-lna: `make run` is the main job (the typical corner's benches, the results table and the
 # datasheet's plots); `make test` is what CI runs (tests, the layout built from source, then
 # signoff on each configuration, then the list of what is not yet met); `make layout` builds the
-# layout and redraws its picture.
+# layout and redraws its picture; `make osdi` compiles the Verilog-A model (which every simulation of
+# signoff/brume_lna.toml loads) and `make model-records` writes the model's records.
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
@@ -31,7 +32,7 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots test pytest signoff pending layout gds mc crossings
+.PHONY: run plots test pytest signoff pending layout gds mc crossings osdi model-records
 
 # Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
 run:
@@ -48,7 +49,14 @@ plots:
 	  --noise build/signoff/brume_lna.sim.noise/spec/noise/$(CORNER) --out docs/img \
 	  --run "signoff sim signoff/brume_lna.toml ac, noise --corner $(CORNER); extracted"
 
-test: pytest gds signoff pending
+test: osdi pytest gds signoff pending
+
+# The Verilog-A model: OpenVAF compiles model/lna.va to build/model/lna.osdi (under a second).
+OSDI := build/model/lna.osdi
+osdi: $(OSDI)
+$(OSDI): model/lna.va
+	@mkdir -p $(dir $@)
+	openvaf model/lna.va -o $@
 
 # The drawn core: Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and
 # writes lna_core.gds and lna_core.lef; `make layout` also redraws docs/img/layout.png from the
@@ -102,3 +110,16 @@ crossings:
 	  folders="$$folders build/crossings/$$1"; \
 	done; \
 	$(PYTHON) -m brume_lna.records crossings $$folders --benches $$(echo $(CROSS_BENCHES) | tr " " ,) --out docs/crossings.md
+
+# The model's records (too long for the transistors): the command bench `model` at each corner
+# fits the model to the extracted core (one `signoff sim` a corner, in turn), then
+# brume_lna.model_records runs the model alone from those parameters: all 16 codes at every corner,
+# and P1dB and IIP3 against input level; it writes docs/model-records.md and its plots in docs/img.
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+model-records: osdi gds
+	@rm -rf build/model-records; folders=""; \
+	for corner in $(MODEL_CORNERS); do \
+	  $(call sim_case,model-records/$$corner,signoff/brume_lna.toml model --corner $$corner --samples 0); \
+	  folders="$$folders build/model-records/$$corner"; \
+	done; \
+	$(PYTHON) -m brume_lna.model_records $$folders --osdi $(OSDI) --out docs/model-records.md --img docs/img
