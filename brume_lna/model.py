@@ -4,6 +4,7 @@ transistors at one corner, then let it predict what it is judged on (finding R24
 The transistor runs include signoff's $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted
 lna_core when the configuration has its layout key) in the bench's own decks, run in $SIGNOFF_DIR:
 
+0. ``search.sp``: the trim search alone, for the code found, so that the fits can leave it out.
 1. ``fit.sp`` (AC, noise). Die A sits in the ac bench's surroundings (50 ohm source at 290 K,
    board, package, 0.3 pF on RFOUT) and runs the production trim search of
    benches/lib/trim_search.ctl (27 C, 1.8 V); at the code found, at the corner's temperature and
@@ -33,9 +34,10 @@ lna_core when the configuration has its layout key) in the bench's own decks, ru
    die A, in the board's surroundings, with two -45 dBm tones at 400 and 405 MHz, gives the
    transistors' IIP3 from a short run (0.2 us window, one beat period; the twotone bench's run at
    401 and 402 MHz takes a 1 us window, too long here).
-3. ``model.sp`` and ``model_tone*.sp``: the compiled model (build/model/lna.osdi) with the fitted
+3. ``model.sp`` and ``model_tone.sp``: the compiled model (build/model/lna.osdi) with the fitted
    parameters, in die A's surroundings at the code found: gain, impedances, S11, NF at 403 MHz,
-   IIP3 at 400/405 MHz (beside the transistors' short run) and at 401/402 MHz.
+   IIP3 at 400/405 MHz (beside the transistors' short run) and at 401/402 MHz (one beat period
+   after 0.1 us each).
 
 Printed (stdout, figures only): gain_err_db = |model gain - transistor gain| at 403 MHz, and
 rin_error_pct = |model Rin / simulated Rin - 1| at g1 at 403 MHz (Rin = 1/Re(I(RFIN)/v(g1))),
@@ -48,7 +50,8 @@ the transistors' figures are written to model_params.json and figures.json in $S
     python3 -m brume_lna.model [--osdi build/model/lna.osdi]
 
 The exit status is non-zero when any simulation fails: an ngspice error, warning of a failed
-analysis or measure in a log, a figure missing or not finite, or a fit out of its physical range.
+analysis or measure in a log, a figure missing or not finite, or a fitted parameter that must be
+positive and is not.
 """
 
 from __future__ import annotations

@@ -35,7 +35,7 @@ from .model import (BenchError, F0, TONES_SPEC, model_at_code, model_tone_gain_d
 CODES = list(range(16))
 P1DB_LEVELS = [float(x) for x in np.arange(-50.0, -9.5, 1.0)]
 P1DB_STOP_DB = 2.0    # the sweep stops past this much compression: a lone cubic means nothing there
-IIP3_LEVELS = [-60.0, -55.0, -50.0, -45.0, -40.0, -35.0, -30.0]
+IIP3_LEVELS = [-60.0, -55.0, -50.0, -45.0, -40.0, -35.0]   # below P1dB by 7 dB or more per tone
 CORNER_ORDER = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
 
@@ -132,8 +132,15 @@ def write_markdown(records: dict, failures: list[str], out: Path, img: Path | No
                      f"{_fmt(f['gain_err_db'])} | {_fmt(f['rin_error_pct'], 1)} | "
                      f"{_fmt(f['nf_tr_db'])} | {_fmt(f['nf_model_db'])} | "
                      f"{_fmt(f['iip3_tr_short_dbm'], 1)} | {_fmt(f['iip3_model_short_dbm'], 1)} |")
+    d_iip3 = [records[c]["figures"]["iip3_model_short_dbm"] - records[c]["figures"]["iip3_tr_short_dbm"]
+              for c in corners]
     lines += ["", "The transistors' IIP3 here is the bench's short run (tones at 400 and 405 MHz, "
-              "-45 dBm each, a 0.2 us window), not the twotone bench's.", ""]
+              "-45 dBm each, a 0.2 us window), not the twotone bench's. The model's IIP3 reads "
+              f"{min(d_iip3):.1f} to {max(d_iip3):.1f} dB above it. Its one cubic term is fitted on a "
+              "block run with RFIN driven by a stiff source; the gap is thought to be what the "
+              "matched input network adds to the third-order products in the whole chain, which a "
+              "memoryless cubic at gm does not hold (no run has shown the cause). Read the model's "
+              "IIP3 and P1dB below with that offset in mind.", ""]
     for title, key, nd in (("Gain at 403 MHz (dB), model", "gain_db", 2),
                            ("S11 at 403 MHz (dB), model", "s11_db", 1),
                            ("S11, worst over 401 to 406 MHz (dB), model", "s11_max_db", 1),

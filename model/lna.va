@@ -33,25 +33,25 @@ module lna_model(rfin, rfout, vdd, vss, t0, t1, t2, t3);
 
     // trim decode and supply current
     parameter real v_smooth = 0.05 from (0:inf);      // V, the threshold's width
-    parameter real i_unit = 21.5e-6 from (0:inf);     // A, one header unit
+    parameter real i_unit = 21.45e-6 from (0:inf);    // A, one header unit
     parameter real n_fixed = 8 from [0:inf);          // header units always on
-    parameter real i_buf = 0.15e-3 from [0:inf);      // A, the rest: buffer sink, reference, nbias copy
+    parameter real i_buf = 0.195e-3 from [0:inf);     // A, the rest: buffer sink, Iref diode, nbias copy
     // the core: gm = gm_ref*(i_hdr/i_ref)^gm_exp, ro = ro_ref*(i_hdr/i_ref)^(-ro_exp)
-    parameter real i_ref = 0.33e-3 from (0:inf);      // A, where gm_ref and ro_ref hold
-    parameter real gm_ref = 10.5e-3 from (0:inf);     // S, gmn + k*gmp seen from g1 (vcore held)
-    parameter real gm_exp = 0.8;
-    parameter real ro_ref = 9.0e3 from (0:inf);       // ohm, ro1 || ro2
-    parameter real ro_exp = 1.0;
-    parameter real rf = 17.7e3 from (0:inf);          // ohm, the feedback resistor RF
-    parameter real cgd = 114e-15 from [0:inf);        // F, g1 to out (Cgd of M1, of M2 through Cg2)
-    parameter real cout = 400e-15 from [0:inf);       // F, at out (drains, wiring, the buffer's Cc)
-    parameter real cp = 2.6e-12 from [0:inf);         // F, g1 to vss (Cp units, Cgs, clamp, wiring)
-    parameter real cdc = 40e-12 from (0:inf);         // F, the DC block, RFIN to g1
-    parameter real c3 = -3.0;                         // 1/V^2, cubic term of the core's transconductance
-    parameter real gamma_n = 1.5 from [0:inf);        // white noise current at out: 4kT*gamma_n*gm
+    parameter real i_ref = 0.307e-3 from (0:inf);     // A, where gm_ref and ro_ref hold
+    parameter real gm_ref = 9.89e-3 from (0:inf);     // S, gmn + k*gmp seen from g1 (vcore held)
+    parameter real gm_exp = 0.851;
+    parameter real ro_ref = 3.40e3 from (0:inf);      // ohm, ro1 || ro2 (vcore held)
+    parameter real ro_exp = 0.828;
+    parameter real rf = 16.68e3 from (0:inf);         // ohm, the feedback resistor RF
+    parameter real cgd = 115.8e-15 from [0:inf);      // F, g1 to out (Cgd of M1, of M2 through Cg2)
+    parameter real cout = 381e-15 from [0:inf);       // F, at out (drains, wiring, the buffer's Cc)
+    parameter real cp = 2.39e-12 from [0:inf);        // F, g1 to vss (Cp units, Cgs, clamp, wiring)
+    parameter real cdc = 42.1e-12 from (0:inf);       // F, the DC block, RFIN to g1
+    parameter real c3 = -117;                         // 1/V^2, cubic term of the core's transconductance
+    parameter real gamma_n = 1.46 from [0:inf);       // white noise current at out: 4kT*gamma_n*gm
     // the buffer into the 0.3 pF next stage
-    parameter real a_buf = 0.8;                       // V/V, out to RFOUT at low frequency
-    parameter real f_buf = 1.3e9 from (0:inf);        // Hz, its pole
+    parameter real a_buf = 0.784;                     // V/V, out to RFOUT below its pole
+    parameter real f_buf = 1.69e9 from (0:inf);       // Hz, its pole
 
     real bit0, bit1, bit2, bit3, code, i_hdr, gm, ro, v1;
 

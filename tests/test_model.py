@@ -176,3 +176,17 @@ def test_trim_decode_by_supply_current(tmp_path, case, osdi, code):
     m = M.model_at_code(tmp_path, p, case["meta"]["vdd"], case["meta"]["temp_c"], code, osdi)
     back = (m["idd"] - p["i_buf"]) / p["i_unit"] - p["n_fixed"]
     assert back == pytest.approx(code, abs=1e-3)
+
+
+def test_records_refuse_a_failed_or_missing_run(tmp_path):
+    from brume_lna.model_records import _load
+    run, why = _load(tmp_path / "none")
+    assert run is None and "no exit file" in why
+    (tmp_path / "bad").mkdir()
+    (tmp_path / "bad" / "exit").write_text("1\n")
+    run, why = _load(tmp_path / "bad")
+    assert run is None and "exited with 1" in why
+    (tmp_path / "empty").mkdir()
+    (tmp_path / "empty" / "exit").write_text("0\n")
+    run, why = _load(tmp_path / "empty")
+    assert run is None and "0 model_params.json" in why
