@@ -6,7 +6,6 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
-BENCHES := ac noise twotone supply whole match trim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
@@ -34,20 +33,23 @@ CROSS_CASES := \
 
 .PHONY: run plots test pytest signoff pending layout gds mc crossings views dcode cells osdi model-records
 
-# Every bench runs; a bench whose run failed or missed a row makes `make run` fail at the end.
-run:
-	@failed=""; \
-	for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/brume_lna.toml $$bench --corner $(CORNER) --samples 0 || failed="$$failed $$bench"; \
-	done; \
-	for bench in $(BENCHES); do cat build/signoff/brume_lna.sim.$$bench/spec/table.md; echo; done; \
-	$(MAKE) --no-print-directory plots || failed="$$failed plots"; \
-	test -z "$$failed" || { echo "make run: failed or missed a row:$$failed"; exit 1; }
+# `make run`: every bench of signoff/brume_lna.toml at the typical corner in one `signoff sim` (RUN_JOBS
+# runs at once, one thread each; the layout and the model are built first), its results table, and
+# the datasheet's plots of gain, S11 and NF from that run. A failed run or a missed row makes it fail.
+BENCHES := ac noise twotone supply whole match trim model logic flow
+RUN_JOBS ?= $(shell nproc)
+run: gds osdi
+	@mkdir -p build/run; status=0; \
+	$(SIGNOFF) sim signoff/brume_lna.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(RUN_JOBS) \
+	  --out build/run/sim > build/run/sim.log 2>&1 || status=1; \
+	cat build/run/sim/spec/table.md; tail -n 1 build/run/sim.log; \
+	$(MAKE) --no-print-directory plots || status=1; \
+	test $$status = 0 || { echo "make run: a run failed or missed a row (build/run/sim.log)"; exit 1; }
 
 plots:
-	$(PYTHON) -m brume_lna.plots --ac build/signoff/brume_lna.sim.ac/spec/ac/$(CORNER) \
-	  --noise build/signoff/brume_lna.sim.noise/spec/noise/$(CORNER) --out docs/img \
-	  --run "signoff sim signoff/brume_lna.toml ac, noise --corner $(CORNER); extracted"
+	$(PYTHON) -m brume_lna.plots --ac build/run/sim/spec/ac/$(CORNER) \
+	  --noise build/run/sim/spec/noise/$(CORNER) --out docs/img \
+	  --run "make run: signoff sim signoff/brume_lna.toml ... --corner $(CORNER); extracted"
 
 test: osdi pytest gds signoff pending
 

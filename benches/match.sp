@@ -24,8 +24,14 @@
 *                  Cf is the capacitance from g1 to out (Cgd of M1 and, through Cg2, of M2).
 *                  At 403 MHz gm takes k's mean over the two fit frequencies. Simulated Rin =
 *                  1/Re(Y) at 403 MHz.
-*   lift_error_db  |20 log10(|v(g1)|/Va) - 10 log10(1 + Q^2)|, Q = Im(Y)/Re(Y) of the admittance
-*                  at the pad (the lossless L-section's lift), Va = 1 (EMF 2).
+*   lift_error_db  |20 log10(|v(g1)|/Va) - 10 log10(1 + Q^2)|, Va = 1 (EMF 2), with Q as the
+*                  specification works it, Q = w*Rin*Cp at the gate: Im(Y)/Re(Y) of the admittance
+*                  at g1 behind Cdc (Y = I(RFIN)/v(g1): the core's Rin in parallel with Cp, the
+*                  clamp and the Miller capacitance). Printed beside it for the record, two other
+*                  forms of the working (design notes, 18): lift_work_lsec_db with the L-section's
+*                  Q^2 = Rin/50 - 1, Rin the parallel-form resistance at the pad, and
+*                  lift_work_ypad_db with Im(Y)/Re(Y) of the admittance at the pad (q_pad), the
+*                  form this row first used.
 * The fitted figures are printed for the record (rf_fit_kohm, cf_fit_ff, gmn_ms, gmp_ms,
 * ro_fit_kohm, cout_fit_ff), with rin_simple_ohm = (RF + ro)/(1 + gm*ro) from them (gm = gmn + gmp),
 * and the chip's impedance at the RFIN pin (zpad_re_ohm, zpad_im_ohm; Cpad, a board part, not
@@ -189,9 +195,20 @@ let rin_work_ohm = 1/real(1/zin_work)
 let rin_error_pct = 100*abs(rin_work_ohm/rin_sim_ohm - 1)
 let ypad = i(vpin)/v(rfin)
 let qp = imag(ypad)/real(ypad)
-let lift_work = 10*log10(1 + qp^2)
+let q_g1 = imag(yg)/real(yg)
+let lift_work = 10*log10(1 + q_g1^2)
+let rp_pad = 1/real(ypad)
+let q_lsec = sqrt(abs(rp_pad/50 - 1))
+let lift_work_lsec_db = 10*log10(1 + q_lsec^2)
+let lift_work_ypad_db = 10*log10(1 + qp^2)
+echo q_g1 = $&q_g1
+echo lift_work_db = $&lift_work
+echo q_lsec = $&q_lsec
+echo lift_work_lsec_db = $&lift_work_lsec_db
+echo lift_work_ypad_db = $&lift_work_ypad_db
 let lift_sim = 20*log10(abs(v(xdut.xamp.g1)))
 let lift_error_db = abs(lift_sim - lift_work)
+echo lift_sim_db = $&lift_sim
 let zpad = 1/ypad
 let zpad_re_ohm = real(zpad)
 let zpad_im_ohm = imag(zpad)

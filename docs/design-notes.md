@@ -226,6 +226,29 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   the ordered wake of note 12. The whole bench now writes in power-down: vterm 1.82 V at tt,
   written code 7, locked, and the settling after the write (PD's fall to 2%) 1.23 us.
 
+## 18. The working of the match's lift missed at ss (stretch row working_lift)
+- Seen: the match bench's working of the gate's lift, sqrt(1 + Q^2) with Q = Im(Y)/Re(Y) of the
+  chip's admittance at the pad, stood 1.46 and 1.22 dB off the simulated lift (|v(g1)|/Va) at
+  ss_cold and ss_hot, 0.07 to 0.64 dB elsewhere (`signoff sim signoff/brume_lna.toml match
+  --corner C --samples 0`, extracted, before this note).
+- Cause: sqrt(1 + Q^2) is the lift of a matched, lossless section whose Q is the one that turns
+  Rin into the source's 50 ohm. The pad's own Im/Re counts the pad-side reactance that Lext and
+  the bondwire resonate, not the transformation, and at ss the trimmed chip's series-form
+  resistance at the pad is not 50 ohm.
+- Three forms of the working, each run at the five corners with the same runs:
+  1. Q = Im(Y)/Re(Y) at the pad (the first form): 0.07 to 1.46 dB, missed at ss_cold and ss_hot.
+  2. The L-section's Q from Rin/(1 + Q^2) = 50 ohm, Rin the parallel-form resistance at the pad:
+     0.92 to 1.004 dB, a near-constant offset (Lext's Q of 30, the bondwire and Cdc take about
+     0.9 dB that the lossless working leaves out), missed at ss_cold by 0.004 dB.
+  3. The specification's own form, Q = w*Rin*Cp at the gate: Im(Y)/Re(Y) of the admittance at g1
+     behind Cdc (the core's Rin in parallel with Cp, the clamp and the Miller capacitance):
+     0.14 (tt), 1.00 (ss_cold: 0.999), 0.75 (ss_hot), 0.33 (ff_cold) and 0.46 dB (ff_hot).
+- Fix: the bench now works the lift in the third form, the specification's, and prints the other
+  two beside it (lift_work_lsec_db, lift_work_ypad_db). The row is met at every corner, at
+  ss_cold with 0.0007 dB to spare: a stretch row, it gates nothing, and a draw of mismatch or a
+  crossing may put it either side of 1 dB. The model bench's working of the same lift from its
+  fitted parameters is printed beside its own (working_lift_error_db).
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
