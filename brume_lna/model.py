@@ -43,7 +43,8 @@ Printed (stdout, figures only): gain_err_db = |model gain - transistor gain| at 
 rin_error_pct = |model Rin / simulated Rin - 1| at g1 at 403 MHz (Rin = 1/Re(I(RFIN)/v(g1))),
 rin_simple_error_pct (the simple form against the simulated Rin at 10 MHz, vcore held),
 lift_error_db and working_lift_error_db (the gate's lift |v(g1)|/Va from the model, and
-sqrt(1 + Q^2) with the model's Q at the pad, against the transistors'), the two sides' gain, Rin,
+sqrt(1 + Q^2) with the model's Q = w Rin Cp at the gate, Im(Y)/Re(Y) of its admittance at g1,
+as the match bench works it, against the transistors'), the two sides' gain, Rin,
 Zin at the pin, S11, NF, IIP3 and supply current, and the fitted parameters. The parameters and
 the transistors' figures are written to model_params.json and figures.json in $SIGNOFF_DIR.
 
@@ -498,6 +499,7 @@ def model_at_code(folder: Path, p: dict, vdd: float, temp_c: float, code: int,
         "zpin": rfin / pin,
         "lift_db": _lift_db(g1),
         "q_pad": ypad.imag / ypad.real,
+        "q_g1": (pin / g1).imag / (pin / g1).real,
         "s11_db": 20 * math.log10(abs(s11)),
         "s11_max_db": _need(m, "m_s11_max", "model.log"),
         "nf_db": nf_from_output_noise(_need(m, "m_onoise", "model.log"), abs(out) / 2, 50.0),
@@ -586,7 +588,9 @@ def run(folder: Path, netlist: Path, header: Path, osdi: Path, corner: str, vdd:
     rin_m = mf["rin_ohm"]
     zpin_tr, zpin_m = a_rfin / a_pin, mf["zpin"]
     lift_tr, lift_m = _lift_db(a_g1), mf["lift_db"]
-    lift_work = 10 * math.log10(1 + mf["q_pad"] ** 2)
+    # the specification's working: Q = w Rin Cp at the gate, Im(Y)/Re(Y) of the model's
+    # admittance at g1 behind Cdc, as the match bench works it from the transistors
+    lift_work = 10 * math.log10(1 + mf["q_g1"] ** 2)
     nf_tr = nf_from_output_noise(_need(fig, "a_onoise", "fit.log"), abs(a_out) / 2, 50.0)
     nf_m = mf["nf_db"]
 
