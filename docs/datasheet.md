@@ -10,21 +10,21 @@ signoff from `layout/lna_core.tcl`'s GDS, with the register as the kit's sky130_
 transistors where the macro top is simulated), **schematic** (hand-written SPICE), or **model**
 (the Verilog-A model `model/lna.va` with parameters fitted to the extracted core at that corner).
 The run that made each table is named beside it. "The full run" is `signoff run
-signoff/brume_lna.toml` on commit @COMMIT@ (the commit that adds this datasheet's figures,
-@DATE@), which runs every bench at every corner that its rows name, 20 mismatch samples, and the
-planted faults; it ended @VERDICT@.
+signoff/brume_lna.toml` on commit f2eb499 (2026-12-23), which runs every bench at every corner
+that its rows name, 20 mismatch samples, and the planted faults; it ended SIGNOFF PASS, in 17 min
+50 s of wall time on 8 cores.
 
 ## At a glance (typical: tt, 1.8 V, 27 C; extracted; the full run)
 
 | | |
 |---|---|
 | band | 401 to 406 MHz |
-| voltage gain at 403 MHz (available source voltage to RFOUT on 0.3 pF) | @G_TT@ dB |
-| noise figure at 403 MHz | @NF_TT@ dB |
-| S11, worst over the band | @S11_TT@ dB |
-| IIP3 (two -45 dBm tones at 401 and 402 MHz) | @IIP3_TT@ dBm |
-| supply current / power | @IDD_TT@ mA / @P_TT@ mW at 1.8 V |
-| power-down current | @IPD_TT@ uA (CLK, WE and D static) |
+| voltage gain at 403 MHz (available source voltage to RFOUT on 0.3 pF) | 24.55 dB |
+| noise figure at 403 MHz | 2.35 dB |
+| S11, worst over the band | -31.8 dB |
+| IIP3 (two -45 dBm tones at 401 and 402 MHz) | -17.8 dBm |
+| supply current / power | 0.516 mA / 0.93 mW at 1.8 V |
+| power-down current | 0.0021 uA (CLK, WE and D static) |
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C |
 | core area | 222.00 x 278.15 um (0.0617 mm²), plus the trim register (5 flip-flops, 12 cells, 194 um² of cells) |
 
@@ -45,8 +45,9 @@ register lna_ctrl, both on VDD and VSS.
 
 Duties of the host:
 - **IBIAS**: a PTAT sink, 10 uA at 27 C. Every bias in the macro scales with it, so the gain and
-  match hold over temperature and the power follows it (table below). Its compliance: the pin sits
-  at the reference diode's gate, 0.56 V (ss_cold) to 0.95 V (ff_hot) below VDD.
+  match hold over temperature and the power follows it (table below). The pin sits at the
+  reference diode's gate, 0.56 V (ss_cold) to 0.95 V (ff_hot) above VSS (the DAC's schematic
+  comments, from its corner runs); the host's sink needs that much compliance.
 - **Trim code**: the register resets to code 8 (mid-scale) and keeps nothing across a reset. The
   host stores the code found in production in its own non-volatile memory and, after every reset
   and every supply loss, writes it with LOCK = 1 **while PD is high**, then releases PD. A write
@@ -55,19 +56,21 @@ Duties of the host:
   1.95 V oxide bar (design notes, 17); in power-down nothing moves, and the core wakes at the new
   code through its ordered wake.
 - **CLK, WE and D static in power-down** except for the write itself (a few clock cycles). With
-  CLK running at 50 MHz in power-down the register draws @IPDC_RANGE@ uA (supply bench,
-  ipd_clocked_ua, extracted; finding R5) against @IPD_RANGE@ uA with the pins static.
+  CLK running at 50 MHz in power-down the register draws 3.8 to 6.0 uA (supply bench,
+  ipd_clocked_ua, extracted; finding R5) against 0.0021 to 0.0052 uA with the pins static.
 - **Board inductor Lext**: 54 nH, Q 30 or better at 403 MHz, within +-5%; the trim absorbs the
   tolerance (S11 -16.6 dB or better over it at tt, ss_hot and ff_hot: the crossings record,
   docs/crossings.md, extracted).
 - **RFIN pad**: the macro holds a secondary clamp at the gate (4 nfet and 4 pfet units, w 2 l 0.5,
   about 10 fF, inside Cp's budget); the pad's primary ESD protection is the chip's, outside the
   macro, and its capacitance together with the pad is budgeted at 0.25 pF at RFIN (the benches'
-  pad model). More than that moves the match by about 2 codes per 0.1 pF.
+  pad model). More capacitance there moves the trim's crossing; no run beyond 0.25 pF was made.
 - **Tester fixture** (production trim): S11 measured at the module input with the fixture
-  de-embedded to it. D moves about 0.007 per ohm of series reactance, so one code is about 3 ohm:
-  about 1 nH of socket, or 2.5% of Lext. The load board's inductor must be within 1%, or measured
-  and de-embedded.
+  de-embedded to it. Near the crossing D changes by about 0.025 a code at tt (match bench,
+  extracted, the D plot below); the plan's hand estimate of 0.007 per ohm of series reactance
+  (not simulated here) makes one code about 3 to 4 ohm: about 1 nH of socket, or 2.5% of Lext. So
+  the load board's inductor must be within 1%, or measured and de-embedded, and the socket's
+  inductance de-embedded.
 
 ## Application circuit
 
@@ -84,18 +87,77 @@ The module input is the source side of Lext: S11 and the trim's measurements ref
 
 ## Performance at every corner
 
-@TABLE@
+From the full run (`signoff run signoff/brume_lna.toml`), each bench after its own trim search as
+the production procedure does it. "extracted": the extracted lna_core with the bench's parts;
+"extracted + cells": the macro top, the extracted lna_core beside the register as the kit's
+sky130_fd_sc_hd cells (transistor netlists, which signoff's tables call schematic); "RTL / stock
+flow": the register's own benches. Worst margin: the distance from the limit of the worst corner
+(or sample). Rows at tt only are so in the specification (idd, power and the stretch rows).
+
+| row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from | bench |
+|---|---|---|---|---|---|---|---|---|---|---|
+| s11 | S11, worst 401 to 406 MHz (dB) | <= -10 | -31.83 | -19.62 | -20.12 | -21.24 | -22.90 | 9.62 | extracted | ac |
+| gain | gain at 403 MHz (dB) | >= 16 | 24.55 | 24.28 | 24.44 | 24.22 | 24.28 | 8.22 | extracted | ac |
+| nf | noise figure at 403 MHz (dB) | <= 4 | 2.35 | 2.16 | 2.76 | 2.12 | 2.74 | 1.24 | extracted | noise |
+| iip3 | IIP3, two -45 dBm tones (dBm) | >= -25 | -17.8 | -19.6 | -17.6 | -18.5 | -16.5 | 5.4 | extracted | twotone |
+| idd | supply current (mA) | <= 0.65 at tt | 0.516 |  |  |  |  | 0.134 | extracted + cells | supply |
+| ipd | power-down current (uA) | <= 0.5 | 0.0021 | 0.0029 | 0.0036 | 0.0023 | 0.0052 | 0.4948 | extracted + cells | supply |
+| k | Rollett K, 1 MHz to 5 GHz | > 1 | 23.9 | 22.4 | 23.7 | 24.9 | 25.6 | 21.4 | extracted | ac |
+| delta | \|Delta\|, 1 MHz to 5 GHz | < 1 | 0.787 | 0.804 | 0.783 | 0.791 | 0.768 | 0.196 | extracted | ac |
+| function | whole circuit: tone gain after ramp, reset, write (dB) | >= 16 | 24.19 | 23.89 | 24.06 | 23.90 | 23.96 | 7.89 | extracted + cells | whole |
+| startup | start-up at the reset code (us) | <= 5 | 1.10 | 1.40 | 1.64 | 0.75 | 0.88 | 3.36 | extracted + cells | whole |
+| model_gain | \|model gain - transistor gain\| (dB) | <= 1 | 0.29 | 0.39 | 0.30 | 0.28 | 0.21 | 0.61 | model vs extracted | model |
+| power | power (mW), project row | <= 1.2 at tt | 0.93 |  |  |  |  | 0.27 | extracted + cells | supply |
+| vterm | largest voltage across a thin-oxide device (V), project row | <= 1.95 | 1.82 | 1.72 | 1.73 | 1.90 | 1.91 | 0.04 | extracted + cells | whole |
+| nf_stretch | NF, stretch (dB) | <= 2.5 at tt | 2.35 |  |  |  |  | 0.15 | extracted | noise |
+| iip3_stretch | IIP3, stretch (dBm) | >= -20 at tt | -17.8 |  |  |  |  | 2.2 | extracted | twotone |
+| trim_code | trim code, production procedure (stretch, no limit) |  | 7 | 7 | 7 | 6 | 6 |  | extracted | trim |
+| working_rin | working of Rin (%), stretch | <= 15 | 0.58 | 0.26 | 0.51 | 0.50 | 0.71 | 14.29 | extracted | match |
+| working_lift | working of the lift (dB), stretch | <= 1 | 0.141 | 0.999 | 0.751 | 0.328 | 0.457 | 0.001 | extracted | match |
+| gain_mismatch | gain, 20 mismatch samples at tt (dB) | >= 16 | 24.34 to 24.62 | | | | | 8.34 | extracted | ac |
+| s11_mismatch | S11, 20 mismatch samples at tt (dB) | <= -10 | -32.82 to -29.99 | | | | | 19.99 | extracted | ac |
+| gain_spread | post-trim gain sigma over the 20 samples (dB), stretch | | 0.080 | | | | | | extracted | ac |
+| logic_bench | logic bench failures (RTL around the model) | 0 | 0 | | | | | 0 | RTL / stock flow | logic |
+| logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | | | | | 0 | RTL / stock flow | logic |
+| flow_violations | flow: routing and DRC violations | 0 | 0 | | | | | 0 | RTL / stock flow | flow |
+| flow_setup | flow: worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 12.877 | | | | | 12.877 | RTL / stock flow | flow |
+| flow_hold | flow: worst hold slack (ns) | >= 0 | 0.1092 | | | | | 0.1092 | RTL / stock flow | flow |
+
+The IIP3 row holds on the extracted core (the specification asks for the schematic). The mismatch
+rows draw the kit's per-instance mismatch at tt with 20 fixed seeds; `make mc` (200 samples,
+docs/mc.md, extracted) gave codes 5 to 10, gain sigma 0.077 dB, S11 -29.2 dB worst, NF 2.31 to
+2.45 dB. The crossings of the specification's ranges (slow and cold with low R and C, fast and hot
+at 1.71 V with high R and C, Lext at 0.95x and 1.05x) are in docs/crossings.md (`make
+crossings`, extracted, made before the register joined the supply and whole benches): every
+binding row met, S11 -16.6 dB and NF 3.05 dB at worst (ss_hot, Lext 1.05x).
 
 ## S11 with the next stage and as a 50 ohm two-port
 
 The rows judge S11 with RFOUT on its 0.3 pF next stage, as the macro is used. With RFOUT on a
 50 ohm port (through a DC block) instead, the same die reads, worst over the band:
-@S11_2PORT@ (ac bench's ported die, s11_2port_max_db, extracted; the full run). The Touchstone
+-27.2 dB at tt, -17.7 at ss_cold, -18.9 at ss_hot, -20.1 at ff_cold and -22.1 dB at ff_hot, against -31.8, -19.6, -20.1, -21.2 and -22.9 dB with the 0.3 pF alone (ac bench's ported die, s11_2port_max_db, extracted; the full run). The Touchstone
 files of that two-port (`make views`) are listed under Views.
 
 ## Trim codes and power per corner
 
-@TRIMPOWER@
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| supply, temperature | 1.8 V, 27 C | 1.71 V, -20 C | 1.71 V, 85 C | 1.89 V, -20 C | 1.89 V, 85 C |
+| trim code (production procedure, trim bench) | 7 | 7 | 7 | 6 | 6 |
+| trim code (each bench's own search) | 7 | 7 | 7 | 6 | 6 |
+| code of least \|S11\| at the corner's own temperature and supply (match) | 7 | 8 | 7 | 8 | 7 |
+| supply current, active (mA) | 0.516 | 0.417 | 0.608 | 0.422 | 0.614 |
+| power, active (mW) | 0.93 | 0.71 | 1.04 | 0.80 | 1.16 |
+| power-down current, pins static (uA) | 0.0021 | 0.0029 | 0.0036 | 0.0023 | 0.0052 |
+| power-down current, CLK at 50 MHz (uA, not a row) | 3.8 | 3.8 | 4.0 | 4.6 | 6.0 |
+| start-up from a 1 us ramp at the reset code (us) | 1.10 | 1.40 | 1.64 | 0.75 | 0.88 |
+| settling after the write, from PD's fall (us) | 1.23 | 1.51 | 1.78 | 0.87 | 1.03 |
+
+Extracted + cells, the full run (supply, whole, ac, match and trim benches). The supply current
+counts the macro's VDD and its input pins' drivers; the code is the one the search found at the
+tester's 27 C and 1.8 V, written into the register through the pins. The power follows the PTAT
+reference (the specification's 1.2 mW is its typical figure). The clocked power-down figure is
+a transient estimate: at tt it read 3.67 to 4.18 uA with maximum steps from 0.25 to 2 ns.
 
 ## Plots
 
@@ -142,7 +204,14 @@ fitted to the extracted core at each corner). Layout: `make layout` (no simulati
 6. The host stores the code (see the port contract).
 
 The trim bench runs this procedure against a simulated tester at each corner (one ngspice run a
-measurement, 27 C and 1.8 V, on the corner's process, extracted): @TRIMBENCH@
+measurement, 27 C and 1.8 V, on the corner's process, extracted): codes 7, 7, 7, 6, 6 at tt,
+ss_cold, ss_hot, ff_cold, ff_hot, equal to the benches' search at each; confirmed S11 -31.8,
+-20.2, -20.2, -21.6, -21.6 dB (at the tester's 27 C and 1.8 V, so the ss and ff pairs read alike);
+none out of range. With Lext off its tolerance at tt (0.8x, 1.2x) the procedure reported out of
+range at code 15 and at code 0 (trim bench, `--at lext_scale`, extracted). tests/test_trim.py
+holds the procedure's tests: a known code on a synthetic curve for each code, finding R21's
+trajectory at 47 degrees against rotated planes, the same worst die with the dies in either order,
+curves that never cross or slope the other way, and 17 refused files.
 
 ## Trim register
 
@@ -150,7 +219,13 @@ measurement, 27 C and 1.8 V, on the corner's process, extracted): @TRIMBENCH@
 with WE = 1 while unlocked, TRIM <= D and LOCKED <= LOCK; once locked, every write is refused until
 the next reset. Synthesised onto sky130_fd_sc_hd (4 dfrtp_1, 1 dfstp_1, 4 mux2_1, 1 a21o_1,
 1 nor2b_1). Through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, CLK 50 MHz, 5% derate):
-@FLOW@
+routed with 0 violations (route DRC, KLayout DRC, antenna);
+worst setup slack 12.88 ns (slow: ss, 100 C, 1.60 V), worst hold slack 0.109 ns (fast: ff,
+-40 C, 1.95 V), the full run. The logic bench (`logic`: the RTL in Icarus through d_cosim, driving
+the model's trim pins, the code read back from the model's supply current at 18 checkpoints)
+counted 0 failures, and the plain Icarus reset test 0 unknown outputs. On the macro top at every
+corner the register held code 8 through the operating point with reset held, took the code
+found at 50 MHz with lock, and reported LOCKED (whole bench, extracted + cells).
 
 ## Model
 
@@ -162,7 +237,21 @@ threshold; its supply current is the header's for the code decoded plus the rest
 (`model`) fits it at each corner away from where it is judged (finding R24) and compares it with
 the transistors at the trimmed code:
 
-@MODEL@
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gain, transistors / model (dB) | 24.55 / 24.25 | 24.28 / 23.89 | 24.44 / 24.14 | 24.22 / 23.94 | 24.28 / 24.07 |
+| gain_err_db (row model_gain, <= 1 dB) | 0.29 | 0.39 | 0.30 | 0.28 | 0.21 |
+| Rin at g1, model against transistors (%) | 2.4 | 3.3 | 2.3 | 2.7 | 2.0 |
+| (RF + ro)/(1 + gm ro) at 10 MHz, vcore held (%) | 1.01 | 0.97 | 1.23 | 0.85 | 1.01 |
+| NF, transistors / model (dB) | 2.35 / 2.08 | 2.16 / 1.91 | 2.76 / 2.47 | 2.12 / 1.85 | 2.74 / 2.42 |
+| IIP3, transistors (short run) / model (dBm) | -17.5 / -15.7 | -19.4 / -17.8 | -17.1 / -14.9 | -18.4 / -16.7 | -16.1 / -13.7 |
+| P1dB at the input, model (dBm) | -26.4 | -28.2 | -25.6 | -27.4 | -24.5 |
+
+Model against extracted, the full run's model bench (`signoff sim signoff/brume_lna.toml model
+--corner C --samples 0` gives the same); P1dB from `make model-records` (docs/model-records.md,
+model). The transistors' IIP3 here is the model bench's short two-tone run (400 and 405 MHz, 0.2 us
+window); the twotone bench's full figures are in the performance table. Across the 16 codes at tt
+the model gives 21.6 to 25.7 dB of gain and 0.367 to 0.688 mA (docs/model-records.md).
 
 The model's IIP3 reads 1.5 to 2.2 dB above the transistors' short two-tone run at every corner:
 read its large-signal records with that offset (docs/model-records.md).
@@ -177,4 +266,22 @@ register's layout is the stock flow's (`flow/run.sh` leaves it under build/flow)
 
 ## What is not met
 
-@NOTMET@
+Every binding row of the specification is met at every corner, on the extracted core, and
+`signoff run signoff/brume_lna.toml` ends SIGNOFF PASS (the full run); `signoff run
+signoff/lna_core.toml` (DRC, LVS, LEF, core_gain) ends SIGNOFF PASS. Open, as signoff/pending
+lists them:
+
+- **The trim's code against the best code at ff_cold** (finding R12 asks for within one code): the
+  code found at 27 C (6) is 2 codes from the code of least |S11| at ff_cold's own -20 C and 1.89 V
+  (8); the other corners are within one. S11 at the code found is -21.2 dB there, so no row is at
+  stake. Three recorded attempts (design notes, 14) left a gap of 2 at best.
+
+Known limits, written down here rather than as rows:
+- The working of the match's lift (stretch row working_lift) is met at ss_cold by 0.0007 dB only
+  (design notes, 18).
+- The model's IIP3 reads 1.5 to 2.2 dB better than the transistors'; a planted gm error of +20%
+  moves its gain by only 0.54 dB (caught on Rin, a listed miss in tests/test_model.py).
+- A trim write while the amplifier is active overstresses the follower's gate; the port contract
+  asks for the write in power-down (design notes, 17).
+- The register's SPICE netlist is Yosys's mapping at tt, not the flow's resized final netlist; the
+  register's layout is the flow's own and is not merged with the core's GDS.

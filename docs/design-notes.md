@@ -249,6 +249,40 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   crossing may put it either side of 1 dB. The model bench's working of the same lift from its
   fitted parameters is printed beside its own (working_lift_error_db).
 
+## 19. The model, the trim bench and the logic: failures met while building them
+Each seen in a run of its own bench (`signoff sim signoff/brume_lna.toml BENCH --corner tt
+--samples 0`, extracted, unless it says otherwise), and mended before the figures in the
+datasheet were taken.
+- Trim bench: `--at lext_scale=0.8` at tt printed code 7 and -31.831 dB, the nominal figures.
+  Cause: the tester's deck included signoff's header before the surroundings, so
+  parts.spice's later `.param lext_scale = 1` won. Fix: the header last; the same run then
+  gave code 15, out of range.
+- Model bench: die A (the transistors the model is compared with) trimmed to code 0 with S11
+  -0.6 dB and 10.6 dB of gain against the ac bench's 24.55 dB. Cause: its board node `rfinb`
+  was die B's RFIN. Fix: die A's node renamed.
+- Model bench: the model's NF echoed a stale number (-0.61, the S11 figure). Cause: `destroy
+  $curplot` after a one-point `.noise` without pts_per_summary left another plot current.
+  Fix: one-point noise with pts_per_summary 1, as the noise bench does; the log check fails on
+  any Error line, since ngspice still exits 0.
+- Model bench: "device already exists": the bench's load Clb clashed with die B's 0.3 pF (Cl
+  with tag b). Fix: renamed.
+- Model: its IIP3 reads 1.5 to 2.2 dB above the transistors' short two-tone run at every corner
+  (the cubic term is fitted on a block run with RFIN driven stiffly). Not mended: the record
+  and the datasheet state the offset. A planted gm error of +20% moves the model's gain by only
+  0.54 dB (the match's lift falls as the core's gain rises); it stays in tests/test_model.py as
+  a listed miss.
+- Flow: the first `flow` run exited 1 with "setup slack not found at both corners": the script's
+  pattern missed the printed names (setup_slack_slow_ns). Fix: the pattern; tests cover it.
+- Logic bench: `pre_osdi` in a start-up file is "no such command", and the run then stopped
+  with "Unable to find definition of model lnamod". Fix: `osdi PATH`, as signoff writes it.
+- Logic bench: with no .vvp, ngspice's d_cosim never exits and only logs "Unable to open".
+  Fix: benches/logic.sh runs it under a 120 s timeout and reads its log.
+- Whole bench on the macro top: signoff renames a probe such as xdut.xbuf.fg to the
+  extraction's xdut.xbuf_fg only below an lna_core instanced in the deck itself; below the
+  macro's xcore it did not, and every vterm measure found no vector. Fix: the deck names the
+  extraction's nets (xmac.xcore.xbuf_fg), so it runs on the extracted core and not with
+  --schematic; the deck says so.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
