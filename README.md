@@ -149,7 +149,11 @@ mismatch samples of `ac`, and the four planted faults), then prints `signoff/pen
 runs every bench at the typical corner in one `signoff sim`, prints the results table and redraws
 the gain, S11 and NF plots; `make views` collects the GDS, LEF, compiled model and a .s2p file at
 each corner under build/views; `make layout` builds the layout and redraws its picture. CI
-(`.ci/run`) installs the Python packages, checks the tools and calls `make test`. @CITIME@
+(`.ci/run`) installs the Python packages, checks the tools and calls `make test`. On an 8-core machine `signoff run signoff/brume_lna.toml` took 17 min 50 s of wall
+time (82 min of CPU: the faults 7.5 min; commit f2eb499), `signoff run signoff/lna_core.toml`
+25 s, and `make run` 4 min 11 s. CI's own machine has 2 cores; the specification aims CI at 30
+minutes, and with 82 CPU-minutes in the product's sign-off alone a 2-core run will take longer
+than that (not measured here).
 
 Two records too long for CI are make targets, each rebuilt from scratch in one command, at most
 SIM_JOBS ngspice runs at once (2 unless set): `make mc` (200 fixed-seed mismatch samples of `ac` and
