@@ -21,15 +21,10 @@ Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2
 Vpd pdd 0 dc 0
 
-* The measured macro: its own supply, reference, 50 ohm source and board, RFOUT on its next stage.
+* The measured macro (lib/macro.spice): its own supply; the source at rest.
+.include lib/macro.spice
 Vddm vddm 0 dc {vdd}
-Vbm vbm 0 dc {vdd}
-Xrefm ibiasm vbm 0 ibias_sink
-Rsrcm modinm 0 50
-Xbrdm modinm rfinm 0 board
-Xmac rfinm rfoutm vddm 0 ibiasm pdm clkm rstm wem lockm dm0 dm1 dm2 dm3 trm0 trm1 trm2 trm3
-+ lockedm brume_lna
-Clm rfoutm 0 0.3p
+Vsrcm srcm 0 dc 0
 Vpdm pdmd 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.501u 0 3u 0 3.001u {vdd})
 Vrstm rstmd 0 dc 0 pwl(0 0 0.1u 0 0.101u {vdd})
 Vclkm clkmd 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 0.31u {vdd} 0.311u 0 0.32u 0 0.321u {vdd}
@@ -42,20 +37,6 @@ Bdm0 dm0d 0 V = v(t0d) > 0.5*{vdd} ? {vdd} : 0
 Bdm1 dm1d 0 V = v(t1d) > 0.5*{vdd} ? {vdd} : 0
 Bdm2 dm2d 0 V = v(t2d) > 0.5*{vdd} ? {vdd} : 0
 Bdm3 dm3d 0 V = v(t3d) > 0.5*{vdd} ? {vdd} : 0
-* Each D driver's current, read through a series source.
-Vidm0 dm0d dm0s dc 0
-Vidm1 dm1d dm1s dc 0
-Vidm2 dm2d dm2s dc 0
-Vidm3 dm3d dm3s dc 0
-Rpdm pdmd pdm 1k
-Rrstm rstmd rstm 1k
-Rclkm clkmd clkm 1k
-Rwem wemd wem 1k
-Rlockm lockmd lockm 1k
-Rdm0 dm0s dm0 1k
-Rdm1 dm1s dm1 1k
-Rdm2 dm2s dm2 1k
-Rdm3 dm3s dm3 1k
 
 .control
 .include lib/trim_search.ctl

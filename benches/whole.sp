@@ -37,19 +37,12 @@ Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2
 Vpd pdd 0 dc 0
 
-* The measured macro. Its reference sink is fed from its own bench supply (the host's PTAT
-* generator), its source carries the tone, RFOUT its 0.3 pF next stage.
+* The measured macro (lib/macro.spice): its own supply ramps, its source carries the tone.
+.include lib/macro.spice
 Vddm vddm 0 dc {vdd} pwl(0 0 1u {vdd})
-Vbm vbm 0 dc {vdd}
-Xrefm ibiasm vbm 0 ibias_sink
 Vsrcm srcm 0 dc 0 sin(0 1m 403e6 9.6u)
-Rsrcm srcm modinm 50
-Xbrdm modinm rfinm 0 board
-Xmac rfinm rfoutm vddm 0 ibiasm pdm clkm rstm wem lockm dm0 dm1 dm2 dm3 trm0 trm1 trm2 trm3
-+ lockedm brume_lna
-Clm rfoutm 0 0.3p
-* Pin drivers, each through 1 kohm. D follows the search die's trim drivers (the code found),
-* at vddm's present level where the bit is 1, static through the run.
+* Pin drivers. D follows the search die's trim drivers (the code found), at vddm's present level
+* where the bit is 1, static through the run.
 Vpdm pdmd 0 dc 0 pwl(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0)
 Vrstm rstmd 0 dc 0 pwl(0 0 1.2u 0 1.201u {vdd})
 Vclkm clkmd 0 dc 0 pwl(0 0 5u 0 5.001u {vdd} 5.01u {vdd} 5.011u 0 5.02u 0 5.021u {vdd}
@@ -60,15 +53,6 @@ Bdm0 dm0d 0 V = v(t0d) > 0.5*{vdd} ? v(vddm) : 0
 Bdm1 dm1d 0 V = v(t1d) > 0.5*{vdd} ? v(vddm) : 0
 Bdm2 dm2d 0 V = v(t2d) > 0.5*{vdd} ? v(vddm) : 0
 Bdm3 dm3d 0 V = v(t3d) > 0.5*{vdd} ? v(vddm) : 0
-Rpdm pdmd pdm 1k
-Rrstm rstmd rstm 1k
-Rclkm clkmd clkm 1k
-Rwem wemd wem 1k
-Rlockm lockmd lockm 1k
-Rdm0 dm0d dm0 1k
-Rdm1 dm1d dm1 1k
-Rdm2 dm2d dm2 1k
-Rdm3 dm3d dm3 1k
 
 .control
 .include lib/trim_search.ctl
