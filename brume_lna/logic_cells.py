@@ -29,8 +29,8 @@ __all__ = ["CellsError", "subckt_ports", "spice_netlist", "synthesise", "generat
 TOP = "lna_ctrl"
 # The subcircuit's ports: the architecture's lna_ctrl ports, buses bit by bit (LSB first), then
 # the supplies.
-PORTS = ["clk", "rst_n", "we", "lock", "d0", "d1", "d2", "d3",
-         "trim0", "trim1", "trim2", "trim3", "locked", "vdd", "vss"]
+PORTS = ["clk", "rst_n", "we", "lock", "pd", "d0", "d1", "d2", "d3",
+         "trim0", "trim1", "trim2", "trim3", "locked", "pdc", "vdd", "vss"]
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 DONT_USE = ["*lpflow*", "*probe*", "*clkdly*", "*dlygate*"]
 LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"

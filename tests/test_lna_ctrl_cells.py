@@ -4,8 +4,10 @@ and the reset test of the logic bench.
 - The writer orders each instance's nodes by the cell's SPICE ports, not by the netlist's pin
   order, puts the power pins on the rails, and refuses a netlist it cannot write faithfully.
 - The committed cells/lna_ctrl.spice equals a fresh synthesis (Yosys and the kit needed).
-- The macro top at tt (tests/cases/brume_lna_top.sp, transistors): code 8 at the operating point
-  with reset held, a code written with lock at 50 MHz, a later write refused.
+- The macro top at tt (tests/cases/brume_lna_top.sp, transistors): code 8 and pdc high at the
+  operating point with reset held; a code written with lock at 50 MHz while the amplifier runs,
+  held off trim until PD rises; a later write refused; a reset while active raising pdc and
+  setting code 8 at once.
 - The reset test (benches/logic/lna_ctrl_reset_tb.sv) catches an output left out of the reset and a
   wrong reset code, on copies of the RTL.
 """
@@ -35,11 +37,12 @@ X0 Y A VGND VNB nfet w=1
 
 
 def _netlist(cells):
-    """A Yosys-style JSON netlist of lna_ctrl's ports (bits 2..14), with the given cells."""
+    """A Yosys-style JSON netlist of lna_ctrl's ports (bits 2..16), with the given cells."""
     ports, bit = {}, 2
     for name, width, direction in [("clk", 1, "input"), ("rst_n", 1, "input"), ("we", 1, "input"),
-                                   ("lock", 1, "input"), ("d", 4, "input"),
-                                   ("trim", 4, "output"), ("locked", 1, "output")]:
+                                   ("lock", 1, "input"), ("pd", 1, "input"), ("d", 4, "input"),
+                                   ("trim", 4, "output"), ("locked", 1, "output"),
+                                   ("pdc", 1, "output")]:
         ports[name] = {"direction": direction, "bits": list(range(bit, bit + width))}
         bit += width
     return {"modules": {"lna_ctrl": {"ports": ports, "cells": cells,
@@ -56,13 +59,13 @@ def test_nodes_follow_the_spice_port_order():
     # The netlist lists the pins Y, B, A (Liberty's order): SPICE wants A B ... Y.
     cells = {"$u1": {"type": "cell_a", "connections": {"Y": [20], "B": [4], "A": [5]}},
              "$u0": {"type": "cell_ff",
-                     "connections": {"Q": [11], "RESET_B": [3], "D": [20], "CLK": [2]}}}
+                     "connections": {"Q": [12], "RESET_B": [3], "D": [20], "CLK": [2]}}}
     text = spice_netlist(_netlist(cells), subckt_ports(SPICE), header="* head")
     lines = text.splitlines()
     assert lines[0] == "* head"
-    assert lines[1] == (".subckt lna_ctrl clk rst_n we lock d0 d1 d2 d3 trim0 trim1 trim2 trim3 "
-                        "locked vdd vss")
-    # instances in name order; rst_n is bit 3, trim[1] bit 11
+    assert lines[1] == (".subckt lna_ctrl clk rst_n we lock pd d0 d1 d2 d3 trim0 trim1 trim2 "
+                        "trim3 locked pdc vdd vss")
+    # instances in name order; rst_n is bit 3, trim[1] bit 12
     assert lines[2] == "X0 clk n_20 rst_n vss vss vdd vdd trim1 cell_ff"
     assert lines[3] == "X1 lock we vss vss vdd vdd n_20 cell_a"
     assert lines[4] == ".ends lna_ctrl"
@@ -99,7 +102,7 @@ def test_committed_cells_equal_a_fresh_synthesis(tmp_path):
             assert not re.search(r"lpflow|probe|clkdly|dlygate", line), line
 
 
-def test_macro_top_resets_to_8_and_takes_a_locked_write(tmp_path):
+def test_macro_top_resets_to_8_and_applies_a_locked_write_at_power_down(tmp_path):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set: the kit is needed"
     (tmp_path / "hdr.spice").write_text(kit_header("tt"))
@@ -110,10 +113,15 @@ def test_macro_top_resets_to_8_and_takes_a_locked_write(tmp_path):
         .replace("@PARTS@", str(ROOT / "benches" / "lib" / "parts.spice"))
     figures, log = run_ngspice(tmp_path, deck, modcheck=False)
     assert not re.search(r"error|unable to open", log, re.I), log[-3000:]
-    assert figures.get("code_op") == 8 and figures.get("locked_op") == 0, figures
-    assert figures.get("code_reset") == 8, figures
-    assert figures.get("code_written") == 5 and figures.get("locked_written") == 1, figures
-    assert figures.get("code_refused") == 5 and figures.get("locked_refused") == 1, figures
+    expected = {"code_op": 8, "locked_op": 0, "pdc_op": 1, "code_reset": 8,
+                # written while active: held on trim, locked at once, the core running
+                "code_held": 8, "locked_held": 1, "pdc_held": 0,
+                # applied at the power-down
+                "code_written": 5, "locked_written": 1,
+                "code_refused": 5, "locked_refused": 1,
+                # a reset while active: power-down and the reset code at once
+                "code_reset_active": 8, "locked_reset_active": 0, "pdc_reset_active": 1}
+    assert {k: figures.get(k) for k in expected} == expected, figures
     assert figures["level_margin_v"] < 0.05, figures
 
 
