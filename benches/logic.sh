@@ -40,7 +40,7 @@ timeout 60 vvp -n "$dir/reset_tb.vvp" > "$dir/reset_tb.log" 2>&1 ||
 grep -q '\$finish called' "$dir/reset_tb.log" || fail "the reset test did not finish"
 unknown=$(figure unknown_outputs "$dir/reset_tb.log")
 reset_failures=$(figure reset_failures "$dir/reset_tb.log")
-[ "$(figure checks "$dir/reset_tb.log")" -eq 7 ] || fail "the reset test made other than 7 checks"
+[ "$(figure checks "$dir/reset_tb.log")" -eq 8 ] || fail "the reset test made other than 8 checks"
 
 # ---- 2. the deck: RTL in Icarus through d_cosim, around the model ----
 iverilog -g2012 -Wall -s lna_ctrl_cosim -o "$dir/lna_ctrl_cosim.vvp" rtl/lna_ctrl.sv \
@@ -58,7 +58,7 @@ if grep -q -i -E 'error|unable to open|aborted|interrupted|no such command|canno
   fail "ngspice reported a problem (see $dir/ngspice.log)"
 fi
 cosim_failures=$(figure failures "$dir/ngspice.log")
-[ "$(figure checkpoints "$dir/ngspice.log")" -eq 18 ] || fail "the deck read other than 18 checkpoints"
+[ "$(figure checkpoints "$dir/ngspice.log")" -eq 21 ] || fail "the deck read other than 21 checkpoints"
 
 echo "failures = $((cosim_failures + reset_failures))"
 echo "unknown_outputs = $unknown"

@@ -145,7 +145,7 @@ RTL = (ROOT / "rtl" / "lna_ctrl.sv").read_text()
 
 def test_reset_test_passes_the_register(tmp_path):
     figures, log = _reset_test(tmp_path, RTL)
-    assert figures == {"checks": 7, "unknown_outputs": 0, "reset_failures": 0}, log
+    assert figures == {"checks": 8, "unknown_outputs": 0, "reset_failures": 0}, log
 
 
 def test_reset_test_counts_an_output_left_out_of_reset(tmp_path):
@@ -160,4 +160,5 @@ def test_reset_test_counts_a_wrong_reset_code(tmp_path):
     broken = RTL.replace("4'b1000", "4'b0001")
     assert broken != RTL
     figures, log = _reset_test(tmp_path, broken)
-    assert figures["unknown_outputs"] == 0 and figures["reset_failures"] == 6, log
+    # every check that expects code 8 on trim: all but the one after PD applies the written 3
+    assert figures["unknown_outputs"] == 0 and figures["reset_failures"] == 7, log

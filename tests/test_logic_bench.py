@@ -4,9 +4,12 @@ Each case runs the command on a copy of what it reads (rtl/, benches/logic*), in
 start-up file loads a stand-in of the model's trim interface (tests/cases/trim_current.va), so the
 bench's machinery is tested apart from the model's fit:
 - the register as written: no failure, no unknown output;
-- the stand-in weighing the bits in reverse: a failure at each of the 15 checkpoints whose code
-  reads differently reversed (all but the 15, 0 and 0);
+- the stand-in weighing the bits in reverse: a failure at each of the 17 checkpoints whose code
+  reads differently reversed (all but the 15 and the three 0s);
 - the planted slip of tests/faults/lock_input_for_state.patch: the deck's count as measured here;
+- two slips against the power-down rules, on copies of the RTL: trim following the code with no
+  latch (a write while active lands at once), and pdc left without the reset (pdc = pd): the counts
+  as measured here;
 - RTL that does not compile, the vectors missing, the model missing: an error, no figures.
 """
 
@@ -20,8 +23,8 @@ import pytest
 
 from conftest import ROOT
 
-# The checkpoints' expected codes in benches/logic.sp; those that read the same reversed.
-CODES = [8, 8, 8, 3, 12, 15, 0, 0, 5, 5, 5, 5, 8, 8, 8, 10, 10, 10]
+# The checkpoints' expected codes in benches/logic.sp (the codes applied).
+CODES = [8, 8, 8, 8, 8, 12, 15, 0, 0, 0, 5, 5, 5, 5, 5, 8, 8, 8, 10, 10, 10]
 
 
 def _reverse(code):
@@ -79,7 +82,7 @@ def test_bits_read_in_reverse_fail_where_the_code_reads_differently(tmp_path, st
     deck.write_text(text.replace("n_fixed={n_fixed} i_buf={i_buf})",
                                  "n_fixed={n_fixed} i_buf={i_buf} reversed=1)"))
     expected = sum(1 for c in CODES if _reverse(c) != c)
-    assert expected == 15
+    assert expected == 17
     code, figures, log = _run(project, run)
     assert code == 0, log
     assert figures["cosim_failures"] == expected, log
@@ -93,10 +96,44 @@ def test_the_planted_lock_slip_is_counted(tmp_path, stand_in):
                    capture_output=True, timeout=60)
     code, figures, log = _run(project, run)
     assert code == 0, log
-    # the write of 5 with lock is refused (188 ns) and the writes after it taken: 7 checkpoints;
-    # the reset test sees the write of 3 with lock refused: 1
-    assert figures["cosim_failures"] == 7 and figures["reset_failures"] == 1, log
-    assert figures["failures"] == 8 and figures["unknown_outputs"] == 0, log
+    # the write of 5 with lock is refused (taken at 190 ns: unlocked at 198 ns, code 0 at 218 ns)
+    # and the write of 10 after it taken (5 to 10 from 238 to 298 ns); the write of 10 with lock
+    # refused and the write of 5 after it taken (378 to 418 ns): 9 checkpoints. The reset test sees
+    # the write of 3 with lock refused: unlocked while active, and 8 at the power-down: 2
+    assert figures["cosim_failures"] == 9 and figures["reset_failures"] == 2, log
+    assert figures["failures"] == 11 and figures["unknown_outputs"] == 0, log
+
+
+def _rtl_slip(project, old, new):
+    rtl = project / "rtl" / "lna_ctrl.sv"
+    text = rtl.read_text()
+    assert old in text
+    rtl.write_text(text.replace(old, new))
+
+
+def test_a_code_applied_while_active_is_counted(tmp_path, stand_in):
+    project, run = _project(tmp_path, stand_in)
+    _rtl_slip(project, "  always_latch begin\n    if (pdc) trim <= code;\n  end\n",
+              "  assign trim = code;\n")
+    code, figures, log = _run(project, run)
+    assert code == 0, log
+    # the writes of 3 and 12 while active (78, 98 ns) and of 5 with lock (198 ns) reach trim at
+    # once; the reset test's write of 3 with lock while active: 1
+    assert figures["cosim_failures"] == 3 and figures["reset_failures"] == 1, log
+    assert figures["failures"] == 4 and figures["unknown_outputs"] == 0, log
+
+
+def test_a_reset_that_does_not_power_down_is_counted(tmp_path, stand_in):
+    project, run = _project(tmp_path, stand_in)
+    _rtl_slip(project, "assign pdc = pd | ~rst_n;", "assign pdc = pd;")
+    code, figures, log = _run(project, run)
+    assert code == 0, log
+    # pdc low in reset (18, 38, 318, 338 ns); trim unknown (7.5) until PD first rises (18 to
+    # 98 ns); the reset while active leaves 5 on trim (318 to 358 ns): 8 checkpoints. The reset
+    # test: pdc and trim unknown in reset with PD unknown (two checks, 5 bits each), trim unknown
+    # until the first power-down (two checks, 4 bits), 7 checks with a wrong output
+    assert figures["cosim_failures"] == 8 and figures["reset_failures"] == 7, log
+    assert figures["failures"] == 15 and figures["unknown_outputs"] == 18, log
 
 
 def test_rtl_that_does_not_compile_is_an_error(tmp_path, stand_in):

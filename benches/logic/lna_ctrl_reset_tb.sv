@@ -1,14 +1,16 @@
 // lna_ctrl's reset test in plain Icarus (finding R25; d_cosim starts its outputs at zero, so only
 // a plain simulation sees an unknown). Self-checking: at each check it counts every output bit that
-// is x or z (unknown_outputs) and every check whose code or lock is not the expected one
-// (reset_failures). Reset comes with every other input unknown, as from a host not yet driving,
-// with the clock stopped and then running at 50 MHz; then once more from a locked code.
+// is x or z on trim, locked and pdc (unknown_outputs) and every check whose code, lock or pdc is
+// not the expected one (reset_failures). Reset comes with every other input unknown, PD too, as
+// from a host not yet driving, with the clock stopped and then running at 50 MHz: pdc must be 1
+// and trim 8 all the same. Then a write with lock while the amplifier runs (held off trim until
+// PD rises), and a reset while it runs (PD low), which must raise pdc and set trim 8 at once.
 `timescale 1ns / 1ps
 module lna_ctrl_reset_tb;
-  logic clk, rst_n, we, lock;
+  logic clk, rst_n, we, lock, pd;
   logic [3:0] d;
   logic [3:0] trim;
-  logic locked;
+  logic locked, pdc;
   int unknown_outputs = 0;
   int reset_failures = 0;
   int checks = 0;
@@ -19,62 +21,74 @@ module lna_ctrl_reset_tb;
       .rst_n(rst_n),
       .we(we),
       .lock(lock),
+      .pd(pd),
       .d(d),
       .trim(trim),
-      .locked(locked)
+      .locked(locked),
+      .pdc(pdc)
   );
 
   // 50 MHz once started; low and static before.
   initial clk = 1'b0;
   always #10 if (clock_on) clk = ~clk;
 
-  task automatic check(input string what, input logic [3:0] code, input logic lk);
+  task automatic check(input string what, input logic [3:0] code, input logic lk,
+                       input logic pc);
     checks++;
     foreach (trim[i]) if ($isunknown(trim[i])) unknown_outputs++;
     if ($isunknown(locked)) unknown_outputs++;
-    if (trim !== code || locked !== lk) begin
+    if ($isunknown(pdc)) unknown_outputs++;
+    if (trim !== code || locked !== lk || pdc !== pc) begin
       reset_failures++;
-      $display("check %0d (%s) at %0t: trim %b locked %b, expected %b %b: FAIL", checks, what,
-               $time, trim, locked, code, lk);
+      $display("check %0d (%s) at %0t: trim %b locked %b pdc %b, expected %b %b %b: FAIL", checks,
+               what, $time, trim, locked, pdc, code, lk, pc);
     end else begin
-      $display("check %0d (%s) at %0t: trim %b locked %b", checks, what, $time, trim, locked);
+      $display("check %0d (%s) at %0t: trim %b locked %b pdc %b", checks, what, $time, trim,
+               locked, pdc);
     end
   endtask
 
   initial begin
-    // Reset asserted at once, every other input unknown, no clock.
+    // Reset asserted at once, every other input unknown (PD too), no clock.
     rst_n = 1'b0;
     we = 1'bx;
     lock = 1'bx;
+    pd = 1'bx;
     d = 4'bxxxx;
-    #5 check("reset, clock stopped, inputs unknown", 4'b1000, 1'b0);
+    #5 check("reset, clock stopped, inputs unknown", 4'b1000, 1'b0, 1'b1);
     // The clock starts while reset is held.
     clock_on = 1'b1;
-    #45 check("reset, clock running, inputs unknown", 4'b1000, 1'b0);
-    // Inputs settle idle; reset released between edges.
+    #45 check("reset, clock running, inputs unknown", 4'b1000, 1'b0, 1'b1);
+    // Inputs settle idle, PD low; reset released between edges: the amplifier runs.
     we = 1'b0;
     lock = 1'b0;
+    pd = 1'b0;
     d = 4'b0000;
     #3 rst_n = 1'b1;
-    #60 check("released, idle for three edges", 4'b1000, 1'b0);
-    // A write with lock, then a reset from the locked state with a write pending.
+    #60 check("released, active, idle for three edges", 4'b1000, 1'b0, 1'b0);
+    // A write of 3 with lock while active: locked at once, the code held off trim.
     @(negedge clk) begin
       we = 1'b1;
       lock = 1'b1;
       d = 4'b0011;
     end
     @(negedge clk) we = 1'b0;
-    #1 check("written 3 with lock", 4'b0011, 1'b1);
+    #1 check("written 3 with lock while active: held", 4'b1000, 1'b1, 1'b0);
+    // PD rises: the code reaches trim.
+    pd = 1'b1;
+    #2 check("PD high: 3 applied", 4'b0011, 1'b1, 1'b1);
+    // PD falls, a write pending, then a reset while active.
+    #2 pd = 1'b0;
     we = 1'b1;
     d = 4'b1100;
     #2 rst_n = 1'b0;
-    #2 check("reset from locked, clock running", 4'b1000, 1'b0);
-    #40 check("reset held, write pending", 4'b1000, 1'b0);
+    #2 check("reset while active from locked, clock running", 4'b1000, 1'b0, 1'b1);
+    #40 check("reset held, write pending", 4'b1000, 1'b0, 1'b1);
     @(negedge clk) begin
       we = 1'b0;
       rst_n = 1'b1;
     end
-    #50 check("released again, idle", 4'b1000, 1'b0);
+    #50 check("released again, active, idle", 4'b1000, 1'b0, 1'b0);
     $display("checks = %0d", checks);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("reset_failures = %0d", reset_failures);
