@@ -16,7 +16,7 @@ Vbp vbp 0 dc {vdd}
 Xrefp ibiasp vbp 0 ibias_sink
 Vp1 modinp 0 dc 0 ac 1 portnum 1 z0 50
 Xbrdp modinp rfinp 0 board
-Xdutp rfinp rfoutp vddp 0 ibiasp t0p t1p t2p t3p pdp lna_core
+Xdutp rfinp rfoutp vddp 0 ibiasp t0p t1p t2p t3p pdp pdp lna_core
 Clp rfoutp 0 0.3p
 Cblk rfoutp p2 1u
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50

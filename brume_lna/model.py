@@ -135,7 +135,7 @@ Xref ibiasr vb 0 ibias_sink
 Rsrc src modin 50 temp={{16.85-27}}
 Xbrd modin pad 0 board
 Vpin pad rfin dc 0
-Xdut rfin rfout vdd 0 ibias t0 t1 t2 t3 pd lna_core
+Xdut rfin rfout vdd 0 ibias t0 t1 t2 t3 pd pd lna_core
 Cl rfout 0 0.3p
 Rt0 t0d t0 1k
 Rt1 t1d t1 1k
@@ -160,7 +160,7 @@ Vb{tag} vb{tag} 0 dc {{vdd}}
 Xref{tag} ibias{tag} vb{tag} 0 ibias_sink
 {rfin_source}
 Vpin{tag} in{tag} rfin{tag} dc 0
-Xd{tag} rfin{tag} rfout{tag} vdd{tag} 0 ibias{tag} t0{tag} t1{tag} t2{tag} t3{tag} pd{tag} lna_core
+Xd{tag} rfin{tag} rfout{tag} vdd{tag} 0 ibias{tag} t0{tag} t1{tag} t2{tag} t3{tag} pd{tag} pd{tag} lna_core
 Cl{tag} rfout{tag} 0 0.3p
 Rt0{tag} t0d t0{tag} 1k
 Rt1{tag} t1d t1{tag} 1k

@@ -17,14 +17,15 @@ XRb fg pdbl vss sky130_fd_pr__res_high_po w=0.35 l=60
 * by up to 1 V for about 0.1 us before the amplifier's self-bias settles (RF charges g1 and Cdc),
 * and Cc passes every fast step of out to fg. With fg already at VDD (or held at VSS only through
 * Rb) that put fg up to 0.35 V outside the rails: 2.23 V at ff_cold. So fg is held at VSS by a
-* switch (XFH, about 2 kohm: out's steps reach fg attenuated some 30-fold) until about 1 us
-* after the core was told to wake, and only then does Rb take it to VDD. The delay: a weak pull-up
-* (two pfets w 0.42 l 12 in series, the PD pin's pull-up, about 0.45 uA) charges the gate of a
-* 10 x 10 um nfet (about 0.8 pF) on nw from VSS, and XDN empties it at once in power-down, so
-* the delay holds from a supply ramp as well as from PD; two inverters give pdl (high while held)
-* and pdbl. No current flows in either state; in power-down XFH, like Rb, holds fg at VSS.
-XDU1 nd1 pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDU2 nw pd nd1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* switch (XFH, about 2 kohm: out's steps reach fg attenuated some 30-fold) until about 0.5 us
+* after the core was told to wake, and only then does Rb take it to VDD. The delay: one weak
+* pfet (w 0.42 l 12, the PD pin's pull-up geometry, about 0.9 uA) charges the gate of a 10 x 10 um
+* nfet (about 0.8 pF) on nw from VSS in about 0.5 us, and XDN empties it at once in power-down,
+* so the delay holds from a supply ramp as well as from PD; two inverters give pdl (high while
+* held) and pdbl. No current flows in either state; in power-down XFH, like Rb, holds fg at VSS.
+* One device, not two in series (finding R26): a node between two long pfets switched at their
+* gates floats, and at PD's fall their channel charge took it to -5.9 V in the extracted macro.
+XDU1 nw pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDN nw pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCW vss nw vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Inverters at minimum size (they drive only XFH's gate and Rb); pfets l=0.25 for leakage.

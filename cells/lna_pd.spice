@@ -1,15 +1,17 @@
-* lna_pd: power-down driver of brume-lna (first cut)
-* PD pin (pdin) -> pdb = not pdin -> pd = not pdb. A weak long pfet pull-up holds a floating pin
-* high, so an open PD pin powers the macro down. Power-down is pdin high: pd high, pdb low.
+* lna_pd: power-down driver of brume-lna.
+* pdin (the register's pdc: the PD pin or a reset) -> pdb = not pdin -> pd = not pdb. Power-down
+* is pdin high: pd high, pdb low. The PD pin itself (pdpin) goes to the register and carries the
+* weak pull-up, so an open PD pin powers the macro down.
 * Junction areas: xschem's finger formula, 0.29 um diffusion strips.
-.subckt lna_pd pdin pd pdb vdd vss
-* Pull-up: two pfets in series, w=0.42 l=12 each (gates on vss), so that a floating pin powers
-* down and a driven one sees a fraction of a microamp. l=12 lies inside the kit's l 8 to 20.2 um
+.subckt lna_pd pdin pdpin pd pdb vdd vss
+* Pull-up on pdpin: two pfets in series, w=0.42 l=12 each (gates on vss, never switched, so
+* their middle node follows the pin), so that a floating pin powers down and a driven one sees
+* a fraction of a microamp. l=12 lies inside the kit's l 8 to 20.2 um
 * bin, where the model passes BSIM's own parameter check at every corner (at l=20 the ss corner
 * stops with 'Pclm is not positive': its output conductance would mean nothing). No current in
 * power-down (pin high, Vsd = 0).
 XPU1 pum vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPU2 pdin vss pum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPU2 pdpin vss pum vdd sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * Inverter 1 (pdb): drives the second inverter and about 2 pF of switch gates with 10-90% edges
 * of 1.5 to 4.5 ns over the corners. The pfet is off in power-down with 1.89 V across it, so
 * l=0.25 (l=0.15 would leak about 40 nA/um at ff_hot). pfet 3x the nfet: rise within

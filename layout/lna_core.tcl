@@ -937,11 +937,11 @@ put s_h $mhx $mhy
 stub s_h $mhx $mhy -1 $skR
 rtie s_h $mhx $mhy 1
 padpin pd s_h $mhx $mhy 2.4 -5.5
-# pd on up from the top pad to the wake's delay (XDN, XDU1, XDU2) above the block
+# pd on up from the top pad to the wake's delay (XDN, XDU1) above the block
 set ypd [padvia s_h $mhx $mhy 1 1.73]
 
-# ---- ordered wake (above Cc and Rb): XDU1 and XDU2 (pull-up pfets in series, gates pd)
-# charge XCW's gate nw, XDN (gate pd) empties it; XI1 (nw -> pdl) and XI2 (pdl -> pdbl); XFH
+# ---- ordered wake (above Cc and Rb): XDU1 (one pull-up pfet, gate pd; finding R26) charges
+# XCW's gate nw, XDN (gate pd) empties it; XI1 (nw -> pdl) and XI2 (pdl -> pdbl); XFH
 # (gate pdl) holds fg, its drain on Cc's bottom plate. The row's rails (met3): vss below,
 # vdd above, fed by met2 risers at the block's right from the bottom rails ----
 set yw 78.5; set wvs [expr {$yw - 2.7}]; set wvd [expr {$yw + 5.0}]; set ypl [expr {$yw + 6.5}]
@@ -976,19 +976,25 @@ rect m2 [expr {$fhx - 0.18}] [expr {$ypl - 0.18}] [expr {$xi1 + 1.73}] [expr {$y
 lassign $rb_end x1 y1 y2
 rect m2 $x1 $y1 [expr {$xi2 + 1.73}] $y2
 vline [expr {$xi2 + 1.55}] $y1 [expr {$yw + 2.8}]
-# the delay: XDN (w 1 l 0.15) under the pull-up pair, gates joined, pd from below; nw on a
-# met2 line at xnw (XDN's and XDU2's drains, XCW's gate, XI1's gates)
+# the delay: XDN (w 1 l 0.15) under the pull-up XDU1, gates joined, pd from below; nw on a
+# met2 line at xnw (XDN's and XDU1's drains, XCW's gate, XI1's gates)
 set xd $mhx; set xnw [expr {$xd - 8.7}]; set xdv [expr {$xd - 7.5}]
 put s_h $xd $yw
-pupair $xd [expr {$yw + 3.0}]
-padjoin s_h $yw pd_pu [expr {$yw + 3.0}] $xd
+set ydu [expr {$yw + 3.0}]; set xdr [expr {$xd + $L_PU / 2 + 0.65}]
+put pd_pu $xd $ydu
+rtie pd_pu $xd $ydu -1
+padjoin s_h $yw pd_pu $ydu $xd
 vline $xd $ypd [padvia s_h $xd $yw -1 1.73]
 stub s_h $xd $yw -1 $xnw
 stub s_h $xd $yw 1 [expr {$xd + 1.5}]; rtie s_h $xd $yw 1
 vline [expr {$xd + 1.5}] $wvs $yw; v2 [expr {$xd + 1.5}] $wvs
 stub pd_pu $xd [expr {$yw + 3.0}] -1 $xdv
 vline $xdv [expr {$yw + 3.0}] $wvd; v2 $xdv $wvd
-stub pd_pu $xd [expr {$yw + 5.08}] -1 $xnw
+# XDU1's drain (right stripe) up and across to the nw line, above the device
+set ynw [expr {$yw + 6.0}]
+stub pd_pu $xd $ydu 1 $xdr
+vline $xdr $ydu $ynw
+rect m2 [expr {$xnw - 0.18}] [expr {$ynw - 0.18}] [expr {$xdr + 0.18}] [expr {$ynw + 0.18}]
 set yin1 [padvia s_n $xi1 $yw -1 1.33]
 rect m2 [expr {$xi1 - 0.18}] [expr {$yin1 - 0.18}] [expr {$xnw + 0.18}] [expr {$yin1 + 0.18}]
 # XCW (nfet gate 10 x 10 um) above: gate bar (bottom) to the nw line, the rest vss
@@ -1041,7 +1047,7 @@ pin nbias m2 [expr {$skx - 0.18}] -5.5 [expr {$skx + 0.18}] -5.0 signal
 save lna_buf
 
 # =====================================================================================
-# lna_pd (ports pdin pd pdb vdd vss)
+# lna_pd (ports pdin pdpin pd pdb vdd vss)
 # =====================================================================================
 load lna_pd
 set r_lo -2.7; set r_hi 7.8
@@ -1058,11 +1064,14 @@ vline 0.5 $puy $r_hi; v2 0.5 $r_hi
 set gx [expr {$pux - $L_PU / 2 + 1.5}]
 via via1 [expr {$gx - 0.5}] [expr {$puy + 0.8}] [expr {$gx + 0.5}] [expr {$puy + 1.3}]
 vline $gx $r_lo [expr {$puy + 1.05}]; v2 $gx $r_lo
-# pdin: down to the port, across in met3 to the first inverter
+# pdpin: the pull-up's node down to its port; pdin: its own port, across in met3 to the first
+# inverter
 vline 1.2 -4.5 $puy2
-pin pdin m2 1.02 -4.5 1.38 -4.0 signal
-v2 1.2 -1.2
-rect m3 1.0 -1.5 26.95 -0.9
+pin pdpin m2 1.02 -4.5 1.38 -4.0 signal
+vline 3.0 -4.5 -1.2
+pin pdin m2 2.82 -4.5 3.18 -4.0 signal
+v2 3.0 -1.2
+rect m3 2.8 -1.5 26.95 -0.9
 
 # ---- two inverters: pdin -> pdb -> pd. nfet w 2 (2 fingers), pfet w 12 (6 fingers of 2 um),
 # gate pads (alternating) joined by a met1 riser at the left; outputs on a met2 riser at the
@@ -1119,7 +1128,7 @@ pin vdd m3 0.0 [expr {$r_hi - 0.3}] 1.0 [expr {$r_hi + 0.3}] power
 save lna_pd
 
 # =====================================================================================
-# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd): the four blocks and their wires
+# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd pdpin): the four blocks and their wires
 # =====================================================================================
 load lna_core
 # block origins: the DAC under the amp's left half, the buffer right of the amp (its in at the
@@ -1195,7 +1204,11 @@ for {set b 0} {$b < 4} {incr b} {
 set x [expr {$dx + $xsw0 + 4 * $psw - 2.75}]
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
 pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+# pdpin (the PD pin's node, lna_pd's pull-up) and pd (the core's power-down) down to the edge
 set x [expr {$px + 1.2}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$py - 4.4}]
+pin pdpin m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+set x [expr {$px + 3.0}]
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$py - 4.4}]
 pin pd m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
 set y [expr {$ayo + $cd_top + 15.6}]

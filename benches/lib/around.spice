@@ -18,7 +18,7 @@ Xref ibiasr vb 0 ibias_sink
 Rsrc src modin 50 temp={16.85-27}
 Xbrd modin rfinb 0 board
 Vpin rfinb rfin dc 0
-Xdut rfin rfout vdd 0 ibias t0 t1 t2 t3 pd lna_core
+Xdut rfin rfout vdd 0 ibias t0 t1 t2 t3 pd pd lna_core
 Cl rfout 0 0.3p
 Rt0 t0d t0 1k
 Rt1 t1d t1 1k

@@ -10,8 +10,8 @@
 Vdd vdd 0 dc @VDD@
 Vpd pdd 0 dc 0
 Rpd pdd pdin 1k
-XPD pdin pd pdb vdd 0 lna_pd
-XPF pinf pdf pdbf vdd 0 lna_pd
+XPD pdin pdin pd pdb vdd 0 lna_pd
+XPF pinf pinf pdf pdbf vdd 0 lna_pd
 Ileak pinf 0 10n
 .control
 op
