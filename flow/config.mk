@@ -17,11 +17,24 @@ export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# Five flip-flops and a few gates: a fixed die, large enough for the kit's met4 and met5 power
-# stripes (27.1 and 27.2 um pitch) to cross the core twice.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 5.52 5.44 54.28 54.4
+# The register's floorplan is fixed for the macro top (layout/brume_lna.tcl), which places it under
+# the core's right half with hand coordinates: a fixed die and core, and every pin where
+# flow/lna_ctrl_pins.tcl puts it (trim0..trim3 on the left edge towards the core's t0..t3 lines,
+# pd and pdc on the top edge under the core's pdpin and pd, the host's pins on the bottom edge,
+# the macro's own). Twelve rows, so that the kit's met5 power stripes (pitch 27.2 um, VSS at
+# 13.6 um and VDD at 27.2 um up the core) both cross it; its met4 stripes cross it five times.
+export DIE_AREA = 0 0 80.04 43.52
+export CORE_AREA = 5.52 5.44 74.52 38.08
+export IO_CONSTRAINTS = $(LNA_ROOT)/flow/lna_ctrl_pins.tcl
 export PLACE_DENSITY = 0.35
+
+# Magic's full rules flag licon.8a inside sky130_fd_sc_hd__clkdlybuf4s15_1, which the flow takes
+# for its port buffers and hold fixes (the kit's KLayout deck passes it): the clock-delay buffers
+# are not used, the whole family of them.
+export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
+    sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
+    sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
 
 # One thread for every tool of the flow.
 export NUM_CORES = 1

@@ -3,12 +3,15 @@
 # corners slow and fast; flow/lna_ctrl.sdc: 50 MHz, 5% derate), then the slack of each corner read
 # with sta::worst_slack on 6_final.odb and its extraction (flow/slack.tcl, into slack.log), then
 # the figures of rows flow_violations, flow_setup and flow_hold (flow/figures.sh).
-# Works under build/flow (emptied first); the flow's own output goes to build/flow/flow.log, so its
-# 'name = number' lines are not read as figures. Exits non-zero when a tool is missing, the flow
-# fails, or a figure is not found.
+# Works under WORK (build/flow unless given; emptied first: the macro's build gives its own); the
+# flow's own output goes to WORK/flow.log, so its 'name = number' lines are not read as figures.
+# The register's pins are fixed (flow/lna_ctrl_pins.tcl) where the macro top's wires meet them: a
+# pin that the flow moves is a failure. Exits non-zero when a tool is missing, the flow fails, a
+# pin moved, or a figure is not found.
+# Usage: flow/run.sh [WORK]
 set -euo pipefail
 root=$(pwd)
-work=$root/build/flow
+work=$root/${1:-build/flow}
 log=$work/flow.log
 
 fail() {
@@ -28,6 +31,9 @@ timeout 1800 make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/
   fail "the stock flow stopped (see $log)"
 
 results=$work/results/sky130hd/lna_ctrl/base
+if grep -r -l 'PPL-0070' "$work/logs" > /dev/null; then
+  fail "the flow moved a pin off flow/lna_ctrl_pins.tcl (PPL-0070 in $work/logs)"
+fi
 [ -f "$results/6_final.odb" ] && [ -f "$results/6_final.spef" ] ||
   fail "the flow wrote no 6_final.odb and 6_final.spef (see $log)"
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
