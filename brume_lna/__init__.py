@@ -8,7 +8,7 @@ Each module reads a file that ngspice writes with ``wrdata`` (``set wr_singlesca
 - ``twotone``: input IP3 from a two-tone transient, worse of the two IM3 sides.
 - ``noise``: noise figure from ``.noise`` spectra, source at 290 K.
 
-``logic_cells`` writes the synthesised trim register as the kit's cells for SPICE
+``logic_cells`` writes the trim register as the stock flow routed it, the kit's cells for SPICE
 (cells/lna_ctrl.spice).
 
 ``records`` writes the Monte Carlo and crossings records (docs/mc.md, docs/crossings.md) from what

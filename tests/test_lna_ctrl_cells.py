@@ -1,9 +1,15 @@
 """The trim register as kit cells (brume_lna.logic_cells, cells/lna_ctrl.spice, cells/brume_lna.spice)
 and the reset test of the logic bench.
 
-- The writer orders each instance's nodes by the cell's SPICE ports, not by the netlist's pin
-  order, puts the power pins on the rails, and refuses a netlist it cannot write faithfully.
-- The committed cells/lna_ctrl.spice equals a fresh synthesis (Yosys and the kit needed).
+- The writer reads the stock flow's final netlist (tests/cases/flow: a small one in its form),
+  orders each instance's nodes by the cell's SPICE ports, not by the netlist's pin order, puts the
+  power pins on the rails, gives a pin left open a node of its own, leaves out cells with no
+  device, adds the layout's decaps from the DEF, and refuses a netlist it cannot write faithfully
+  (a cell of the layout with devices missing from the netlist among them).
+- The committed cells/lna_ctrl.spice holds kit cells only, none of those the flow does not use. That
+  it equals a fresh netlist from the flow's results is checked by `make gds`, which runs the flow
+  first when its results are missing and fails the build on a difference (the flow takes over a
+  minute; the macro's layout needs its results anyway).
 - The macro top at tt (tests/cases/brume_lna_top.sp, transistors): code 8 and pdc high at the
   operating point with reset held; a code written with lock at 50 MHz while the amplifier runs,
   held off trim until PD rises; a later write refused; a reset while active raising pdc and
@@ -20,86 +26,131 @@ from pathlib import Path
 
 import pytest
 
-from brume_lna import logic_cells
-from brume_lna.logic_cells import CellsError, spice_netlist, subckt_ports
+from brume_lna.logic_cells import (CellsError, def_components, generate, read_verilog,
+                                   spice_netlist, subckt_devices, subckt_ports)
 from conftest import ROOT, kit_header, run_ngspice
 
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+CASES = ROOT / "tests" / "cases" / "flow"
 
-SPICE = """* two cells
+SPICE = """* three cells
 .subckt cell_a A B VGND VNB VPB VPWR Y
 X0 Y A VGND VNB nfet w=1
 .ends
 .subckt cell_ff CLK D
 + RESET_B VGND VNB VPB VPWR Q
+X0 Q D VGND VNB nfet w=1
+.ends
+.subckt cell_fill VGND VNB VPB VPWR
+.ends
+.subckt cell_decap VGND VNB VPB VPWR
+X0 VGND VPWR VGND VNB nfet w=1
 .ends
 """
+PORT_BITS = ["clk", "lock", "locked", "pd", "pdc", "rst_n", "we", "d[0]", "d[1]", "d[2]", "d[3]",
+             "trim[0]", "trim[1]", "trim[2]", "trim[3]"]
 
 
-def _netlist(cells):
-    """A Yosys-style JSON netlist of lna_ctrl's ports (bits 2..16), with the given cells."""
-    ports, bit = {}, 2
-    for name, width, direction in [("clk", 1, "input"), ("rst_n", 1, "input"), ("we", 1, "input"),
-                                   ("lock", 1, "input"), ("pd", 1, "input"), ("d", 4, "input"),
-                                   ("trim", 4, "output"), ("locked", 1, "output"),
-                                   ("pdc", 1, "output")]:
-        ports[name] = {"direction": direction, "bits": list(range(bit, bit + width))}
-        bit += width
-    return {"modules": {"lna_ctrl": {"ports": ports, "cells": cells,
-                                     "netnames": {"_20_": {"bits": [20]}}}}}
+def _write(instances, components=None):
+    return spice_netlist(PORT_BITS, instances, subckt_ports(SPICE), subckt_devices(SPICE),
+                         components, header="* head")
 
 
-def test_subckt_ports_joins_continuations():
-    ports = subckt_ports(SPICE)
-    assert ports == {"cell_a": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"],
-                     "cell_ff": ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]}
+def test_subckts_join_continuations_and_count_devices():
+    assert subckt_ports(SPICE)["cell_ff"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert subckt_devices(SPICE) == {"cell_a": 1, "cell_ff": 1, "cell_fill": 0, "cell_decap": 1}
+
+
+def test_read_verilog_takes_the_flows_netlist():
+    ports, instances = read_verilog((CASES / "6_final.v").read_text())
+    assert ports == PORT_BITS
+    named = {name: (cell, pins) for cell, name, pins in instances}
+    assert named["code[0]$_DFFE_PN0P_"] == ("sky130_fd_sc_hd__dfrtp_1",
+                                           {"D": "d[0]", "Q": "code[0]", "RESET_B": "rst_n",
+                                            "CLK": "clk"})
+    assert named["clkload0"] == ("sky130_fd_sc_hd__clkbuf_1", {"A": "clk"})
+    assert named["TAP_1"] == ("sky130_fd_sc_hd__tapvpwrvgnd_1", {})
+    assert len(instances) == 8
+
+
+def test_def_components_unescapes_names():
+    comps = def_components((CASES / "6_final.def").read_text())
+    assert ("code[0]$_DFFE_PN0P_", "sky130_fd_sc_hd__dfrtp_1") in comps
+    assert len(comps) == 10
 
 
 def test_nodes_follow_the_spice_port_order():
-    # The netlist lists the pins Y, B, A (Liberty's order): SPICE wants A B ... Y.
-    cells = {"$u1": {"type": "cell_a", "connections": {"Y": [20], "B": [4], "A": [5]}},
-             "$u0": {"type": "cell_ff",
-                     "connections": {"Q": [12], "RESET_B": [3], "D": [20], "CLK": [2]}}}
-    text = spice_netlist(_netlist(cells), subckt_ports(SPICE), header="* head")
+    # the netlist lists the pins Y, B, A (Liberty's order): SPICE wants A B ... Y
+    instances = [("cell_a", "u1", {"Y": "n1", "B": "we", "A": "lock"}),
+                 ("cell_ff", "code[0]$_DFF", {"Q": "trim[1]", "RESET_B": "rst_n", "D": "n1",
+                                              "CLK": "clk"})]
+    text, counts = _write(instances)
     lines = text.splitlines()
     assert lines[0] == "* head"
     assert lines[1] == (".subckt lna_ctrl clk rst_n we lock pd d0 d1 d2 d3 trim0 trim1 trim2 "
                         "trim3 locked pdc vdd vss")
-    # instances in name order; rst_n is bit 3, trim[1] bit 12
-    assert lines[2] == "X0 clk n_20 rst_n vss vss vdd vdd trim1 cell_ff"
-    assert lines[3] == "X1 lock we vss vss vdd vdd n_20 cell_a"
+    # instances in name order, bus bits as port names, other nets as n_...
+    assert lines[2] == "Xcode_0_DFF clk n_n1 rst_n vss vss vdd vdd trim1 cell_ff"
+    assert lines[3] == "Xu1 lock we vss vss vdd vdd n_n1 cell_a"
     assert lines[4] == ".ends lna_ctrl"
+    assert counts == {"cell_a": 1, "cell_ff": 1}
 
 
-@pytest.mark.parametrize("cells, message", [
-    ({"$u": {"type": "cell_x", "connections": {"A": [2]}}}, "no .subckt cell_x"),
-    ({"$u": {"type": "cell_a", "connections": {"A": [2], "Y": [20]}}}, "pins"),
-    ({"$u": {"type": "cell_a", "connections": {"A": [2], "B": ["1"], "Y": [20]}}}, "tied"),
-    ({"$u": {"type": "cell_a", "connections": {"A": [2, 3], "B": [4], "Y": [20]}}}, "2 bits"),
+def test_open_pins_fills_and_decaps():
+    instances = [("cell_a", "u1", {"A": "lock", "B": "we"}),     # Y left open
+                 ("cell_fill", "FILL_0", {})]
+    components = [("u1", "cell_a"), ("FILL_0", "cell_fill"), ("FILL_1", "cell_fill"),
+                  ("DECAP_0", "cell_decap")]
+    text, counts = _write(instances, components)
+    assert "Xu1 lock we vss vss vdd vdd n_u1_Y cell_a" in text
+    assert "XDECAP_0 vss vss vdd vdd cell_decap" in text
+    assert "FILL" not in text
+    assert counts == {"cell_a": 1, "cell_decap": 1}
+
+
+@pytest.mark.parametrize("instances, components, message", [
+    ([("cell_x", "u", {"A": "clk"})], None, "no .subckt cell_x"),
+    ([("cell_a", "u", {"A": "clk", "C": "we"})], None, "not among"),
+    ([("cell_a", "u", {"A": "clk"})], [("u", "cell_a"), ("v", "cell_a")], "not in the netlist"),
+    ([("cell_a", "u[0]", {"A": "clk"}), ("cell_a", "u_0", {"A": "we"})], None, "both become"),
 ])
-def test_a_netlist_that_cannot_be_written_is_refused(cells, message):
+def test_a_netlist_that_cannot_be_written_is_refused(instances, components, message):
     with pytest.raises(CellsError, match=message):
-        spice_netlist(_netlist(cells), subckt_ports(SPICE))
+        _write(instances, components)
 
 
-def test_other_ports_are_refused():
-    netlist = _netlist({})
-    netlist["modules"]["lna_ctrl"]["ports"]["d"]["bits"] = [6, 7, 8]
+def test_constants_and_other_ports_are_refused():
+    text = (CASES / "6_final.v").read_text()
+    with pytest.raises(CellsError, match="pin B on"):
+        read_verilog(text.replace(".B(rst_n)", ".B(1'b1)"))
+    ports, instances = read_verilog(text.replace("input [3:0] d;", "input [2:0] d;"))
     with pytest.raises(CellsError, match="ports"):
-        spice_netlist(netlist, subckt_ports(SPICE))
+        spice_netlist(ports, instances, subckt_ports(SPICE), subckt_devices(SPICE))
 
 
-def test_committed_cells_equal_a_fresh_synthesis(tmp_path):
+def test_generate_from_the_flows_files(tmp_path):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set: the kit is needed"
-    fresh = logic_cells.generate(ROOT, Path(pdk), tmp_path)
+    text = generate(CASES, Path(pdk))
+    assert text.startswith("* lna_ctrl: the trim register")
+    body = [line for line in text.splitlines() if line.startswith("X")]
+    assert "Xclkload0 clk vss vss vdd vdd n_clkload0_X sky130_fd_sc_hd__clkbuf_1" in body
+    assert "X12 pd rst_n vss vss vdd vdd pdc sky130_fd_sc_hd__nand2b_1" in body
+    assert "XDECAP_0 vss vss vdd vdd sky130_fd_sc_hd__decap_3" in body
+    assert not any("tapvpwrvgnd" in line or "fill" in line for line in body)
+    assert len(body) == 7
+
+
+def test_committed_cells_are_kit_cells_from_the_flow():
     committed = (ROOT / "cells" / "lna_ctrl.spice").read_text()
-    assert committed == fresh, "cells/lna_ctrl.spice is stale: run make cells"
-    # every instance is a kit cell on both rails, none from the dont_use families
-    for line in committed.splitlines():
-        if line.startswith("X"):
-            assert re.search(r" vss vss vdd vdd .*sky130_fd_sc_hd__\w+$", line), line
-            assert not re.search(r"lpflow|probe|clkdly|dlygate", line), line
+    assert "from the flow's 6_final.v and 6_final.def" in committed
+    instances = [line for line in committed.splitlines() if line.startswith("X")]
+    assert len(instances) > 20
+    # every instance a kit cell on both rails, none of those the flow is told not to use
+    for line in instances:
+        assert re.search(r" vss vss vdd vdd .*sky130_fd_sc_hd__\w+$|^X\S+ vss vss vdd vdd "
+                         r"sky130_fd_sc_hd__decap", line), line
+        assert not re.search(r"lpflow|probe|clkdlybuf4s", line), line
 
 
 def test_macro_top_resets_to_8_and_applies_a_locked_write_at_power_down(tmp_path):
