@@ -60,9 +60,18 @@ $(OSDI): model/lna.va
 	@mkdir -p $(dir $@)
 	openvaf model/lna.va -o $@
 
-# The drawn core: Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and
-# writes lna_core.gds and lna_core.lef; `make layout` also redraws docs/img/layout.png from the
+# The drawn macro: Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and
+# writes lna_core.gds and lna_core.lef; then the register through the stock flow, in a work folder
+# of its own, build/ctrl (the flow bench of signoff/brume_lna.toml empties build/flow), only when
+# its results are missing or older than the RTL and the flow's files; then layout/brume_lna.tcl
+# places both (the flow's 6_final.gds copied to build/layout/lna_ctrl.gds) and writes
+# brume_lna.gds and brume_lna.lef. The macro's LVS compares the layout with cells/lna_ctrl.spice,
+# so the build fails unless that file equals the netlist made from this flow's results (make
+# cells renews it). `make layout` also redraws docs/img/layout.png and docs/img/macro.png from the
 # GDS (klayout's Python, $$PYTHON_EXE).
+CTRL := build/ctrl/results/sky130hd/lna_ctrl/base
+FLOW_FILES := rtl/lna_ctrl.sv flow/run.sh flow/config.mk flow/lna_ctrl.sdc flow/lna_ctrl_pins.tcl
+
 gds:
 	@test -n "$(PDK_ROOT)" || { echo "make gds: PDK_ROOT is not set"; exit 1; }
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
@@ -71,17 +80,33 @@ gds:
 	@test -s $(LAYOUT)/lna_core.gds && test -s $(LAYOUT)/lna_core.lef || \
 	  { tail -20 $(LAYOUT)/magic.log; echo "make gds: no GDS or LEF written"; exit 1; }
 	@grep "header row\|lna_core.tcl:" $(LAYOUT)/magic.log
+	@$(MAKE) --no-print-directory $(CTRL)/6_final.gds
+	@cp $(CTRL)/6_final.gds $(LAYOUT)/lna_ctrl.gds
+	@$(PYTHON) -m brume_lna.logic_cells --results $(CTRL) --out $(LAYOUT)/lna_ctrl.spice
+	@diff -u cells/lna_ctrl.spice $(LAYOUT)/lna_ctrl.spice > $(LAYOUT)/lna_ctrl.diff || \
+	  { cat $(LAYOUT)/lna_ctrl.diff; echo "make gds: cells/lna_ctrl.spice is not the flow's netlist (make cells)"; exit 1; }
+	@cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/brume_lna.tcl \
+	  < /dev/null > macro.log 2>&1 || { tail -20 macro.log; echo "make gds: magic failed on the macro"; exit 1; }
+	@test -s $(LAYOUT)/brume_lna.gds && test -s $(LAYOUT)/brume_lna.lef || \
+	  { tail -20 $(LAYOUT)/macro.log; echo "make gds: no macro GDS or LEF written"; exit 1; }
+	@grep "brume_lna.tcl:" $(LAYOUT)/macro.log
+
+# The register through the stock flow (about 80 s); a failed run leaves no results behind.
+$(CTRL)/6_final.gds: $(FLOW_FILES)
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
+	flow/run.sh build/ctrl || { rm -f $@; exit 1; }
 
 layout: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (python with klayout) is not set"; exit 1; }
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/lna_core.gds docs/img/layout.png
+	$(PYTHON_EXE) layout/png.py $(LAYOUT)/brume_lna.gds docs/img/macro.png
 
-# The trim register synthesised onto the kit's sky130_fd_sc_hd cells (Yosys), as SPICE instances
+# The trim register as the kit's sky130_fd_sc_hd cells that the stock flow placed and routed
+# (flow/run.sh in build/ctrl, run first if its results are missing or stale), as SPICE instances
 # in each cell's .subckt port order: cells/lna_ctrl.spice, committed with its generator
-# (brume_lna/logic_cells.py); tests/test_lna_ctrl_cells.py checks that it equals a fresh one.
-cells:
-	@test -n "$(PDK_ROOT)" || { echo "make cells: PDK_ROOT is not set"; exit 1; }
-	$(PYTHON) -m brume_lna.logic_cells --out cells/lna_ctrl.spice
+# (brume_lna/logic_cells.py); `make gds` checks that it equals a fresh one.
+cells: $(CTRL)/6_final.gds
+	$(PYTHON) -m brume_lna.logic_cells --results $(CTRL) --out cells/lna_ctrl.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests
