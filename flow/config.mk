@@ -36,5 +36,9 @@ export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdly
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
     sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
 
+# The clock tree from the kit's smallest clock buffers: five flip-flops at 50 MHz need no more,
+# and CLK may run in power-down, where each buffer's input and output swing counts (R5).
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
+
 # One thread for every tool of the flow.
 export NUM_CORES = 1
