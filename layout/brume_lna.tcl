@@ -8,7 +8,8 @@
 # (5 nm) through [u].
 #
 # Floorplan: the core (222 x 278.15) at (6, 49.52); the register (its die, 80.04 x 43.52) under
-# the core's right half at (105.69, 0), its bottom edge on the macro's; the macro 228 x 327.67.
+# the core at (105.69, 0), right of the core's t0..t3 and ibias, its bottom edge on the macro's;
+# the macro 228 x 327.67.
 #   - trim0..trim3 and ibias: met2 lines from the core's t0..t3 and ibias straight down, left of
 #     the register, to the macro's bottom edge; the register's trim pins (its left edge) reach
 #     them on met3.
@@ -68,6 +69,13 @@ read_pins
 gds readonly true
 gds read lna_core.gds
 gds read lna_ctrl.gds
+# the blocks as this script expects them: the core's fixed box, the register's drawing from its
+# die's lower left corner up to its top edge's pins
+foreach {cell want} [list lna_core "0 0 [u 222.0] [u 278.15]" lna_ctrl "0 0 * [u 43.52]"] {
+    load $cell
+    select top cell
+    if {![string match $want [box values]]} { error "$cell spans [box values], not $want" }
+}
 load brume_lna
 box values [u $CX] [u $CY] [u $CX] [u $CY]
 getcell lna_core child 0 0 parent [u $CX] [u $CY]
