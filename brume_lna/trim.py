@@ -22,26 +22,39 @@ The tester's files, one folder per die (or simulated corner), named after it:
 
     step1.s1p  step2.s1p  step3.s1p  step4.s1p  confirm.s1p
 
-Each is a Touchstone 1-port file of S11 against frequency (any of RI, MA and DB; reference 50
-ohm), whose comment lines say where and at which code it was measured, and how many points it has:
+Each is a Touchstone 1.1 file of S11 against frequency, read here as that format defines it (the
+writer below uses scikit-rf): UTF-8 text, lines ended by CR, LF or CRLF (the last needs none); '!'
+starts a comment anywhere on a line; one option line before the data, its fields in any order and
+case, each defaulting to GHz S MA R 50 when omitted (a bare '#' means GHz S MA R 50); frequencies
+strictly increasing. The procedure takes S-parameters at 50 ohm only (its plane is a 50 ohm
+system), in any of RI, MA and DB, one point a line. Comments say where and at which code the file
+was measured, and how many points it has:
 
     ! plane: module input, fixture de-embedded
     ! code: 8
     ! points: 51
     # Hz S RI R 50
 
-A file that names another plane, or none, is refused; so is a code other than the bisection's
-next trial code (step 1 is always code 8), a point count other than the file's, a step file with
-no point at 403 MHz (within 1 kHz), and a fifth file that does not cover 401 to 406 MHz in steps
-of 0.5 MHz or less.
+A key counts wherever a comment starts with it, on a line of its own or after the option line or a
+data point; a plane counts wherever a comment names one ('plane:'). A file that names another
+plane, none, or two, is refused; so is a second code or point count, a code other than the
+bisection's next trial code (step 1 is always code 8), a point count other than the file's, another
+port count (named from the extension or from the data's layout), a second option line, a magnitude
+above 1 (the module input is passive: |S11| <= 1 + 1e-6), a step file with no point at 403 MHz
+(within 1 kHz), and a fifth file that does not cover 401 to 406 MHz in steps of 0.5 MHz or less.
+A file cut inside its last number, at no line break, reads as a shorter number: the point count
+sees a cut at a line, not that one.
 
     python3 -m brume_lna.trim next DIR                  the file and code to measure next
     python3 -m brume_lna.trim report DIR... --out FILE  each die's code, and the worst by S11
 
-`report` writes FILE only when every file of every folder was read; its exit status is 0 when each
-die's code is in range and confirmed, 1 when the report was written and some die is out of range
-or fails the confirmation, and 2 on an input error (a missing, empty, truncated, garbled or
-unlabelled file, a wrong port count, a missing point or band), with nothing written.
+`report` writes FILE only when every file of every folder was read, whole or not at all (renamed
+into place), with the mode a plain open() gives a new file (0o666 less the umask); its exit status
+is 0 when each die's code is in range and confirmed, 1 when the report was written and some die is
+out of range or fails the confirmation, and 2 on an input error (a missing, empty, truncated,
+garbled or unlabelled file, a wrong port count, a missing point or band, a magnitude above 1; an
+output path that names a folder or lies in no folder, or a report that cannot be written), with
+nothing written.
 """
 
 from __future__ import annotations
@@ -62,7 +75,7 @@ __all__ = [
     "PLANE", "F_DECISION_HZ", "BAND_HZ", "S11_LIMIT_DB", "BITS", "STEP_FILES", "CONFIRM_FILE",
     "TrimFileError", "TesterFile", "Step", "CornerResult", "decision", "read_tester_file",
     "write_tester_file", "trial_code", "next_measurement", "evaluate_corner", "worst_corner",
-    "format_report", "write_report", "main",
+    "format_report", "check_out_path", "write_report", "main",
 ]
 
 # The one plane a tester file may name: the module input, with the fixture de-embedded to it.
@@ -77,8 +90,17 @@ BITS = (8, 4, 2, 1)                # bisection order, MSB first
 STEP_FILES = ("step1.s1p", "step2.s1p", "step3.s1p", "step4.s1p")
 CONFIRM_FILE = "confirm.s1p"
 
+PASSIVE_TOL = 1e-6                 # |S11| above 1 + this is refused
 _NUMBER_RE = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-_KEY_RE = re.compile(r"^!\s*(plane|code|points)\s*:\s*(.*?)\s*$", re.IGNORECASE)
+# a key is a comment that starts with it; a plane also counts wherever a comment names one
+_KEY_RE = re.compile(r"^\s*(plane|code|points)\s*:\s*(.*?)\s*$", re.IGNORECASE)
+_PLANE_ANY_RE = re.compile(r"\bplane\s*:\s*(.*?)\s*$", re.IGNORECASE)
+_LINE_BREAK_RE = re.compile(r"\r\n|\r|\n")      # Touchstone's line ends, and no others
+_CONTROL_RE = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f]")
+# Touchstone 1.1's option line: its fields and their defaults (GHz S MA R 50)
+_UNITS = {"HZ": ("Hz", 1.0), "KHZ": ("kHz", 1e3), "MHZ": ("MHz", 1e6), "GHZ": ("GHz", 1e9)}
+_PARAMETERS = ("S", "Y", "Z", "H", "G")
+_FORMATS = ("RI", "MA", "DB")
 _PORTS_EXT_RE = re.compile(r"^\.s(\d+)p$", re.IGNORECASE)
 
 
@@ -178,6 +200,78 @@ def _number(token: str) -> float | None:
     return value if math.isfinite(value) else None
 
 
+@dataclass(frozen=True)
+class _Option:
+    unit: str              # the unit's name, as Hz or MHz
+    scale: float           # Hz per unit
+    form: str              # RI, MA or DB
+
+
+def _read_option(path: Path, lineno: int, body: str) -> _Option:
+    """Touchstone 1.1's option line: fields in any order and case, each defaulting to GHz S MA R 50."""
+    fields = body[1:].split()
+    found: dict[str, tuple[str, str]] = {}    # kind: (value, as written)
+    i = 0
+    while i < len(fields):
+        token = fields[i]
+        up = token.upper()
+        if up in _UNITS:
+            kind, value = "frequency unit", up
+        elif up in _PARAMETERS:
+            kind, value = "parameter", up
+        elif up in _FORMATS:
+            kind, value = "format", up
+        elif up == "R":
+            if i + 1 == len(fields) or _number(fields[i + 1]) is None:
+                raise TrimFileError(f"{path}:{lineno}: option line '{body}': R with no reference "
+                                    "resistance after it")
+            i += 1
+            kind, value, token = "reference", fields[i], f"R {fields[i]}"
+        else:
+            raise TrimFileError(f"{path}:{lineno}: option line '{body}': '{token}' is not a "
+                                "Touchstone 1.1 option (a unit Hz, kHz, MHz or GHz; a parameter "
+                                "S, Y, Z, H or G; a format RI, MA or DB; R and the reference)")
+        if kind in found:
+            raise TrimFileError(f"{path}:{lineno}: option line '{body}' gives two of the "
+                                f"{kind}: '{found[kind][1]}' and '{token}'")
+        found[kind] = (value, token)
+        i += 1
+    parameter = found.get("parameter", ("S", ""))[0]
+    if parameter != "S":
+        raise TrimFileError(f"{path}:{lineno}: {parameter}-parameters (option line '{body}'); the "
+                            "procedure reads S11, an S-parameter")
+    reference = found.get("reference", ("50", ""))[0]
+    if float(reference) != Z0_OHM:
+        raise TrimFileError(f"{path}:{lineno}: reference {reference} ohm (option line '{body}'); "
+                            f"the procedure's plane is a {Z0_OHM:g} ohm system")
+    unit, scale = _UNITS[found.get("frequency unit", ("GHZ", ""))[0]]
+    return _Option(unit=unit, scale=scale, form=found.get("format", ("MA", ""))[0])
+
+
+def _record_lines(ports: int) -> list[int]:
+    """Numbers on each line of one frequency's record in a Touchstone 1.x file of ``ports`` ports.
+
+    1- and 2-ports: one line (frequency and 1 or 4 pairs). 3 ports and more: each row of the matrix
+    starts a line, at most 4 pairs a line, the frequency ahead of the first."""
+    if ports <= 2:
+        return [1 + 2 * ports * ports]
+    lines = []
+    for row in range(ports):
+        for start in range(0, ports, 4):
+            lines.append(2 * min(4, ports - start) + (1 if row == 0 and start == 0 else 0))
+    return lines
+
+
+def _port_count(counts: list[int]) -> int | None:
+    """The fewest ports (2 or more) whose record layout the data lines' counts follow, or None."""
+    for ports in range(2, 65):
+        record = _record_lines(ports)
+        want = (record * 2)[:min(len(counts), len(record) + 1)]   # a record and the next's start
+        if counts[:len(want)] == want:
+            return ports
+    return None
+
+
 def read_tester_file(path: str | Path, code: int | None = None) -> TesterFile:
     """Read and check one tester file; ``code``, if given, is the code it must say it holds."""
     path = Path(path)
@@ -192,34 +286,42 @@ def read_tester_file(path: str | Path, code: int | None = None) -> TesterFile:
     if not raw.strip():
         raise TrimFileError(f"{path}: empty")
     try:
-        text = raw.decode("ascii")
+        text = raw.decode("utf-8")
     except UnicodeDecodeError as exc:
-        raise TrimFileError(f"{path}: garbled: a byte that is not ASCII text at offset {exc.start}")
-    if not text.endswith("\n"):
-        raise TrimFileError(f"{path}: truncated: the last line has no line break")
+        raise TrimFileError(f"{path}: garbled: not text, byte 0x{raw[exc.start]:02x} at offset "
+                            f"{exc.start} is not UTF-8") from None
+    bad = _CONTROL_RE.search(text)
+    if bad:
+        raise TrimFileError(f"{path}: garbled: not text, control character "
+                            f"0x{ord(bad.group()):02x} at character {bad.start()}")
+    text = text.removeprefix("\ufeff")           # a byte-order mark some editors write
 
-    keys: dict[str, str] = {}
-    option: str | None = None
-    rows: list[tuple[float, float, float]] = []
-    for lineno, line in enumerate(text.splitlines(), 1):
-        stripped = line.strip()
-        if not stripped:
-            continue
-        if stripped.startswith("!"):
-            km = _KEY_RE.match(stripped)
-            if km:
+    keys: dict[str, tuple[int, str]] = {}        # key: (line, value)
+    planes: list[tuple[int, str]] = []           # every plane named, with its line
+    opt: _Option | None = None
+    rows: list[tuple[int, list[str], list[float]]] = []
+    for lineno, line in enumerate(_LINE_BREAK_RE.split(text), 1):
+        body, *comments = line.split("!")
+        for comment in comments:
+            pm = _PLANE_ANY_RE.search(comment)
+            if pm:
+                planes.append((lineno, pm.group(1)))
+            km = _KEY_RE.match(comment)
+            if km and km.group(1).lower() != "plane":
                 key = km.group(1).lower()
                 if key in keys:
-                    raise TrimFileError(f"{path}:{lineno}: a second '{key}' line")
-                keys[key] = km.group(2)
+                    raise TrimFileError(f"{path}:{lineno}: a second '{key}:' (the first is on "
+                                        f"line {keys[key][0]})")
+                keys[key] = (lineno, km.group(2))
+        body = body.strip()
+        if not body:
             continue
-        body = stripped.split("!", 1)[0].strip()
         if body.startswith("#"):
-            if option is not None:
+            if opt is not None:
                 raise TrimFileError(f"{path}:{lineno}: a second option line")
             if rows:
                 raise TrimFileError(f"{path}:{lineno}: the option line follows data")
-            option = body
+            opt = _read_option(path, lineno, body)
             continue
         if body.startswith("["):
             raise TrimFileError(f"{path}:{lineno}: a Touchstone 2 keyword; the tester writes "
@@ -227,70 +329,79 @@ def read_tester_file(path: str | Path, code: int | None = None) -> TesterFile:
         tokens = body.split()
         values = [_number(t) for t in tokens]
         if any(v is None for v in values):
-            bad = tokens[values.index(None)]
-            raise TrimFileError(f"{path}:{lineno}: garbled: '{bad}' is not a finite number")
-        if len(values) != 3:
-            n = len(values) - 1
-            ports = math.isqrt(n // 2) if n > 0 and n % 2 == 0 else 0
-            if ports > 1 and 2 * ports * ports == n:
-                raise TrimFileError(f"{path}:{lineno}: {n // 2} S-parameters on a line, a "
-                                    f"{ports}-port; the tester's S11 is a 1-port")
-            raise TrimFileError(f"{path}:{lineno}: {len(values)} numbers where a 1-port line "
-                                "has 3 (frequency and S11): truncated or garbled")
-        rows.append((values[0], values[1], values[2]))
+            bad_token = tokens[values.index(None)]
+            raise TrimFileError(f"{path}:{lineno}: garbled: '{bad_token}' is not a finite number")
+        rows.append((lineno, tokens, values))
 
-    if "plane" not in keys:
+    if not planes:
         raise TrimFileError(f"{path}: names no reference plane; it needs the comment line "
                             f"'! plane: {PLANE}'")
-    plane = " ".join(keys["plane"].split())
-    if plane.lower() != PLANE:
-        raise TrimFileError(f"{path}: plane '{keys['plane']}' refused: the procedure takes S11 at "
+    if len(planes) > 1:
+        named = ", ".join(f"'{v}' (line {n})" for n, v in planes)
+        raise TrimFileError(f"{path}: names {len(planes)} planes, {named}; a file holds S11 at "
+                            f"one, '{PLANE}'")
+    plane = planes[0][1]
+    if " ".join(plane.split()).lower() != PLANE:
+        raise TrimFileError(f"{path}: plane '{plane}' refused: the procedure takes S11 at "
                             f"'{PLANE}' only, with no line and no port extension")
     for key in ("code", "points"):
         if key not in keys:
             raise TrimFileError(f"{path}: no '! {key}:' line")
-        if not re.fullmatch(r"\d+", keys[key]):
-            raise TrimFileError(f"{path}: '! {key}: {keys[key]}' is not a whole number")
-    file_code, points = int(keys["code"]), int(keys["points"])
+        if not re.fullmatch(r"\d+", keys[key][1]):
+            raise TrimFileError(f"{path}: '! {key}: {keys[key][1]}' is not a whole number")
+    file_code, points = int(keys["code"][1]), int(keys["points"][1])
     if not 0 <= file_code <= 15:
         raise TrimFileError(f"{path}: code {file_code} is outside 0 to 15")
     if code is not None and file_code != code:
         raise TrimFileError(f"{path}: measured at code {file_code}; the procedure asked for "
                             f"code {code}")
-    if option is None:
+    if opt is None:
         raise TrimFileError(f"{path}: no option line ('# Hz S RI R 50')")
-    opt = option[1:].upper().split()
-    units = {"HZ", "KHZ", "MHZ", "GHZ"}
-    if (len(opt) != 5 or opt[0] not in units or opt[1] != "S" or opt[2] not in ("RI", "MA", "DB")
-            or opt[3] != "R" or _number(opt[4]) is None):
-        raise TrimFileError(f"{path}: option line '{option}' is not '# <unit> S <RI|MA|DB> R 50'")
-    if float(opt[4]) != Z0_OHM:
-        raise TrimFileError(f"{path}: reference {opt[4]} ohm; the procedure takes 50 ohm")
     if not rows:
         raise TrimFileError(f"{path}: no data")
+    counts = [len(values) for _, _, values in rows]
+    if counts[0] != 3:
+        ports = _port_count(counts)
+        if ports is not None:
+            span = len(_record_lines(ports))
+            raise TrimFileError(f"{path}:{rows[0][0]}: the data are a {ports}-port's ({ports * ports} "
+                                f"S-parameters a frequency, on {span} line{'s' * (span > 1)}); "
+                                "the tester's S11 is a 1-port")
+    for (lineno, _, values), n in zip(rows, counts):
+        if n != 3:
+            raise TrimFileError(f"{path}:{lineno}: {n} numbers where a 1-port line has 3 "
+                                "(frequency and S11): truncated or garbled")
     if len(rows) != points:
         raise TrimFileError(f"{path}: truncated or padded: {len(rows)} points where its header "
                             f"says {points}")
-    freqs = np.array([r[0] for r in rows])
-    if freqs[0] <= 0 or (np.diff(freqs) <= 0).any():
-        raise TrimFileError(f"{path}: garbled: frequencies not positive and strictly increasing")
+    for (lineno, tokens, values), prev in zip(rows, [None] + rows[:-1]):
+        if values[0] < 0:
+            raise TrimFileError(f"{path}:{lineno}: frequency {tokens[0]} {opt.unit} is negative")
+        if prev is not None and values[0] <= prev[2][0]:
+            raise TrimFileError(f"{path}:{lineno}: the frequencies are not increasing: {tokens[0]} "
+                                f"{opt.unit} after {prev[1][0]} {opt.unit} (Touchstone 1.1 needs "
+                                "them strictly increasing)")
 
-    try:
-        net = skrf.Network(str(path))
-    except Exception as exc:  # scikit-rf raises several kinds on a file it cannot read
-        raise TrimFileError(f"{path}: garbled: scikit-rf cannot read it ({exc})") from None
-    if net.nports != 1:
-        raise TrimFileError(f"{path}: {net.nports} ports; the tester's S11 is a 1-port")
-    f = np.asarray(net.f, dtype=float)
-    s11 = np.asarray(net.s[:, 0, 0], dtype=complex)
-    if len(f) != points:
-        raise TrimFileError(f"{path}: scikit-rf reads {len(f)} points where the header says {points}")
+    data = np.array([values for _, _, values in rows], dtype=float)
+    f = data[:, 0] * opt.scale
+    a, b = data[:, 1], data[:, 2]
+    if opt.form == "RI":
+        s11 = a + 1j * b
+    else:   # MA or DB: a magnitude, or 20 log10 of it, and an angle in degrees
+        mag = a if opt.form == "MA" else 10.0 ** (a / 20.0)
+        s11 = mag * np.exp(1j * np.deg2rad(b))
     if not (np.isfinite(f).all() and np.isfinite(s11).all()):
         raise TrimFileError(f"{path}: garbled: a value that is not finite")
-    if f[0] <= 0 or (np.diff(f) <= 0).any():
-        raise TrimFileError(f"{path}: garbled: frequencies not positive and strictly increasing")
-    if not np.allclose(net.z0, Z0_OHM):
-        raise TrimFileError(f"{path}: reference impedance is not 50 ohm")
+    if len(f) > 1 and (np.diff(f) <= 0).any():   # distinct numbers that meet once scaled
+        raise TrimFileError(f"{path}: the frequencies are not increasing once scaled to Hz")
+    mags = np.abs(s11)
+    above = np.flatnonzero(mags > 1.0 + PASSIVE_TOL)
+    if above.size:
+        worst = int(above[np.argmax(mags[above])])
+        raise TrimFileError(f"{path}:{rows[worst][0]}: |S11| = {mags[worst]:.6g} at "
+                            f"{f[worst] / 1e6:.9g} MHz, above 1 ({above.size} point"
+                            f"{'s' * (above.size > 1)} above 1 + {PASSIVE_TOL:g}): the module "
+                            "input is passive and reflects no more than it receives")
     return TesterFile(path=path, code=file_code, f=f, s11=s11)
 
 
@@ -398,14 +509,44 @@ def format_report(results: list[CornerResult], source: str = "") -> str:
     return "\n".join(lines) + "\n"
 
 
-def write_report(results: list[CornerResult], out: str | Path, source: str = "") -> Path:
-    """Write the report whole or not at all (a temporary file renamed into place)."""
+def _umask() -> int:
+    """The process's umask (set and restored at once: the procedure runs in one thread)."""
+    mask = os.umask(0o022)
+    os.umask(mask)
+    return mask
+
+
+def check_out_path(out: str | Path) -> Path:
+    """The report's path, refused (TrimFileError) unless it can name a file to write."""
+    text = str(out)
     out = Path(out)
+    if out.is_dir() or out.name in ("", ".", ".."):
+        raise TrimFileError(f"{text}: a folder; --out names the report file, such as "
+                            f"{out / 'trim_report.txt'}")
+    if text.endswith(("/", os.sep)):
+        raise TrimFileError(f"{text}: ends in '/', a folder's name; --out names the report file")
+    if out.exists() and not out.is_file():
+        raise TrimFileError(f"{text}: exists and is not a regular file")
+    parent = out.parent
+    if not parent.exists():
+        raise TrimFileError(f"{text}: its folder {parent} does not exist")
+    if not parent.is_dir():
+        raise TrimFileError(f"{text}: {parent} is not a folder")
+    return out
+
+
+def write_report(results: list[CornerResult], out: str | Path, source: str = "") -> Path:
+    """Write the report whole or not at all (a temporary file renamed into place), with the mode
+    that a plain open() gives a new file: 0o666 less the umask (mkstemp's own is 0o600)."""
+    out = check_out_path(out)
     text = format_report(results, source)
-    fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent if str(out.parent) else ".")
+    fd, tmp = tempfile.mkstemp(prefix=f".{out.name}.", dir=out.parent)
     try:
-        with os.fdopen(fd, "w") as fh:
+        os.fchmod(fd, 0o666 & ~_umask())
+        with os.fdopen(fd, "w", encoding="utf-8") as fh:
             fh.write(text)
+            fh.flush()
+            os.fsync(fh.fileno())
         os.replace(tmp, out)
     except BaseException:
         Path(tmp).unlink(missing_ok=True)
@@ -444,13 +585,12 @@ def main(argv: list[str] | None = None) -> int:
         dup = sorted({n for n in names if names.count(n) > 1})
         if dup:
             raise TrimFileError(f"two folders named {dup[0]}: each corner needs its own name")
-        if not Path(args.out).resolve().parent.is_dir():
-            raise TrimFileError(f"{args.out}: its folder does not exist")
+        check_out_path(args.out)
         results = [evaluate_corner(f, n) for f, n in zip(args.folders, names)]
+        write_report(results, args.out, args.source)
     except (TrimFileError, OSError) as exc:
         print(f"trim: error: {exc}", file=sys.stderr)
         return 2
-    write_report(results, args.out, args.source)
     for r in sorted(results, key=lambda r: r.name):
         print(f"{r.name}: code {r.code}, S11 {r.s11_confirm_db:.2f} dB, "
               f"{'out of range' if r.out_of_range else 'in range'}, "

@@ -19,9 +19,20 @@ Known answers:
       theta  +45      (a tester port extension of +155 ps)  D < 0 at every code, code 15, out of range
       theta  -90      (the plane applied twice: tester and procedure)           code 7
   The files for theta hold Gamma exp(j (theta + 45 deg)), which the procedure turns by -45 deg.
+- Touchstone 1.1's option-line defaults are GHz S MA R 50: '0.403 0.5 -30' under a bare '#' is
+  403 MHz and 0.5 at -30 degrees, 0.4330 - 0.25j.
+
+Finding R27 of the design review (edge inputs) has one test each at the end: the output path, a
+plane named anywhere, the report's mode under the umask, Touchstone 1.1's legal forms, messages
+that name what is wrong, and a magnitude above 1. One refusal is a listed miss (strict xfail): a
+file cut inside its last number, at no line break, reads as a legal file whose last number is
+shorter, since Touchstone 1.1 does not need a final line break.
 """
 
 import math
+import os
+import re
+import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -380,6 +391,45 @@ def _reference_75(folder):
     p.write_text(p.read_text().replace("R 50.0", "R 75.0"))
 
 
+def _truncated_last_token(folder):
+    """Cut inside the last line, at its last token: two numbers are left."""
+    p = folder / "confirm.s1p"
+    data = p.read_bytes()
+    p.write_bytes(data[:data.rstrip(b"\n").rindex(b" ")])
+
+
+def _plane_on_option_line(folder):
+    p = folder / "step2.s1p"
+    p.write_text(p.read_text().replace("# Hz S RI R 50.0", "# Hz S RI R 50 ! plane: pad"))
+
+
+def _descending(folder):
+    p = folder / "step3.s1p"
+    lines = p.read_text().splitlines(keepends=True)
+    head = [l for l in lines if l.lstrip()[:1] in ("!", "#")]
+    data = [l for l in lines if l.lstrip()[:1] not in ("!", "#")]
+    p.write_text("".join(head + data[::-1]))
+
+
+def _four_port(folder):
+    p = folder / "step1.s1p"
+    p.write_text("! plane: module input, fixture de-embedded\n! code: 8\n! points: 51\n"
+                 "# Hz S RI R 50\n" + "".join(
+                     f"{f:.1f} 0.1 0 0.2 0 0.3 0 0.4 0\n" + " 0.1 0 0.2 0 0.3 0 0.4 0\n" * 3
+                     for f in BAND))
+
+
+def _above_unity(folder):
+    s = np.full(51, s11_with_d(-0.01))
+    s[30] = 1.01 * np.exp(0.4j)             # 404 MHz
+    trim.write_tester_file(folder / "confirm.s1p", BAND, s, 6)
+
+
+def _not_text(folder):
+    p = folder / "step4.s1p"
+    p.write_bytes(p.read_bytes().replace(b"! code:", b"! op\xe9rateur: Zo\xeb\n! code:"))
+
+
 REFUSALS = {
     "missing": (_missing, "step3.s1p: missing"),
     "empty": (_empty, "step2.s1p: empty"),
@@ -398,10 +448,25 @@ REFUSALS = {
     "band_from_outside_points": (_band_from_outside_points, "a step of 3 MHz inside the band"),
     "wrong_code": (_wrong_code, "measured at code 12; the procedure asked for code 4"),
     "reference_75_ohm": (_reference_75, "reference 75.0 ohm"),
+    "truncated_last_token": (_truncated_last_token, "2 numbers where a 1-port line has 3"),
+    "plane_on_option_line": (_plane_on_option_line, "names 2 planes"),
+    "descending": (_descending, "the frequencies are not increasing"),
+    "four_port": (_four_port, "the data are a 4-port's"),
+    "above_unity": (_above_unity, "|S11| = 1.01 at 404 MHz, above 1"),
+    "not_text": (_not_text, "not text, byte 0xe9"),
+}
+
+# Listed misses: cases the procedure cannot refuse, kept in as strict xfails.
+MISSES = {
+    "truncated_mid_line": "a cut inside the last number, at no line break, leaves three numbers: "
+                          "Touchstone 1.1 needs no final line break, so the file reads as legal "
+                          "with a shorter last number",
 }
 
 
-@pytest.mark.parametrize("case", sorted(REFUSALS))
+@pytest.mark.parametrize("case", [
+    pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=MISSES[c])) if c in MISSES else c
+    for c in sorted(REFUSALS)])
 def test_refused_file(tmp_path, case):
     spoil, says = REFUSALS[case]
     good = measure_die(tmp_path / "tt", crossing_die(6.5))
@@ -430,3 +495,208 @@ def test_missing_folder_refused(tmp_path):
     p = run_cli("report", tmp_path / "nowhere", "--out", out)
     assert p.returncode == 2 and "no such folder" in p.stderr
     assert not out.exists()
+
+
+# ---- finding R27: the edge inputs, one test each ----
+
+@pytest.mark.parametrize("kind", ["existing folder", "trailing slash", "no parent", "parent a file"])
+def test_r27_1_output_path_is_a_bad_input(tmp_path, kind):
+    """An --out that cannot be the report file: exit 2, a message naming it, nothing written."""
+    die = measure_die(tmp_path / "tt", crossing_die(6.5))
+    (tmp_path / "reports").mkdir()
+    out, says = {
+        "existing folder": (tmp_path / "reports", "a folder; --out names the report file"),
+        "trailing slash": (f"{tmp_path / 'new'}/", "ends in '/', a folder's name"),
+        "no parent": (tmp_path / "nowhere" / "r.txt", f"its folder {tmp_path / 'nowhere'} does "
+                                                      "not exist"),
+        "parent a file": (die / "step1.s1p" / "r.txt", "step1.s1p is not a folder"),
+    }[kind]
+    before = sorted(str(x) for x in tmp_path.rglob("*"))
+    p = run_cli("report", die, "--out", out)
+    assert p.returncode == 2, (p.stdout, p.stderr)
+    assert says in p.stderr and "Traceback" not in p.stderr, p.stderr
+    assert p.stdout == ""
+    assert sorted(str(x) for x in tmp_path.rglob("*")) == before     # nothing written anywhere
+    with pytest.raises(TrimFileError):
+        trim.check_out_path(out)
+
+
+@pytest.mark.parametrize("where,line", [
+    ("option line", "# Hz S RI R 50 ! plane: pad\n"),
+    ("data line", "403000000 0.3 -0.1 ! plane: pad\n"),
+    ("inside a comment", "! reference plane: pad\n"),
+    ("after a key", "! code: 8 ! plane: pad\n"),
+], ids=["option line", "data line", "inside a comment", "after a key"])
+def test_r27_2_a_plane_named_anywhere_counts(tmp_path, where, line):
+    """A file naming the module input and, anywhere else, a second plane names two: refused."""
+    head = "! plane: module input, fixture de-embedded\n! points: 1\n"
+    body = {"option line": "! code: 8\n" + line + "403000000 0.3 -0.1\n",
+            "data line": "! code: 8\n# Hz S RI R 50\n" + line,
+            "inside a comment": "! code: 8\n" + line + "# Hz S RI R 50\n403000000 0.3 -0.1\n",
+            "after a key": line + "# Hz S RI R 50\n403000000 0.3 -0.1\n"}[where]
+    p = tmp_path / "step1.s1p"
+    p.write_text(head + body)
+    with pytest.raises(TrimFileError, match=r"names 2 planes, 'module input, fixture "
+                                            r"de-embedded' \(line 1\), 'pad' \(line \d\)"):
+        trim.read_tester_file(p)
+    # the same file with 'pad' renamed to the one plane still names it twice
+    p.write_text(head + body.replace("plane: pad", f"plane: {trim.PLANE}"))
+    with pytest.raises(TrimFileError, match="names 2 planes"):
+        trim.read_tester_file(p)
+    # the review's case through the command line: exit 2, nothing written
+    die = measure_die(tmp_path / "tt", crossing_die(6.5))
+    _plane_on_option_line(die)
+    out = tmp_path / "report.txt"
+    cli = run_cli("report", die, "--out", out)
+    assert cli.returncode == 2 and "step2.s1p: names 2 planes" in cli.stderr, cli.stderr
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("mask,mode", [(0o022, 0o644), (0o077, 0o600), (0o002, 0o664)],
+                         ids=["umask 022", "umask 077", "umask 002"])
+def test_r27_3_report_mode_follows_umask(tmp_path, mask, mode):
+    """The report gets 0o666 less the umask, as a plain open() would, written and replaced alike."""
+    die = measure_die(tmp_path / "tt", crossing_die(6.5))
+    result = trim.evaluate_corner(die)
+    old = os.umask(mask)
+    try:
+        out = trim.write_report([result], tmp_path / "report.txt")
+        assert stat.S_IMODE(out.stat().st_mode) == mode
+        out.chmod(0o600 if mode != 0o600 else 0o644)            # an old report of another mode
+        p = run_cli("report", die, "--out", out)                  # the child inherits the umask
+        assert p.returncode == 0, p.stderr
+        assert stat.S_IMODE(out.stat().st_mode) == mode
+        with open(tmp_path / "plain.txt", "w"):
+            pass
+        assert stat.S_IMODE((tmp_path / "plain.txt").stat().st_mode) == mode
+    finally:
+        os.umask(old)
+    assert sorted(x.name for x in tmp_path.iterdir()) == ["plain.txt", "report.txt", "tt"]
+
+
+KEYS = "! plane: module input, fixture de-embedded\n! code: 8\n! points: 3\n"
+DATA_MHZ_RI = "401 0.1 0.2\n403 0.3 -0.1\n406 -0.05 0.0\n"
+LEGAL_FORMS = {
+    "as written": TEXT_RI,
+    "no final newline": TEXT_RI.rstrip("\n"),
+    "fields in another order and case": KEYS + "# r 50 ri s mhz\n" + DATA_MHZ_RI,
+    "R omitted": KEYS + "# MHz S RI\n" + DATA_MHZ_RI,
+    "parameter and R omitted": KEYS + "# RI MHz\n" + DATA_MHZ_RI,
+    "non-ASCII comments": KEYS.replace("! code", "! opérateur: Zoë, 25 °C, Ω, µs\n! code")
+                          + "# MHz S RI R 50 ! réglé\n" + DATA_MHZ_RI.replace("\n", " ! ½\n", 1),
+    "byte-order mark": "\ufeff" + TEXT_RI,
+    "CRLF": TEXT_RI.replace("\n", "\r\n"),
+    "CR only (old Mac)": TEXT_RI.replace("\n", "\r"),
+    "CR only, no final CR": TEXT_RI.replace("\n", "\r").rstrip("\r"),
+    "tabs": TEXT_RI.replace(" 0", "\t0").replace(" -", "\t-"),
+}
+
+
+@pytest.mark.parametrize("form", sorted(LEGAL_FORMS))
+def test_r27_4_touchstone_11_legal_forms(tmp_path, form):
+    """Each legal spelling of TEXT_RI reads as TEXT_RI does (UTF-8 text, any line end)."""
+    p = tmp_path / "step1.s1p"
+    p.write_bytes(LEGAL_FORMS[form].encode("utf-8"))
+    tf = trim.read_tester_file(p, code=8)
+    np.testing.assert_allclose(tf.f, [401e6, 403e6, 406e6], rtol=0, atol=1e-6)
+    np.testing.assert_allclose(tf.s11, [0.1 + 0.2j, 0.3 - 0.1j, -0.05], rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("option,data", [
+    ("#", "0.403 0.5 -30"),                        # GHz S MA R 50
+    ("# S", "0.403 0.5 -30"),
+    ("# R 50", "0.403 0.5 -30"),
+    ("# ma", "0.403 0.5 -30"),
+    ("# Hz", "403e6 0.5 -30"),
+    ("# db", f"0.403 {20 * math.log10(0.5)!r} -30"),
+    ("# khz DB r 50.0", f"403000 {20 * math.log10(0.5)!r} -30"),
+])
+def test_r27_4_option_defaults(tmp_path, option, data):
+    """Omitted fields default to GHz S MA R 50: 0.5 at -30 degrees at 403 MHz."""
+    p = tmp_path / "step1.s1p"
+    p.write_text(KEYS.replace("points: 3", "points: 1") + option + "\n" + data)
+    tf = trim.read_tester_file(p)
+    assert tf.f[0] == pytest.approx(403e6, abs=1e-3)
+    assert tf.s11_at(403e6) == pytest.approx(0.5 * np.exp(-1j * np.pi / 6), abs=1e-12)
+
+
+@pytest.mark.parametrize("content,says", [
+    ((KEYS + "# MHz Y RI R 50\n" + DATA_MHZ_RI).encode(), "Y-parameters"),
+    ((KEYS + "# MHz S RI R 75\n" + DATA_MHZ_RI).encode(), "reference 75 ohm"),
+    ((KEYS + "# R 75\n" + DATA_MHZ_RI).encode(), "50 ohm system"),
+    ((KEYS + "# MHz S RI R\n" + DATA_MHZ_RI).encode(), "R with no reference resistance"),
+    ((KEYS + "# MHz S XY R 50\n" + DATA_MHZ_RI).encode(), "'XY' is not a Touchstone 1.1 option"),
+    ((KEYS + "# MHz GHz RI\n" + DATA_MHZ_RI).encode(), "two of the frequency unit: 'MHz' and 'GHz'"),
+    ((KEYS + "# MHz RI\n# MHz RI\n" + DATA_MHZ_RI).encode(), "a second option line"),
+    (TEXT_RI.encode().replace(b"! code", "! opérateur\n! code".encode("latin-1")),
+     "garbled: not text, byte 0xe9 at offset"),
+    (TEXT_RI.encode().replace(b"401 ", b"\x00401 "), "garbled: not text, control character 0x00"),
+], ids=["Y", "R 75", "R 75 alone", "R without value", "unknown field", "two units",
+        "two option lines", "Latin-1 comment", "NUL byte"])
+def test_r27_4_refused_with_the_reason(tmp_path, content, says):
+    """A parameter other than S, a reference other than 50 ohm, a bad field, a file not text."""
+    p = tmp_path / "step1.s1p"
+    p.write_bytes(content)
+    with pytest.raises(TrimFileError, match=re.escape(says)):
+        trim.read_tester_file(p)
+
+
+@pytest.mark.parametrize("name,text,says", [
+    ("step1.s1p", KEYS + "# MHz RI\n" + "406 0.1 0.2\n403 0.3 -0.1\n401 -0.05 0.0\n",
+     "step1.s1p:6: the frequencies are not increasing: 403 MHz after 406 MHz (Touchstone 1.1 "
+     "needs them strictly increasing)"),
+    ("step1.s1p", KEYS + "# MHz RI\n" + "401 0.1 0.2\n403 0.3 -0.1\n403 -0.05 0.0\n",
+     "step1.s1p:7: the frequencies are not increasing: 403 MHz after 403 MHz"),
+    ("step1.s1p", KEYS.replace("points: 3", "points: 1") + "# MHz RI\n403 1 0 0 0 0 0 0 0\n"
+     + " 0 0 1 0 0 0 0 0\n 0 0 0 0 1 0 0 0\n 0 0 0 0 0 0 1 0\n",
+     "step1.s1p:5: the data are a 4-port's (16 S-parameters a frequency, on 4 lines)"),
+    ("step1.s1p", KEYS.replace("points: 3", "points: 1") + "# MHz RI\n403 1 0 0 0 0 0\n"
+     + " 0 0 1 0 0 0\n 0 0 0 0 1 0\n", "the data are a 3-port's (9 S-parameters a frequency"),
+    ("step1.s1p", KEYS.replace("points: 3", "points: 2") + "# MHz RI\n"
+     + "403 1 0 0 0 0 0 1 0\n404 1 0 0 0 0 0 1 0\n", "the data are a 2-port's (4 S-parameters a "
+     "frequency, on 1 line)"),
+    ("step1.s4p", TEXT_RI, "a 4-port file; the tester's S11 is a 1-port (.s1p)"),
+], ids=["descending", "repeated", "4-port .s1p", "3-port .s1p", "2-port .s1p", ".s4p"])
+def test_r27_5_messages_name_what_is_wrong(tmp_path, name, text, says):
+    """Descending frequencies, another port count (from the data's layout or the extension)."""
+    p = tmp_path / name
+    p.write_text(text)
+    with pytest.raises(TrimFileError, match=re.escape(says)):
+        trim.read_tester_file(p)
+
+
+def test_r27_5_cr_line_ends_read_through_the_procedure(tmp_path):
+    """A die whose files all have CR-only line ends trims as the same die with LF."""
+    lf = measure_die(tmp_path / "lf", crossing_die(10.5))
+    cr = tmp_path / "cr"
+    cr.mkdir()
+    for f in lf.iterdir():
+        (cr / f.name).write_bytes(f.read_bytes().replace(b"\n", b"\r"))
+    a, b = trim.evaluate_corner(lf), trim.evaluate_corner(cr, "lf")
+    assert a.code == 10
+    assert (b.code, b.steps, b.s11_confirm_db) == (a.code, a.steps, a.s11_confirm_db)
+    p = run_cli("report", cr, "--out", tmp_path / "r.txt")
+    assert p.returncode == 0 and "cr: code 10" in p.stdout, p.stderr
+
+
+def test_r27_6_magnitude_above_1_refused(tmp_path):
+    """|S11| 1.01 at 404 MHz is refused naming both (exit 2); 1 + 1e-7 is within the tolerance."""
+    folder = measure_die(tmp_path / "ss", crossing_die(6.5))
+    s = np.full(51, s11_with_d(-0.01))
+    s[30] = 1.0 + 1e-7
+    trim.write_tester_file(folder / trim.CONFIRM_FILE, BAND, s, 6)
+    assert trim.evaluate_corner(folder).s11_confirm_db == pytest.approx(0.0, abs=1e-5)
+    s[30] = 1.01 * np.exp(0.4j)
+    s[40] = 1.002
+    trim.write_tester_file(folder / trim.CONFIRM_FILE, BAND, s, 6)
+    out = tmp_path / "report.txt"
+    p = run_cli("report", folder, "--out", out)
+    assert p.returncode == 2, (p.stdout, p.stderr)
+    assert "confirm.s1p:38: |S11| = 1.01 at 404 MHz, above 1 (2 points above 1 + 1e-06)" \
+        in p.stderr, p.stderr
+    assert p.stdout == "" and not out.exists()
+    # in dB as well: +0.1 dB is |S11| 1.011579
+    q = tmp_path / "step1.s1p"
+    q.write_text(KEYS.replace("points: 3", "points: 1") + "# MHz S DB R 50\n403 0.1 -90\n")
+    with pytest.raises(TrimFileError, match=r"\|S11\| = 1.01158 at 403 MHz, above 1"):
+        trim.read_tester_file(q)
