@@ -19,7 +19,8 @@
 * is 1.67 against 1.25).
 XM1 out g1 vss vss sky130_fd_pr__nfet_01v8 w=320 l=0.2 nf=32
 + ad=46.4 as=49.3 pd=329.28 ps=349.86
-* M2: L 0.5 um for |Vt| near 1 V, so vcore = Vsg2 stands 0.45 V or more above out (M2's Vds);
+* M2: L 0.5 um for |Vt| near 1 V, so vcore = Vsg2 stands above out by M2's Vds: 0.43 V at tt,
+* 0.37 V at ss_hot and ff_hot (extracted, trimmed code), saturated with about 0.2 V to spare;
 * W 320 um (32 x 10 um) for gm/Id about 12.5 (moderate inversion): gmp 4.2 mS at code 7, Cgg2
 * 0.79 pF. 480 um (with a fourth Cg2 unit) gained only 0.04 dB of NF and cost 0.65 dB of gain.
 XM2 out g2 vcore vcore sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=32
