@@ -120,14 +120,16 @@ crossings:
 	done; \
 	$(PYTHON) -m brume_lna.records crossings $$folders --benches $$(echo $(CROSS_BENCHES) | tr " " ,) --out docs/crossings.md
 
-# The views a user of the macro takes (listed in the datasheet), under build/views: the core's GDS
+# The views a user of the macro takes (listed in the datasheet), under build/views: the macro's
+# GDS and LEF (layout/brume_lna.tcl), its behavioural Verilog (views/brume_lna.v), the core's GDS
 # and LEF, the compiled model, and a Touchstone .s2p of the extracted core at each corner, written
 # by brume_lna.views (scikit-rf) from the ac bench's S-parameters (port 1 at the module input,
 # port 2 on RFOUT through a DC block, the 0.3 pF next stage across RFOUT).
 VIEW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 views: gds osdi
 	@rm -rf build/views && mkdir -p build/views
-	cp $(LAYOUT)/lna_core.gds $(LAYOUT)/lna_core.lef build/model/lna.osdi build/views/
+	cp $(LAYOUT)/brume_lna.gds $(LAYOUT)/brume_lna.lef views/brume_lna.v $(LAYOUT)/lna_core.gds \
+	  $(LAYOUT)/lna_core.lef build/model/lna.osdi build/views/
 	$(SIGNOFF) sim signoff/brume_lna.toml ac --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
 	  --out build/views/sim > build/views/sim.log 2>&1 || { tail -20 build/views/sim.log; exit 1; }
 	@for c in $$(echo $(VIEW_CORNERS) | tr , ' '); do \

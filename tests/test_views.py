@@ -37,3 +37,19 @@ def test_missing_and_garbled_inputs_write_nothing(tmp_path):
                             "--corner", "tt", "--run", "r"], capture_output=True, text=True)
         assert r.returncode != 0 and "error" in r.stderr
         assert not out.exists()
+
+
+def test_behavioural_verilog_view(tmp_path):
+    """views/brume_lna.v in Icarus: the register's function on the macro's pins."""
+    import shutil
+    from pathlib import Path
+    root = Path(__file__).resolve().parent.parent
+    assert shutil.which("iverilog") and shutil.which("vvp"), "Icarus Verilog is not on PATH"
+    vvp = tmp_path / "view.vvp"
+    subprocess.run(["iverilog", "-g2005", "-Wall", "-s", "brume_lna_view_tb", "-o", str(vvp),
+                    str(root / "views" / "brume_lna.v"),
+                    str(root / "tests" / "cases" / "brume_lna_view_tb.v")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    assert "failures = 0" in r.stdout, r.stdout
+    assert r.stdout.count("ok ") == 7, r.stdout
