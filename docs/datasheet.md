@@ -180,7 +180,8 @@ fitted to the extracted core at each corner). Layout: `make layout` (no simulati
 
 ## Production trim procedure
 
-`brume_lna/trim.py` (Python: numpy, scipy, scikit-rf), run at the tester at 27 C and 1.8 V:
+`brume_lna/trim.py` (Python: numpy, and scikit-rf, which only writes the files; no scipy), run at
+the tester at 27 C and 1.8 V:
 
 1. Start from code 0. For each bit from the MSB (8, 4, 2, 1): write the code with the bit set
    (through the register, with PD high, then release PD), measure S11 at the module input at
@@ -198,20 +199,44 @@ fitted to the extracted core at each corner). Layout: `make layout` (no simulati
    step's: the crossing lies outside the code range (a die or a board out of tolerance).
 5. `python3 -m brume_lna.trim report DIR... --out FILE` writes each die's code, the D of every
    step, the confirmed S11 and the worst die by it; it exits 0 when every die is trimmed and
-   confirmed, 1 when a die is out of range or fails confirmation, 2 on a bad input file (missing,
-   empty, truncated, garbled, no plane or another plane, no 403 MHz point or band, not one port),
-   and then writes nothing.
+   confirmed, 1 when a die is out of range or fails confirmation, and 2 on a bad input, with
+   nothing written (the report is written whole to a temporary file and renamed into place).
+   Bad inputs: an `--out` that names a folder (or ends in '/') or lies in no folder, or a report
+   that cannot be written; a file missing, empty, truncated at a line (more or fewer points than
+   its `! points:` line), garbled, or not text (not UTF-8, or a control character: the message
+   gives the byte and its offset); no plane, another plane, or two planes named (a plane named in
+   any comment counts, on the option line or after a data point too); another code than the
+   bisection's; a port count other than one, named from the extension or from the data's layout
+   (a 4-port's data are called a 4-port's); frequencies not strictly increasing (the message
+   names the line and both values); a parameter other than S or a reference other than 50 ohm;
+   |S11| above 1 (+1e-6) at any point (the module input is passive; the message names the
+   frequency and the magnitude); no point at 403 MHz (within 1 kHz) in a step file, or a fifth
+   file that does not cover 401 to 406 MHz in steps of 0.5 MHz or less.
 6. The host stores the code (see the port contract).
+
+The files are read as Touchstone 1.1 defines them, by the procedure's own reader: UTF-8 text
+(non-ASCII comments allowed), lines ended by LF, CRLF or CR, no final line end needed; `!` starts
+a comment anywhere on a line; one option line, its fields in any order and case, each omitted
+field taking its default, GHz S MA R 50 (a bare `#` means GHz S MA R 50); data in RI, MA or DB.
+The report file takes the mode a plain open() gives a new file, 0666 less the umask (644 under
+umask 022). One cut is not caught: a file cut inside its last number, at no line break, reads as
+a legal file with a shorter last number (a listed miss in the tests below).
 
 The trim bench runs this procedure against a simulated tester at each corner (one ngspice run a
 measurement, 27 C and 1.8 V, on the corner's process, extracted): codes 7, 7, 7, 6, 6 at tt,
 ss_cold, ss_hot, ff_cold, ff_hot, equal to the benches' search at each; confirmed S11 -31.8,
 -20.2, -20.2, -21.6, -21.6 dB (at the tester's 27 C and 1.8 V, so the ss and ff pairs read alike);
 none out of range. With Lext off its tolerance at tt (0.8x, 1.2x) the procedure reported out of
-range at code 15 and at code 0 (trim bench, `--at lext_scale`, extracted). tests/test_trim.py
-holds the procedure's tests: a known code on a synthetic curve for each code, finding R21's
-trajectory at 47 degrees against rotated planes, the same worst die with the dies in either order,
-curves that never cross or slope the other way, and 17 refused files.
+range at code 15 and at code 0 (trim bench, `--at lext_scale`, extracted). These trim bench runs
+predate the reader described above (finding R27) and have not been repeated with it.
+tests/test_trim.py holds the procedure's tests: a known code on a synthetic curve for each code,
+finding R21's trajectory at 47 degrees against rotated planes, the same worst die with the dies in
+either order, curves that never cross or slope the other way, 23 spoiled files through the
+command line (22 refused with exit 2 and nothing written; the cut inside the last number a listed
+strict xfail), and one test for each edge input of finding R27 (the output path, a plane named
+anywhere, the report's mode under three umasks, Touchstone 1.1's legal forms and option-line
+defaults, messages that name the port count and the frequency order, |S11| above 1): 105 passed
+and 1 listed xfail (`python3 -m pytest -q tests/test_trim.py`, no simulation).
 
 ## Trim register
 
