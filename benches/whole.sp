@@ -14,7 +14,8 @@
 *                   the core is powered down (the register's pdc: PD or a reset)
 *   1.2 us          RST_N rises: the core wakes at the register's reset code, 8
 *   3.0 to 3.4 us   settled at code 8: startup_us, from the supply reaching 95% (0.95 us) until the
-*                   supply current and RFOUT's level stay within 2% of their values here
+*                   supply current and RFOUT's level stay within 2% of their values here; it
+*                   includes the 0.25 us to RST_N's rise, before which the core is powered down
 *   3.4 to 4.2 us   PD high: ipd_ua_whole over 3.6 to 3.85 us. The host's write at 3.9 us, as the
 *                   port contract recommends: D holds the code found, WE and LOCK high 3.89 to
 *                   3.91 us, CLK at 50 MHz for three cycles (rising 3.90, 3.92, 3.94 us), static
@@ -24,7 +25,7 @@
 *   7.0 to 7.05 us  a reset while the amplifier runs (finding R31): the core powers down and the
 *                   code goes to 8 in power-down; reset_active_code on the pins at 7.5 us;
 *                   reset_wake_us from RST_N's rise until the current and level are back within 2%
-*                   of code 8's
+*                   of code 8's (read up to 8.95 us)
 *   9.0 us          a write while the amplifier runs (finding R30): the code found, with LOCK; the
 *                   trim pins still hold 8 at 9.3 us (held_code)
 *   9.5 to 10.0 us  PD high: the latch opens and the written code reaches the DAC (applied_code
@@ -97,8 +98,9 @@ let evw = abs(v(rfoutm)/vo_w - 1)
 let errw = (eiw + evw + abs(eiw - evw))/2
 meas tran twake when errw=0.02 cross=last from=4.2u to=7.0u
 let write_settle_us = (twake - 4.2e-6)*1e6
-* The wake after the reset while active: from RST_N's rise at 7.05 us, against code 8's levels.
-meas tran trwake when err=0.02 cross=last from=7.05u to=9.0u
+* The wake after the reset while active: from RST_N's rise at 7.05 us, against code 8's levels,
+* up to 8.95 us (WE's edge at 8.99 us draws a spike of the register's supply current).
+meas tran trwake when err=0.02 cross=last from=7.05u to=8.95u
 let reset_wake_us = (trwake - 7.05e-6)*1e6
 * The code on the register's trim pins (levels against half of vdd): at the reset code (3.3 us),
 * after the write in power-down (4.1 us), after the reset while active (7.5 us), after the write

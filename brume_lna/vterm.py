@@ -15,7 +15,8 @@ x1 inside xmac is xmac.x1.n; a port takes its parent's net.
 The first definition of a subcircuit wins, so signoff's cells.spice (the extraction) goes before
 the deck, which may still carry schematic copies of the cells. It prints `vterm_max_v = V` and
 `vterm_devices = N` (the figures) and, as plain lines for the log, the device, pair and time of
-the largest voltage and the next devices below it. It exits non-zero when an input is missing or garbled, the instance or a subcircuit is not found, no
+the largest voltage and the next devices below it; with --part, the same figure over one part's
+devices (a device with a net inside the part's instance), vterm_NAME_v. It exits non-zero when an input is missing or garbled, the instance or a subcircuit is not found, no
 thin-oxide device is found, or a device's terminal has no saved voltage.
 """
 
@@ -30,7 +31,7 @@ from pathlib import Path
 import numpy as np
 
 __all__ = ["VtermError", "Subckt", "Device", "read_raw", "parse_netlists", "expand", "worst",
-           "main"]
+           "in_part", "main"]
 
 THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
 THICK = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_g5v0")
@@ -273,6 +274,12 @@ def worst(devices: list[Device], vectors: dict[str, np.ndarray],
     return result
 
 
+def in_part(device: Device, prefix: str) -> bool:
+    """A device of the part whose nets lie under prefix (prefix.n, or prefix_n once extracted)."""
+    return any(n.startswith(prefix + ".") or n.startswith(prefix + "_")
+               for n in device.nets.values())
+
+
 def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str]]:
     texts = []
     for p in args.netlist:
@@ -304,7 +311,17 @@ def main(argv: list[str] | None = None) -> int:
                     help="SPICE of cells not defined there (the kit's standard cells)")
     ap.add_argument("--top", required=True, help="the top-level instance to cover (xmac)")
     ap.add_argument("--show", type=int, default=5, help="devices listed below the worst")
+    ap.add_argument("--part", action="append", default=[], metavar="NAME=PREFIX",
+                    help="also print vterm_NAME_v over the devices with a net under PREFIX "
+                         "(xmac.xcore: xmac.xcore.n in a schematic, xmac.xcore_n extracted)")
     args = ap.parse_args(argv)
+    parts = []
+    for item in args.part:
+        name, _, prefix = item.partition("=")
+        if not re.fullmatch(r"[a-z][a-z0-9]*", name) or not prefix:
+            print(f"vterm: --part {item!r} is not NAME=PREFIX", file=sys.stderr)
+            return 2
+        parts.append((name, prefix.lower()))
     try:
         devices, thick = _devices(args)
         stresses = worst(devices, read_raw(args.raw))
@@ -320,6 +337,15 @@ def main(argv: list[str] | None = None) -> int:
     for s in stresses[1:1 + args.show]:
         print(f"vterm: next {s.volts:.4f} V across {s.device.path}, {s.pair[0]}-{s.pair[1]}, "
               f"at {s.time * 1e6:.4f} us")
+    for name, prefix in parts:
+        mine = [st for st in stresses if in_part(st.device, prefix)]
+        if not mine:
+            print(f"vterm: no device under {prefix}", file=sys.stderr)
+            return 2
+        print(f"vterm_{name}_v = {mine[0].volts:.4f}")
+        print(f"vterm: {name}, {len(mine)} devices, largest across {mine[0].device.path}, "
+              f"{mine[0].pair[0]}-{mine[0].pair[1]}: {mine[0].device.nets[mine[0].pair[0]]} to "
+              f"{mine[0].device.nets[mine[0].pair[1]]}, at {mine[0].time * 1e6:.4f} us")
     if thick:
         print(f"vterm: {len(thick)} thick-oxide devices left out, such as {thick[0]}")
     return 0

@@ -172,3 +172,23 @@ def test_library_cells_expand(tmp_path, capsys):
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 2
     assert vterm.main([str(raw), "--netlist", str(net), "--lib", str(lib), "--top", "xmac"]) == 0
     assert "vterm_devices = 1" in capsys.readouterr().out
+
+
+def test_parts_split_the_devices(tmp_path, capsys):
+    """--part prints the largest figure over the devices with a net inside the instance given,
+    by its schematic (x.n) and extracted (x_n) names alike."""
+    net = tmp_path / "run.sp"
+    net.write_text(NETLIST)
+    t, v = waves()
+    raw = tmp_path / "whole.raw"
+    write_raw(raw, ["time"] + [f"v({k})" for k in v], [t] + list(v.values()))
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
+                       "--part", "inner=xmac.xi"]) == 0
+    out = capsys.readouterr().out
+    # x1's nets: in, xmac.n1, 0; x2's: xmac.xi.mid: only x2 is inside xmac.xi
+    assert "vterm_inner_v = 0.9000" in out   # x2: gate 0.9 V, source 1.8 V
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
+                       "--part", "none=xmac.xq"]) == 2
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac", "--part", "bad"]) == 2
+    assert vterm.in_part(vterm.Device("p", "m", {"d": "xmac.xi_mid", "g": "0", "s": "0",
+                                                   "b": "0"}), "xmac.xi")

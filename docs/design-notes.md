@@ -283,6 +283,39 @@ datasheet were taken.
   extraction's nets (xmac.xcore.xbuf_fg), so it runs on the extracted core and not with
   --schematic; the deck says so.
 
+## 20. A floating node in the ordered wake (finding R26)
+- Seen (the review of the extracted macro, its whole bench with every device's terminals): the
+  wake delay's pull-up, two pfets w 0.42 l 12 in series with both gates on pd, left their shared
+  node nd1 alone between two devices switched at their gates; at PD's fall it reached -5.9 V,
+  7.7 V across XDU1 at tt. The vterm row watched seven pairs on signal nodes and never saw it.
+- Cause: BSIM4's quasi-static charge partition puts a gate's channel charge on its source and
+  drain at once; on a node with a few femtofarads and no other path it swings volts outside the
+  rails.
+- Fix: one pull-up pfet (w 0.42 l 12, the bin the PD pin's pull-up uses), nw its drain; the
+  delay halves to about 0.5 us, still five times the 0.1 us that out takes to settle. The layout
+  drops the second device and runs XDU1's drain to the nw line above it (LVS matches). The
+  whole bench's post (brume_lna/vterm.py) now lists every thin-oxide MOS device of the macro from
+  the netlists that run simulates and takes the largest voltage across any pair of its terminals
+  over the whole transient. On the extracted core beside the register's schematic cells
+  (`signoff sim signoff/brume_lna.toml whole --corner tt --samples 0`), the core's 422 devices
+  peak at 1.93 V (a DAC bit inverter's output at the code change in power-down), no node of the
+  wake delay among the highest.
+
+## 21. Code changes while the amplifier runs (findings R30 and R31)
+- Seen (the review): a write of 7 over 8 while active took the follower's gate to 2.06 V at tt
+  (note 17), and a reset of 50 ns while active to 2.11 V, the supply current swinging 0.25 to
+  1.04 mA: the reset code turns bit 3's eight units on at once. Note 17's fix was a sentence of
+  the port contract.
+- Fix: rtl/lna_ctrl.sv drives trim[3:0] from four latches open only while pdc = PD or not RST_N
+  is high, and pdc is the core's power-down (the core's pd port; the PD pin keeps its weak
+  pull-up on the core's new pdpin port, so a floating pin still powers down). A write while
+  active is held and applied at the next power-down; a reset powers the core down, the code goes
+  to 8 there, and the core wakes through the ordered wake. The whole bench adds both: at tt
+  (extracted core, register as schematic cells) the trim pins hold 8 after the active write and
+  show the written 7 after the next power-down, the reset while active leaves 8 on the pins and
+  the core back within 2% of code 8's current and level 1.94 us after RST_N's rise, and the
+  tone's gain is 24.19 dB.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
