@@ -588,8 +588,10 @@ rect m3 [expr {$m2x + 6.0}] [expr {$m1y + 1.9}] $amp_w [expr {$m1y + 3.1}]
 pin rfin  m4 1.0 [expr {$cd_top + 15.6}] 3.0 [expr {$cd_top + 17.3}] signal
 pin out   m3 [expr {$amp_w - 2.0}] [expr {$m1y + 1.95}] $amp_w [expr {$m1y + 3.05}] signal
 pin vcore m2 $vcx1 40.0 $vcx2 42.0 signal
-pin vss   m3 0.0 0.5 2.0 3.5 ground
-pin vdd   m4 0.0 0.5 2.0 3.5 power
+rect m3 0.0 0.5 2.0 3.5
+rect m4 0.0 0.5 2.0 3.5
+pin vss   m3 0.0 0.5 2.0 1.8 ground
+pin vdd   m4 0.0 2.2 2.0 3.5 power
 save lna_amp
 
 # =====================================================================================
@@ -1216,8 +1218,12 @@ pin rfin m4 1.0 $y 3.0 [expr {$y + 1.7}] signal
 set xe [expr {$bx + 62.0}]
 rect m3 [expr {$xe - 3.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}]
 pin rfout m3 [expr {$xe - 1.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}] signal
-pin vss m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] ground
-pin vdd m4 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}] power
+# vss (met3) and vdd (met4) on the same edge box; their labels on boxes of their own (Magic's
+# port use takes one label under the box)
+rect m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}]
+rect m4 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}]
+pin vss m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 1.8}] ground
+pin vdd m4 0.0 [expr {$ayo + 2.2}] 2.0 [expr {$ayo + 3.5}] power
 save lna_core
 gds write lna_core.gds
 lef write lna_core.lef
