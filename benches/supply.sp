@@ -16,11 +16,6 @@
 .include ../cells/brume_lna.spice
 .include lib/around.spice
 .include lib/drivers.spice
-* Gear integration: on the extracted macro (its decap cells and wiring capacitance straight on
-* VDD) the trapezoidal rule left I(VDD) ringing step to step in power-down at ss (0.9 and 4.0 uA
-* on alternate 2 ns points at ss_hot, 2.5 uA on average, where the nodes settle smoothly), as the
-* whole bench's did (design notes, 15 and 23).
-.option method=gear
 * The search die's supply, source and PD driver.
 Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2

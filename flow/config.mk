@@ -34,7 +34,12 @@ export PLACE_DENSITY = 0.35
 export DONT_USE_CELLS = sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
     sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
-    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+    sky130_fd_sc_hd__dlygate4sd3_1
+# sky130_fd_sc_hd__dlygate4sd3_1, which the flow took for four hold fixes, draws 0.62 uA of static
+# current at the ss corner and 85 C whatever its input (its siblings dlygate4sd1_1, dlygate4sd2_1
+# and dlymetal6s*: about 10 pA), so it is not used either: with it the macro's power-down current
+# read 2.5 uA at ss_hot against 0.5 uA (design notes, 23).
 
 # The clock tree from the kit's smallest clock buffers: five flip-flops at 50 MHz need no more,
 # and CLK may run in power-down, where each buffer's input and output swing counts (R5).

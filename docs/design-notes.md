@@ -316,6 +316,48 @@ datasheet were taken.
   the core back within 2% of code 8's current and level 1.94 us after RST_N's rise, and the
   tone's gain is 24.19 dB.
 
+## 22. The oxide bar over every device: the register's kit cells swing outside the rails
+- Seen: with the bar taken over every thin-oxide MOS device of the macro (note 20), the whole
+  bench on the extracted macro reads 2.20 V at tt and 2.14 to 2.24 V at the other corners
+  (`signoff sim signoff/brume_lna.toml whole --corner C --samples 0`, brume_lna's layout key,
+  the netlists of commit 16fe9b4), every time inside the trim register's sky130_fd_sc_hd cells: a node
+  between two stacked devices of a flip-flop, latch or mux swings 0.3 to 0.5 V beyond a rail at
+  the cell's own clock, reset or enable edge (tt: a dfrtp_1's inner node at -0.40 V while its
+  neighbour stands at 1.81 V, 2.8 ns after RST_N's fall; such nodes reach -0.53 V and 2.13 V). The core's own 398 devices read 1.91 V at tt, 1.85
+  and 1.81 V at ss_cold and ss_hot, 2.00 and 1.99 V at ff_cold and ff_hot: lna_pd's output pdi
+  and the PD pull-up's middle node overshoot VDD by about 0.1 V on the register's pdc edge
+  (0.2 ns) and on the PD pin's.
+- Cause: the kit's cell netlists charge those inner nodes with BSIM4's quasi-static partition of
+  the channel charge (the mechanism of note 20), and the nodes' junctions clamp them near half a
+  volt past the rail. The cells are the kit's; the register's function needs flip-flops, latches
+  and a write mux, and every sky130_fd_sc_hd cell of those kinds has such stacks.
+- Three recorded attempts, each leaving the register above 1.95 V at tt:
+  1. The register as Yosys mapped it (15 cells, the kit's schematics, no buffers): 2.27 V
+     (`signoff sim ... whole --corner tt`, extracted core beside the cells).
+  2. The stock flow's mapping (40 cells, port buffers and clock tree), drawn and extracted with
+     the macro: 2.20 V.
+  3. The host's pin edges slowed from 1 to 10 ns (a deck of the register alone, its flow netlist
+     as the kit's schematics, the whole bench's pin sequence, ngspice with signoff's start-up
+     file; hand copy): 2.32 V against 2.35 V with 1 ns edges. The port buffers and the cells'
+     own inverters make the inner edges whatever the pins do.
+- Not mended: the row vterm stays in signoff/pending with these figures. The whole bench prints
+  the core's and the register's figures apart (vterm_core_v, vterm_ctrl_v) beside the row's.
+
+## 23. The power-down current at ss: a hold buffer of the kit that leaks
+- Seen: the first full run on the drawn macro (`signoff run signoff/brume_lna.toml`, brume_lna's
+  layout key, the flow's register of 40 cells) missed ipd at ss_hot with 2.48 uA, and read
+  0.39 uA at ss_cold (tt 0.0029, ff_hot 0.0087 uA). The operating point in power-down drew the
+  same 2.47 uA from VDD, so it was no settling tail. The register alone in power-down, its flow
+  netlist as the kit's schematics (a hand deck at the ss corner, 1.71 V): 2.47 uA at 85 C and
+  1.08 uA at 27 C, against 0.4 to 0.7 nA at tt.
+- Cause: each of the four sky130_fd_sc_hd__dlygate4sd3_1 cells that the flow had put in for hold
+  draws 0.62 uA at ss and 85 C whatever its input, in the kit's models; every other cell of the
+  register, and the other delay cells (dlygate4sd1_1, dlygate4sd2_1, dlymetal6s2s_1 to 6s6s_1),
+  about 10 pA (one op run of each cell alone, inputs high and low).
+- Fix: dlygate4sd3_1 in the flow's DONT_USE_CELLS; the hold fixes are now buf_2 cells (hold
+  slack 0.87 ns slow, 0.11 ns fast; setup 4.02 and 5.10 ns), the register alone at ss and 85 C
+  draws 0.42 nA, and cells/lna_ctrl.spice and the macro's layout follow (make cells, make gds).
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
