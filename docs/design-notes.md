@@ -318,15 +318,16 @@ datasheet were taken.
 
 ## 22. The oxide bar over every device: the register's kit cells swing outside the rails
 - Seen: with the bar taken over every thin-oxide MOS device of the macro (note 20), the whole
-  bench on the extracted macro reads 2.20 V at tt and 2.14 to 2.24 V at the other corners
-  (`signoff sim signoff/brume_lna.toml whole --corner C --samples 0`, brume_lna's layout key,
-  the netlists of commit 16fe9b4), every time inside the trim register's sky130_fd_sc_hd cells: a node
-  between two stacked devices of a flip-flop, latch or mux swings 0.3 to 0.5 V beyond a rail at
-  the cell's own clock, reset or enable edge (tt: a dfrtp_1's inner node at -0.40 V while its
-  neighbour stands at 1.81 V, 2.8 ns after RST_N's fall; such nodes reach -0.53 V and 2.13 V). The core's own 398 devices read 1.91 V at tt, 1.85
-  and 1.81 V at ss_cold and ss_hot, 2.00 and 1.99 V at ff_cold and ff_hot: lna_pd's output pdi
-  and the PD pull-up's middle node overshoot VDD by about 0.1 V on the register's pdc edge
-  (0.2 ns) and on the PD pin's.
+  bench on the extracted macro reads 2.20 V at tt and 2.13 to 2.24 V over the five corners
+  (`signoff run signoff/brume_lna.toml` on commit 3726b0e, brume_lna's layout key), every time
+  inside the trim register's sky130_fd_sc_hd cells: a node between two stacked devices of a
+  flip-flop, latch or mux swings 0.3 to 0.5 V beyond a rail at the cell's own clock, reset or
+  enable edge (tt, the first whole run on the macro, `signoff sim ... whole --corner tt`: a
+  dfrtp_1's inner node at -0.40 V while its neighbour stands at 1.81 V, 2.8 ns after RST_N's
+  fall; such nodes reached -0.53 V and 2.13 V). In the same full run the core's own 398 devices
+  read 1.91 V at tt, 1.85 and 1.81 V at ss_cold and ss_hot, 2.00 and 1.99 V at ff_cold and
+  ff_hot: lna_pd's output pdi and the PD pull-up's middle node overshoot VDD by about 0.1 V on
+  the register's pdc edge (0.2 ns) and on the PD pin's.
 - Cause: the kit's cell netlists charge those inner nodes with BSIM4's quasi-static partition of
   the channel charge (the mechanism of note 20), and the nodes' junctions clamp them near half a
   volt past the rail. The cells are the kit's; the register's function needs flip-flops, latches
