@@ -38,12 +38,17 @@ ff_cold, ff_hot. The runs:
   to R25 were written from (commits b69524d to ac0f1ba).
 - **the full run**: ``signoff run signoff/brume_lna.toml`` on commit f2eb499, SIGNOFF PASS (the
   README's results table and the datasheet).
-- **the lead's full run**: the full run on the macro with the fixes of R26 to R31; it has not been
-  made. Its figures are left as marked gaps, ``[FIGURE: ...]``, to be filled from it.
+- **the lead's full run**: ``signoff run signoff/brume_lna.toml`` on commit 3726b0e, the macro
+  drawn whole with the fixes of R26 to R31, SIGNOFF OPEN (the row vterm missed at every corner and
+  pending), with ``signoff run signoff/brume_macro.toml`` and ``signoff run
+  signoff/lna_core.toml`` on the same commit, both SIGNOFF PASS (the README's results table and
+  the datasheet). Its figures on the macro are labelled **extracted macro**: the drawn macro
+  extracted by signoff from the GDS of ``layout/brume_lna.tcl``, the core and the register's
+  routed kit cells from one layout (supply and whole, and the macro bench).
 
 The circuit changes for R26, R30 and R31 (lna_buf's wake delay and lna_pd's pin node, commit
-65dbc5d; the register's latch and pdc, commit cba97c5) came after every simulation named above;
-none has been rerun on them. This table takes in the former review table of R1 to R25 and the
+65dbc5d; the register's latch and pdc, commit cba97c5) came after every simulation named above
+but the lead's full run; of the others none has been rerun on them. This table takes in the former review table of R1 to R25 and the
 former page of the three cases.
 
 Review table
@@ -386,13 +391,17 @@ Review table
      - The wake's delay on one pull-up pfet, with no node between gate-switched devices
        (``cells/lna_buf.spice`` and ``layout/lna_core.tcl``, commit 65dbc5d on main). The whole
        bench's post ``brume_lna/vterm.py`` takes the largest voltage across any pair of
-       terminals of every thin-oxide MOS of the macro over the whole transient (being built on
-       main). Not yet in a full run.
+       terminals of every thin-oxide MOS of the macro over the whole transient. In the lead's
+       full run; the row vterm is missed and pending (design notes, 22).
      - ``whole`` at every corner prints vterm_max_v over every thin-oxide device of the macro,
        the count of devices, and the device and pair of the largest; row vterm at most 1.95 V.
-     - Whole, extracted macro: [FIGURE: vterm_max_v (V) at tt, ss_cold, ss_hot, ff_cold,
-       ff_hot, with the device count and the device and terminal pair of the largest; the lead's
-       full run].
+     - Whole, extracted macro, the lead's full run: vterm_max_v 2.20, 2.19, 2.13, 2.24 and
+       2.16 V over 830 devices (the core's 398, the register's 408, 24 with every terminal on a
+       rail): missed at every corner. The largest is drain to source of a special_nfet_01v8
+       inside a code flip-flop (dfrtp_1, bit 1 at tt and ff_hot, bit 2 elsewhere), 1.8 to 3.3 ns
+       after RST_N's fall at 7.0 us. The core's own devices: 1.91, 1.85, 1.81, 2.00 and 1.99 V
+       (a gate on lna_pd's output pdi against its source; at ff_hot the PD pull-up's middle
+       node against its gate on VSS), no node of the wake delay among the largest.
    * - R27
      - The production procedure crashes or misreads on edge inputs. ``report DIR --out FOLDER``
        ended in a traceback with exit 1; a second plane named on the option line was accepted;
@@ -430,11 +439,13 @@ Review table
      - medium
      - The macro drawn whole and extracted (R29); brume_lna gets its layout key in
        ``signoff/brume_lna.toml``, so whole and supply simulate the macro's extraction, the
-       register's cells included (being built). Not yet in a full run.
+       register's cells included. Done; in the lead's full run.
      - signoff's values for idd, ipd, function, function_tt and startup in the full run of
        ``signoff/brume_lna.toml``.
-     - [FIGURE: the label signoff gives idd, ipd, function, function_tt and startup, and idd
-       (mA) and ipd (uA) at the five corners, extracted macro; the lead's full run].
+     - The lead's full run: signoff labels idd, ipd, function, function_tt and startup
+       "configured" (the layout key's extraction), no longer schematic. Extracted macro: idd
+       0.516 mA at tt (0.416, 0.607, 0.422 and 0.614 mA at the other corners, not rows); ipd
+       0.0028, 0.0034, 0.0048, 0.0037 and 0.0088 uA, pins static.
    * - R29
      - No single hard macro: the core's GDS and the stock flow's GDS of the register were
        separate, nothing joined trim0..trim3 to t0..t3 in layout, and the register's netlist was
@@ -443,14 +454,17 @@ Review table
      - medium
      - ``layout/brume_lna.tcl`` places and joins the core's and the register's routed GDS and
        labels every port of the macro top; the register's netlist from the flow's final
-       netlist; ``signoff/brume_macro.toml`` with DRC, LVS and macro_gain on the extraction
-       (being built, branch macro). Not yet in a full run.
+       netlist; ``signoff/brume_macro.toml`` with DRC, LVS and macro_gain on the extraction.
+       Done; in the lead's full run.
      - ``signoff run signoff/brume_macro.toml``: DRC, LVS with the register's cells, macro_gain
        (a 403 MHz tone at the reset code after a reset pulse with PD high) at tt, ss_cold and
        ff_hot.
-     - [FIGURE: DRC and LVS results (devices and ports matched), the macro's size, and
-       macro_gain (dB) at tt, ss_cold and ff_hot, extracted macro; ``signoff run
-       signoff/brume_macro.toml`` in the lead's full run].
+     - ``signoff run signoff/brume_macro.toml`` in the lead's full run, SIGNOFF PASS: DRC no
+       violation; LVS 556 devices and 19 ports matched; the LEF's 19 pins and size checked;
+       cells/lna_ctrl.spice equal to the netlist rebuilt from the flow; the macro 228.00 x
+       327.67 um (74,709 um²); macro_gain 24.44, 24.14 and 24.43 dB at tt, ss_cold and ff_hot,
+       extracted macro, code 8 on the pins at each; the layout fault trim_bits_reversed caught
+       by LVS.
    * - R30
      - An active trim write is safe only by the host's discipline: a code step while the
        amplifier runs kicks pbias by 88 mV and takes the follower's gate to 2.05 V at tt (design
@@ -461,12 +475,15 @@ Review table
        PD or not RST_N is high: a write while active is stored and reaches trim at the next
        power-down (``rtl/lna_ctrl.sv``, commit cba97c5 on main; the kit-cell netlist and the
        logic bench under the new rules on branch reg). The port contract keeps "write with PD
-       high" as the recommended sequence. Not yet in a full run.
+       high" as the recommended sequence. Done; in the lead's full run.
      - ``whole`` writes a new code while active: the trim pins hold, the code arrives at the next
        PD, vterm holds; the logic bench checks each code after the power-down that applies it.
-     - [FIGURE: the trim pins after the active write and after the next PD, vterm_max_v (V) at
-       the five corners, extracted macro, and the logic bench's failures and unknown outputs;
-       the lead's full run].
+     - The lead's full run, extracted macro: the trim pins read 8 after the active write and
+       the code found after the next PD (7, 7, 7, 6, 6; active_write_ok 1 at every corner).
+       vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, missed (R26; its largest at the active
+       reset, not the write); at the active write's clock edge a device of the bit-3 flip-flop
+       reaches 2.13 V at tt, 2.01 V at ss_cold and 2.02 V at ss_hot. Logic bench: failures 0,
+       unknown outputs 0.
    * - R31
      - A reset while the amplifier runs changes the code: trimmed codes 6 and 7 go to the reset
        code 8 at once. The review's extracted whole run with RST_N pulsed for 50 ns while
@@ -475,11 +492,16 @@ Review table
      - high
      - The core is powered down while RST_N is low (pdc = PD or not RST_N), so the reset code
        lands in power-down and the core wakes through its ordered wake (commit cba97c5 on main).
-       Not yet in a full run.
+       Done; in the lead's full run.
      - ``whole`` resets the macro while active, then wakes it: vterm over every device, the code
        on the pins; the logic bench: a reset while active raises pdc and sets trim to 8.
-     - [FIGURE: vterm_max_v (V) through the active reset and the wake, and the code on the pins
-       after it, at the five corners, extracted macro; the lead's full run].
+     - The lead's full run, extracted macro: code 8 on the pins after the reset at every
+       corner, the core back within 2% of code 8's current and level 0.77, 0.95, 1.09, 0.67 and
+       0.63 us after RST_N's rise. vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, each at the
+       active reset's fall, inside the register's flip-flops (missed, R26); the core's own
+       devices through the wake 1.91, 1.85 and 1.81 V at tt, ss_cold and ss_hot (a gate on
+       lna_pd's output pdi); at ff_cold and ff_hot their largest (2.00, 1.99 V) lies elsewhere in the
+       run.
    * - R32
      - The mixer starves the amplifier's reference: a mixer header mirroring the same IBIAS pin
        halves the header unit (22 to 11 uA); code 15 gives 0.25 mA where tt needs 0.33 mA, and

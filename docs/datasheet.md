@@ -3,35 +3,44 @@
 SKY130 hard-macro low-noise amplifier for the 401 to 406 MHz MedRadio band (implantable and
 body-worn telemetry receivers). Current-reuse resistive-feedback amplifier with an L-section input
 match (off-chip series inductor, on-chip shunt MIM), 4-bit bias trim set once in production, NMOS
-follower output for a 0.3 pF next stage, power-down pin, and a small trim register with lock.
+follower output for a 0.3 pF next stage, power-down pin, and a small trim register with lock that
+applies its code only in power-down; drawn whole as one macro.
 
-Every figure below says where it comes from: **extracted** (the drawn core lna_core, extracted by
-signoff from `layout/lna_core.tcl`'s GDS, with the register as the kit's sky130_fd_sc_hd cells as
-transistors where the macro top is simulated), **schematic** (hand-written SPICE), or **model**
-(the Verilog-A model `model/lna.va` with parameters fitted to the extracted core at that corner).
-The run that made each table is named beside it. "The full run" is `signoff run
-signoff/brume_lna.toml` on commit f2eb499 (2026-12-23), which runs every bench at every corner
-that its rows name, 20 mismatch samples, and the planted faults; it ended SIGNOFF PASS, in 17 min
-50 s of wall time on 8 cores.
+Every figure below says where it comes from: **extracted (core)** (the drawn core lna_core,
+extracted by signoff from the GDS of `layout/lna_core.tcl`, in the benches that hold the core
+alone), **extracted (macro)** (the drawn macro brume_lna, extracted by signoff from the GDS of
+`layout/brume_lna.tcl`: the core and the trim register's routed kit cells from one layout, in the
+benches that hold the macro), **schematic** (hand-written SPICE), or **model** (the Verilog-A
+model `model/lna.va` with parameters fitted to the extracted core at that corner). The run that
+made each table is named beside it. "The full run" is `signoff run signoff/brume_lna.toml` on
+commit 3726b0e (2026-12-24), which runs every bench at every corner that its rows name, 20
+mismatch samples, and the planted faults; it ended **SIGNOFF OPEN** (the row vterm missed at
+every corner and pending; see "What is not met"), in 25 min 43 s of wall time on 8 cores shared
+with other jobs. signoff labels every row of that run "configured": the layout keys' extractions.
+"The macro run" is `signoff run signoff/brume_macro.toml` and "the core run" `signoff run
+signoff/lna_core.toml`, both on the same commit, both SIGNOFF PASS.
 
-## At a glance (typical: tt, 1.8 V, 27 C; extracted; the full run)
+## At a glance (typical: tt, 1.8 V, 27 C; the full run)
 
 | | |
 |---|---|
 | band | 401 to 406 MHz |
-| voltage gain at 403 MHz (available source voltage to RFOUT on 0.3 pF) | 24.55 dB |
-| noise figure at 403 MHz | 2.35 dB |
-| S11, worst over the band | -31.8 dB |
-| IIP3 (two -45 dBm tones at 401 and 402 MHz) | -17.8 dBm |
-| supply current / power | 0.516 mA / 0.93 mW at 1.8 V |
-| power-down current | 0.0021 uA (CLK, WE and D static) |
+| voltage gain at 403 MHz (available source voltage to RFOUT on 0.3 pF) | 24.55 dB (extracted (core)) |
+| noise figure at 403 MHz | 2.35 dB (extracted (core)) |
+| S11, worst over the band | -31.8 dB (extracted (core)) |
+| IIP3 (two -45 dBm tones at 401 and 402 MHz) | -17.8 dBm (extracted (core)) |
+| supply current / power | 0.516 mA / 0.93 mW at 1.8 V (extracted (macro)) |
+| power-down current | 0.0028 uA, CLK, WE and D static (extracted (macro)) |
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C |
-| core area | 222.00 x 278.15 um (0.0617 mm²), plus the trim register (5 flip-flops, 12 cells, 194 um² of cells) |
+| macro | 228.00 x 327.67 um (74,709 um², 0.0747 mm²): the core 222.00 x 278.15 um and the trim register's die 80.04 x 43.52 um (38 kit cells, the stock flow's routing) |
+| pins | 19, on the macro's left, right and bottom edges (met2 to met4; map under "Pins and port contract") |
+| port contract | IBIAS a 10 uA PTAT sink; PD high or open powers down; the host writes the stored trim code with lock after every reset, with PD high as the recommended sequence (a write while active is held until the next power-down) |
+| oxide bar | **missed**: 2.20 V across a device of the register's kit cells at tt against 1.95 V (extracted (macro); pending) |
 
 ## Pins and port contract
 
-The macro top is `cells/brume_lna.spice`: the drawn core lna_core and the synthesised trim
-register lna_ctrl, both on VDD and VSS.
+The macro top is `cells/brume_lna.spice`: the drawn core lna_core and the trim register lna_ctrl,
+both on VDD and VSS, drawn as one layout (`layout/brume_lna.tcl`, LEF build/layout/brume_lna.lef).
 
 | pin | direction | function |
 |---|---|---|
@@ -39,9 +48,34 @@ register lna_ctrl, both on VDD and VSS.
 | RFOUT | out | RF output, NMOS follower, rests near VDD - 0.8 V; drives the next stage's 0.3 pF |
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | IBIAS | in | reference current sink from the host's PTAT generator: 10 uA at 27 C, proportional to absolute temperature (8.4 uA at -20 C, 11.9 uA at 85 C) |
-| PD | in | high or open: power-down (weak internal pull-up, 0.3 to 0.7 uA when driven low); low: active |
-| CLK, RST_N, WE, LOCK, D0..D3 | in | the trim register's write port (below) |
-| TRIM0..TRIM3, LOCKED | out | the code the register holds (the core's trim) and its lock flag, for test and observation |
+| PD | in | high or open: power-down (a weak pull-up on the core's pdpin, 0.3 to 0.7 uA when driven low); low: active unless RST_N is low |
+| CLK, RST_N, WE, LOCK, D0..D3 | in | the trim register's write port (below); RST_N low also powers the core down |
+| TRIM0..TRIM3, LOCKED | out | the code applied to the core's trim and the register's lock flag, for test and observation |
+
+Pin map, from the macro's LEF (um from the macro's lower left corner; the LEF gives every pin the
+direction INOUT):
+
+| pin | edge | layer | x or y range (um) |
+|---|---|---|---|
+| RFIN | left | met4 | y 325.82 to 327.52 |
+| VDD | left | met4 | y 120.02 to 123.02 |
+| VSS | left | met3 | y 120.02 to 123.02 |
+| RFOUT | right | met3 | y 166.81 to 167.81 |
+| TRIM0 | bottom | met2 | x 78.82 to 79.18 |
+| TRIM1 | bottom | met2 | x 85.42 to 85.78 |
+| TRIM2 | bottom | met2 | x 92.02 to 92.38 |
+| TRIM3 | bottom | met2 | x 98.62 to 98.98 |
+| IBIAS | bottom | met2 | x 102.47 to 102.83 |
+| CLK | bottom | met2 | x 115.90 to 116.18 |
+| RST_N | bottom | met2 | x 120.96 to 121.24 |
+| WE | bottom | met2 | x 126.02 to 126.30 |
+| LOCK | bottom | met2 | x 131.08 to 131.36 |
+| D0 | bottom | met2 | x 136.14 to 136.42 |
+| D1 | bottom | met2 | x 141.20 to 141.48 |
+| D2 | bottom | met2 | x 146.26 to 146.54 |
+| D3 | bottom | met2 | x 151.32 to 151.60 |
+| LOCKED | bottom | met2 | x 156.38 to 156.66 |
+| PD | bottom | met2 | x 189.82 to 190.18 |
 
 Duties of the host:
 - **IBIAS**: a PTAT sink, 10 uA at 27 C. Every bias in the macro scales with it, so the gain and
@@ -50,27 +84,38 @@ Duties of the host:
   comments, from its corner runs); the host's sink needs that much compliance.
 - **Trim code**: the register resets to code 8 (mid-scale) and keeps nothing across a reset. The
   host stores the code found in production in its own non-volatile memory and, after every reset
-  and every supply loss, writes it with LOCK = 1 **while PD is high**, then releases PD. A write
-  with lock freezes the code until the next reset. A code change while the amplifier runs kicks
-  the DAC's bias line: at tt a step from 8 to 7 took the follower's gate to 2.05 V against the
-  1.95 V oxide bar (design notes, 17); in power-down nothing moves, and the core wakes at the new
-  code through its ordered wake.
+  and every supply loss, writes it with LOCK = 1. A write with lock freezes the code until the
+  next reset. The recommended sequence writes **while PD is high**, then releases PD; the core
+  then wakes at the new code through its ordered wake, within 0.63 to 1.10 us of PD's fall (whole
+  bench, extracted (macro), the full run). It is no longer a condition of safety, as it was
+  before the latch, when a code step on a running core kicked the DAC's bias line (a write took
+  the follower's gate to 2.05 V, a reset to 2.11 V at tt: design notes, 17 and 21). The register's
+  trim outputs follow the written code through a latch open only while the core's power-down
+  pdc = PD or not RST_N is high, so:
+  - a write while the amplifier runs is held: the trim pins keep the old code (8 at every corner
+    in the whole bench) until the next power-down, which applies it (the code found, 7 or 6, at
+    every corner);
+  - a reset while the amplifier runs powers the core down, the code goes to 8 there, and the core
+    wakes through the ordered wake when RST_N rises: code 8 on the pins at every corner, the
+    supply current and RFOUT's level back within 2% of code 8's 0.63 to 1.09 us after RST_N's
+    rise (whole bench, extracted (macro)).
 - **CLK, WE and D static in power-down** except for the write itself (a few clock cycles). With
-  CLK running at 50 MHz in power-down the register draws 3.8 to 6.0 uA (supply bench,
-  ipd_clocked_ua, extracted; finding R5) against 0.0021 to 0.0052 uA with the pins static.
+  CLK running at 50 MHz in power-down the macro draws 12.0 to 14.1 uA (supply bench,
+  ipd_clocked_ua, extracted (macro), the full run; finding R5) against 0.0028 to 0.0088 uA with
+  the pins static: the stock flow's port buffers and clock tree switch with CLK.
 - **Board inductor Lext**: 54 nH, Q 30 or better at 403 MHz, within +-5%; the trim absorbs the
   tolerance (S11 -16.6 dB or better over it at tt, ss_hot and ff_hot: the crossings record,
-  docs/crossings.md, extracted).
+  docs/crossings.md, extracted (core), made before the macro was drawn and not rerun).
 - **RFIN pad**: the macro holds a secondary clamp at the gate (4 nfet and 4 pfet units, w 2 l 0.5,
   about 10 fF, inside Cp's budget); the pad's primary ESD protection is the chip's, outside the
   macro, and its capacitance together with the pad is budgeted at 0.25 pF at RFIN (the benches'
   pad model). More capacitance there moves the trim's crossing; no run beyond 0.25 pF was made.
 - **Tester fixture** (production trim): S11 measured at the module input with the fixture
   de-embedded to it. Near the crossing D changes by about 0.025 a code at tt (match bench,
-  extracted, the D plot below); the plan's hand estimate of 0.007 per ohm of series reactance
-  (not simulated here) makes one code about 3 to 4 ohm: about 1 nH of socket, or 2.5% of Lext. So
-  the load board's inductor must be within 1%, or measured and de-embedded, and the socket's
-  inductance de-embedded.
+  extracted (core), the D plot below); the plan's hand estimate of 0.007 per ohm of series
+  reactance (not simulated here) makes one code about 3 to 4 ohm: about 1 nH of socket, or 2.5%
+  of Lext. So the load board's inductor must be within 1%, or measured and de-embedded, and the
+  socket's inductance de-embedded.
 
 ## Application circuit
 
@@ -87,56 +132,95 @@ The module input is the source side of Lext: S11 and the trim's measurements ref
 
 ## Performance at every corner
 
-From the full run (`signoff run signoff/brume_lna.toml`), each bench after its own trim search as
-the production procedure does it. "extracted": the extracted lna_core with the bench's parts;
-"extracted + cells": the macro top, the extracted lna_core beside the register as the kit's
-sky130_fd_sc_hd cells (transistor netlists, which signoff's tables call schematic); "RTL / stock
-flow": the register's own benches. Worst margin: the distance from the limit of the worst corner
-(or sample). Rows at tt only are so in the specification (idd, power and the stretch rows).
+From the full run, each bench after its own trim search as the production procedure does it.
+"extracted (core)": the extracted lna_core with the bench's parts; "extracted (macro)": the
+extracted brume_lna, the core and the register's 38 kit cells from one layout; "RTL / stock
+flow": the register's own benches (its RTL around the model, and the flow's Liberty timing).
+Worst margin: the distance from the limit of the worst corner (or sample). Rows at tt only are so
+in the specification (idd, power and the stretch rows).
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from | bench |
 |---|---|---|---|---|---|---|---|---|---|---|
-| s11 | S11, worst 401 to 406 MHz (dB) | <= -10 | -31.83 | -19.62 | -20.12 | -21.24 | -22.90 | 9.62 | extracted | ac |
-| gain | gain at 403 MHz (dB) | >= 16 | 24.55 | 24.28 | 24.44 | 24.22 | 24.28 | 8.22 | extracted | ac |
-| nf | noise figure at 403 MHz (dB) | <= 4 | 2.35 | 2.16 | 2.76 | 2.12 | 2.74 | 1.24 | extracted | noise |
-| iip3 | IIP3, two -45 dBm tones (dBm) | >= -25 | -17.8 | -19.6 | -17.6 | -18.5 | -16.5 | 5.4 | extracted | twotone |
-| idd | supply current (mA) | <= 0.65 at tt | 0.516 |  |  |  |  | 0.134 | extracted + cells | supply |
-| ipd | power-down current (uA) | <= 0.5 | 0.0021 | 0.0029 | 0.0036 | 0.0023 | 0.0052 | 0.4948 | extracted + cells | supply |
-| k | Rollett K, 1 MHz to 5 GHz | > 1 | 23.9 | 22.4 | 23.7 | 24.9 | 25.6 | 21.4 | extracted | ac |
-| delta | \|Delta\|, 1 MHz to 5 GHz | < 1 | 0.787 | 0.804 | 0.783 | 0.791 | 0.768 | 0.196 | extracted | ac |
-| function | whole circuit: tone gain after ramp, reset, write (dB) | >= 16 | 24.19 | 23.89 | 24.06 | 23.90 | 23.96 | 7.89 | extracted + cells | whole |
-| startup | start-up at the reset code (us) | <= 5 | 1.10 | 1.40 | 1.64 | 0.75 | 0.88 | 3.36 | extracted + cells | whole |
-| model_gain | \|model gain - transistor gain\| (dB) | <= 1 | 0.29 | 0.39 | 0.30 | 0.28 | 0.21 | 0.61 | model vs extracted | model |
-| power | power (mW), project row | <= 1.2 at tt | 0.93 |  |  |  |  | 0.27 | extracted + cells | supply |
-| vterm | largest voltage across a thin-oxide device (V), project row | <= 1.95 | 1.82 | 1.72 | 1.73 | 1.90 | 1.91 | 0.04 | extracted + cells | whole |
-| nf_stretch | NF, stretch (dB) | <= 2.5 at tt | 2.35 |  |  |  |  | 0.15 | extracted | noise |
-| iip3_stretch | IIP3, stretch (dBm) | >= -20 at tt | -17.8 |  |  |  |  | 2.2 | extracted | twotone |
-| trim_code | trim code, production procedure (stretch, no limit) |  | 7 | 7 | 7 | 6 | 6 |  | extracted | trim |
-| working_rin | working of Rin (%), stretch | <= 15 | 0.58 | 0.26 | 0.51 | 0.50 | 0.71 | 14.29 | extracted | match |
-| working_lift | working of the lift (dB), stretch | <= 1 | 0.141 | 0.999 | 0.751 | 0.328 | 0.457 | 0.001 | extracted | match |
-| gain_mismatch | gain, 20 mismatch samples at tt (dB) | >= 16 | 24.34 to 24.62 | | | | | 8.34 | extracted | ac |
-| s11_mismatch | S11, 20 mismatch samples at tt (dB) | <= -10 | -32.82 to -29.99 | | | | | 19.99 | extracted | ac |
-| gain_spread | post-trim gain sigma over the 20 samples (dB), stretch | | 0.080 | | | | | | extracted | ac |
+| s11 | S11, worst 401 to 406 MHz (dB) | <= -10 | -31.83 | -19.62 | -20.12 | -21.24 | -22.90 | 9.62 | extracted (core) | ac |
+| gain | gain at 403 MHz (dB) | >= 16 | 24.55 | 24.28 | 24.44 | 24.22 | 24.28 | 8.22 | extracted (core) | ac |
+| nf | noise figure at 403 MHz (dB) | <= 4 | 2.35 | 2.16 | 2.76 | 2.12 | 2.74 | 1.24 | extracted (core) | noise |
+| iip3 | IIP3, two -45 dBm tones (dBm) | >= -25 | -17.8 | -19.6 | -17.6 | -18.5 | -16.5 | 5.4 | extracted (core) | twotone |
+| idd | supply current (mA) | <= 0.65 at tt | 0.516 |  |  |  |  | 0.134 | extracted (macro) | supply |
+| ipd | power-down current (uA) | <= 0.5 | 0.0028 | 0.0034 | 0.0048 | 0.0037 | 0.0088 | 0.4912 | extracted (macro) | supply |
+| k | Rollett K, 1 MHz to 5 GHz | > 1 | 23.9 | 22.4 | 23.7 | 24.9 | 25.6 | 21.4 | extracted (core) | ac |
+| delta | \|Delta\|, 1 MHz to 5 GHz | < 1 | 0.787 | 0.804 | 0.783 | 0.791 | 0.768 | 0.196 | extracted (core) | ac |
+| function | whole circuit: tone gain after ramp, reset, writes and a reset while active (dB) | >= 16 | 24.19 | 23.88 | 24.06 | 23.90 | 23.96 | 7.88 | extracted (macro) | whole |
+| startup | start-up at the reset code (us) | <= 5 | 1.14 | 1.44 | 1.38 | 1.10 | 0.95 | 3.56 | extracted (macro) | whole |
+| model_gain | \|model gain - transistor gain\| (dB) | <= 1 | 0.29 | 0.39 | 0.30 | 0.28 | 0.21 | 0.61 | model vs extracted (core) | model |
+| power | power (mW), project row | <= 1.2 at tt | 0.93 |  |  |  |  | 0.27 | extracted (macro) | supply |
+| vterm | largest voltage across a thin-oxide device of the macro, whole transient (V), project row | <= 1.95 | **2.20** | **2.19** | **2.13** | **2.24** | **2.16** | -0.29, missed (pending) | extracted (macro) | whole |
+| | of it, the core's 398 devices (vterm_core_v, not a row) | | 1.91 | 1.85 | 1.81 | 2.00 | 1.99 | | extracted (macro) | whole |
+| | of it, the register's 408 devices (vterm_ctrl_v, not a row) | | 2.20 | 2.19 | 2.13 | 2.24 | 2.16 | | extracted (macro) | whole |
+| nf_stretch | NF, stretch (dB) | <= 2.5 at tt | 2.35 |  |  |  |  | 0.15 | extracted (core) | noise |
+| iip3_stretch | IIP3, stretch (dBm) | >= -20 at tt | -17.8 |  |  |  |  | 2.2 | extracted (core) | twotone |
+| trim_code | trim code, production procedure (stretch, no limit) |  | 7 | 7 | 7 | 6 | 6 |  | extracted (core) | trim |
+| working_rin | working of Rin (%), stretch | <= 15 | 0.58 | 0.26 | 0.51 | 0.50 | 0.71 | 14.29 | extracted (core) | match |
+| working_lift | working of the lift (dB), stretch | <= 1 | 0.141 | 0.999 | 0.751 | 0.328 | 0.457 | 0.001 | extracted (core) | match |
+| gain_mismatch | gain, 20 mismatch samples at tt (dB) | >= 16 | 24.33 to 24.57 | | | | | 8.33 | extracted (core) | ac |
+| s11_mismatch | S11, 20 mismatch samples at tt (dB) | <= -10 | -32.89 to -30.37 | | | | | 20.37 | extracted (core) | ac |
+| gain_spread | post-trim gain sigma over the 20 samples (dB), stretch | | 0.074 | | | | | | extracted (core) | ac |
 | logic_bench | logic bench failures (RTL around the model) | 0 | 0 | | | | | 0 | RTL / stock flow | logic |
 | logic_reset | unknown outputs after reset (Icarus) | 0 | 0 | | | | | 0 | RTL / stock flow | logic |
 | flow_violations | flow: routing and DRC violations | 0 | 0 | | | | | 0 | RTL / stock flow | flow |
-| flow_setup | flow: worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 12.877 | | | | | 12.877 | RTL / stock flow | flow |
-| flow_hold | flow: worst hold slack (ns) | >= 0 | 0.1092 | | | | | 0.1092 | RTL / stock flow | flow |
+| flow_setup | flow: worst setup slack, slow and fast, 5% derate (ns) | >= 0 | 4.023 | | | | | 4.023 | RTL / stock flow | flow |
+| flow_hold | flow: worst hold slack (ns) | >= 0 | 0.1082 | | | | | 0.1082 | RTL / stock flow | flow |
 
-The IIP3 row holds on the extracted core (the specification asks for the schematic). The mismatch
-rows draw the kit's per-instance mismatch at tt with 20 fixed seeds; `make mc` (200 samples,
-docs/mc.md, extracted) gave codes 5 to 10, gain sigma 0.077 dB, S11 -29.2 dB worst, NF 2.31 to
-2.45 dB. The crossings of the specification's ranges (slow and cold with low R and C, fast and hot
-at 1.71 V with high R and C, Lext at 0.95x and 1.05x) are in docs/crossings.md (`make
-crossings`, extracted, made before the register joined the supply and whole benches): every
-binding row met, S11 -16.6 dB and NF 3.05 dB at worst (ss_hot, Lext 1.05x).
+Beside the rows, the whole bench on the macro (extracted (macro), the full run) at every corner:
+
+| | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| code on the trim pins at the reset code / after the write in power-down (reset_code, written_code) | 8 / 7 | 8 / 7 | 8 / 7 | 8 / 6 | 8 / 6 |
+| LOCKED after the write | 1 | 1 | 1 | 1 | 1 |
+| reset while active: code on the pins after it (reset_active_code) | 8 | 8 | 8 | 8 | 8 |
+| reset while active: wake to within 2% of code 8, from RST_N's rise (reset_wake_us, us) | 0.77 | 0.95 | 1.09 | 0.67 | 0.63 |
+| write while active: code on the pins while active (held_code) | 8 | 8 | 8 | 8 | 8 |
+| write while active: code after the next power-down (applied_code) | 7 | 7 | 7 | 6 | 6 |
+| active_write_ok (held, then applied) | 1 | 1 | 1 | 1 | 1 |
+
+The oxide bar (vterm) is taken by the whole bench's post, `brume_lna/vterm.py`, over the 830
+thin-oxide MOS devices of the extracted macro (the core's 398, the register's 408, and 24 with
+every terminal on VDD or VSS), every pair of terminals, the whole transient. At every corner the
+largest is drain to source of a device inside a code flip-flop (sky130_fd_sc_hd__dfrtp_1) of the
+register, 1.8 to 3.3 ns after RST_N's fall at 7.0 us (the reset while active): a node between
+two stacked devices of the kit's cell swings outside the rails at the cell's own edge, as the
+kit's BSIM4 models charge it (design notes, 22). The core's own devices stay under the bar at
+tt, ss_cold and ss_hot and reach 2.00 and 1.99 V at ff_cold and ff_hot: lna_pd's output pdi as
+RST_N rises at 1.2 us (ff_cold), the PD pull-up's middle node as PD falls at 4.2 us (ff_hot).
+
+The IIP3 row holds on the extracted core (the specification asks for the schematic). The
+mismatch rows draw the kit's per-instance mismatch at tt with 20 fixed seeds (codes 5 to 8).
+`make mc` (200 samples, docs/mc.md, extracted (core), made before the macro was drawn and not
+rerun) gave codes 5 to 10, gain sigma 0.077 dB, S11 -29.2 dB worst, NF 2.31 to 2.45 dB. The
+crossings of the specification's ranges (slow and cold with low R and C, fast and hot at 1.71 V
+with high R and C, Lext at 0.95x and 1.05x) are in docs/crossings.md (`make crossings`,
+extracted (core), made before the register joined the supply and whole benches and not rerun):
+every binding row met, S11 -16.6 dB and NF 3.05 dB at worst (ss_hot, Lext 1.05x).
+
+The drawn macro alone (the macro run, extracted (macro)): DRC no violation; LVS 556 devices and
+19 ports matched against cells/brume_lna.spice; the LEF's 19 pins, its size (228 by 327.67 um)
+and its cover (no metal outside a pin or obstruction) checked; cells/lna_ctrl.spice equal to the
+netlist rebuilt from the flow's results; 4489 fF of extracted wiring. Row macro_gain
+(benches/macro.sp: PD high and RST_N low through the operating point, RST_N released, PD
+released, the wake at code 8, then a 403 MHz tone): 24.44 dB at tt, 24.14 dB at ss_cold and
+24.43 dB at ff_hot against 16 dB, code 8 on the trim pins at each. The layout fault
+trim_bits_reversed (the register's trim0..trim3 drawn onto the core's t3..t0) was caught by LVS
+(the header's bit units' widths swapped). The core alone (the core run, extracted (core)): DRC no
+violation, LVS 148 devices and 11 ports matched, core_gain 24.55, 24.28 and 24.28 dB at tt,
+ss_cold and ff_hot, the fault header_bit0_on_g1 caught by LVS.
 
 ## S11 with the next stage and as a 50 ohm two-port
 
 The rows judge S11 with RFOUT on its 0.3 pF next stage, as the macro is used. With RFOUT on a
 50 ohm port (through a DC block) instead, the same die reads, worst over the band:
--27.2 dB at tt, -17.7 at ss_cold, -18.9 at ss_hot, -20.1 at ff_cold and -22.1 dB at ff_hot, against -31.8, -19.6, -20.1, -21.2 and -22.9 dB with the 0.3 pF alone (ac bench's ported die, s11_2port_max_db, extracted; the full run). The Touchstone
-files of that two-port (`make views`) are listed under Views.
+-27.2 dB at tt, -17.7 at ss_cold, -18.9 at ss_hot, -20.1 at ff_cold and -22.1 dB at ff_hot,
+against -31.8, -19.6, -20.1, -21.2 and -22.9 dB with the 0.3 pF alone (ac bench's ported die,
+s11_2port_max_db, extracted (core); the full run). The Touchstone files of that two-port
+(`make views`) are listed under Views.
 
 ## Trim codes and power per corner
 
@@ -146,18 +230,22 @@ files of that two-port (`make views`) are listed under Views.
 | trim code (production procedure, trim bench) | 7 | 7 | 7 | 6 | 6 |
 | trim code (each bench's own search) | 7 | 7 | 7 | 6 | 6 |
 | code of least \|S11\| at the corner's own temperature and supply (match) | 7 | 8 | 7 | 8 | 7 |
-| supply current, active (mA) | 0.516 | 0.417 | 0.608 | 0.422 | 0.614 |
+| supply current, active (mA) | 0.516 | 0.416 | 0.607 | 0.422 | 0.614 |
 | power, active (mW) | 0.93 | 0.71 | 1.04 | 0.80 | 1.16 |
-| power-down current, pins static (uA) | 0.0021 | 0.0029 | 0.0036 | 0.0023 | 0.0052 |
-| power-down current, CLK at 50 MHz (uA, not a row) | 3.8 | 3.8 | 4.0 | 4.6 | 6.0 |
-| start-up from a 1 us ramp at the reset code (us) | 1.10 | 1.40 | 1.64 | 0.75 | 0.88 |
-| settling after the write, from PD's fall (us) | 1.23 | 1.51 | 1.78 | 0.87 | 1.03 |
+| power-down current, pins static (uA) | 0.0028 | 0.0034 | 0.0048 | 0.0037 | 0.0088 |
+| power-down current, CLK at 50 MHz (uA, not a row) | 12.8 | 12.0 | 12.2 | 13.5 | 14.1 |
+| start-up from a 1 us ramp at the reset code (us) | 1.14 | 1.44 | 1.38 | 1.10 | 0.95 |
+| settling after the write, from PD's fall (us) | 0.77 | 0.96 | 1.10 | 0.71 | 0.63 |
+| wake after a reset while active, from RST_N's rise (us) | 0.77 | 0.95 | 1.09 | 0.67 | 0.63 |
 
-Extracted + cells, the full run (supply, whole, ac, match and trim benches). The supply current
-counts the macro's VDD and its input pins' drivers; the code is the one the search found at the
-tester's 27 C and 1.8 V, written into the register through the pins. The power follows the PTAT
-reference (the specification's 1.2 mW is its typical figure). The clocked power-down figure is
-a transient estimate: at tt it read 3.67 to 4.18 uA with maximum steps from 0.25 to 2 ns.
+The full run: supply and whole benches extracted (macro), ac, match and trim benches extracted
+(core). The supply current counts the macro's VDD and its input pins' drivers; the code is the one
+the search found at the tester's 27 C and 1.8 V, written into the register through the pins. The
+power follows the PTAT reference (the specification's 1.2 mW is its typical figure). The clocked
+power-down figure is a transient estimate; the step-size check made on the earlier register (3.67
+to 4.18 uA at tt with maximum steps from 0.25 to 2 ns) has not been repeated on the flow's
+netlist. The start-up figure counts from the supply reaching 95% and includes the 0.25 us until
+RST_N's rise, through which the core is held in power-down.
 
 ## Plots
 
@@ -171,12 +259,18 @@ a transient estimate: at tt it read 3.67 to 4.18 uA with maximum steps from 0.25
 
 ![Gain, S11, NF and current against code at the five corners, model](img/model_codes.png)
 
+![The drawn macro, the layout itself](img/macro.png)
+
 ![The drawn core, the layout itself](img/layout.png)
 
-Each plot's title names its run. Gain and S11: `make run` (the ac bench at tt, extracted). NF:
-the noise bench at tt (extracted). D against code: `make dcode` (the match bench at the five
-corners, extracted). IIP3 against input level and the 16 codes: `make model-records` (model,
-fitted to the extracted core at each corner). Layout: `make layout` (no simulation).
+Each plot's title names its run. Gain and S11: `make run` (the ac bench at tt, extracted
+(core)). NF: the noise bench at tt (extracted (core)). D against code: `make dcode` (the match
+bench at the five corners, extracted (core)). IIP3 against input level and the 16 codes: `make
+model-records` (model, fitted to the extracted core at each corner). Layout: `make layout` (no
+simulation). None was redrawn for this datasheet: the curves were made before the wake's single
+pull-up (commit 65dbc5d) and before the full run; the macro's picture at commit dbdfc9f, before
+the register's two later flow runs (smaller clock buffers, buf_2 hold fixes); the core's at
+commit a1f2ecd, before the wake's single pull-up and the pdpin port.
 
 ## Production trim procedure
 
@@ -222,13 +316,14 @@ The report file takes the mode a plain open() gives a new file, 0666 less the um
 umask 022). One cut is not caught: a file cut inside its last number, at no line break, reads as
 a legal file with a shorter last number (a listed miss in the tests below).
 
-The trim bench runs this procedure against a simulated tester at each corner (one ngspice run a
-measurement, 27 C and 1.8 V, on the corner's process, extracted): codes 7, 7, 7, 6, 6 at tt,
-ss_cold, ss_hot, ff_cold, ff_hot, equal to the benches' search at each; confirmed S11 -31.8,
--20.2, -20.2, -21.6, -21.6 dB (at the tester's 27 C and 1.8 V, so the ss and ff pairs read alike);
-none out of range. With Lext off its tolerance at tt (0.8x, 1.2x) the procedure reported out of
-range at code 15 and at code 0 (trim bench, `--at lext_scale`, extracted). These trim bench runs
-predate the reader described above (finding R27) and have not been repeated with it.
+The trim bench runs this procedure, with the reader described above, against a simulated tester
+at each corner (one ngspice run a measurement, 27 C and 1.8 V, on the corner's process,
+extracted (core); the full run): codes 7, 7, 7, 6, 6 at tt, ss_cold, ss_hot, ff_cold, ff_hot,
+equal to the benches' search at each; confirmed S11 -31.8, -20.2, -20.2, -21.6, -21.6 dB (at the
+tester's 27 C and 1.8 V, so the ss and ff pairs read alike); none out of range. With Lext off its
+tolerance at tt (0.8x, 1.2x) the procedure reported out of range at code 15 and at code 0 (trim
+bench, `--at lext_scale`, extracted (core)); those two runs predate the reader of finding R27 and
+were not repeated with it.
 tests/test_trim.py holds the procedure's tests: a known code on a synthetic curve for each code,
 finding R21's trajectory at 47 degrees against rotated planes, the same worst die with the dies in
 either order, curves that never cross or slope the other way, 23 spoiled files through the
@@ -241,16 +336,32 @@ and 1 listed xfail (`python3 -m pytest -q tests/test_trim.py`, no simulation).
 ## Trim register
 
 `rtl/lna_ctrl.sv`: asynchronous active-low reset to code 8 (4'b1000) and unlocked; on a rising CLK
-with WE = 1 while unlocked, TRIM <= D and LOCKED <= LOCK; once locked, every write is refused until
-the next reset. Synthesised onto sky130_fd_sc_hd (4 dfrtp_1, 1 dfstp_1, 4 mux2_1, 1 a21o_1,
-1 nor2b_1). Through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, CLK 50 MHz, 5% derate):
-routed with 0 violations (route DRC, KLayout DRC, antenna);
-worst setup slack 12.88 ns (slow: ss, 100 C, 1.60 V), worst hold slack 0.109 ns (fast: ff,
--40 C, 1.95 V), the full run. The logic bench (`logic`: the RTL in Icarus through d_cosim, driving
-the model's trim pins, the code read back from the model's supply current at 18 checkpoints)
-counted 0 failures, and the plain Icarus reset test 0 unknown outputs. On the macro top at every
-corner the register held code 8 through the operating point with reset held, took the code
-found at 50 MHz with lock, and reported LOCKED (whole bench, extracted + cells).
+with WE = 1 while unlocked, the code <= D and LOCKED <= LOCK; once locked, every write is refused
+until the next reset. The core's power-down is pdc = PD or not RST_N (the core's pd port; the PD
+pin itself also reaches the core's pdpin, which carries the weak pull-up). TRIM0..TRIM3 follow the
+code through four latches open only while pdc is high, so a code reaches the DAC only in
+power-down (findings R30 and R31).
+
+Through the kit's stock OpenROAD flow (`flow/run.sh`, sky130hd, CLK 50 MHz, 5% derate), on a
+fixed die of 80.04 x 43.52 um with every pin where `flow/lna_ctrl_pins.tcl` puts it (the flow
+fails on a moved pin), the clock-delay buffers and dlygate4sd3_1 not used (Magic's licon.8a, and
+dlygate4sd3_1's 0.62 uA at ss and 85 C: design notes, 23): routed with 0 violations (route DRC,
+KLayout DRC, antenna); worst setup slack 4.02 ns at slow (ss, 100 C, 1.60 V) and 5.10 ns at fast
+(ff, -40 C, 1.95 V), worst hold slack 0.87 ns at slow and 0.11 ns at fast (the full run's flow
+bench). The register's SPICE, `cells/lna_ctrl.spice`, is the flow's final netlist on the kit's
+cells, 38 of them: the logic (4 dfrtp_1, 1 dfstp_1, 4 dlxtp_1, 4 mux2_2, 1 a21o_2, 1 nor2b_4, and
+a nand2b_1 for pdc), the port buffers (14 buf_1), the clock tree (3 clkbuf_2, 1 clkbuf_1) and the
+hold buffers (4 buf_2). The macro's LVS compares the layout with it, and the macro run checks it
+equal to the one rebuilt from the flow that drew the layout.
+
+The logic bench (`logic`: the RTL in Icarus through d_cosim, driving the model's trim pins, the
+code read back from the model's supply current at 21 checkpoints, each against the code last
+written as of the last time pdc was high) counted 0 failures, and the plain Icarus reset test 0
+unknown outputs (the full run). On the extracted macro at every corner (whole bench, the full
+run) the register held code 8 through the operating point with reset held, took the code found
+at 50 MHz with lock in power-down and reported LOCKED, held a write made while the amplifier ran
+until the next power-down, and took code 8 on a reset while the amplifier ran (the table under
+"Performance at every corner").
 
 ## Model
 
@@ -272,41 +383,58 @@ the transistors at the trimmed code:
 | IIP3, transistors (short run) / model (dBm) | -17.5 / -15.7 | -19.4 / -17.8 | -17.1 / -14.9 | -18.4 / -16.7 | -16.1 / -13.7 |
 | P1dB at the input, model (dBm) | -26.4 | -28.2 | -25.6 | -27.4 | -24.5 |
 
-Model against extracted, the full run's model bench (`signoff sim signoff/brume_lna.toml model
---corner C --samples 0` gives the same); P1dB from `make model-records` (docs/model-records.md,
-model). The transistors' IIP3 here is the model bench's short two-tone run (400 and 405 MHz, 0.2 us
-window); the twotone bench's full figures are in the performance table. Across the 16 codes at tt
-the model gives 21.6 to 25.7 dB of gain and 0.367 to 0.688 mA (docs/model-records.md).
+Model against extracted (core), the full run's model bench; P1dB from `make model-records`
+(docs/model-records.md, model, made before the macro was drawn and not rerun). The transistors'
+IIP3 here is the model bench's short two-tone run (400 and 405 MHz, 0.2 us window); the twotone
+bench's full figures are in the performance table. Across the 16 codes at tt the model gives 21.6
+to 25.7 dB of gain and 0.367 to 0.688 mA (docs/model-records.md, the same record).
 
 The model's IIP3 reads 1.5 to 2.2 dB above the transistors' short two-tone run at every corner:
 read its large-signal records with that offset (docs/model-records.md).
 
 ## Views
 
-`make views` collects under build/views: lna_core.gds and lna_core.lef (the drawn core), lna.osdi
-(the compiled model), and lna_core_CORNER.s2p for tt, ss_cold, ss_hot, ff_cold and ff_hot (the ac
-bench's ported die, extracted: port 1 at the module input, port 2 on RFOUT through a DC block with
-the 0.3 pF across RFOUT; 1 MHz to 5 GHz, 50 ohm; written by scikit-rf, `brume_lna/views.py`). The
-register's layout is the stock flow's (`flow/run.sh` leaves it under build/flow).
+`make views` collects under build/views: brume_lna.gds and brume_lna.lef (the drawn macro,
+`layout/brume_lna.tcl`: the LEF with its 19 pins and obstructions), brume_lna.v (the macro's
+behavioural Verilog, `views/brume_lna.v`: the register's function on the pins, reset code 8, lock,
+the code applied only while PD is high or RST_N low, a floating PD read as power-down; the analog
+pins and the supplies as wires; its Icarus test in tests/test_views.py), lna_core.gds and
+lna_core.lef (the drawn core), lna.osdi (the compiled model), and lna_core_CORNER.s2p for tt,
+ss_cold, ss_hot, ff_cold and ff_hot (the ac bench's ported die, extracted (core): port 1 at the
+module input, port 2 on RFOUT through a DC block with the 0.3 pF across RFOUT; 1 MHz to 5 GHz,
+50 ohm; written by scikit-rf, `brume_lna/views.py`). `make views` was not run for this datasheet.
 
 ## What is not met
 
-Every binding row of the specification is met at every corner, on the extracted core, and
-`signoff run signoff/brume_lna.toml` ends SIGNOFF PASS (the full run); `signoff run
-signoff/lna_core.toml` (DRC, LVS, LEF, core_gain) ends SIGNOFF PASS. Open, as signoff/pending
+`signoff run signoff/brume_lna.toml` ends **SIGNOFF OPEN** (the full run): every binding row of
+the specification is met at every corner, on the extracted core and the extracted macro, and the
+project's row vterm is missed at every corner and stands in signoff/pending; the product is not
+signed off. `signoff run signoff/brume_macro.toml` (DRC, LVS, LEF, the register's netlist
+rebuilt, macro_gain, the fault trim_bits_reversed) and `signoff run signoff/lna_core.toml` (DRC,
+LVS, LEF, core_gain, the fault header_bit0_on_g1) end SIGNOFF PASS. Open, as signoff/pending
 lists them:
 
+- **The oxide bar over every thin-oxide device of the macro** (row vterm, findings R16 and R26):
+  2.13 to 2.24 V over the five corners (2.20 V at tt) against 1.95 V (extracted (macro), the full
+  run). At every corner the largest lies inside the register's sky130_fd_sc_hd cells, at a code
+  flip-flop's own reset edge, where a node between two stacked devices swings outside the rails.
+  The core's own 398 devices reach 1.81 to 2.00 V, above 1.95 V at ff_cold (2.00 V) and ff_hot
+  (1.99 V): lna_pd's output and the PD pull-up's middle node overshoot VDD on the register's pdc
+  edge and the PD pin's. Three recorded attempts on the register (design notes, 22: Yosys's
+  mapping, the flow's mapping drawn and extracted, the host's edges slowed tenfold) each left it
+  above 1.95 V at tt.
 - **The trim's code against the best code at ff_cold** (finding R12 asks for within one code): the
   code found at 27 C (6) is 2 codes from the code of least |S11| at ff_cold's own -20 C and 1.89 V
   (8); the other corners are within one. S11 at the code found is -21.2 dB there, so no row is at
   stake. Three recorded attempts (design notes, 14) left a gap of 2 at best.
+- The receiver mixer behind the amplifier (the specification's later work) is not built.
 
 Known limits, written down here rather than as rows:
 - The working of the match's lift (stretch row working_lift) is met at ss_cold by 0.0007 dB only
   (design notes, 18).
 - The model's IIP3 reads 1.5 to 2.2 dB better than the transistors'; a planted gm error of +20%
   moves its gain by only 0.54 dB (caught on Rin, a listed miss in tests/test_model.py).
-- A trim write while the amplifier is active overstresses the follower's gate; the port contract
-  asks for the write in power-down (design notes, 17).
-- The register's SPICE netlist is Yosys's mapping at tt, not the flow's resized final netlist; the
-  register's layout is the flow's own and is not merged with the core's GDS.
+- With CLK running in power-down the macro draws 12.0 to 14.1 uA, against the 0.5 uA row with the
+  pins static: the port contract keeps CLK static in power-down but for the write.
+- The records `make mc`, `make crossings`, `make model-records` and `make dcode`, and the plots
+  and layout pictures, were made before the macro was drawn whole and have not been rerun.
