@@ -108,6 +108,10 @@ active), where a node between two stacked devices swings outside the rails at th
 ff_cold and ff_hot they reach 2.00 and 1.99 V (lna_pd's output pdi over VDD as RST_N rises, and
 the PD pull-up's middle node as PD falls). The row stands in signoff/pending.
 
+At the trimmed code the header keeps 0.55 (ss_cold) to 0.91 V (ff_hot) across it and M2 0.37
+(ss_hot, ff_hot) to 0.47 V (ff_cold) (ac bench, hdr_vds and m2_vds, core), as M2's comment in
+cells/lna_amp.spice states.
+
 Mismatch at tt, 20 samples (core): gain 24.33 to 24.57 dB (sigma 0.074 dB), S11 -32.9 to
 -30.4 dB, codes 5 to 8; met. The code found at 27 C lies 0, 1, 0, 2 and 1 codes from the code of
 least \|S11\| at each corner's own temperature and supply (ff_cold misses the review's "within

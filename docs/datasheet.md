@@ -237,15 +237,17 @@ s11_2port_max_db, extracted (core); the full run). The Touchstone files of that 
 | start-up from a 1 us ramp at the reset code (us) | 1.14 | 1.44 | 1.38 | 1.10 | 0.95 |
 | settling after the write, from PD's fall (us) | 0.77 | 0.96 | 1.10 | 0.71 | 0.63 |
 | wake after a reset while active, from RST_N's rise (us) | 0.77 | 0.95 | 1.09 | 0.67 | 0.63 |
+| header's Vds (VDD - vcore) / M2's Vds (vcore - out) at the trimmed code (V) | 0.72 / 0.43 | 0.55 / 0.46 | 0.70 / 0.37 | 0.77 / 0.47 | 0.91 / 0.37 |
 
 The full run: supply and whole benches extracted (macro), ac, match and trim benches extracted
-(core). The supply current counts the macro's VDD and its input pins' drivers; the code is the one
-the search found at the tester's 27 C and 1.8 V, written into the register through the pins. The
-power follows the PTAT reference (the specification's 1.2 mW is its typical figure). The clocked
-power-down figure is a transient estimate; the step-size check made on the earlier register (3.67
-to 4.18 uA at tt with maximum steps from 0.25 to 2 ns) has not been repeated on the flow's
-netlist. The start-up figure counts from the supply reaching 95% and includes the 0.25 us until
-RST_N's rise, through which the core is held in power-down.
+(core). The header's and M2's Vds are the ac bench's operating point (hdr_vds, m2_vds), as M2's
+comment in cells/lna_amp.spice states. The supply current counts the macro's VDD and its input
+pins' drivers; the code is the one the search found at the tester's 27 C and 1.8 V, written into
+the register through the pins. The power follows the PTAT reference (the specification's 1.2 mW
+is its typical figure). The clocked power-down figure is a transient estimate; the step-size
+check made on the earlier register (3.67 to 4.18 uA at tt with maximum steps from 0.25 to 2 ns)
+has not been repeated on the flow's netlist. The start-up figure counts from the supply reaching
+95% and includes the 0.25 us until RST_N's rise, through which the core is held in power-down.
 
 ## Plots
 
