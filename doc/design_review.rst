@@ -48,8 +48,8 @@ ff_cold, ff_hot. The runs:
 
 The circuit changes for R26, R30 and R31 (lna_buf's wake delay and lna_pd's pin node, commit
 65dbc5d; the register's latch and pdc, commit cba97c5) came after every simulation named above
-but the lead's full run; of the others none has been rerun on them. This table takes in the former review table of R1 to R25 and the
-former page of the three cases.
+but the lead's full run; of the others none has been rerun on them. This table takes in the
+former review table of R1 to R25 and the former page of the three cases.
 
 Review table
 ------------
@@ -481,9 +481,9 @@ Review table
      - The lead's full run, extracted macro: the trim pins read 8 after the active write and
        the code found after the next PD (7, 7, 7, 6, 6; active_write_ok 1 at every corner).
        vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, missed (R26; its largest at the active
-       reset, not the write); at the active write's clock edge a device of the bit-3 flip-flop
-       reaches 2.13 V at tt, 2.01 V at ss_cold and 2.02 V at ss_hot. Logic bench: failures 0,
-       unknown outputs 0.
+       reset, not the write); at the active write's clock edge the post's log lists a device
+       of the bit-3 flip-flop (dfstp_1) at 2.13 V at tt, 2.01 V at ss_cold and 2.02 V at
+       ss_hot, over the bar too. Logic bench: failures 0, unknown outputs 0.
    * - R31
      - A reset while the amplifier runs changes the code: trimmed codes 6 and 7 go to the reset
        code 8 at once. The review's extracted whole run with RST_N pulsed for 50 ns while
@@ -500,8 +500,8 @@ Review table
        0.63 us after RST_N's rise. vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, each at the
        active reset's fall, inside the register's flip-flops (missed, R26); the core's own
        devices through the wake 1.91, 1.85 and 1.81 V at tt, ss_cold and ss_hot (a gate on
-       lna_pd's output pdi); at ff_cold and ff_hot their largest (2.00, 1.99 V) lies elsewhere in the
-       run.
+       lna_pd's output pdi); at ff_cold and ff_hot their largest (2.00, 1.99 V) lies elsewhere
+       in the run.
    * - R32
      - The mixer starves the amplifier's reference: a mixer header mirroring the same IBIAS pin
        halves the header unit (22 to 11 uA); code 15 gives 0.25 mA where tt needs 0.33 mA, and
