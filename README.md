@@ -160,13 +160,11 @@ The core, 222.00 x 278.15 um (0.0617 mm²; layout/lna_core.tcl): Cdc (11 stacked
 top, Cp as 9 counted units, M1 and M2 fingered with dummies, RF, Rg2 and Rb with dummy segments,
 the header DAC as a 5 x 5 common-centroid array with dummies, every device in a guard ring.
 `make layout` writes the GDS and LEF of both under build/layout and redraws both pictures (the
-layout itself, no simulation). The pictures here were drawn before the latest layouts and not
-redrawn since: the macro's at commit dbdfc9f (the register has been routed again twice since, with
-smaller clock buffers and buf_2 hold fixes), the core's at commit a1f2ecd (before the wake's
-single pull-up and the core's pdpin).
+layout itself, no simulation). Both pictures were redrawn by `make layout` on commit 5f3e421 (the
+layouts of the full run).
 
-![The drawn macro, from make layout (commit dbdfc9f)](docs/img/macro.png)
-![Drawn core, from make layout (commit a1f2ecd)](docs/img/layout.png)
+![The drawn macro, from make layout (commit 5f3e421; the layout itself, no simulation)](docs/img/macro.png)
+![Drawn core, from make layout (commit 5f3e421; the layout itself, no simulation)](docs/img/layout.png)
 
 ### Monte Carlo and crossings
 

@@ -269,10 +269,9 @@ Each plot's title names its run. Gain and S11: `make run` (the ac bench at tt, e
 (core)). NF: the noise bench at tt (extracted (core)). D against code: `make dcode` (the match
 bench at the five corners, extracted (core)). IIP3 against input level and the 16 codes: `make
 model-records` (model, fitted to the extracted core at each corner). Layout: `make layout` (no
-simulation). None was redrawn for this datasheet: the curves were made before the wake's single
-pull-up (commit 65dbc5d) and before the full run; the macro's picture at commit dbdfc9f, before
-the register's two later flow runs (smaller clock buffers, buf_2 hold fixes); the core's at
-commit a1f2ecd, before the wake's single pull-up and the pdpin port.
+simulation). The curves were not redrawn for this datasheet: they were made before the wake's single
+pull-up (commit 65dbc5d) and before the full run. The two layout pictures were redrawn by `make
+layout` on commit 5f3e421, the layouts of the full run.
 
 ## Production trim procedure
 

@@ -313,7 +313,9 @@ datasheet were taken.
   to 8 there, and the core wakes through the ordered wake. The whole bench adds both: at tt
   (extracted core, register as schematic cells) the trim pins hold 8 after the active write and
   show the written 7 after the next power-down, the reset while active leaves 8 on the pins and
-  the core back within 2% of code 8's current and level 1.94 us after RST_N's rise, and the
+  the core back within 2% of code 8's current and level 0.77 us after RST_N's rise (the full
+  run on commit 3726b0e; a first reading of 1.94 us at every corner was WE's edge of the next
+  write, which the measure now stops short of), and the
   tone's gain is 24.19 dB.
 
 ## 22. The oxide bar over every device: the register's kit cells swing outside the rails
@@ -395,7 +397,8 @@ and cells/lna_buf.spice (the schematic alone at tt now trims to code 8, not 9).
   the m3_1's bottom-plate strip (cap2m.11 asks 1.34 um; an exact stack gives 1.16). Each m5 plate
   drops through via4 onto its unit's strip, which carries g1.
 - `signoff run signoff/lna_core.toml` (about 20 s): SIGNOFF PASS. DRC no violation, LVS match
-  (149 devices and 10 ports), the LEF check passed (10 pins, 222 by 278.15 um); row core_gain on
+  (148 devices and 11 ports on commit 3726b0e, with the single wake pull-up and pdpin; 149 and 10
+  before), the LEF check passed (222 by 278.15 um); row core_gain on
   the extraction 24.55 dB (tt) to 24.28 dB (ff_hot) against 16 dB; lna_core.wiring_fF 4022 fF.
 - Planted fault header_bit0_on_g1 (`tests/faults/header_bit0_on_g1.patch`: bit 0's unit drawn on
   the bit-1 gate line), applied by the same run to a copy: caught by lvs ("pfet_01v8: 30 in the
