@@ -249,7 +249,9 @@ faults 834 s), `signoff run signoff/brume_macro.toml` 1 min 22 s, `signoff run
 signoff/lna_core.toml` 19 s. `make run` took 4 min 11 s on commit f2eb499, before the macro; not
 timed since. CI's own machine has 2 cores; the specification aims CI at 30 minutes, and with
 107 CPU-minutes in the product's sign-off alone a 2-core run takes longer than that (not
-measured here). CI's wall time: [CI: ...].
+measured here). CI's wall time: `bash .ci/run` on a fresh clone of commit c6cb071, with an empty
+HOME, took 1811 s (30 min 11 s) on the 8-core machine, over the 30-minute aim by 11 s: 344 tests
+passed and 2 listed misses, brume_lna SIGNOFF OPEN, brume_macro and lna_core SIGNOFF PASS.
 
 Two records too long for CI are make targets, each rebuilt from scratch in one command, at most
 SIM_JOBS ngspice runs at once (2 unless set): `make mc` (200 fixed-seed mismatch samples of `ac` and

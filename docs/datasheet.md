@@ -437,5 +437,6 @@ Known limits, written down here rather than as rows:
   moves its gain by only 0.54 dB (caught on Rin, a listed miss in tests/test_model.py).
 - With CLK running in power-down the macro draws 12.0 to 14.1 uA, against the 0.5 uA row with the
   pins static: the port contract keeps CLK static in power-down but for the write.
-- The records `make mc`, `make crossings`, `make model-records` and `make dcode`, and the plots
-  and layout pictures, were made before the macro was drawn whole and have not been rerun.
+- The records `make mc`, `make crossings`, `make model-records` and `make dcode`, and the plots,
+  were made before the macro was drawn whole and have not been rerun; the layout pictures were
+  redrawn from the full run's layouts.
