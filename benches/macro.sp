@@ -30,19 +30,13 @@ set num_threads=1
 save v(rfoutm) i(vddm) v(vddm) v(trm0) v(trm1) v(trm2) v(trm3)
 tran 1n 3u 0 1n
 let half = 0.5*v(vddm)[0]
-meas tran vb0 find v(trm0) at=2.5u
-meas tran vb1 find v(trm1) at=2.5u
-meas tran vb2 find v(trm2) at=2.5u
-meas tran vb3 find v(trm3) at=2.5u
-let reset_code = (vb0 gt half) + 2*(vb1 gt half) + 4*(vb2 gt half) + 8*(vb3 gt half)
+let tat = 2.5e-6
+.include lib/pin_code.ctl
+let reset_code = code_at
 meas tran iddm avg i(vddm) from=2.2u to=2.6u
 let idd_ma = -1000*iddm
-* Tone: rms of RFOUT less its mean over the last 90 cycles, against Va = 0.5 mV.
-let t0 = 3e-6 - 90/403e6
-meas tran vavg avg v(rfoutm) from=$&t0 to=3u
-let vtone = v(rfoutm) - vavg
-meas tran vrms rms vtone from=$&t0 to=3u
-let gain_db = 20*log10(vrms*sqrt(2)/0.5e-3)
+let tend = 3e-6
+.include lib/tone_gain.ctl
 echo reset_code = $&reset_code
 echo idd_ma = $&idd_ma
 echo gain_db = $&gain_db

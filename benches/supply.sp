@@ -47,12 +47,10 @@ meas tran iact avg itot from=2u to=3u
 meas tran ioff avg itot from=5u to=6u
 meas tran ioffc avg itot from=7u to=8u
 * The code the register holds while idd is measured (levels against half of vdd).
-meas tran vtr0 find v(trm0) at=2.5u
-meas tran vtr1 find v(trm1) at=2.5u
-meas tran vtr2 find v(trm2) at=2.5u
-meas tran vtr3 find v(trm3) at=2.5u
+let tat = 2.5e-6
 let half = 0.5*$vcorner
-let written_code = (vtr0 gt half) + 2*(vtr1 gt half) + 4*(vtr2 gt half) + 8*(vtr3 gt half)
+.include lib/pin_code.ctl
+let written_code = code_at
 echo written_code = $&written_code
 let idd_ma = 1000*iact
 let ipd_ua = 1e6*ioff

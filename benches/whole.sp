@@ -108,11 +108,7 @@ let reset_wake_us = (trwake - 7.05e-6)*1e6
 let half = 0.5*$vcorner
 foreach tag 33 41 75 93 98
   let tat = $tag*1e-7
-  meas tran vb0 find v(trm0) at=$&tat
-  meas tran vb1 find v(trm1) at=$&tat
-  meas tran vb2 find v(trm2) at=$&tat
-  meas tran vb3 find v(trm3) at=$&tat
-  let code_at = (vb0 gt half) + 2*(vb1 gt half) + 4*(vb2 gt half) + 8*(vb3 gt half)
+  .include lib/pin_code.ctl
   set code_$tag = "$&code_at"
 end
 meas tran vlk find v(lockedm) at=4.1u
@@ -125,14 +121,9 @@ let locked = vlk gt half
 let written_ok = written_code eq $code
 * The write while active: held at code 8 in operation, applied at the next power-down.
 let active_write_ok = (held_code eq 8) * (applied_code eq $code)
-* Tone: rms of RFOUT less its mean over the last 90 cycles, against Va = 0.5 mV.
-let t0 = 12.5e-6 - 90/403e6
-meas tran vavg avg v(rfoutm) from=$&t0 to=12.5u
-let vtone = v(rfoutm) - vavg
-meas tran vrms rms vtone from=$&t0 to=12.5u
-meas tran vpp pp vtone from=$&t0 to=12.5u
-let gain_db = 20*log10(vrms*sqrt(2)/0.5e-3)
-let gain_pp_db = 20*log10(vpp/2/0.5e-3)
+* The tone's gain over its last 90 cycles.
+let tend = 12.5e-6
+.include lib/tone_gain.ctl
 echo gain_pp_db = $&gain_pp_db
 let idd_ma_whole = idd_w*1000
 let idd_ma_tone = idd_t*1000
