@@ -1,3 +1,6 @@
+# A test input written by the project (tests/test_lna_ctrl_cells.py), in the form of the stock
+# flow's final DEF: a few placed cells, a tap, fill and decap cell, escaped names. Hand-written,
+# not a flow output.
 VERSION 5.8 ;
 DESIGN lna_ctrl ;
 UNITS DISTANCE MICRONS 1000 ;

@@ -361,6 +361,20 @@ datasheet were taken.
   slack 0.87 ns slow, 0.11 ns fast; setup 4.02 and 5.10 ns), the register alone at ss and 85 C
   draws 0.42 nA, and cells/lna_ctrl.spice and the macro's layout follow (make cells, make gds).
 
+## 24. Failures met building the macro's benches
+Each seen in a run of its own bench (`signoff sim signoff/brume_lna.toml BENCH --corner tt
+--samples 0`, extracted) and mended before the full run.
+- whole: the save list for every device terminal, written by a script and read with `source`
+  in .control, made ngspice load the file as a new, empty circuit, and the transient then ran
+  on it. Fix: the deck saves every node (ngspice's default) and writes whole.raw; the post reads
+  the terminals it needs (613 MB at tt on the extracted macro, full run on 3726b0e).
+- whole: reset_wake_us read 1.94 us at every corner. Cause: its window ran to 9.0 us, and WE's
+  edge at 8.99 us draws a spike of the register's supply current. Fix: the window ends at
+  8.95 us; 0.63 to 1.09 us in the full run.
+- The fault rb_to_vdd was refused by signoff ("must say in its first lines that it is a
+  deliberate test bug"): regenerating the patch for the one-device wake had written its diff
+  over its own opening lines. Fix: the lines restored; caught in the full run.
+
 ## Layout
 
 The core is drawn by one Magic Tcl script, `layout/lna_core.tcl`, from the kit's device
@@ -442,3 +456,13 @@ Failures met while drawing, each mended:
 10. The clamp redrawn as MOS units (note 10): the extracted diodes lost rs_int=0 and stalled the
     transients. Each unit is now a w 2 l 0.5 device in its own ring, at a pitch of 2.1 um so
     that the rings abut.
+11. The core's LEF: its vdd pin had no direction and no use. Cause: the vss (met3) and vdd
+    (met4) labels stood on one box at the core's left edge (and at lna_amp's), and Magic's `port
+    use` takes the single label under the box, so it failed with "Exactly one label may be
+    present" and the script went on. Fix: each label on a box of its own over the same metal
+    (`make gds`: no such message; `signoff run signoff/lna_core.toml --only drc,lvs,lef` passes,
+    the LEF's vdd USE POWER).
+12. The macro top (layout/brume_lna.tcl): the same shared-box trap for its vss and vdd labels,
+    avoided there the same way; the flow's `place_pin -force_to_die_boundary` reports PPL-0070
+    for every pin even where none moves, so the pin file gives each pin's centre inside the die
+    and flow/run.sh fails if a pin lands elsewhere.
