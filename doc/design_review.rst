@@ -36,9 +36,9 @@ ff_cold, ff_hot. The runs:
   --corner tt --samples 20``; ``make crossings``; ``make mc``; ``signoff run
   signoff/lna_core.toml``; ``python3 -m pytest -q tests``. These are the runs that the rows R11
   to R25 were written from (commits b69524d to ac0f1ba).
-- **the full run**: ``signoff run signoff/brume_lna.toml`` on commit f2eb499, SIGNOFF PASS (the
+- **the full run on f2eb499**: ``signoff run signoff/brume_lna.toml`` on commit f2eb499, SIGNOFF PASS (the
   README's results table and the datasheet).
-- **the lead's full run**: ``signoff run signoff/brume_lna.toml`` on commit 3726b0e, the macro
+- **the full run on 3726b0e**: ``signoff run signoff/brume_lna.toml`` on commit 3726b0e, the macro
   drawn whole with the fixes of R26 to R31, SIGNOFF OPEN (the row vterm missed at every corner and
   pending), with ``signoff run signoff/brume_macro.toml`` and ``signoff run
   signoff/lna_core.toml`` on the same commit, both SIGNOFF PASS (the README's results table and
@@ -48,7 +48,7 @@ ff_cold, ff_hot. The runs:
 
 The circuit changes for R26, R30 and R31 (lna_buf's wake delay and lna_pd's pin node, commit
 65dbc5d; the register's latch and pdc, commit cba97c5) came after every simulation named above
-but the lead's full run; of the others none has been rerun on them. This table takes in the
+but the full run on 3726b0e; of the others none has been rerun on them. This table takes in the
 former review table of R1 to R25 and the former page of the three cases.
 
 Review table
@@ -87,7 +87,7 @@ Review table
        signoff/brume_lna.toml --only faults``.
      - First cut, schematic: ipd 0.0004 to 0.0027 uA (worst ff_hot) against 0.5 uA; with the
        fault planted ipd read 304 to 587 uA at every corner, so the row failed: caught. The
-       full run, extracted + cells: ipd 0.0021, 0.0029, 0.0036, 0.0023, 0.0052 uA. Faults run,
+       full run on f2eb499, extracted + cells: ipd 0.0021, 0.0029, 0.0036, 0.0023, 0.0052 uA. Faults run,
        extracted: caught, ipd 23.5 to 34.2 uA over the five corners (34.2 uA at ff_cold). Before
        the fault carried the layout's half it patched the schematic alone, and on the extracted
        core it caught nothing (design notes, 16).
@@ -118,7 +118,7 @@ Review table
      - First cut, schematic: tt trims to code 9 (S11 -30.7 dB); idd 0.531 mA at tt against
        0.65 mA. Simulated Rin at g1 302 ohm at tt where (RF + ro)/(1 + gm ro) gives 202 ohm: the
        output pole. The complex-Zo working in ``match`` was then still 200 to 243% off (stretch
-       row working_rin; met since, R20). The full run: tt trims to code 7, S11 -31.8 dB
+       row working_rin; met since, R20). The full run on f2eb499: tt trims to code 7, S11 -31.8 dB
        (extracted), idd 0.516 mA (extracted + cells).
    * - R5
      - A running clock breaks power-down. PD with CLK at 50 MHz: 6 flip-flops x 0.041 pJ x
@@ -128,7 +128,7 @@ Review table
        port contract states and the supply bench applies. Done.
      - Row ipd with CLK static; the supply bench on the macro top (the register as kit-cell
        transistors) prints ipd_clocked_ua, PD high with CLK at 50 MHz (not a row).
-     - The full run, extracted + cells: ipd with CLK, WE and D static 0.0021, 0.0029, 0.0036,
+     - The full run on f2eb499, extracted + cells: ipd with CLK, WE and D static 0.0021, 0.0029, 0.0036,
        0.0023, 0.0052 uA against 0.5 uA. With CLK at 50 MHz: 3.8, 3.8, 4.0, 4.6, 6.0 uA (the
        plan's estimate: about 7 uA for 6 flip-flops; the register has 5), so the pin condition
        stands in the datasheet. The clocked figure comes from a transient with 1 ns clock edges;
@@ -144,7 +144,7 @@ Review table
      - ``supply`` counts the PD and trim pins' driver currents with the IP's VDD.
      - First cut, schematic: the pull-up (two pfets 0.42 / 20 um in series) draws nothing with
        the pin high; ipd with the pins' currents counted is 0.0027 uA at ff_hot, and idd at tt
-       (0.531 mA) includes the pull-up's current with the pin low. The full run, extracted +
+       (0.531 mA) includes the pull-up's current with the pin low. The full run on f2eb499, extracted +
        cells: ipd 0.0052 uA at ff_hot, the worst corner.
    * - R7
      - An S-parameter port loads RFOUT at DC. ac at tt: port 2 is 50 ohm to ground at DC as
@@ -163,7 +163,7 @@ Review table
      - Port 1 at the module input, the source side of Lext. Done.
      - S11 and trim_code of ``ac`` with Gamma taken at the module input.
      - First cut, schematic: S11 -30.7 dB at tt, -11.1 dB worst (ff_hot); tt trims to code 9.
-       The full run, extracted: S11 -31.8, -19.6, -20.1, -21.2, -22.9 dB; codes 7, 7, 7, 6, 6.
+       The full run on f2eb499, extracted: S11 -31.8, -19.6, -20.1, -21.2, -22.9 dB; codes 7, 7, 7, 6, 6.
    * - R9
      - The IIP3 budget left out the follower. 45 mV per tone at RFOUT modulates the sink by x =
        0.3: follower IM3 near -22 dBm, the cascade -22 to -23 dBm, 2 to 3 dB of margin.
@@ -172,7 +172,7 @@ Review table
        Done.
      - Row iip3 at every corner; the model's cubic term.
      - First cut, schematic: IIP3 -21.5 dBm (ss_cold, worst) to -17.5 dBm (ff_hot); -19.9 dBm at
-       tt. The full run, extracted: -17.8, -19.6, -17.6, -18.5, -16.5 dBm. The model fits its
+       tt. The full run on f2eb499, extracted: -17.8, -19.6, -17.6, -18.5, -16.5 dBm. The model fits its
        cubic term from a block two-tone run: its IIP3 at the trimmed code reads 1.5 to 2.2 dB
        above the transistors' short run at every corner (model; the model records).
    * - R10
@@ -185,7 +185,7 @@ Review table
      - Row nf at every corner, stretch row at tt.
      - First cut, schematic: 2.94 dB at tt (stretch 2.5 dB missed), 2.27 ss_cold, 3.37 ss_hot,
        3.17 ff_cold, 4.73 dB ff_hot (row missed: the trim ran ff_hot at code 1; design notes, 5).
-       The full run, extracted: 2.35, 2.16, 2.76, 2.12, 2.74 dB; stretch row met at tt
+       The full run on f2eb499, extracted: 2.35, 2.16, 2.76, 2.12, 2.74 dB; stretch row met at tt
        (2.35 dB).
    * - R11
      - The trim's sign test lands on \|Z\| = 50 ohm, not on the best match. First cut: ff_hot
@@ -259,7 +259,7 @@ Review table
        project row vterm at most 1.95 V.
      - Bench runs, extracted (the core alone): 1.81, 1.72, 1.73, 1.90, 1.91 V (first cut 2.23 V at
        ff_cold); at ff the largest is fg to VSS in operation (VDD plus the tone); startup 0.75
-       to 1.64 us, wake 0.87 to 1.78 us. The full run, extracted + cells: 1.82, 1.72, 1.73,
+       to 1.64 us, wake 0.87 to 1.78 us. The full run on f2eb499, extracted + cells: 1.82, 1.72, 1.73,
        1.90, 1.91 V.
    * - R17
      - A device in a model bin that fails the kit's parameter check. pfet_01v8 w 0.42 l 20 (the
@@ -336,7 +336,7 @@ Review table
      - ``supply`` prints power_mw = VDD x the current counted in idd_ma; project row power at
        most 1.2 mW at tt.
      - Bench runs, extracted (the core alone): 0.932, 0.716, 1.045, 0.799, 1.162 mW; row met at
-       tt (0.93 mW). The full run, extracted + cells: 0.93, 0.71, 1.04, 0.80, 1.16 mW.
+       tt (0.93 mW). The full run on f2eb499, extracted + cells: 0.93, 0.71, 1.04, 0.80, 1.16 mW.
    * - R23
      - The corner and layout work is serial: close corners, freeze sizes, draw about 125
        devices, extract, re-centre, redraw.
@@ -391,11 +391,11 @@ Review table
      - The wake's delay on one pull-up pfet, with no node between gate-switched devices
        (``cells/lna_buf.spice`` and ``layout/lna_core.tcl``, commit 65dbc5d on main). The whole
        bench's post ``brume_lna/vterm.py`` takes the largest voltage across any pair of
-       terminals of every thin-oxide MOS of the macro over the whole transient. In the lead's
-       full run; the row vterm is missed and pending (design notes, 22).
+       terminals of every thin-oxide MOS of the macro over the whole transient. In the full run
+       on 3726b0e; the row vterm is missed and pending (design notes, 22).
      - ``whole`` at every corner prints vterm_max_v over every thin-oxide device of the macro,
        the count of devices, and the device and pair of the largest; row vterm at most 1.95 V.
-     - Whole, extracted macro, the lead's full run: vterm_max_v 2.20, 2.19, 2.13, 2.24 and
+     - Whole, extracted macro, the full run on 3726b0e: vterm_max_v 2.20, 2.19, 2.13, 2.24 and
        2.16 V over 830 devices (the core's 398, the register's 408, 24 with every terminal on a
        rail): missed at every corner. The largest is drain to source of a special_nfet_01v8
        inside a code flip-flop (dfrtp_1, bit 1 at tt and ff_hot, bit 2 elsewhere), 1.8 to 3.3 ns
@@ -439,10 +439,10 @@ Review table
      - medium
      - The macro drawn whole and extracted (R29); brume_lna gets its layout key in
        ``signoff/brume_lna.toml``, so whole and supply simulate the macro's extraction, the
-       register's cells included. Done; in the lead's full run.
-     - signoff's values for idd, ipd, function, function_tt and startup in the full run of
+       register's cells included. Done; in the full run on 3726b0e.
+     - signoff's values for idd, ipd, function, function_tt and startup in the full run on 3726b0e of
        ``signoff/brume_lna.toml``.
-     - The lead's full run: signoff labels idd, ipd, function, function_tt and startup
+     - The full run on 3726b0e: signoff labels idd, ipd, function, function_tt and startup
        "configured" (the layout key's extraction), no longer schematic. Extracted macro: idd
        0.516 mA at tt (0.416, 0.607, 0.422 and 0.614 mA at the other corners, not rows); ipd
        0.0028, 0.0034, 0.0048, 0.0037 and 0.0088 uA, pins static.
@@ -455,11 +455,11 @@ Review table
      - ``layout/brume_lna.tcl`` places and joins the core's and the register's routed GDS and
        labels every port of the macro top; the register's netlist from the flow's final
        netlist; ``signoff/brume_macro.toml`` with DRC, LVS and macro_gain on the extraction.
-       Done; in the lead's full run.
+       Done; in the full run on 3726b0e.
      - ``signoff run signoff/brume_macro.toml``: DRC, LVS with the register's cells, macro_gain
        (a 403 MHz tone at the reset code after a reset pulse with PD high) at tt, ss_cold and
        ff_hot.
-     - ``signoff run signoff/brume_macro.toml`` in the lead's full run, SIGNOFF PASS: DRC no
+     - ``signoff run signoff/brume_macro.toml`` in the full run on 3726b0e, SIGNOFF PASS: DRC no
        violation; LVS 556 devices and 19 ports matched; the LEF's 19 pins and size checked;
        cells/lna_ctrl.spice equal to the netlist rebuilt from the flow; the macro 228.00 x
        327.67 um (74,709 um²); macro_gain 24.44, 24.14 and 24.43 dB at tt, ss_cold and ff_hot,
@@ -475,10 +475,10 @@ Review table
        PD or not RST_N is high: a write while active is stored and reaches trim at the next
        power-down (``rtl/lna_ctrl.sv``, commit cba97c5 on main; the kit-cell netlist and the
        logic bench under the new rules on branch reg). The port contract keeps "write with PD
-       high" as the recommended sequence. Done; in the lead's full run.
+       high" as the recommended sequence. Done; in the full run on 3726b0e.
      - ``whole`` writes a new code while active: the trim pins hold, the code arrives at the next
        PD, vterm holds; the logic bench checks each code after the power-down that applies it.
-     - The lead's full run, extracted macro: the trim pins read 8 after the active write and
+     - The full run on 3726b0e, extracted macro: the trim pins read 8 after the active write and
        the code found after the next PD (7, 7, 7, 6, 6; active_write_ok 1 at every corner).
        vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, missed (R26; its largest at the active
        reset, not the write); at the active write's clock edge the post's log lists a device
@@ -492,10 +492,10 @@ Review table
      - high
      - The core is powered down while RST_N is low (pdc = PD or not RST_N), so the reset code
        lands in power-down and the core wakes through its ordered wake (commit cba97c5 on main).
-       Done; in the lead's full run.
+       Done; in the full run on 3726b0e.
      - ``whole`` resets the macro while active, then wakes it: vterm over every device, the code
        on the pins; the logic bench: a reset while active raises pdc and sets trim to 8.
-     - The lead's full run, extracted macro: code 8 on the pins after the reset at every
+     - The full run on 3726b0e, extracted macro: code 8 on the pins after the reset at every
        corner, the core back within 2% of code 8's current and level 0.77, 0.95, 1.09, 0.67 and
        0.63 us after RST_N's rise. vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, each at the
        active reset's fall, inside the register's flip-flops (missed, R26); the core's own
@@ -550,7 +550,7 @@ Review table
        powers the core down. Closed.
      - ``whole`` on the macro top at every corner: reset held through the operating point, the
        code found written through the pins with lock; the logic bench and the Icarus reset test.
-     - The full run, extracted + cells (the datasheet, section "Trim register"): at every corner
+     - The full run on f2eb499, extracted + cells (the datasheet, section "Trim register"): at every corner
        the register held code 8 through the operating point with reset held, took the code found
        at 50 MHz with lock, and reported LOCKED; logic bench failures 0, unknown outputs 0 after
        reset.
@@ -589,7 +589,7 @@ Noted, not faults
 
 The design review's "noted, not faults" and "also settled" paragraphs, and where each stands.
 
-- The plan: CI time is dominated by whole and twotone. The full run took 17 min 50 s of wall
+- The plan: CI time is dominated by whole and twotone. The full run on f2eb499 took 17 min 50 s of wall
   time on 8 cores (82 min of CPU, the faults 7.5 min; the README); CI's own 2-core machine will
   take longer than the specification's 30 minutes (not measured). No planted fault is aimed at
   whole or twotone (rb_to_vdd at ipd, rf_dropped_zero at nf, header_bit0_on_g1 at lvs,
@@ -603,7 +603,7 @@ The design review's "noted, not faults" and "also settled" paragraphs, and where
   each device's terminals (R16, widened by R26); whole states start-up at the reset code and the
   settling after the code is written as its own figure (design notes, 17).
 - The extracted macro: start-up is read as the supply current and RFOUT within 2% (1.10 us at
-  tt, the full run); the code found is two codes from the least-\|S11\| code at ff_cold, on the
+  tt, the full run on f2eb499); the code found is two codes from the least-\|S11\| code at ff_cold, on the
   pending list (trim_best_code, R12); IIP3 at -40 dBm tones shows fifth order; whole's tone gain
   reads 0.36 dB under ac's at tt, gear integration's damping (design notes, 15). M2's Vds, 0.37 V
   at ss_hot and ff_hot in the review's runs, is under the 0.45 V that M2's comment in
