@@ -1,16 +1,17 @@
 * ac: brume-lna small-signal bench: trim search, gain and S11 on one die; K and |Delta| on a ported copy
+* ------------------------------------------------------------------
+* ac.sp - trim, gain, S11 and stability at one corner
+* ------------------------------------------------------------------
 
-* Die A: searched, then measured for gain (403 MHz, Va = Vs/2 to RFOUT with its 0.3 pF) and S11
-* (401 to 406 MHz at the module input). Nothing but the next stage loads its RFOUT.
+* Die A: trim, gain, S11
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2
 Vpd pdd 0 dc 0
 
-* Die B: the same core at the same code with S-parameter ports, for K and |Delta| only. Port 1 at
-* the module input; port 2 on RFOUT through a bench DC block, since a port is 50 ohm to ground
-* at DC too. Own supply and reference; its trim pins follow A's drivers.
+* Die B: ported copy for K
+* Port 2 through a DC block: a port is 50 ohm at DC too.
 Vddp vddp 0 dc {vdd}
 Vbp vbp 0 dc {vdd}
 Xrefp ibiasp vbp 0 ibias_sink
@@ -28,6 +29,7 @@ Rpdp pdd pdp 1k
 
 .control
 .include lib/trim_search.ctl
+* Operating point
 op
 let ia = -i(vdd)
 let ib = -i(vddp)
@@ -43,22 +45,23 @@ echo idd_b_ma = $&idd_b_ma
 echo hdr_vds = $&hdr_vds
 echo m2_vds = $&m2_vds
 echo rfout_dc = $&rfout_dc
+* S11 over the band
 ac lin 51 401e6 406e6
 let gam = v(modin) - 1
 let s11 = db(gam)
 meas ac s11_max_db max s11
-* The datasheet's curves: die A from 300 to 500 MHz (S11 at the module input, gain to RFOUT).
+* Datasheet curves, 300 to 500 MHz
 ac lin 201 300e6 500e6
 set wr_singlescale
 set wr_vecnames
 wrdata ac_sweep.txt v(modin) v(rfout)
+* Gain at 403 MHz
 ac lin 1 403e6 403e6
 let g = db(v(rfout))
 let gain_db = g
 echo gain_db = $&gain_db
-* K and |Delta| from 1 MHz to 5 GHz: a decade grid from 1 MHz has no point on 5 GHz itself (its
-* last is 4.73 GHz), so the 5 GHz point is a second sweep appended to the same file; the deck
-* prints the last frequency of the sweep (sp_stop_ghz).
+* K and |Delta| to 5 GHz
+* A decade grid misses 5 GHz itself: a second sweep appends it.
 sp dec 40 1e6 5e9
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
 sp lin 1 5e9 5e9
@@ -69,8 +72,7 @@ unset appendwrite
 let fstop = frequency
 let sp_stop_ghz = real(fstop)/1e9
 echo sp_stop_ghz = $&sp_stop_ghz
-* For the datasheet: S11 of die B as a 50 ohm two-port (port 2 on RFOUT), worst over the band,
-* beside s11_max_db, which die A gives with RFOUT on its 0.3 pF next stage alone.
+* Die B's two-port S11
 sp lin 51 401e6 406e6
 let s11p = db(s_1_1)
 meas sp s11_2port_max_db max s11p

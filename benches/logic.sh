@@ -1,25 +1,18 @@
 #!/usr/bin/env bash
-# logic: the command bench of lna_ctrl (rows logic_bench and logic_reset; finding R25).
-#  1. The reset test in plain Icarus (benches/logic/lna_ctrl_reset_tb.sv): unknown_outputs, and its
-#     wrong reset codes.
-#  2. The deck benches/logic.sp: d_cosim runs the RTL in Icarus around the Verilog-A model; its
-#     failed checkpoints.
-# Prints on stdout only its figures: failures (the deck's failed checkpoints plus the reset test's
-# wrong codes), unknown_outputs, and the two parts of failures. Each tool's output goes to a log in
-# the run folder. ngspice and vvp exit 0 whatever they found, so their logs are read: a missing
-# tool, a failed compile, an ngspice error or 'Unable to open', or a figure not found is an error
-# (non-zero exit).
-# Starts in the project's root; works in $SIGNOFF_DIR (build/logic when run by hand), where
-# signoff's start-up file loads the model's .osdi (the configuration's [spice] osdi).
+# ------------------------------------------------------------------
+# logic.sh - trim register's reset test and cosim bench
+# ------------------------------------------------------------------
+# ngspice and vvp exit 0 whatever they found: their logs are read.
 set -euo pipefail
 dir=${SIGNOFF_DIR:-build/logic}
 mkdir -p "$dir"
 
+# Error exit
 fail() {
   echo "logic: $*" >&2
   exit 1
 }
-# figure NAME LOG: the number printed as 'NAME = number' in LOG, exactly once.
+# NAME's number in LOG, once
 figure() {
   local values
   values=$(sed -n -E "s/^$1 = ([-+0-9.eE]+)\$/\\1/p" "$2")
@@ -27,11 +20,12 @@ figure() {
   printf '%s\n' "$values"
 }
 
+# Tools on PATH
 for tool in iverilog vvp ngspice timeout; do
   command -v "$tool" > /dev/null || fail "$tool is not on PATH"
 done
 
-# ---- 1. the reset test ----
+# ---- 1. reset test ----
 iverilog -g2012 -Wall -s lna_ctrl_reset_tb -o "$dir/reset_tb.vvp" rtl/lna_ctrl.sv \
   benches/logic/lna_ctrl_reset_tb.sv > "$dir/iverilog_reset.log" 2>&1 ||
   fail "the reset test does not compile (see $dir/iverilog_reset.log)"
@@ -42,13 +36,12 @@ unknown=$(figure unknown_outputs "$dir/reset_tb.log")
 reset_failures=$(figure reset_failures "$dir/reset_tb.log")
 [ "$(figure checks "$dir/reset_tb.log")" -eq 8 ] || fail "the reset test made other than 8 checks"
 
-# ---- 2. the deck: RTL in Icarus through d_cosim, around the model ----
+# ---- 2. cosim deck ----
 iverilog -g2012 -Wall -s lna_ctrl_cosim -o "$dir/lna_ctrl_cosim.vvp" rtl/lna_ctrl.sv \
   benches/logic/lna_ctrl_cosim.sv > "$dir/iverilog_cosim.log" 2>&1 ||
   fail "the d_cosim wrapper does not compile (see $dir/iverilog_cosim.log)"
 cp benches/logic.sp benches/logic/vectors.txt "$dir/"
-# ngspice hangs when d_cosim cannot open the .vvp (seen here): the time-out ends it (a run takes
-# about a second).
+# ngspice hangs when d_cosim cannot open the .vvp.
 (cd "$dir" && timeout 120 ngspice -b logic.sp > ngspice.log 2>&1) ||
   fail "ngspice stopped (see $dir/ngspice.log)"
 if grep -q -i -E 'error|unable to open|aborted|interrupted|no such command|cannot open' \
@@ -60,6 +53,7 @@ fi
 cosim_failures=$(figure failures "$dir/ngspice.log")
 [ "$(figure checkpoints "$dir/ngspice.log")" -eq 21 ] || fail "the deck read other than 21 checkpoints"
 
+# Figures only on stdout
 echo "failures = $((cosim_failures + reset_failures))"
 echo "unknown_outputs = $unknown"
 echo "cosim_failures = $cosim_failures"

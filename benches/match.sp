@@ -1,41 +1,8 @@
-* match: the trim's decision over all 16 codes, and the L-section working of brume-lna against
-* simulation. Everything is read at the terminals and nodes (the source, the RFIN pin's current,
-* v(g1), v(out)), never from device names, so the bench runs on an extracted core as well.
-*
-* After the search (27 C, 1.8 V), at the corner's own temperature and supply:
-*   d_code0 .. d_code15  the decision statistic D = (Re S11 + Im S11)/sqrt(2) at 403 MHz, S11 at
-*                        the module input, at each code
-*   best_code            the code of least |S11| at 403 MHz; code_gap = |trim_code - best_code|
-*   d_reversals          how many of the 15 steps of code lower D (0: D monotonic in the code)
-* Then at the code found:
-*   rin_error_pct  |Rin worked / simulated Rin - 1| at 403 MHz. Worked: [(RF || 1/jwCf) + Zo] /
-*                  (1 + gm*Zo), Zo = 1/(1/ro + jw*Cout), from terminal runs only, none at 403 MHz
-*                  (a fit there would reproduce it by construction):
-*                    gmn, gmp  from the operating points at the codes either side of the one found:
-*                              the header's current step over the step of v(g1) (M1) and of
-*                              v(vcore) - v(g2) (M2); out = g1 at DC
-*                    RF, Cf    from Re Y = (1 - Re Av)/RF + w*Cf*Im Av at 250 and 650 MHz, with
-*                              Y = I(RFIN)/v(g1) (the pin's current all passes Cdc into g1) and
-*                              Av = v(out)/v(g1)
-*                    ro, Cout  from out's node equation (1/RF + jw*Cf)*(1 - Av) = gm + Av/Zo at the
-*                              same two frequencies (the means of the two), with
-*                              gm = gmn + gmp*k, k = (v(g2) - v(vcore))/v(g1) there (Cg2's divider
-*                              and vcore's decap)
-*                  Cf is the capacitance from g1 to out (Cgd of M1 and, through Cg2, of M2).
-*                  At 403 MHz gm takes k's mean over the two fit frequencies. Simulated Rin =
-*                  1/Re(Y) at 403 MHz.
-*   lift_error_db  |20 log10(|v(g1)|/Va) - 10 log10(1 + Q^2)|, Va = 1 (EMF 2), with Q as the
-*                  specification works it, Q = w*Rin*Cp at the gate: Im(Y)/Re(Y) of the admittance
-*                  at g1 behind Cdc (Y = I(RFIN)/v(g1): the core's Rin in parallel with Cp, the
-*                  clamp and the Miller capacitance). Printed beside it for the record, two other
-*                  forms of the working (design notes, 18): lift_work_lsec_db with the L-section's
-*                  Q^2 = Rin/50 - 1, Rin the parallel-form resistance at the pad, and
-*                  lift_work_ypad_db with Im(Y)/Re(Y) of the admittance at the pad (q_pad), the
-*                  form this row first used.
-* The fitted figures are printed for the record (rf_fit_kohm, cf_fit_ff, gmn_ms, gmp_ms,
-* ro_fit_kohm, cout_fit_ff), with rin_simple_ohm = (RF + ro)/(1 + gm*ro) from them (gm = gmn + gmp),
-* and the chip's impedance at the RFIN pin (zpad_re_ohm, zpad_im_ohm; Cpad, a board part, not
-* included) with its Q (q_pad).
+* match: brume-lna's trim decision over all 16 codes, and the L-section working against simulation
+* ------------------------------------------------------------------
+* match.sp - trim decision over all codes, match working
+* ------------------------------------------------------------------
+* Read at terminals only, so it runs on an extraction.
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
@@ -44,6 +11,7 @@ Vpd pdd 0 dc 0
 
 .control
 .include lib/trim_search.ctl
+* Decision statistic at every code
 set found = $code
 set level = $vcorner
 set bestc = -1
@@ -75,9 +43,7 @@ echo d_reversals = $reversals
 set apply = $found
 .include lib/apply_code.ctl
 
-* gmn and gmp from the operating point at the codes either side of the one found: the header's
-* current steps by one unit or two, all of it through M2 and M1; out = g1 at DC (RF carries no DC
-* current), so gmn = dI/dv(g1) and gmp = dI/d(v(vcore) - v(g2)).
+* gmn and gmp from DC steps
 let clo = $found - 1
 let chi = $found + 1
 if $found = 0
@@ -113,8 +79,7 @@ set gmpv = "$&gmp"
 set apply = $found
 .include lib/apply_code.ctl
 
-* Terminal runs at the two fit frequencies (f1 250 MHz, f2 650 MHz). kr, ki: M2's gate-source
-* signal over v(g1), (v(g2) - v(vcore))/v(g1), which Cg2 and the decap set.
+* Fits at 250 and 650 MHz
 ac lin 1 250e6 250e6
 let y = i(vpin)/v(xdut.xamp.g1)
 let av = v(xdut.out)/v(xdut.xamp.g1)
@@ -147,13 +112,13 @@ let t = real(k2)
 set kr2 = "$&t"
 let t = imag(k2)
 set ki2 = "$&t"
-* g1: [gy1; gy2] = [[1 - ar1, w1*ai1]; [1 - ar2, w2*ai2]] [1/RF; Cf], by Cramer's rule.
+* RF and Cf: Cramer's rule
 let det = (1 - $ar1)*$w2*$ai2 - $w1*$ai1*(1 - $ar2)
 let gf = ($gy1*$w2*$ai2 - $w1*$ai1*$gy2)/det
 let cf = ((1 - $ar1)*$gy2 - (1 - $ar2)*$gy1)/det
 set gfv = "$&gf"
 set cfv = "$&cf"
-* out: Yo = [Yf*(1 - Av) - gm]/Av at each frequency, gm = gmn + gmp*k2; go and Cout the means.
+* ro and Cout from out
 let av1 = $ar1 + j($ai1)
 let av2 = $ar2 + j($ai2)
 let yo1 = (($gfv + j($w1*$cfv))*(1 - av1) - ($gmnv + $gmpv*($kr1 + j($ki1))))/av1
@@ -182,7 +147,7 @@ let gmsum = $gmnv + $gmpv
 let rin_simple_ohm = (1/$gfv + 1/$gov)/(1 + gmsum/$gov)
 echo rin_simple_ohm = $&rin_simple_ohm
 
-* The prediction at 403 MHz against the simulation there.
+* Rin and lift at 403 MHz
 ac lin 1 403e6 403e6
 let w = 2*pi*403e6
 let yf = $gfv + j(w*$cfv)

@@ -1,4 +1,7 @@
 * noise: brume-lna noise figure at 403 MHz from .noise, after trim; source resistance at 290 K
+* ------------------------------------------------------------------
+* noise.sp - noise figure at 403 MHz after trim
+* ------------------------------------------------------------------
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
@@ -7,26 +10,21 @@ Vpd pdd 0 dc 0
 
 .control
 .include lib/trim_search.ctl
-* Transfer from the source's EMF to RFOUT (the EMF is 2, so this is |v(rfout)|/2).
+* Gain from the EMF
 ac lin 1 403e6 403e6
 let hm = abs(v(rfout))/2
 set hmv = "$&hm"
-* The datasheet's curve first: input-referred noise from 300 to 500 MHz (NF in the plot script);
-* ngspice leaves the integrated noise as the current plot, just after the spectrum; dropping it
-* makes the spectrum current.
+* Datasheet curve, 300 to 500 MHz
+* ngspice leaves the integrated noise current: destroy it.
 noise v(rfout) vsrc lin 41 300e6 500e6
 destroy $curplot
 set wr_singlescale
 set wr_vecnames
 wrdata noise_sweep.txt inoise_spectrum
-* The default sparse solver (KLU breaks .noise). Every resistor, poly ones included, is noisy.
-* One point per summary, so that each noise generator's contribution is kept (onoise_rsrc is the
-* source resistor's).
+* KLU breaks .noise: default solver here.
+* One point per summary keeps each generator.
 noise v(rfout) vsrc lin 1 403e6 403e6 1
-* Input-referred noise against the source's EMF: output noise over |EMF -> RFOUT| (the post turns
-* it into NF with Rs = 50 ohm at 290 K). The source resistor's own share, referred the same way
-* (it is in series with the EMF), gives its noise temperature back (rsrc_temp_k, from the post),
-* which must be 290 K.
+* Input-referred noise, source temperature
 let inoise_emf = onoise_spectrum/$hmv
 let rsrc_inoise_emf = onoise_rsrc/$hmv
 wrdata noise.txt inoise_emf rsrc_inoise_emf onoise_spectrum inoise_spectrum

@@ -1,7 +1,8 @@
 * twotone: brume-lna IIP3 from two -45 dBm tones at 401 and 402 MHz, after trim
-* Each tone's available power is -45 dBm into 50 ohm: Va = sqrt(2*50*10^(-7.5)) = 1.778 mV, so
-* its EMF is 3.557 mV. The tones start at t = 0 from the trimmed operating point; the DFT window
-* (0.3 to 1.3 us, one whole 1 MHz beat period) starts after the input network has settled.
+* ------------------------------------------------------------------
+* twotone.sp - IIP3 from two -45 dBm tones
+* ------------------------------------------------------------------
+* Each tone: 3.557 mV EMF
 .include lib/die.spice
 .include lib/drivers.spice
 Vdd vdd 0 dc {vdd}
@@ -11,6 +12,7 @@ Vpd pdd 0 dc 0
 
 .control
 .include lib/trim_search.ctl
+* Settle, then one beat period
 save v(rfout)
 tran 20p 1.3u 0.25u 20p
 set wr_singlescale

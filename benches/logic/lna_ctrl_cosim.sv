@@ -1,6 +1,7 @@
-// The wrapper that ngspice's d_cosim runs in Icarus (benches/logic.sp): one input and one output
-// vector, as d_cosim passes them. In the deck's node lists the first node is each vector's most
-// significant bit: [clk rst_n we lock pd d3 d2 d1 d0] and [locked pdc trim3 trim2 trim1 trim0].
+// ------------------------------------------------------------------
+// lna_ctrl_cosim.sv - d_cosim wrapper of the trim register
+// ------------------------------------------------------------------
+// The deck's node lists run MSB first.
 `timescale 1ns / 1ps
 module lna_ctrl_cosim (
     input  logic [8:0] pins_in,

@@ -1,10 +1,7 @@
-// lna_ctrl's reset test in plain Icarus (finding R25; d_cosim starts its outputs at zero, so only
-// a plain simulation sees an unknown). Self-checking: at each check it counts every output bit that
-// is x or z on trim, locked and pdc (unknown_outputs) and every check whose code, lock or pdc is
-// not the expected one (reset_failures). Reset comes with every other input unknown, PD too, as
-// from a host not yet driving, with the clock stopped and then running at 50 MHz: pdc must be 1
-// and trim 8 all the same. Then a write with lock while the amplifier runs (held off trim until
-// PD rises), and a reset while it runs (PD low), which must raise pdc and set trim 8 at once.
+// ------------------------------------------------------------------
+// lna_ctrl_reset_tb.sv - reset test, fails on unknown outputs
+// ------------------------------------------------------------------
+// d_cosim starts its outputs at zero: only plain Icarus sees x.
 `timescale 1ns / 1ps
 module lna_ctrl_reset_tb;
   logic clk, rst_n, we, lock, pd;
@@ -28,10 +25,11 @@ module lna_ctrl_reset_tb;
       .pdc(pdc)
   );
 
-  // 50 MHz once started; low and static before.
+  // 50 MHz clock, stopped at first
   initial clk = 1'b0;
   always #10 if (clock_on) clk = ~clk;
 
+  // Count unknowns and wrong values
   task automatic check(input string what, input logic [3:0] code, input logic lk,
                        input logic pc);
     checks++;
@@ -49,24 +47,24 @@ module lna_ctrl_reset_tb;
   endtask
 
   initial begin
-    // Reset asserted at once, every other input unknown (PD too), no clock.
+    // Reset, inputs unknown, no clock
     rst_n = 1'b0;
     we = 1'bx;
     lock = 1'bx;
     pd = 1'bx;
     d = 4'bxxxx;
     #5 check("reset, clock stopped, inputs unknown", 4'b1000, 1'b0, 1'b1);
-    // The clock starts while reset is held.
+    // Clock starts, reset held
     clock_on = 1'b1;
     #45 check("reset, clock running, inputs unknown", 4'b1000, 1'b0, 1'b1);
-    // Inputs settle idle, PD low; reset released between edges: the amplifier runs.
+    // Release: amplifier active
     we = 1'b0;
     lock = 1'b0;
     pd = 1'b0;
     d = 4'b0000;
     #3 rst_n = 1'b1;
     #60 check("released, active, idle for three edges", 4'b1000, 1'b0, 1'b0);
-    // A write of 3 with lock while active: locked at once, the code held off trim.
+    // Locked write while active: held
     @(negedge clk) begin
       we = 1'b1;
       lock = 1'b1;
@@ -74,10 +72,10 @@ module lna_ctrl_reset_tb;
     end
     @(negedge clk) we = 1'b0;
     #1 check("written 3 with lock while active: held", 4'b1000, 1'b1, 1'b0);
-    // PD rises: the code reaches trim.
+    // PD rises: code applied
     pd = 1'b1;
     #2 check("PD high: 3 applied", 4'b0011, 1'b1, 1'b1);
-    // PD falls, a write pending, then a reset while active.
+    // Reset while active
     #2 pd = 1'b0;
     we = 1'b1;
     d = 4'b1100;
