@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# config.mk - stock flow settings for the trim register
+# ------------------------------------------------------------------
 # lna_ctrl through the kit's stock OpenROAD flow (ORFS), sky130hd. Read by flow/run.sh, which sets
 # LNA_ROOT (the project's root) and works under build/flow.
 export DESIGN_NAME = lna_ctrl

@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ------------------------------------------------------------------
+# figures.sh - flow bench figures from a finished run
+# ------------------------------------------------------------------
 # The flow bench's figures from a finished run of the stock flow in WORK (flow/run.sh):
 #   violations      detailed-route violations (5_route_drc.rpt, one 'violation type' line each)
 #                   + KLayout DRC markers (6_drc_count.rpt) + antenna net violations after routing

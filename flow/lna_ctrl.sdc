@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# lna_ctrl.sdc - trim register constraints, 50 MHz, 5% derate
+# ------------------------------------------------------------------
 # lna_ctrl's constraints: the host writes at 50 MHz.
 current_design lna_ctrl
 

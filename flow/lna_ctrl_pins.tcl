@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# lna_ctrl_pins.tcl - trim register pin places for the macro top
+# ------------------------------------------------------------------
 # lna_ctrl's pins, fixed for the macro top: read by the stock flow at floorplan (IO_CONSTRAINTS in
 # flow/config.mk) and by layout/brume_lna.tcl, which draws its wires to these places. In um on the
 # register's die (0 0 80.04 43.52); each location is the pin's centre. Pins are 1 um deep from

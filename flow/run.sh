@@ -1,4 +1,7 @@
 #!/usr/bin/env bash
+# ------------------------------------------------------------------
+# run.sh - trim register through the stock OpenROAD flow
+# ------------------------------------------------------------------
 # flow: lna_ctrl through the kit's stock OpenROAD flow ($FLOW_HOME; flow/config.mk: sky130hd, slang,
 # corners slow and fast; flow/lna_ctrl.sdc: 50 MHz, 5% derate), then the slack of each corner read
 # with sta::worst_slack on 6_final.odb and its extraction (flow/slack.tcl, into slack.log), then

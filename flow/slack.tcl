@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# slack.tcl - sign-off slack of the routed trim register
+# ------------------------------------------------------------------
 # Sign-off slack of lna_ctrl after the stock flow, read by flow/run.sh in `openroad -no_init`: the
 # routed 6_final.odb with its extracted 6_final.spef, both Liberty corners, and the project's own
 # SDC (its 5% derate included). Prints the worst setup and hold slack of each corner, in ns.
