@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# png.py - small PNG of a drawn layout
+# ------------------------------------------------------------------
 """Write a small PNG of a drawn layout (the datasheet's and the design notes' layout figure).
 
 Usage: $PYTHON_EXE layout/png.py GDS PNG
