@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# __init__.py - measurements of the brume-lna benches
+# ------------------------------------------------------------------
 """Measurements of the brume-lna benches.
 
 Each module reads a file that ngspice writes with ``wrdata`` (``set wr_singlescale`` and

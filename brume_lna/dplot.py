@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# dplot.py - datasheet plot of the trim decision statistic
+# ------------------------------------------------------------------
 """The datasheet's plot of the trim's decision statistic against the code, one curve a corner.
 
 The match bench prints, at the corner's own temperature and supply after the search,

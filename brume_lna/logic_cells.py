@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# logic_cells.py - routed trim register as kit cells for SPICE
+# ------------------------------------------------------------------
 """The trim register lna_ctrl as the stock flow routed it, for SPICE: writes cells/lna_ctrl.spice.
 
 Reads the flow's final netlist 6_final.v and its 6_final.def (flow/run.sh; the macro's build runs it
@@ -28,8 +31,7 @@ __all__ = ["CellsError", "subckt_ports", "subckt_devices", "read_verilog", "def_
            "spice_netlist", "generate", "main"]
 
 TOP = "lna_ctrl"
-# The subcircuit's ports: the architecture's lna_ctrl ports, buses bit by bit (LSB first), then
-# the supplies.
+# Ports: buses LSB first
 PORTS = ["clk", "rst_n", "we", "lock", "pd", "d0", "d1", "d2", "d3",
          "trim0", "trim1", "trim2", "trim3", "locked", "pdc", "vdd", "vss"]
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
@@ -72,7 +74,7 @@ def subckt_devices(text: str) -> dict[str, int]:
     return {name: devices for name, (_, devices) in _subckts(text).items()}
 
 
-# An identifier of structural Verilog: escaped (backslash to the next blank) or plain.
+# Verilog identifier, escaped or plain
 _ID = r"(?:\\\S+|[A-Za-z_][\w$]*)"
 
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# model.py - command bench fitting the Verilog-A model
+# ------------------------------------------------------------------
 """The command bench ``model``: fit the Verilog-A model of brume-lna (model/lna.va) to the
 transistors at one corner, then let it predict what it is judged on (finding R24 of the review).
 
@@ -91,11 +94,11 @@ PIN_DBM = -45.0
 BLOCK_TONE_V = 5e-3   # each tone at die C's RFIN: about the -45 dBm tones' level at g1
 TIMEOUT_S = 600
 
-# A log line that voids a run (ngspice exits 0 on most of these).
+# Log lines that void a run; ngspice exits 0 on most of them.
 _BAD_LOG = re.compile(
     r"error|fail|abort|unable to open|no such vector|not found|singular|timestep too small|"
     r"cannot|could not|unknown|nan\b|inf\b", re.I)
-# Lines of ngspice's chatter that hold one of the words above and mean no harm.
+# Harmless ngspice chatter
 _HARMLESS = re.compile(r"^\s*$|Note: |gmin stepping|source stepping", re.I)
 
 
@@ -198,7 +201,7 @@ Vsrc src 0 dc 0 ac 2
     if fit_codes is None:
         c += "quit\n.endc\n.end\n"
         return deck + c
-    # die A at the code found: the judged figures
+    # Die A: the judged figures
     c += "op\n" + _echo("idd_a", "-i(vdd)")
     c += "ac lin 1 403e6 403e6\n"
     c += _echo_c("a_out", "v(rfout)") + _echo_c("a_g1", f"v({g1a})")
@@ -207,7 +210,7 @@ Vsrc src 0 dc 0 ac 2
     c += _echo("a_s11_max", "s11_max")
     c += "noise v(rfout) vsrc lin 1 403e6 403e6 1\n"
     c += _echo("a_onoise", "onoise_spectrum")
-    # die B at the fit codes, vcore held
+    # Die B at the fit codes
     c += f"alter cvh = {C_HOLD}\n"
     for code in fit_codes:
         c += _apply(str(code))
@@ -220,12 +223,12 @@ Vsrc src 0 dc 0 ac 2
                 c += _echo_c(f"{tag}_pin", "i(vpinb)") + _echo_c(f"{tag}_rfin", "v(rfinb)")
                 c += _echo_c(f"{tag}_rfout", "v(rfoutb)")
     c += f"alter rnl = 1e12\n"
-    # die B at the code found: the simple form's check (10 MHz, vcore held)
+    # Die B: simple form's check
     c += _apply("$found") + "op\n" + _echo("bf_idd", "-i(vddb)")
     c += f"ac lin 1 {F_LF} {F_LF}\n"
     c += _echo_c("bf_lf_g1", f"v({g1b})") + _echo_c("bf_lf_out", "v(xdb.out)")
     c += _echo_c("bf_lf_pin", "i(vpinb)")
-    # the output noise current: g1 held, vcore as built, a test current into out
+    # Output noise current, g1 held
     c += f"alter cvh = {C_OFF}\nalter cgh = {C_HOLD}\n"
     c += "alter vinb acmag = 0\nalter iinj acmag = 1\n"
     c += f"ac lin 1 {F_NOISE} {F_NOISE}\n" + _echo_c("bn_zt", "v(rfoutb)")
@@ -319,7 +322,7 @@ def check_log(log: str, where: str) -> None:
     for line in log.splitlines():
         if _HARMLESS.search(line) and not re.search(r"error", line, re.I):
             continue
-        # figures echoed by the deck are "name = number"; a number like 'inf' or 'nan' fails too
+        # Echoed figures, inf failing
         if re.match(r"^\w+ = [-+0-9.eE]+$", line.strip()):
             continue
         if _BAD_LOG.search(line):
@@ -482,7 +485,7 @@ def cubic_fit(t, v_out, v_g1) -> tuple[float, float]:
 
 
 # ---------------------------------------------------------------------------------------------
-# the model alone (the bench, the records and the tests)
+# The model alone
 
 def model_at_code(folder: Path, p: dict, vdd: float, temp_c: float, code: int,
                   osdi: Path) -> dict:
@@ -545,7 +548,7 @@ def _read_tone(path: Path, columns: int):
 
 
 def _lift_db(v_g1: complex) -> float:
-    # Va = 1 (the EMF is 2): the gate's lift is |v(g1)|
+    # Lift is |v(g1)|
     return 20 * math.log10(abs(v_g1))
 
 
@@ -574,12 +577,12 @@ def run(folder: Path, netlist: Path, header: Path, osdi: Path, corner: str, vdd:
     p["c3"], tone_g1 = cubic_fit(t, v_c, v_g1c)
     tr_tone = measure_twotone(t, v_a, PIN_DBM, 0.1e-6, 0.3e-6, *TONES_SHORT)
 
-    # the model at the code found
+    # Model at the code found
     mf = model_at_code(folder, p, vdd, temp_c, code, osdi)
     m_short = model_twotone(folder, p, vdd, temp_c, code, PIN_DBM, TONES_SHORT, osdi)
     m_spec = model_twotone(folder, p, vdd, temp_c, code, PIN_DBM, TONES_SPEC, osdi)
 
-    # transistors (die A) at 403 MHz
+    # Transistors at 403 MHz
     a_out, a_g1 = _c(fig, "a_out", "fit.log"), _c(fig, "a_g1", "fit.log")
     a_pin, a_rfin = _c(fig, "a_pin", "fit.log"), _c(fig, "a_rfin", "fit.log")
     gain_tr = 20 * math.log10(abs(a_out))
@@ -588,13 +591,12 @@ def run(folder: Path, netlist: Path, header: Path, osdi: Path, corner: str, vdd:
     rin_m = mf["rin_ohm"]
     zpin_tr, zpin_m = a_rfin / a_pin, mf["zpin"]
     lift_tr, lift_m = _lift_db(a_g1), mf["lift_db"]
-    # the specification's working: Q = w Rin Cp at the gate, Im(Y)/Re(Y) of the model's
-    # admittance at g1 behind Cdc, as the match bench works it from the transistors
+    # Specification's lift working
     lift_work = 10 * math.log10(1 + mf["q_g1"] ** 2)
     nf_tr = nf_from_output_noise(_need(fig, "a_onoise", "fit.log"), abs(a_out) / 2, 50.0)
     nf_m = mf["nf_db"]
 
-    # the simple form where it holds: 10 MHz, vcore held, at the code found
+    # Simple form at 10 MHz
     y_lf = _c(fig, "bf_lf_pin", "fit.log") / _c(fig, "bf_lf_g1", "fit.log")
     rin_lf_sim = 1 / y_lf.real
     gm_f, ro_f = gm_of(p, code), ro_of(p, code)

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# model_records.py - model records too long for the transistors
+# ------------------------------------------------------------------
 """The model's records (``make model-records``): what is too long to run on the transistors.
 
 Each folder given is one `signoff sim signoff/brume_lna.toml model --corner C --samples 0` run,

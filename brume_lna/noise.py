@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# noise.py - noise figure from ngspice .noise spectra
+# ------------------------------------------------------------------
 """Noise figure from ngspice ``.noise`` spectra (wrdata file of the ``noise1`` plot).
 
 With the source resistance Rs at T0 = 290 K, the noise factor is the total input-referred noise

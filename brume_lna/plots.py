@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# plots.py - datasheet curves from the ac and noise benches
+# ------------------------------------------------------------------
 """The datasheet's curves, from the files that the ac and noise benches write at one corner.
 
     python3 -m brume_lna.plots --ac AC_DIR --noise NOISE_DIR --out docs/img --run "LABEL"

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# records.py - Monte Carlo and crossings records from signoff sim
+# ------------------------------------------------------------------
 """The Monte Carlo and crossings records of brume-lna, written from what `signoff sim` leaves.
 
     python3 -m brume_lna.records mc CASE_DIR --config CONFIG --samples N --out docs/mc.md

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# stability.py - Rollett K and |Delta| from S-parameters
+# ------------------------------------------------------------------
 """Rollett stability of a two-port from ngspice S-parameters (``sp`` analysis, wrdata file).
 
 The file holds ``frequency`` and the complex columns ``s_1_1``, ``s_2_1``, ``s_1_2``, ``s_2_2``

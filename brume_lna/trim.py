@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# trim.py - production trim by bisection on tester files
+# ------------------------------------------------------------------
 """The production trim procedure of brume-lna: a 4-bit bisection on tester Touchstone files.
 
 At the tester (27 C, 1.8 V) each die's trim code is found by bisection, MSB first from code 0:
@@ -78,7 +81,7 @@ __all__ = [
     "format_report", "check_out_path", "write_report", "main",
 ]
 
-# The one plane a tester file may name: the module input, with the fixture de-embedded to it.
+# The one plane allowed
 PLANE = "module input, fixture de-embedded"
 F_DECISION_HZ = 403e6              # the decision frequency
 BAND_HZ = (401e6, 406e6)           # the MedRadio band, confirmed by the fifth measurement
@@ -92,12 +95,12 @@ CONFIRM_FILE = "confirm.s1p"
 
 PASSIVE_TOL = 1e-6                 # |S11| above 1 + this is refused
 _NUMBER_RE = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
-# a key is a comment that starts with it; a plane also counts wherever a comment names one
+# Keys and planes in comments
 _KEY_RE = re.compile(r"^\s*(plane|code|points)\s*:\s*(.*?)\s*$", re.IGNORECASE)
 _PLANE_ANY_RE = re.compile(r"\bplane\s*:\s*(.*?)\s*$", re.IGNORECASE)
 _LINE_BREAK_RE = re.compile(r"\r\n|\r|\n")      # Touchstone's line ends, and no others
 _CONTROL_RE = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f]")
-# Touchstone 1.1's option line: its fields and their defaults (GHz S MA R 50)
+# Option line fields, defaults
 _UNITS = {"HZ": ("Hz", 1.0), "KHZ": ("kHz", 1e3), "MHZ": ("MHz", 1e6), "GHZ": ("GHz", 1e9)}
 _PARAMETERS = ("S", "Y", "Z", "H", "G")
 _FORMATS = ("RI", "MA", "DB")
@@ -131,7 +134,7 @@ class TesterFile:
             raise TrimFileError(f"{self.path}: covers {self.f[0] / 1e6:g} to {self.f[-1] / 1e6:g} "
                                 f"MHz, not the band {lo / 1e6:g} to {hi / 1e6:g} MHz")
         inside = (self.f >= lo - FREQ_TOL_HZ) & (self.f <= hi + FREQ_TOL_HZ)
-        # the steps that touch the band, counting those that enter it from outside
+        # Steps touching the band
         idx = np.flatnonzero(inside)
         if idx.size == 0:
             raise TrimFileError(f"{self.path}: no point inside the band {lo / 1e6:g} to "
@@ -142,7 +145,7 @@ class TesterFile:
         if step > MAX_BAND_STEP_HZ:
             raise TrimFileError(f"{self.path}: a step of {step / 1e6:g} MHz inside the band; at "
                                 f"most {MAX_BAND_STEP_HZ / 1e6:g} MHz is needed")
-        # |S11| floored at 1e-15 (-300 dB), so that a perfect match prints a number
+        # Floor: a perfect match prints
         return float(np.max(20.0 * np.log10(np.maximum(np.abs(self.s11[inside]), 1e-15))))
 
 
@@ -466,8 +469,7 @@ def evaluate_corner(folder: str | Path, name: str | None = None) -> CornerResult
     confirm = read_tester_file(folder / CONFIRM_FILE, code=code)
     confirm_d = decision(confirm.s11_at(F_DECISION_HZ))
     s11_db = confirm.band_s11_db()
-    # An end code is out of range when the fifth D has the sign of every step's: all kept (D < 0)
-    # and still negative at 15, or none kept and still non-negative at 0.
+    # End codes out of range
     out_of_range = ((code == 15 and all(kept) and confirm_d < 0)
                     or (code == 0 and not any(kept) and confirm_d >= 0))
     return CornerResult(name=name or folder.name, code=code, steps=tuple(steps),

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# trim_bench.py - trim procedure against a simulated tester
+# ------------------------------------------------------------------
 """The command bench `trim` of brume-lna: the production procedure against a simulated tester.
 
 signoff runs it once for each corner from the project's root, with $SIGNOFF_DIR, $SIGNOFF_HEADER
@@ -46,8 +49,7 @@ LIB = ROOT / "benches" / "lib"
 NGSPICE_TIMEOUT_S = 600
 SWEEP_POINTS = 51                  # tester.ctl: ac lin 51 401e6 406e6
 
-# Lines of an ngspice log that void a run. The runs here print none of these when they work
-# (checked on the extracted core at tt); ngspice exits 0 after many of them.
+# Log lines that void a run; ngspice exits 0 after many of them.
 _LOG_FAILURE_RE = re.compile(
     r"error|abort|singular|too small|converge|not found|unknown|can't|cannot|fatal|fail|"
     r"warning|unable", re.IGNORECASE)
@@ -58,9 +60,7 @@ class SimulationError(RuntimeError):
 
 
 def _deck(title: str, header: Path, netlist: Path, control: list[str]) -> str:
-    # The header comes after the surroundings: of two .param lines for one name the later holds,
-    # so the corner's and signoff's --at parameters (lext_scale, for one) override the defaults
-    # of benches/lib/parts.spice, as they do in the deck benches.
+    # Header last: the later .param wins, so --at values hold.
     lines = [f"* {title} (written by brume_lna.trim_bench)",
              f".include {netlist}",
              f".include {LIB / 'around.spice'}",
@@ -84,7 +84,7 @@ def run_ngspice(work: Path, name: str, deck: str) -> str:
     sp, log_path = work / f"{name}.sp", work / f"{name}.log"
     sp.write_text(deck)
     try:
-        # one thread: signoff's start-up file sets num_threads=1; OpenMP is held to one as well
+        # One thread, OpenMP too
         proc = subprocess.run([ngspice, "-b", sp.name], cwd=work, stdout=subprocess.PIPE,
                               stderr=subprocess.STDOUT, text=True, timeout=NGSPICE_TIMEOUT_S,
                               env=dict(os.environ, OMP_NUM_THREADS="1"))

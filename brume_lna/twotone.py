@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# twotone.py - input IP3 from a two-tone transient
+# ------------------------------------------------------------------
 """Input IP3 from a two-tone transient (ngspice ``tran``, wrdata file).
 
 Two equal tones, f1 = 401 MHz and f2 = 402 MHz, each of available power P_in at the module input,
@@ -123,7 +126,7 @@ def tone_amplitudes(t, v, freqs, start: float, stop: float, beat: float,
     if window == "hann" and round(span * beat) < 2:
         raise ValueError("a Hann window needs at least two beat periods (or use 'rect')")
 
-    # The simulator's points over the window, and a point or two beyond each end for the spline.
+    # Window points, spline margin
     lo = max(int(np.searchsorted(t, start, side="right")) - 2, 0)
     hi = min(int(np.searchsorted(t, stop, side="left")) + 2, t.size)
     ts, vs = t[lo:hi], v[lo:hi]

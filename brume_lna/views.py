@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# views.py - Touchstone view from the ac bench
+# ------------------------------------------------------------------
 """Touchstone view of brume-lna: a .s2p file from the ac bench's S-parameters at one corner.
 
 The ac bench's ported die (port 1 at the module input, source side of the 54 nH board inductor,
@@ -50,7 +53,7 @@ def write_s2p(sp_txt, out, corner: str, run: str, code: str | None = None) -> Pa
     tmp = out.with_name(out.stem + ".part.s2p")
     network.write_touchstone(str(tmp), skrf_comment=False, form="ri")
     tmp.replace(out)
-    # Read back: the file must hold the same two-port.
+    # Read back the same two-port
     back = skrf.Network(str(out))
     if back.nports != 2 or len(back.f) != len(network.f):
         out.unlink()

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# wrdata.py - strict reader of ngspice wrdata files
+# ------------------------------------------------------------------
 """Reader for ngspice ``wrdata`` files written with ``wr_singlescale`` and ``wr_vecnames``.
 
 The first line names the columns. The first column is the scale (time or frequency). A complex
@@ -17,10 +20,10 @@ import numpy as np
 
 __all__ = ["WrdataError", "Wrdata", "read_wrdata", "strictly_increasing"]
 
-# A plain decimal number as ngspice prints it: sign, digits, optional fraction and exponent.
+# ngspice's plain decimal number
 _NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
 _NUMBER_RE = re.compile(_NUMBER)
-# The first whitespace-separated token of a text block that is not a whole number.
+# First token not a number
 _BAD_TOKEN_RE = re.compile(r"(?<!\S)(?!" + _NUMBER + r"(?!\S))\S+")
 _NON_FINITE = {"nan", "-nan", "+nan", "inf", "-inf", "+inf", "infinity", "-infinity", "+infinity"}
 
@@ -103,7 +106,7 @@ def read_wrdata(path: str | Path, require: tuple[str, ...] | list[str] = ()) -> 
     if not body:
         raise WrdataError(f"{path}: no data rows under the column names")
 
-    # Group the columns: one name alone is real, the same name in two adjacent columns is complex.
+    # Repeated name: complex column
     groups: list[tuple[str, int, bool]] = []  # (name, first column, is complex)
     seen: set[str] = set()
     i = 0
