@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------
+// lna.va - behavioural model of the amplifier core
+// ------------------------------------------------------------------
 // lna_model: the behavioural model of brume-lna (lna_core with its trim DAC and buffer), for the
 // records too long for the transistors and for the logic's bench. Small-signal about the operating
 // point (every node of the model rests at 0 V against vss), with one cubic term, one white noise

@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------
+// brume_lna.v - macro's behavioural view for chip logic simulation
+// ------------------------------------------------------------------
 // brume_lna: the macro's behavioural view, for a chip's logic simulation. The trim register's
 // function on the macro's pins, as rtl/lna_ctrl.sv builds it (reset code 8, a write with lock
 // freezes the code until reset, trim0..trim3 follow the written code only while the core is
