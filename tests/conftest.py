@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# conftest.py - shared test helpers, kit files, wrdata writer
+# ------------------------------------------------------------------
 """Shared helpers: the project root on the import path, a writer of wrdata-format files, and the
 kit's model files for one corner with a start-up file for ngspice runs of single cells."""
 

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_clamp.py - g1 clamp's capacitance and leakage
+# ------------------------------------------------------------------
 """The g1 clamp of lna_amp (finding R14): its capacitance, which Cp absorbs, and its leakage.
 
 The clamp's lines are taken from cells/lna_amp.spice as written, so the figures in its comment

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_dplot.py - decision-statistic reader on known logs
+# ------------------------------------------------------------------
 """The D-against-code reader: values land on their codes; a short or garbled log is refused."""
 
 import subprocess

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_flow_figures.py - flow bench figures on known reports
+# ------------------------------------------------------------------
 """flow/figures.sh, the flow bench's figures, on reports written here with known answers: the
 violations summed from the three reports, the worse slack of the two corners whichever comes
 first, and a missing or garbled report refused."""

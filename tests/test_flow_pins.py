@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_flow_pins.py - trim register's fixed pin places
+# ------------------------------------------------------------------
 """The register's fixed pins (flow/lna_ctrl_pins.tcl), which the stock flow places and the macro top
 (layout/brume_lna.tcl) wires to by the same file: every port of lna_ctrl once, each on a routing
 track of its layer (so that the flow moves none), inside the die of flow/config.mk and touching

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_lna_ctrl_cells.py - trim register as kit cells
+# ------------------------------------------------------------------
 """The trim register as kit cells (brume_lna.logic_cells, cells/lna_ctrl.spice, cells/brume_lna.spice)
 and the reset test of the logic bench.
 

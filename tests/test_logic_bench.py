@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_logic_bench.py - logic bench command on known answers
+# ------------------------------------------------------------------
 """The logic bench's command (benches/logic.sh with benches/logic.sp) on known answers.
 
 Each case runs the command on a copy of what it reads (rtl/, benches/logic*), in a run folder whose

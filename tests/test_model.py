@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_model.py - model bench, its records and its fits
+# ------------------------------------------------------------------
 """Tests of the command bench `model` (brume_lna/model.py), its records (brume_lna/model_records.py)
 and the Verilog-A model itself (model/lna.va, compiled here by OpenVAF).
 

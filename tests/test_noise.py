@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_noise.py - noise figure on known answers
+# ------------------------------------------------------------------
 """Noise figure with known answers: k = 1.380649e-23 J/K, T0 = 290 K, Rs = 50 ohm.
 
 4 k T0 Rs = 8.0077642e-19 V^2/Hz, so a noiseless amplifier reads inoise = 8.94861e-10 V/sqrt(Hz)

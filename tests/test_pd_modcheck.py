@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_pd_modcheck.py - PD pull-up against the kit's parameter check
+# ------------------------------------------------------------------
 """lna_pd's PD pull-up against the kit's own model parameter check (finding R17).
 
 signoff's start-up file sets ng_nomodcheck, which lets a device whose model bin fails BSIM's

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_plots.py - datasheet curves from the ac sweep
+# ------------------------------------------------------------------
 """The datasheet's curves: S11 and gain from the ac bench's sweep, and the files that must exist."""
 
 import numpy as np

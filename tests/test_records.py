@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_records.py - Monte Carlo and crossings records on hand-written runs
+# ------------------------------------------------------------------
 """The Monte Carlo and crossings records, on the hand-written runs in tests/cases/records.
 
 Known answers of the three mc samples: trim codes 9, 8, 10 (mean 9, sigma 1); gain 25.0, 26.0,

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_stability.py - Rollett K and |Delta| worked by hand
+# ------------------------------------------------------------------
 """Rollett K and |Delta| on two-ports worked by hand (z0 = 50 ohm).
 
 L-pad, series 50 ohm then shunt 50 ohm at port 2: looking in at port 1, 50 + 50||50 = 75 ohm, so

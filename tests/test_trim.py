@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_trim.py - production trim on written tester files
+# ------------------------------------------------------------------
 """The production trim procedure (brume_lna.trim) on tester files that these tests write.
 
 Every input is made here, in pytest's tmp_path: hand-typed Touchstone text for the reader, and

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_trim_bench.py - trim bench's failure handling
+# ------------------------------------------------------------------
 """The command bench trim (brume_lna.trim_bench): a failed simulation is an error, never a figure.
 
 ngspice exits 0 after an error inside .control (an unknown vector, here); the bench reads the log.

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_twotone.py - two-tone IIP3 on synthetic outputs
+# ------------------------------------------------------------------
 """Two-tone IIP3 on synthetic outputs with known tones, on a non-uniform time grid like ngspice's.
 
 Each tone input is -45 dBm. Worked by hand, IIP3 = P_in - IM3/2 on each side:

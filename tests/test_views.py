@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_views.py - Touchstone view on known S-parameters
+# ------------------------------------------------------------------
 """The .s2p view: each S-parameter lands in its place, and a bad input writes nothing."""
 
 import subprocess

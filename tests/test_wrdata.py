@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_wrdata.py - wrdata reader on good and malformed files
+# ------------------------------------------------------------------
 import numpy as np
 import pytest
 

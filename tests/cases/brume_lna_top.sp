@@ -1,4 +1,7 @@
 * brume_lna, the macro top, at tt: the trim register as kit-cell transistors beside the core.
+* ------------------------------------------------------------------
+* brume_lna_top.sp - macro top at tt with kit-cell register
+* ------------------------------------------------------------------
 * Written by the project as a test input: tests/test_lna_ctrl_cells.py fills in the fields between
 * at signs (the kit's model files for tt, the kit's sky130_fd_sc_hd SPICE, cells/brume_lna.spice,
 * benches/lib/parts.spice) and runs it with ngbehavior=hsa.

@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------
+// brume_lna_view_tb.v - behavioural view's test bench
+// ------------------------------------------------------------------
 // The behavioural view views/brume_lna.v on its pins: reset code 8 with PD floating, a write while
 // active held until the next power-down, lock, and a reset while active. Written by the project
 // as a test input for tests/test_views.py; prints one line per check and 'failures = N'.

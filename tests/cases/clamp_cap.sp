@@ -1,5 +1,8 @@
-* The secondary clamp at g1 alone (finding R14), for its capacitance. Written by the project as a
-* test input: tests/test_clamp.py fills in the fields between at signs: the kit's models at one
+* The secondary clamp at g1 alone (finding R14), for its capacitance
+* ------------------------------------------------------------------
+* clamp_cap.sp - g1 clamp alone for its capacitance
+* ------------------------------------------------------------------
+* A test input: tests/test_clamp.py fills in the fields between at signs: the kit's models at one
 * corner, VDD, g1's operating level and the clamp's instance lines, copied from
 * cells/lna_amp.spice with their nodes g1, vdd and vss. c_clamp_ff is the capacitance at g1 at 403 MHz, g_clamp_us its
 * conductance, i_clamp_na its DC leakage.

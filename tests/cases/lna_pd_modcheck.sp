@@ -1,5 +1,8 @@
-* lna_pd alone, for the kit's model parameter check (finding R17 of the design review). Written
-* by the project as a test input: tests/test_pd_modcheck.py fills in the fields between at signs
+* lna_pd alone, for the kit's model parameter check (finding R17 of the design review)
+* ------------------------------------------------------------------
+* lna_pd_modcheck.sp - lna_pd alone for the parameter check
+* ------------------------------------------------------------------
+* A test input written by the project: tests/test_pd_modcheck.py fills in the fields between at signs
 * (the kit's model files for one corner, cells/lna_pd.spice, VDD), and runs it with a start-up
 * file that leaves ng_nomodcheck out, so that a device in a bin failing BSIM's own check stops
 * the run.

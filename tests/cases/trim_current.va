@@ -1,3 +1,6 @@
+// ------------------------------------------------------------------
+// trim_current.va - stand-in for the model's trim interface
+// ------------------------------------------------------------------
 // A stand-in for the Verilog-A model's trim interface only (module lna_model, terminals rfin rfout
 // vdd vss t0 t1 t2 t3), written by the project as a test input for the logic bench
 // (tests/test_logic_bench.py): the trim pins decoded by the model's smooth threshold and the supply
