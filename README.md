@@ -17,7 +17,7 @@ macro's (the register's cells included). A Verilog-A model fitted to the extract
 corner carries the records too long for the transistors; the production trim procedure reads
 tester Touchstone files. **The datasheet is [docs/datasheet.md](docs/datasheet.md).**
 
-## Block diagram
+## 1. Block diagram
 
 ```
  module input                                       lna_core
@@ -33,6 +33,8 @@ tester Touchstone files. **The datasheet is [docs/datasheet.md](docs/datasheet.m
                                                                             '-- TRIM0..TRIM3 (latch open only while pdc is high) --> lna_dac t0..t3
  macro top brume_lna: lna_core and lna_ctrl, one layout (layout/brume_lna.tcl)
 ```
+
+The files, one block a file:
 
 | file | block |
 |---|---|
@@ -53,14 +55,14 @@ tester Touchstone files. **The datasheet is [docs/datasheet.md](docs/datasheet.m
 | `views/brume_lna.v` | the macro's behavioural Verilog for a chip's logic simulation (the register's function on the pins, the analog pins as wires) |
 | `signoff/` | `brume_lna.toml` (every row of the specification), `brume_macro.toml` (the drawn macro: DRC, LVS, LEF, the register's netlist rebuilt, macro_gain, a layout fault), `lna_core.toml` (the drawn core), `pending` |
 
-## Results (extracted core and extracted macro)
+## 2. Results (extracted core and extracted macro)
 
 From `signoff run signoff/brume_lna.toml` on commit 3726b0e (SIGNOFF OPEN: 20 of 21 spec items
 met, the row vterm missed and pending; the faults 3 of 3 caught), each bench after its own trim
 search. "core": the extracted lna_core (ac, noise, twotone, match, trim, model); "macro": the
 extracted brume_lna, the core and the register's 38 kit cells from one layout (supply, whole).
 signoff labels every row's netlist "configured", the layout key's extraction. The datasheet has
-every row, with margins, the model's and the logic's figures.
+every row, with margins, the model's and the logic's figures. The main rows at each corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from | status |
 |---|---|---|---|---|---|---|---|---|
@@ -120,7 +122,7 @@ one": pending, trim_best_code).
 ![Gain and S11 at tt, extracted](docs/img/gain_s11.png)
 ![Noise figure at tt, extracted](docs/img/nf.png)
 
-### Layout
+### 2.1 Layout
 
 The macro, 228.00 x 327.67 um (74,709 um², 0.0747 mm²; `make gds`, layout/brume_lna.tcl): the
 drawn core at (6, 49.52), the register's die (80.04 x 43.52 um, the stock flow's routed layout)
@@ -166,7 +168,7 @@ layouts of the full run).
 ![The drawn macro, from make layout (commit 5f3e421; the layout itself, no simulation)](docs/img/macro.png)
 ![Drawn core, from make layout (commit 5f3e421; the layout itself, no simulation)](docs/img/layout.png)
 
-### Monte Carlo and crossings
+### 2.2 Monte Carlo and crossings
 
 Three records, each made before the macro was drawn, the register's latch and the wake's single
 pull-up came in, and not rerun since:
@@ -185,9 +187,9 @@ pull-up came in, and not rerun since:
 `make dcode` (the datasheet's plot of D against the code, the match bench at five corners,
 extracted core) was made before the same changes and not rerun either.
 
-## Port contract and trim
+## 3. Port contract and trim
 
-The datasheet's section "Pins and port contract" is the full text. In short:
+The datasheet's section 2, "Pins and port contract", is the full text. In short:
 - Supply 1.71 to 1.89 V, -20 to 85 C. IBIAS: the host's PTAT sink, 10 uA at 27 C and
   proportional to absolute temperature; every bias in the macro scales with it, so power follows
   temperature (0.93 mW at tt, 1.16 mW at ff_hot; extracted macro, the full run above).
@@ -210,7 +212,7 @@ The datasheet's section "Pins and port contract" is the full text. In short:
   module input, the fixture de-embedded to it, the file naming its plane), a fifth file at the
   final code confirming S11 <= -10 dB over the band, an end code reported out of range.
 
-## Set-up and test
+## 4. Set-up and test
 
 The project needs the sign-off command `signoff` (on the machine's PATH; the project's sign-off,
 whose checks it does not repeat; only a `signoff run` whose last line is `SIGNOFF PASS` is signed
@@ -261,7 +263,7 @@ at the crossings of the specification's ranges and at Lext 0.95x and 1.05x, writ
 is written into the record and makes the target fail. The records in docs/ were made on the
 extracted core with SIM_JOBS 4 (mc) and 3 (crossings), before the macro was drawn; not rerun.
 
-## Documents
+## 5. Documents
 
 - `docs/datasheet.md`: the datasheet.
 - `docs/design-notes.md`: each design failure met, with its cause and fix.

@@ -15,12 +15,14 @@ model `model/lna.va` with parameters fitted to the extracted core at that corner
 made each table is named beside it. "The full run" is `signoff run signoff/brume_lna.toml` on
 commit 3726b0e (2026-12-24), which runs every bench at every corner that its rows name, 20
 mismatch samples, and the planted faults; it ended **SIGNOFF OPEN** (the row vterm missed at
-every corner and pending; see "What is not met"), in 25 min 43 s of wall time on 8 cores shared
+every corner and pending; see section 12, "What is not met"), in 25 min 43 s of wall time on 8 cores shared
 with other jobs. signoff labels every row of that run "configured": the layout keys' extractions.
 "The macro run" is `signoff run signoff/brume_macro.toml` and "the core run" `signoff run
 signoff/lna_core.toml`, both on the same commit, both SIGNOFF PASS.
 
-## At a glance (typical: tt, 1.8 V, 27 C; the full run)
+## 1. At a glance (typical: tt, 1.8 V, 27 C; the full run)
+
+The macro's main figures at the typical corner:
 
 | | |
 |---|---|
@@ -33,14 +35,15 @@ signoff/lna_core.toml`, both on the same commit, both SIGNOFF PASS.
 | power-down current | 0.0028 uA, CLK, WE and D static (extracted (macro)) |
 | supply, temperature | 1.71 to 1.89 V, -20 to 85 C |
 | macro | 228.00 x 327.67 um (74,709 um², 0.0747 mm²): the core 222.00 x 278.15 um and the trim register's die 80.04 x 43.52 um (38 kit cells, the stock flow's routing) |
-| pins | 19, on the macro's left, right and bottom edges (met2 to met4; map under "Pins and port contract") |
+| pins | 19, on the macro's left, right and bottom edges (met2 to met4; map in section 2) |
 | port contract | IBIAS a 10 uA PTAT sink; PD high or open powers down; the host writes the stored trim code with lock after every reset, with PD high as the recommended sequence (a write while active is held until the next power-down) |
 | oxide bar | **missed**: 2.20 V across a device of the register's kit cells at tt against 1.95 V (extracted (macro); pending) |
 
-## Pins and port contract
+## 2. Pins and port contract
 
 The macro top is `cells/brume_lna.spice`: the drawn core lna_core and the trim register lna_ctrl,
 both on VDD and VSS, drawn as one layout (`layout/brume_lna.tcl`, LEF build/layout/brume_lna.lef).
+Its pins, their direction and their function:
 
 | pin | direction | function |
 |---|---|---|
@@ -117,7 +120,7 @@ Duties of the host:
   of Lext. So the load board's inductor must be within 1%, or measured and de-embedded, and the
   socket's inductance de-embedded.
 
-## Application circuit
+## 3. Application circuit
 
 ```
  50 ohm source -- Lext 54 nH (Q >= 30, +-5%) -- bondwire ~1 nH -- RFIN pad (<= 0.25 pF with ESD)
@@ -130,14 +133,14 @@ Duties of the host:
 
 The module input is the source side of Lext: S11 and the trim's measurements refer to it.
 
-## Performance at every corner
+## 4. Performance at every corner
 
 From the full run, each bench after its own trim search as the production procedure does it.
 "extracted (core)": the extracted lna_core with the bench's parts; "extracted (macro)": the
 extracted brume_lna, the core and the register's 38 kit cells from one layout; "RTL / stock
 flow": the register's own benches (its RTL around the model, and the flow's Liberty timing).
 Worst margin: the distance from the limit of the worst corner (or sample). Rows at tt only are so
-in the specification (idd, power and the stretch rows).
+in the specification (idd, power and the stretch rows). Every row at each corner:
 
 | row | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | worst margin | from | bench |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -213,16 +216,18 @@ trim_bits_reversed (the register's trim0..trim3 drawn onto the core's t3..t0) wa
 violation, LVS 148 devices and 11 ports matched, core_gain 24.55, 24.28 and 24.28 dB at tt,
 ss_cold and ff_hot, the fault header_bit0_on_g1 caught by LVS.
 
-## S11 with the next stage and as a 50 ohm two-port
+## 5. S11 with the next stage and as a 50 ohm two-port
 
 The rows judge S11 with RFOUT on its 0.3 pF next stage, as the macro is used. With RFOUT on a
 50 ohm port (through a DC block) instead, the same die reads, worst over the band:
 -27.2 dB at tt, -17.7 at ss_cold, -18.9 at ss_hot, -20.1 at ff_cold and -22.1 dB at ff_hot,
 against -31.8, -19.6, -20.1, -21.2 and -22.9 dB with the 0.3 pF alone (ac bench's ported die,
 s11_2port_max_db, extracted (core); the full run). The Touchstone files of that two-port
-(`make views`) are listed under Views.
+(`make views`) are listed in section 11, "Views".
 
-## Trim codes and power per corner
+## 6. Trim codes and power per corner
+
+The code found, the supply current and the power at each corner:
 
 | | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -249,7 +254,7 @@ check made on the earlier register (3.67 to 4.18 uA at tt with maximum steps fro
 has not been repeated on the flow's netlist. The start-up figure counts from the supply reaching
 95% and includes the 0.25 us until RST_N's rise, through which the core is held in power-down.
 
-## Plots
+## 7. Plots
 
 ![Gain and S11 against frequency at tt, extracted](img/gain_s11.png)
 
@@ -273,7 +278,7 @@ simulation). The curves were not redrawn for this datasheet: they were made befo
 pull-up (commit 65dbc5d) and before the full run. The two layout pictures were redrawn by `make
 layout` on commit 5f3e421, the layouts of the full run.
 
-## Production trim procedure
+## 8. Production trim procedure
 
 `brume_lna/trim.py` (Python: numpy, and scikit-rf, which only writes the files; no scipy), run at
 the tester at 27 C and 1.8 V:
@@ -334,7 +339,7 @@ anywhere, the report's mode under three umasks, Touchstone 1.1's legal forms and
 defaults, messages that name the port count and the frequency order, |S11| above 1): 105 passed
 and 1 listed xfail (`python3 -m pytest -q tests/test_trim.py`, no simulation).
 
-## Trim register
+## 9. Trim register
 
 `rtl/lna_ctrl.sv`: asynchronous active-low reset to code 8 (4'b1000) and unlocked; on a rising CLK
 with WE = 1 while unlocked, the code <= D and LOCKED <= LOCK; once locked, every write is refused
@@ -361,10 +366,10 @@ written as of the last time pdc was high) counted 0 failures, and the plain Icar
 unknown outputs (the full run). On the extracted macro at every corner (whole bench, the full
 run) the register held code 8 through the operating point with reset held, took the code found
 at 50 MHz with lock in power-down and reported LOCKED, held a write made while the amplifier ran
-until the next power-down, and took code 8 on a reset while the amplifier ran (the table under
-"Performance at every corner").
+until the next power-down, and took code 8 on a reset while the amplifier ran (the table in
+section 4, "Performance at every corner").
 
-## Model
+## 10. Model
 
 `model/lna.va` (OpenVAF; `make osdi`), module `lna_model (rfin rfout vdd vss t0 t1 t2 t3)`: the
 core's small-signal circuit about its operating point (Cdc, Cp, RF with Cgd, gm and ro as power
@@ -393,7 +398,7 @@ to 25.7 dB of gain and 0.367 to 0.688 mA (docs/model-records.md, the same record
 The model's IIP3 reads 1.5 to 2.2 dB above the transistors' short two-tone run at every corner:
 read its large-signal records with that offset (docs/model-records.md).
 
-## Views
+## 11. Views
 
 `make views` collects under build/views: brume_lna.gds and brume_lna.lef (the drawn macro,
 `layout/brume_lna.tcl`: the LEF with its 19 pins and obstructions), brume_lna.v (the macro's
@@ -405,7 +410,7 @@ ss_cold, ss_hot, ff_cold and ff_hot (the ac bench's ported die, extracted (core)
 module input, port 2 on RFOUT through a DC block with the 0.3 pF across RFOUT; 1 MHz to 5 GHz,
 50 ohm; written by scikit-rf, `brume_lna/views.py`). `make views` was not run for this datasheet.
 
-## What is not met
+## 12. What is not met
 
 `signoff run signoff/brume_lna.toml` ends **SIGNOFF OPEN** (the full run): every binding row of
 the specification is met at every corner, on the extracted core and the extracted macro, and the

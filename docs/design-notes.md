@@ -30,6 +30,7 @@ same start-up file; figures from them say "hand copy". All figures are schematic
 - Fix: RF 4.9 kohm (l = 20 um), M1 and M2 320 um wide (more gm per current), nbias filtered by
   3 pF of MOS gate in `lna_buf` (pole near 10 MHz), sink units w 1 / l 3 um in strong inversion
   (one third of the sink's gm), follower 96 um. NF at tt: 2.94 dB (`signoff sim ... noise --corner tt`).
+  The first cut's follower was 48 um wide; 96 um for less noise at RFOUT.
 
 ## 3. The trim barely moved the match above mid-code (finding R3 met in simulation)
 - Seen (sizing deck, tt): with M1 at L = 0.15 um, Re(Z) at the pad rose only from 46.6 to 48.2 ohm
@@ -62,6 +63,8 @@ same start-up file; figures from them say "hand copy". All figures are schematic
   since with Av known the node equation only fixes (gm - Yf)/(Yo + Yf): gm has to come from
   elsewhere (the DC steps). With them, at 403 MHz the working is within 0.5 to 1.1% at the five
   corners (working_rin), and ro comes out 5.8 to 6.6 kohm, Cout 0.33 pF, Cf 94 fF at tt.
+- gmn, gmp and RF in cells/lna_amp.spice were first read on the schematic; the extracted core
+  reads gmn 6.98 mS, gmp 4.19 mS and RF 17.9 kohm at tt, code 7 (`signoff sim ... match`).
 
 ## 5. At ff_hot the trim starved the amplifier: NF 4.73 dB (closed, note 7)
 - Seen: `noise` at ff_hot trims to code 1 and reads 4.73 dB; forced to code 4, 6 and 8 it reads
@@ -466,3 +469,93 @@ Failures met while drawing, each mended:
     avoided there the same way; the flow's `place_pin -force_to_die_boundary` reports PPL-0070
     for every pin even where none moves, so the pin file gives each pin's centre inside the die
     and flow/run.sh fails if a pin lands elsewhere.
+
+## Sizes and the figures behind the sources' comments
+
+The cells' and benches' comments name each device's reason or each step in a few words; the
+working and the figures behind them stand here, as the comments stated them. Figures are at tt
+after the trim (code 7), from `signoff sim signoff/brume_lna.toml match --corner tt --samples 0`
+unless another run is named; those marked extracted are on the drawn core.
+
+- lna_amp, M1: W 320 um (32 x 10 um), L 0.2 um, gm/Id about 21 (moderate inversion), gmn 7.0 mS
+  at code 7 (about 0.33 mA). L a little above the minimum raises ro1, so Zo is set by the output
+  capacitance more than by ro and Rin follows 1/gm, which gives the trim its reach (note 3).
+- lna_amp, M2: L 0.5 um for |Vt| near 1 V, so vcore = Vsg2 stands above out by M2's Vds: 0.43 V at
+  tt, 0.37 V at ss_hot and ff_hot (extracted, trimmed code), about 0.2 V above saturation; W 320
+  um for gm/Id about 12.5, gmp 4.2 mS, Cgg2 0.79 pF. A 480 um M2 is note 13's attempt 1.
+- lna_amp, the extracted core at the same run: gmn 6.98 mS, gmp 4.19 mS, RF 17.9 kohm.
+- lna_amp, RF: 17.7 kohm (49.6 squares at w 1.41 um plus heads), read back by the match bench. At
+  403 MHz Zo (about 1 kohm) is set by the output capacitance, so the core gain, about gm*Zo,
+  hardly moves with RF while Rin = (RF + Zo)/(1 + gm*Zo) rises with it (429 ohm): the match lifts
+  the gate more and the transistors' noise referred to the source falls as 1/(gm*Rin). RF's own
+  noise is 4% of the source's (note 13).
+- lna_amp, Cg2: 5.45 pF (3 x 30 x 30 um), 7x Cgg2, so M2's gate sees 87% of the input. Rg2: about
+  118 kohm (338 squares at w 0.35 um), corner with Cg2 at 0.25 MHz, under 0.1 dB of NF.
+- lna_amp, Cp: 9 units of 7 x 7 um (98 fF each, 0.88 pF); one unit moves the crossing by about two
+  codes, so re-centring changes a count, not a geometry (notes 9 and 14, Layout).
+- lna_amp, clamp: 4 gate-grounded nfets and 4 gate-to-VDD pfets, w 2 l 0.5, off in operation; l 0.5
+  keeps the pfets' leak at pA with 1.89 V across them in power-down. About 9.6 fF at g1 (note 10).
+  The pad's primary protection is outside the macro, in the 0.25 pF pad model.
+- lna_amp, Cdc: 40 pF (10 ohm at 403 MHz), 11 m3_1 cells with met3 bottom on g1 (Cp absorbs it)
+  under 11 m3_2 cells. Decap: 12 nfet gates of 10 x 10 um, about 10 pF at 1.09 V, 40 ohm at
+  403 MHz against M2's 1/gm of 220 ohm.
+- lna_buf, Cc: 0.98 pF (22 x 22 um), about 17x fg's capacitance (Cgd, the bootstrapped Cgs, Rb and
+  wire), so about 6% of the signal is lost; with Rb (about 60 kohm, 171 squares) the corner is
+  2.7 MHz. RFOUT rests near VDD - Vgs(0.18 mA), about 1.0 V.
+- lna_buf, ordered wake: XFH (about 2 kohm) attenuates out's steps at fg some 30-fold; the delay
+  pull-up (w 0.42 l 12, about 0.9 uA) charges XCW (10 x 10 um, about 0.8 pF) in about 0.5 us, and
+  XDN empties it at once in power-down, so the delay holds from a supply ramp as from PD (notes
+  12 and 20). XFH, w 2 um, adds about 3 fF to fg and leaks pA to nA at ff_hot.
+- lna_buf, follower: W 96 um (16 x 6 um), L 0.15 um, gm about 3.3 mS at 0.17 mA, output pole near
+  1.3 GHz with 0.4 pF (note 2). Sink: 18 units of w 1 l 3, 0.18 mA at 27 C, Vov about 0.45 V, so
+  its gm and noise at RFOUT stay low; it sets the follower's IM3 through x = w*CL*Vout/Isink
+  (note 13, attempt 3). nbias filter: 4 gates of 10 x 10 um (about 3 pF) with the diode's 1/gm
+  (about 5 kohm), a pole near 10 MHz. RFOUT's hold: w 1 um, under 2 fF.
+- lna_dac: IBIAS flows from the pfet diode (4 unit fingers, Vsg 0.94 V at ff_hot to 1.15 V at
+  ss_cold) through an nfet switch (Vgs 0.9 V or more, l 0.5 for a pA leak); a pfet half would be
+  off at ss_cold. The header is 8 fixed + 1, 2, 4, 8 units of 9 fingers (w 2 l 0.5): 22.5 uA a unit
+  at equal Vsd, 21.5 uA at tt (vcore 1.15 V), 0.17, 0.34 and 0.50 mA at codes 0, 8 and 15; the 23
+  gates near 1.5 pF, ro about 0.45 Mohm a unit; at ss_cold, code 15, the current at Vsd 0.4 V is
+  96% of that at 0.7 V. The pbias decap (92 x 4 um, about 2 pF) puts the pole near 7 MHz, the
+  reference's noise 40 dB down at 403 MHz; 10 uA refills it at wake (99% in 0.27 us). The pull-up
+  takes the header under 1% in 35 ns or less. Logic pfets at l 0.25 leak a few pA/um (40 nA/um at
+  l 0.15, ff_hot). pbias sits mid-rail (0.56 to 0.95 V), hence the transmission gates.
+- ac: die A is searched and then measured, gain at 403 MHz from Va = Vs/2 to RFOUT on its 0.3 pF
+  and S11 from 401 to 406 MHz at the module input, with nothing but the next stage on RFOUT. Die B
+  is the same core at the same code with S-parameter ports (port 1 at the module input, port 2 on
+  RFOUT through a bench DC block), its own supply and reference, for K and |Delta| and the
+  datasheet's two-port S11 (s11_2port_max_db, beside die A's s11_max_db). A decade grid from
+  1 MHz ends at 4.73 GHz, so the 5 GHz point is a second sweep appended to sp.txt and the deck
+  prints sp_stop_ghz.
+- noise: ngspice leaves the integrated noise as the current plot after the spectrum, so the deck
+  destroys it before writing the datasheet's curve. The input-referred noise is taken against the
+  source's EMF (|EMF to RFOUT| from a one-point ac run), and the source resistor's own share,
+  referred the same way, gives back its noise temperature (rsrc_temp_k), which must be 290 K.
+- twotone: each tone's available power is -45 dBm into 50 ohm, Va = sqrt(2*50*10^(-7.5)) =
+  1.778 mV, an EMF of 3.557 mV. The tones start at t = 0 from the trimmed operating point; the
+  DFT window (0.3 to 1.3 us, one whole 1 MHz beat period) starts after the input network settles.
+- match: prints d_code0 to d_code15 (D at each code), best_code (least |S11| at 403 MHz at the
+  corner's own temperature and supply), code_gap and d_reversals (steps of code that lower D);
+  then at the code found rin_error_pct and lift_error_db (note 4, note 18), the fitted figures
+  (rf_fit_kohm, cf_fit_ff, gmn_ms, gmp_ms, ro_fit_kohm, cout_fit_ff), rin_simple_ohm = (RF + ro)/
+  (1 + gm*ro), and the chip's impedance at the RFIN pin (zpad_re_ohm, zpad_im_ohm, q_pad; Cpad,
+  a board part, not included). The fits read terminal runs only, none at 403 MHz, since a fit
+  there would reproduce Rin by construction; gm at M2 counts k = (v(g2) - v(vcore))/v(g1), the
+  divider of Cg2 and vcore's decap.
+- logic (benches/logic.sp, logic.sh): d_cosim runs the RTL through the wrapper
+  benches/logic/lna_ctrl_cosim.sv in Icarus; its trim outputs drive the model's t0..t3 through
+  bridges at the supply level, and the host's writes and PD come from benches/logic/vectors.txt
+  through 1 kohm drivers with 1 ns edges, the clock at 50 MHz the same way. At each checkpoint,
+  18 ns after its row (8 ns after the edge that takes it), the deck reads the code back from the
+  model's supply current, code = (I - i_buf)/i_unit - n_fixed, with the decoding's constants set
+  in the deck (8 fixed units of 21.5 uA, 0.15 mA), and counts a failure where the code is not the
+  one last legally written as of the last time pdc was high (within a quarter unit: an unknown
+  output sits at half the supply and reads 7.5), or locked or pdc is wrong. The RTL has no
+  corner: 1.8 V, ngspice's default temperature. logic.sh runs the plain Icarus reset test first
+  (unknown_outputs, reset_failures) and prints on stdout only the figures; a missing tool, a
+  failed compile, an ngspice error or a figure not found is a non-zero exit.
+- lna_ctrl (rtl/lna_ctrl.sv): rst_n low (asynchronous) sets code 4'b1000, the DAC's mid-scale,
+  and unlocks; nothing is kept across a reset. A rising clk with we while unlocked takes code <= d
+  and locked <= lock; once locked, every write is refused until reset. pdc = pd | ~rst_n, and
+  trim follows the code through a latch open only while pdc is high (note 21). Five flip-flops,
+  four latches and the power-down gate.
