@@ -135,7 +135,7 @@ def test_generate_from_the_flows_files(tmp_path):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set: the kit is needed"
     text = generate(CASES, Path(pdk))
-    assert text.startswith("* lna_ctrl: the trim register")
+    assert text.startswith("* " + "-" * 66 + "\n* lna_ctrl.spice - routed trim register as kit cells\n")
     body = [line for line in text.splitlines() if line.startswith("X")]
     assert "Xclkload0 clk vss vss vdd vdd n_clkload0_X sky130_fd_sc_hd__clkbuf_1" in body
     assert "X12 pd rst_n vss vss vdd vdd pdc sky130_fd_sc_hd__nand2b_1" in body
