@@ -50,7 +50,7 @@ ac lin 51 401e6 406e6
 let gam = v(modin) - 1
 let s11 = db(gam)
 meas ac s11_max_db max s11
-* Datasheet curves, 300 to 500 MHz
+* Datasheet curves to 500 MHz
 ac lin 201 300e6 500e6
 set wr_singlescale
 set wr_vecnames

@@ -43,7 +43,7 @@ echo d_reversals = $reversals
 set apply = $found
 .include lib/apply_code.ctl
 
-* gmn and gmp from DC steps
+* gmn, gmp from DC steps
 let clo = $found - 1
 let chi = $found + 1
 if $found = 0
@@ -79,7 +79,7 @@ set gmpv = "$&gmp"
 set apply = $found
 .include lib/apply_code.ctl
 
-* Fits at 250 and 650 MHz
+* Fits at 250, 650 MHz
 ac lin 1 250e6 250e6
 let y = i(vpin)/v(xdut.xamp.g1)
 let av = v(xdut.out)/v(xdut.xamp.g1)
@@ -147,7 +147,7 @@ let gmsum = $gmnv + $gmpv
 let rin_simple_ohm = (1/$gfv + 1/$gov)/(1 + gmsum/$gov)
 echo rin_simple_ohm = $&rin_simple_ohm
 
-* Rin and lift at 403 MHz
+* Rin, lift at 403 MHz
 ac lin 1 403e6 403e6
 let w = 2*pi*403e6
 let yf = $gfv + j(w*$cfv)

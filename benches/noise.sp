@@ -14,7 +14,7 @@ Vpd pdd 0 dc 0
 ac lin 1 403e6 403e6
 let hm = abs(v(rfout))/2
 set hmv = "$&hm"
-* Datasheet curve, 300 to 500 MHz
+* Datasheet curve to 500 MHz
 * ngspice leaves the integrated noise current: destroy it.
 noise v(rfout) vsrc lin 41 300e6 500e6
 destroy $curplot

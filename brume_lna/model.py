@@ -210,7 +210,7 @@ Vsrc src 0 dc 0 ac 2
     c += _echo("a_s11_max", "s11_max")
     c += "noise v(rfout) vsrc lin 1 403e6 403e6 1\n"
     c += _echo("a_onoise", "onoise_spectrum")
-    # Die B at the fit codes
+    # Die B, fit codes
     c += f"alter cvh = {C_HOLD}\n"
     for code in fit_codes:
         c += _apply(str(code))

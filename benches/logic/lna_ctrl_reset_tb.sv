@@ -25,7 +25,7 @@ module lna_ctrl_reset_tb;
       .pdc(pdc)
   );
 
-  // 50 MHz clock, stopped at first
+  // 50 MHz clock, held first
   initial clk = 1'b0;
   always #10 if (clock_on) clk = ~clk;
 
