@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_lna_ctrl_cells.py - trim register as kit cells
+# ------------------------------------------------------------------
 """The trim register as kit cells (brume_lna.logic_cells, cells/lna_ctrl.spice, cells/brume_lna.spice)
 and the reset test of the logic bench.
 
@@ -132,7 +135,7 @@ def test_generate_from_the_flows_files(tmp_path):
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set: the kit is needed"
     text = generate(CASES, Path(pdk))
-    assert text.startswith("* lna_ctrl: the trim register")
+    assert text.startswith("* " + "-" * 66 + "\n* lna_ctrl.spice - routed trim register as kit cells\n")
     body = [line for line in text.splitlines() if line.startswith("X")]
     assert "Xclkload0 clk vss vss vdd vdd n_clkload0_X sky130_fd_sc_hd__clkbuf_1" in body
     assert "X12 pd rst_n vss vss vdd vdd pdc sky130_fd_sc_hd__nand2b_1" in body
