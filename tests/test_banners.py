@@ -42,11 +42,8 @@ MAX_WORDS = 9
 SECOND_PASS = {
     "cells/lna_pd.spice", "cells/lna_core.spice", "layout/lna_core.tcl", "layout/brume_lna.tcl",
     "brume_lna/vterm.py", "tests/test_vterm.py", "benches/supply.sp", "benches/whole.sp",
-    "benches/macro.sp", "benches/lib/apply_code.ctl", "benches/lib/around.spice",
-    "benches/lib/die.spice", "benches/lib/drivers.spice", "benches/lib/macro.spice",
-    "benches/lib/parts.spice", "benches/lib/pin_code.ctl", "benches/lib/tester.ctl",
-    "benches/lib/tone_gain.ctl", "benches/lib/trim_search.ctl", "Makefile", ".ci/run",
-    "signoff/brume_lna.toml", "signoff/brume_macro.toml", "signoff/lna_core.toml",
+    "benches/lib/around.spice", "benches/lib/macro.spice", "Makefile", ".ci/run",
+    "signoff/brume_lna.toml",
 }
 
 
