@@ -1,13 +1,12 @@
-# lna_core.tcl: the drawn core of brume-lna (cells/lna_core.spice and the four blocks it
-# includes), placed by hand coordinates from the kit's Magic device generators.
-# Run in build/layout (Magic writes its .mag files where it runs):
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/lna_core.tcl
-# Writes lna_core.gds and lna_core.lef. Coordinates are in um in this file and go to Magic in
-# internal units (5 nm) through [u]; every device is a generator cell centred on its origin.
+# ------------------------------------------------------------------
+# lna_core.tcl - the core drawn from the kit's device generators
+# ------------------------------------------------------------------
+# make gds runs it in build/layout, writing lna_core.gds and .lef.
+# Lengths in um, to Magic's 5 nm units through u; devices centred on their origin.
 
 if {[catch {
 
-# ---- counts (each a one-line change; the schematic holds the same counts) ----
+# Counts, as in the schematic
 set N_CP      9   ;# Cp: 7 x 7 um m3_1 units, g1 to vss
 set N_CDC     11   ;# Cdc: stacked pairs (30 x 30 um m3_1 under m3_2), rfin to g1
 set N_CG2      3   ;# Cg2: 30 x 30 um m3_1 units, g1 to g2
@@ -33,37 +32,38 @@ set L_RG2    118.0
 set L_RB      60.0
 set L_PU      12.0
 
-# counts that the floorplan does not stretch for
+# Counts the floorplan cannot stretch
 if {$N_CLAMP > 4} { error "N_CLAMP $N_CLAMP: the clamp rows under M1 hold 4 units" }
 if {$N_CN > 4} { error "N_CN $N_CN: the nbias filter row beside the sink holds 4 gates" }
 if {$N_CP < 1} { error "N_CP $N_CP: Cp needs one unit at least" }
 if {$NSEG_RF % 2} { error "NSEG_RF $NSEG_RF: RF's two ends must lie at its top (an even count)" }
 
-# ---- helpers ----
+# Helpers
 snap internal
 proc u {x} { return [expr {int(round($x * 200.0))}] }
 proc rect {layer x1 y1 x2 y2} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     paint $layer
 }
-# A via (or contact) with the kit's enclosures, over the box given.
+# Via with the kit's enclosures
 proc via {kind x1 y1 x2 y2} {
     set min [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32 via4 1.18} $kind]
+    # kit draws nothing when undersized
     if {$x2 - $x1 < $min - 1e-6 || $y2 - $y1 < $min - 1e-6} {
         error "$kind at ($x1, $y1) is under $min um"
     }
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     sky130::${kind}_draw
 }
-# via1 and via2 stacked on one box (a met1 wire onto a met3 trunk or rail)
+# via1 and via2 stacked
 proc via12 {x1 y1 x2 y2} {
     via via1 $x1 $y1 $x2 $y2
     via via2 $x1 $y1 $x2 $y2
 }
-# a met2 line at x from y1 to y2 (met2 ends 0.13 past them), and a via2 centred at (x, y)
+# Vertical met2 line; via2
 proc vline {x y1 y2} { rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2) - 0.13}] [expr {$x + 0.18}] [expr {max($y1, $y2) + 0.13}] }
 proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
-# A generator device as its own cell, made once.
+# Generator device as a cell
 proc dev {cell type params} {
     load $cell
     box values 0 0 0 0
@@ -72,7 +72,7 @@ proc dev {cell type params} {
     sky130::${type}_draw $p
     save $cell
 }
-# Place a cell with its origin at (x, y) in the edit cell; flip "h" mirrors it left to right.
+# Place a cell, optionally mirrored
 proc put {cell x y {orient ""}} {
     box values [u $x] [u $y] [u $x] [u $y]
     if {$orient == ""} {
@@ -81,6 +81,7 @@ proc put {cell x y {orient ""}} {
         getcell $cell $orient child 0 0 parent [u $x] [u $y]
     }
 }
+# Port on its own box
 proc pin {name layer x1 y1 x2 y2 use} {
     rect $layer $x1 $y1 $x2 $y2
     box values [u $x1] [u $y1] [u $x2] [u $y2]
@@ -90,20 +91,17 @@ proc pin {name layer x1 y1 x2 y2 use} {
     port class inout
 }
 
-# Wiring of a fingered MOS drawn with a dummy finger at each end (generator nf = active + 2,
-# guard ring with met1 on its left and right sides). Stripe j (0..nf) lies at cx + s0 + p*j;
-# stripes 0, 1, 3, ..., nf-1, nf are sources, 2, 4, ..., nf-2 drains; the dummies' gates are
-# tied to their outer stripes (source), so each dummy is shorted. Gate pads (half width pw,
-# y from py1 to py2 off the centre) are joined into bars at top and bottom, with via1 onto met2
-# bars; alt = 1 where the generator alternates the pads (l under 0.26). Met2 straps: sources
-# at cy - st2 .. cy - st1, drains at cy + st1 .. cy + st2; hw is the finger's half width;
-# ringv 0 leaves the ring off the source strap.
+# Fingered MOS with a shorted dummy finger at each end (nf = active + 2): stripe j at
+# cx + s0 + p*j; sources on met2 from cy - st2 to cy - st1, drains from cy + st1 to
+# cy + st2; gate pads (half width pw, py1 to py2 off centre) barred top and bottom, alt 1
+# where they alternate (l under 0.26); hw the finger's half width; ringv 0 keeps the ring
+# off the source strap.
 proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
     set sx [list]
     for {set j 0} {$j <= $nf} {incr j} { lappend sx [expr {$cx + $s0 + $p * $j}] }
     set fx0 [expr {$cx + $s0 + $p * 0.5}]
     set last [expr {$nf - 1}]
-    # end stripes bridged (both sources), dummy gate pads tied to the outer stripes
+    # End dummies shorted
     foreach {a b} [list 0 1 [expr {$nf - 1}] $nf] {
         rect m1 [expr {[lindex $sx $a] - 0.115}] [expr {$cy - $hw}] [expr {[lindex $sx $b] + 0.115}] [expr {$cy + $hw}]
     }
@@ -112,12 +110,12 @@ proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
     foreach side {1 -1} {
         set y1 [expr {$cy + $side * $py1}]; set y2 [expr {$cy + $side * $py2}]
         set ya [expr {$side > 0 ? $cy + $hw - 0.1 : $y2}]; set yb [expr {$side > 0 ? $y2 : $cy - $hw + 0.1}]
-        # which dummy pads lie on this side
+        # Dummy pads on this side
         set d0 [expr {!$alt || $side < 0}]
         set d1 [expr {!$alt || ($last % 2 == 1 ? $side > 0 : $side < 0)}]
         if {$d0} { rect m1 $xa $ya $xb $yb }
         if {$d1} { rect m1 $xc $ya $xd $yb }
-        # gate bar over the active fingers whose pads lie on this side
+        # Gate bar on this side
         set ks [list]
         for {set k 1} {$k < $last} {incr k} {
             if {!$alt || ($side > 0 && $k % 2 == 1) || ($side < 0 && $k % 2 == 0)} { lappend ks $k }
@@ -129,7 +127,7 @@ proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
         set vy [expr {$cy + $side * ($py1 + 0.19)}]
         via via1 [expr {$xl + 0.1}] [expr {min($vy - $side * 0.13, $vy + $side * 0.13)}] [expr {$xr - 0.1}] [expr {max($vy - $side * 0.13, $vy + $side * 0.13)}]
     }
-    # straps: via1 on each source (odd) and drain (even) stripe
+    # Source and drain vias
     for {set j 1} {$j < $nf} {incr j} {
         set x [lindex $sx $j]
         if {$j % 2 == 1} {
@@ -138,7 +136,7 @@ proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
             via via1 [expr {$x - 0.13}] [expr {$cy + $st1 + 0.05}] [expr {$x + 0.13}] [expr {$cy + $st2 - 0.05}]
         }
     }
-    # sources strap reaches the ring's met1 sides (at +-ring), with a via onto each (ringv 1)
+    # Source strap onto the ring
     if {$ringv} {
         foreach x [list [expr {$cx - $ring}] [expr {$cx + $ring}]] {
             via via1 [expr {$x - 0.13}] [expr {$cy - $st2 + 0.05}] [expr {$x + 0.13}] [expr {$cy - $st1 - 0.05}]
@@ -148,9 +146,7 @@ proc fingers {cx cy nf p s0 pw py1 py2 alt st1 st2 ring {hw 5.0} {ringv 1}} {
     rect m2 [lindex $sx 1] [expr {$cy + $st1}] [lindex $sx [expr {$nf - 1}]] [expr {$cy + $st2}]
 }
 
-# A MOS used as a capacitor (guard ring with met1 sides): n fingers at pitch p, gate pads from
-# pyi off the centre; the gate pads joined into bars (sides: 1 top, -1 bottom) with via1 onto
-# met2 bars at cy +- (pyi + 0.19); every stripe and the ring's sides on one met2 strap at cy.
+# MOS capacitor, gates barred
 proc capfet {cx cy n p pyi sides} {
     set hw [expr {$n * $p / 2}]
     foreach side $sides {
@@ -169,11 +165,9 @@ proc capfet {cx cy n p pyi sides} {
     rect m2 [expr {$cx - $hw - 0.7}] [expr {$cy - 0.6}] [expr {$cx + $hw + 0.7}] [expr {$cy + 0.6}]
 }
 
-# A chain of nseg poly segments (generator nx = nseg + 2 at pitch p, length l, head half width
-# hw) at (x, y): the segments in series and both dummies (the outer two) on the ring (met1 sides
-# at +-(n * p / 2 + 0.325)); the free end of the last segment too where tail is 1. The chain
-# starts at the first segment's bottom end (start -1) or top end (start 1). Returns the head
-# boxes of the first segment's starting end and of the last segment's free end.
+# Resistor chain: nseg segments in series, the end dummies on the ring (the free
+# end too where tail is 1), from the bottom end (start -1) or top (1). Returns
+# the head boxes of the chain's two free ends.
 proc reschain {x y nseg l tail {p 0.83} {hw 0.125} {start -1}} {
     set n [expr {$nseg + 2}]
     set h1 [expr {$l / 2 - 0.055}]; set h2 [expr {$l / 2 + 2.05}]
@@ -198,9 +192,7 @@ proc reschain {x y nseg l tail {p 0.83} {hw 0.125} {start -1}} {
     return [list [list [expr {$x1 - $hw}] [lindex $hy($start) 0] [expr {$x1 + $hw}] [lindex $hy($start) 1]] $last]
 }
 
-# A guard ring drawn by the kit's own ring routine (well type "n" or "p"), centred at (cx, cy),
-# gw x gh between its contact centre lines, with met1 on the sides listed; a tap strip of
-# length len (horizontal) at (cx, cy).
+# Guard ring, the kit's routine
 proc ring {cx cy gw gh type sides} {
     set d [dict merge $sky130::ruleset [dict create plus_diff_type ${type}sd plus_contact_type ${type}sc \
         sub_type [expr {$type == "n" ? "nwell" : "pwell"}] full_metal 1]]
@@ -209,12 +201,13 @@ proc ring {cx cy gw gh type sides} {
     sky130::guard_ring $gw $gh $d
     property FIXED_BBOX {}
 }
+# Tap strip
 proc tapstrip {cx cy len type} {
     box values [u $cx] [u $cy] [u $cx] [u $cy]
     sky130::draw_contact $len 0 0 0.08 0.17 ${type}sd ${type}sc li horz
 }
 
-# ---- device cells (one generator cell for each size; w is the finger's width) ----
+# Device cells (w per finger)
 set MIM1 sky130_fd_pr__cap_mim_m3_1
 set MIM2 sky130_fd_pr__cap_mim_m3_2
 set NFET sky130_fd_pr__nfet_01v8
@@ -236,7 +229,7 @@ dev cl_p     $PFET {w 2 l 0.5 nf 1 guard 1 viagb 100 viagt 100}
 set nd_a [expr {($N_DECAP + 1) / 2}]; set nd_b [expr {$N_DECAP / 2}]
 dev decap_a  $NFET [list w 10 l 10 nf $nd_a guard 1 viagl 100 viagr 100]
 dev decap_b  $NFET [list w 10 l 10 nf $nd_b guard 1 viagl 100 viagr 100]
-# lna_dac (the array's devices; the small ones below)
+# lna_dac header array
 dev h_unit   $PFET [list w 2 l 0.5 nf $NF_UNIT guard 0]
 dev h_half   $PFET [list w 2 l 0.5 nf [expr {$NF_REF / 2}] guard 0]
 dev h_dummy  $PFET {w 2 l 0.5 nf 2 guard 0}
@@ -255,7 +248,7 @@ dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
 dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
 dev pd_pu    $PFET [list w 0.42 l $L_PU nf 1 guard 1]
 
-# small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
+# Small devices, li-only rings
 dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
 dev s_p     $PFET {w 0.42 l 0.25 nf 1 guard 1}
 dev s_p2    $PFET {w 0.84 l 0.25 nf 1 guard 1}
@@ -265,8 +258,8 @@ dev s_npd   $NFET {w 0.5 l 0.5 nf 1 guard 1}
 dev s_nd    $NFET {w 1 l 3 nf 1 guard 1}
 set ncd $NF_CD
 dev cd_dev  $PFET [list w 11.5 l 4 nf $ncd guard 1 viagl 100 viagr 100]
-# their geometry (from the generator): stripe met1 inner and outer x, stripe half height, gate
-# pad half width, pad inner and outer y, ring li outer x and y, stripe li inner and outer x
+# Generator geometry: stripe met1 x in and out, stripe half height, pad half
+# width, pad y in and out, ring li x and y, stripe li x in and out
 array set sd {
     s_n   {0.105 0.335 0.21 0.145 0.37 0.6 0.875 1.08 0.135 0.305}
     s_p   {0.155 0.385 0.21 0.145 0.415 0.645 0.925 1.125 0.185 0.355}
@@ -283,20 +276,20 @@ array set sd {
 # the pull-up pfet (w 0.42) follows its l: stripes and ring at l/2 plus the generator's margins
 set hl [expr {$L_PU / 2}]
 set sd(pd_pu) [list [expr {$hl + 0.03}] [expr {$hl + 0.26}] 0.21 [expr {$hl - 0.02}] 0.415 0.645 [expr {$hl + 0.8}] 1.125 [expr {$hl + 0.06}] [expr {$hl + 0.23}]]
-# stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
+# Stripe out to a via1
 proc stub {cell x y side tx} {
     lassign $::sd($cell) si so
     set ex [expr {$x + $side * ($si + $so) / 2}]
     rect m1 [expr {min($ex, $tx) - 0.13}] [expr {$y - 0.13}] [expr {max($ex, $tx) + 0.13}] [expr {$y + 0.13}]
     via via1 [expr {$tx - 0.13}] [expr {$y - 0.13}] [expr {$tx + 0.13}] [expr {$y + 0.13}]
 }
-# the ring tied to a stripe in li (the device's source is its body)
+# Ring tied to a stripe
 proc rtie {cell x y side} {
     lassign $::sd($cell) - - - - - - rx - li lo
     set a [expr {$x + $side * $rx}]; set b [expr {$x + $side * $li}]
     rect li [expr {min($a, $b)}] [expr {$y - 0.085}] [expr {max($a, $b)}] [expr {$y + 0.085}]
 }
-# the ring's side (side -1 left, 1 right) at height ty out in met1 to a via1 at tx
+# Ring side to a via1
 proc rtap {cell x y side ty tx} {
     lassign $::sd($cell) - - - - - - rx
     set cx [expr {$x + $side * ($rx - 0.085)}]
@@ -305,13 +298,13 @@ proc rtap {cell x y side ty tx} {
     rect m1 [expr {min($cx, $tx) - 0.13}] [expr {$ty - 0.13}] [expr {max($cx, $tx) + 0.13}] [expr {$ty + 0.13}]
     via via1 [expr {$tx - 0.13}] [expr {$ty - 0.13}] [expr {$tx + 0.13}] [expr {$ty + 0.13}]
 }
-# a gate pad (side 1 top, -1 bottom) as a box list, optionally grown outward by g
+# Gate pad box, optionally grown
 proc padbox {cell x y side {g 0}} {
     lassign $::sd($cell) - - - pw p1 p2
     set y1 [expr {$y + $side * $p1}]; set y2 [expr {$y + $side * ($p2 + $g)}]
     return [list [expr {$x - $pw}] [expr {min($y1, $y2)}] [expr {$x + $pw}] [expr {max($y1, $y2)}]]
 }
-# join the facing pads of two devices stacked at (x, y1) below and (x, y2) above
+# Join stacked devices' facing pads
 proc padjoin {c1 y1 c2 y2 x} {
     lassign [padbox $c1 $x $y1 1] x1 a - -
     lassign [padbox $c2 $x $y2 -1] - - - b
@@ -320,8 +313,7 @@ proc padjoin {c1 y1 c2 y2 x} {
     set pw [expr {min($pw1, $pw2)}]
     rect m1 [expr {$x - $pw}] $a [expr {$x + $pw}] $b
 }
-# a gate pad (side 1 top, -1 bottom) out in met1 to a via1 at d from the device's centre;
-# returns the via's centre y
+# Gate pad to a via1
 proc padvia {cell x y side d} {
     lassign [padbox $cell $x $y $side] x1 y1 x2 y2
     set yv [expr {$y + $side * $d}]
@@ -330,14 +322,13 @@ proc padvia {cell x y side d} {
     via via1 [expr {$x - 0.13}] [expr {$yc - 0.13}] [expr {$x + 0.13}] [expr {$yc + 0.13}]
     return $yc
 }
-# a gate pad (bottom) down to a met2 line to the block's edge at ybot, with the port there
+# Bottom gate pad to port
 proc padpin {name cell x y d ybot} {
     set yc [padvia $cell $x $y -1 $d]
     rect m2 [expr {$x - 0.18}] $ybot [expr {$x + 0.18}] [expr {$yc + 0.18}]
     pin $name m2 [expr {$x - 0.18}] $ybot [expr {$x + 0.18}] [expr {$ybot + 0.5}] signal
 }
-# an inverter: nfet s_n at (xc, y), pfet s_p2 2.8 um above, gates joined; sources (left
-# stripes, tied to their rings) to via1s at L1 (vss) and L2 (vdd), drains to via1s at R1
+# Inverter of s_n and s_p2
 proc invpair {xc y L1 L2 R1} {
     set yp [expr {$y + 2.8}]
     put s_n $xc $y; put s_p2 $xc $yp
@@ -364,9 +355,9 @@ proc pupair {x y} {
 # =====================================================================================
 load lna_amp
 
-# ---- plan: where the blocks of the amp lie (x); the amp's width. The Cp sheet spans three
-# columns of units at least (cp_span), so that below 13 units the floorplan stays put. ----
+# Plan: x positions and width
 set cp_ncol [expr {($N_CP + $ROWS_CP - 1) / $ROWS_CP}]
+# At least three Cp columns
 set cp_span [expr {max($cp_ncol, 3)}]
 set cg_x0 [expr {5.0 + ($cp_span - 1) * 9.4 + 4.43 + 5.04 + 15.93}]
 set cg_px 34.0
@@ -380,11 +371,7 @@ set vsb [expr {$rgx + 7.0}]
 set cd_ncol0 [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
 set amp_w [expr {max(20.0 + ($cd_ncol0 - 1) * 38.0 + 18.0, $cg_right + 16.07, $dcx + $nd_hw + 2.0, $vsb + 3.0)}]
 
-# ---- Cp: N_CP units of 7 x 7 um, top plates (met4) on g1, bottom plates (met3) on vss ----
-# Unit cell: capm -4.23..2.77, top met4 -4.035..2.575 (+-3.305), bottom-plate strip met4
-# 3.93..4.41 (+-3.64), met3 +-4.43 x +-3.7.
-# The array grows by columns (ROWS_CP rows); past cp_span's three columns, Cg2, M2, Rg2 and the
-# decap follow its right edge.
+# Cp array, by columns
 set cp_x0 5.0; set cp_y0 78.0; set cp_px 9.4; set cp_py 8.2
 set cp_rows [expr {$N_CP < $ROWS_CP ? $N_CP : $ROWS_CP}]
 for {set k 0} {$k < $N_CP} {incr k} {
@@ -393,21 +380,19 @@ for {set k 0} {$k < $N_CP} {incr k} {
 }
 set cp_top [expr {$cp_y0 + ($cp_rows - 1) * $cp_py}]
 set cp_right [expr {$cp_x0 + ($cp_span - 1) * $cp_px}]
-# one met3 sheet of bottom plates (vss), over cp_span columns
+# Bottom plates: one met3 sheet
 rect m3 [expr {$cp_x0 - 4.43}] [expr {$cp_y0 - 3.7}] [expr {$cp_right + 4.43}] [expr {$cp_top + 3.7}]
 for {set c 0} {$c < $cp_ncol} {incr c} {
     set x [expr {$cp_x0 + $c * $cp_px}]
     set n [expr {min($ROWS_CP, $N_CP - $c * $ROWS_CP)}]
     set ytop [expr {$cp_y0 + ($n - 1) * $cp_py}]
-    # top plates: a met4 spine from below the array up to the g1 bus
+    # Top plates: met4 spine
     rect m4 [expr {$x - 4.035}] [expr {$cp_y0 - 8.0}] [expr {$x + 2.575}] 107.5
-    # bottom-plate strips joined in the column
+    # Bottom-plate strips joined
     rect m4 [expr {$x + 3.93}] [expr {$cp_y0 - 3.64}] [expr {$x + 4.41}] [expr {$ytop + 3.64}]
 }
 
-# ---- Cg2: N_CG2 units of 30 x 30 um in a row, top plates (met4) on g1, bottoms (met3) on g2 ----
-# Unit cell: capm -15.73..14.27, top met4 -15.535..14.075 (+-14.805), strip met4 15.43..15.91,
-# met3 +-15.93 x +-15.2.
+# Cg2 row, g1 over g2
 set cg_y0 90.0
 for {set k 0} {$k < $N_CG2} {incr k} {
     set x [expr {$cg_x0 + $k * $cg_px}]
@@ -416,13 +401,10 @@ for {set k 0} {$k < $N_CG2} {incr k} {
 }
 rect m3 [expr {$cg_x0 - 15.93}] [expr {$cg_y0 - 15.2}] [expr {$cg_right + 15.93}] [expr {$cg_y0 + 15.2}]
 
-# ---- g1 bus (met4) under the Cdc array ----
+# g1 bus under Cdc
 rect m4 0.5 107.0 $amp_w 109.0
 
-# ---- Cdc: N_CDC stacked pairs, m3_1 (met3 g1 under met4 rfin) and, above it, an m3_2
-# (met4 rfin under met5 g1) mirrored and set 2.275 um west, so that its capm2 lies 0.2 um off
-# the m3_1's capm (an exact stack puts capm2 1.16 um from the m3_1's bottom-plate strip:
-# cap2m.11). Per unit: the m5 top plate drops through via4 onto the widened strip (g1). ----
+# Cdc: stacked m3_1, m3_2 pairs
 set cd_x0 20.0; set cd_y0 125.5; set cd_px 38.0; set cd_py 32.6
 set cd_rows [expr {($N_CDC + $COLS_CDC - 1) / $COLS_CDC}]
 set cd_ncol [expr {$N_CDC < $COLS_CDC ? $N_CDC : $COLS_CDC}]
@@ -430,16 +412,16 @@ for {set k 0} {$k < $N_CDC} {incr k} {
     set c [expr {$k % $COLS_CDC}]; set r [expr {$k / $COLS_CDC}]
     set x [expr {$cd_x0 + $c * $cd_px}]; set y [expr {$cd_y0 + $r * $cd_py}]
     put c30_m31 $x $y
+    # 2.275 um west: cap2m.11
     put c30_m32 [expr {$x - 2.275}] $y h
-    # m5 top plate (g1) down to the m3_1's bottom-plate strip
+    # m5 plate onto g1 strip
     rect m4 [expr {$x + 15.43}] [expr {$y - 14.0}] [expr {$x + 17.1}] [expr {$y + 14.0}]
     rect m5 [expr {$x + 13.9}] [expr {$y - 14.0}] [expr {$x + 16.9}] [expr {$y + 14.0}]
     via via4 [expr {$x + 15.6}] [expr {$y - 13.8}] [expr {$x + 16.78}] [expr {$y + 13.8}]
 }
 set cd_top [expr {$cd_y0 + ($cd_rows - 1) * $cd_py}]
 set cd_right [expr {$cd_x0 + ($cd_ncol - 1) * $cd_px}]
-# met3 of the m3_1 bottom plates (g1), column by column and down over the g1 bus, with
-# via3 onto it; rfin (met4 plates) joined in each column, then by a bus above the top row
+# g1 plates, rfin columns, bus
 via via3 [expr {$cd_x0 - 15.5}] 107.6 [expr {$cd_right + 15.5}] 108.9
 for {set c 0} {$c < $cd_ncol} {incr c} {
     set x [expr {$cd_x0 + $c * $cd_px}]
@@ -454,18 +436,16 @@ for {set c 0} {$c < $cd_ncol} {incr c} {
 }
 rect m4 [expr {$cd_x0 - 19.02}] [expr {$cd_top + 15.45}] [expr {$cd_right + 14.47}] [expr {$cd_top + 17.45}]
 
-# ---- M1 (nfet 32 x 10 um / 0.2 um) with a dummy finger at each end; its ring is vss ----
+# M1 with end dummies
 put m1_dev $m1x $m1y
 set m1r [expr {$nfm * 0.49 / 2 + 0.57}]
 fingers $m1x $m1y $nfm 0.49 [expr {-$nfm * 0.49 / 2}] 0.145 5.16 5.39 1 1.9 3.1 $m1r
-# ---- M2 (pfet 32 x 10 um / 0.5 um), dummies; its n-well and ring are vcore ----
+# M2, end dummies, ring vcore
 put m2_dev $m2x $m2y
 set m2r [expr {$nfm * 0.79 / 2 + 0.57}]
 fingers $m2x $m2y $nfm 0.79 [expr {-$nfm * 0.79 / 2}] 0.23 5.205 5.435 0 1.9 3.1 $m2r
 
-# ---- g1: from the Cp spines of columns 0 and 1 (met4) down to a met3/met2 plate, to M1's
-# gates (a met2 riser at M1's left), RF's first head (along M1's bottom gate bar) and the
-# clamps ----
+# g1 to M1, RF, clamps
 set x2 [expr {$cp_x0 + ($cp_ncol > 1 ? $cp_px : 0.0) + 2.575}]
 rect m4 [expr {$cp_x0 - 4.035}] 66.0 $x2 [expr {$cp_y0 - 8.0}]
 via via3 [expr {$cp_x0 - 3.8}] 66.2 [expr {$x2 - 0.275}] 68.3
@@ -474,9 +454,7 @@ set g1x1 [expr {$m1x - 10.2}]; set g1x2 [expr {$m1x - 9.6}]
 rect m2 $g1x1 40.5 $g1x2 68.25
 rect m2 $g1x1 [expr {$m1y + 5.17}] [expr {$m1x}] [expr {$m1y + 5.53}]
 
-# ---- RF (1p41, NSEG_RF segments of l_rf in series) between two dummies tied to the ring
-# (vss), under M1's right: both ends at the top, their heads at the height of M1's bottom gate
-# bar, which runs on to the first head (g1); a met2 riser from the last head meets out ----
+# RF: both heads at top
 set rfx 30.5; set rfr [expr {($NSEG_RF + 2) * 1.89 / 2 + 0.325}]
 set ygb [expr {$m1y - 5.35}]
 set rfy [expr {$ygb - $l_rf / 2 - 1.0}]
@@ -491,14 +469,10 @@ set xb [expr {([lindex $rf_b 0] + [lindex $rf_b 2]) / 2}]
 rect m2 $g1x1 [expr {$ygb - 0.18}] [expr {$xa + 0.5}] [expr {$ygb + 0.18}]
 rect m2 [expr {$xb - 0.4}] [expr {$ygb - 0.8}] [expr {$xb + 0.4}] [expr {$m1y + 3.1}]
 
-# ---- out: M1's drains to M2's drains (met2), over RF's riser ----
+# out: M1 to M2 drains
 rect m2 [expr {$m1x - 8.0}] [expr {$m1y + 1.9}] [expr {$m2x + 8.0}] [expr {$m1y + 3.1}]
 
-# ---- clamp at g1: N_CLAMP gate-grounded nfets (ring vss) in a row, N_CLAMP gate-to-vdd pfets
-# (n ring vdd) below, each unit in its own ring, the rings abutting at a pitch of 2.1 um. Each
-# unit: left stripe (source) tied to the ring, top gate pad joined to the ring's top side (met1),
-# right stripe (drain) up a via1 to the row's g1 line (met2); the rings' bottom sides (met1) run
-# to vss (the trunk right of M1) and to vdd (the riser at the left) ----
+# g1 clamp rows, rings abutting
 set dnx $m1x; set dny 46.5; set dpx $m1x; set dpy 41.0
 set dw [expr {$N_CLAMP * 1.05}]
 foreach {cell cy} [list cl_n $dny cl_p $dpy] {
@@ -512,11 +486,11 @@ foreach {cell cy} [list cl_n $dny cl_p $dpy] {
     }
     rect m2 $g1x1 [expr {$cy - 0.45}] [expr {$x + 0.7}] [expr {$cy + 0.45}]
 }
+# Ring bottoms to vss, vdd
 rect m1 [expr {$dnx - $dw + 0.03}] [expr {$dny - 1.87}] [expr {$m1x + $m1r + 0.115}] [expr {$dny - 1.70}]
 rect m1 4.0 [expr {$dpy - 1.915}] [expr {$dpx + $dw - 0.03}] [expr {$dpy - 1.745}]
 
-# ---- g2: the Cg2 sheet (met3) down onto M2's top gate bar; a met2 riser at M2's right joins
-# the bottom bar and Rg2 ----
+# g2 to M2 and Rg2
 rect m3 [expr {$m2x - 10.0}] 62.0 [expr {$m2x + 10.0}] [expr {$cg_y0 - 15.0}]
 rect m2 [expr {$m2x - 10.0}] 61.2 [expr {$m2x + 10.0}] 63.2
 via via2 [expr {$m2x - 9.8}] 62.3 [expr {$m2x + 9.8}] 63.0
@@ -524,7 +498,7 @@ set g2x1 [expr {$m2x + $m2r + 0.4}]; set g2x2 [expr {$g2x1 + 0.6}]
 rect m2 [expr {$m2x + 12.0}] [expr {$m2y + 5.215}] $g2x2 [expr {$m2y + 5.575}]
 rect m2 [expr {$m2x + 12.0}] [expr {$m2y - 5.575}] $g2x2 [expr {$m2y - 5.215}]
 
-# ---- Rg2: NSEG_RG2 segments in series, a dummy at each end tied to the ring (vss) ----
+# Rg2 chain, end dummies
 put rg2_dev $rgx $rgy
 lassign [lindex [reschain $rgx $rgy $NSEG_RG2 $l_rg2 1] 0] x1 y1 x2 y2
 via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
@@ -533,12 +507,12 @@ set rgring [expr {($NSEG_RG2 + 2) * 0.83 / 2 + 0.325}]
 set rgy1 $y1
 rect m2 $g2x1 [expr {$rgy1 + 0.15}] $g2x2 63.2
 
-# ---- vcore: M2's source strap and ring, down to the decap gates ----
+# vcore: M2 source to decap
 set vcx1 [expr {$m2x - $m2r - 2.6}]; set vcx2 [expr {$vcx1 + 0.8}]
 rect m2 $vcx1 [expr {$m2y - 3.1}] [expr {$m2x - $m2r}] [expr {$m2y - 1.9}]
 rect m2 $vcx1 5.9 $vcx2 [expr {$m2y - 1.9}]
 
-# ---- decap: N_DECAP nfet gates (10 x 10 um) on vcore in two rows, the rest on vss ----
+# Decap: two rows on vcore
 foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
     put $cell $dcx $cy
     capfet $dcx $cy $n 10.29 5.16 {1 -1}
@@ -549,19 +523,18 @@ foreach {cell n cy} [list decap_a $nd_a 25.5 decap_b $nd_b 11.5] {
     }
 }
 
-# ---- vss: a met3 trunk between M1 and RF (from the Cp sheet down to the rail) and a met3
-# drop right of Rg2 (Rg2's ring, the decap straps); the rail (met3) runs along the bottom ----
+# vss: trunk, drop and rail
 set vsa [expr {$m1x + $m1r + 1.0}]
 if {$cp_right + 4.43 < $vsa + 3.1} { error "the Cp sheet does not reach the vss trunk" }
 rect m3 $vsa 0.5 [expr {$vsa + 1.5}] [expr {$cp_y0 - 3.7}]
 rect m3 0.0 0.5 $amp_w 3.5
-# RF's ring (left side), and M1's ring with the clamp rings, onto the trunk
+# Rings onto the trunk
 rect m1 [expr {$vsa + 0.1}] [expr {$rfy - 0.5}] [expr {$rfx - $rfr + 0.115}] [expr {$rfy + 0.5}]
 via12 [expr {$vsa + 0.2}] [expr {$rfy - 0.4}] [expr {$vsa + 1.3}] [expr {$rfy + 0.4}]
 rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$m1x + $m1r + 0.115}] [expr {$m1y - 5.0}]
 rect m1 [expr {$m1x + $m1r - 0.115}] 38.9 [expr {$vsa + 1.4}] 39.5
 via12 [expr {$vsa + 0.2}] 38.95 [expr {$vsa + 1.3}] 39.45
-# Rg2's ring (left side) and the decaps' source straps onto the drop
+# Rg2 ring, decaps onto drop
 rect m3 $vsb 0.5 [expr {$vsb + 1.5}] [expr {$rgy - 5.0}]
 set x [expr {$rgx + $rgring}]
 rect m1 [expr {$x - 0.115}] [expr {$rgy - 6.0}] [expr {$vsb + 1.4}] [expr {$rgy - 5.0}]
@@ -569,9 +542,9 @@ via12 [expr {$vsb + 0.2}] [expr {$rgy - 5.9}] [expr {$vsb + 1.3}] [expr {$rgy - 
 foreach cy {25.5 11.5} {
     via via2 [expr {$vsb + 0.2}] [expr {$cy - 0.5}] [expr {$vsb + 1.3}] [expr {$cy + 0.5}]
 }
-# Cp's bottom plates (met3 sheet) meet the trunk directly
+# Cp sheet meets trunk directly
 
-# ---- vdd: the clamp pfets' rings, down a met2 riser to a met3 island and met4 rail ----
+# vdd: clamp rings to rail
 rect m1 4.0 [expr {$dpy - 2.5}] 5.6 [expr {$dpy - 1.06}]
 via via1 4.1 [expr {$dpy - 2.4}] 5.5 [expr {$dpy - 1.7}]
 rect m2 4.0 6.0 5.6 [expr {$dpy - 1.7}]
@@ -580,11 +553,11 @@ via via3 4.1 6.1 5.5 7.5
 rect m4 4.0 0.5 5.6 7.6
 rect m4 0.0 0.5 $amp_w 3.5
 
-# ---- out leaves east on met3 ----
+# out leaves east on met3
 via via2 [expr {$m2x + 6.0}] [expr {$m1y + 2.0}] [expr {$m2x + 7.8}] [expr {$m1y + 3.0}]
 rect m3 [expr {$m2x + 6.0}] [expr {$m1y + 1.9}] $amp_w [expr {$m1y + 3.1}]
 
-# ---- block ports ----
+# Block ports
 pin rfin  m4 1.0 [expr {$cd_top + 15.6}] 3.0 [expr {$cd_top + 17.3}] signal
 pin out   m3 [expr {$amp_w - 2.0}] [expr {$m1y + 1.95}] $amp_w [expr {$m1y + 3.05}] signal
 pin vcore m2 $vcx1 40.0 $vcx2 42.0 signal
@@ -599,12 +572,7 @@ save lna_amp
 # =====================================================================================
 load lna_dac
 
-# ---- header array: slots of one unit each (2 um fingers, l 0.5), common-centroid about the
-# middle slot. Each bit's units, the fixed units and the reference pair (the Iref diode and the
-# nbias copy, each split in two halves) lie in point-symmetric pairs; an odd unit (bit 0) takes
-# the middle (where the slots are odd in number; else it pairs with a dummy); spare slots get
-# dummy units. A dummy unit closes each row at both ends. ROWS_H rows; the columns follow the
-# count, and all that lies right of the array follows its width. ----
+# Header array, common centroid
 if {$NF_REF % 2} { error "NF_REF must be even: the reference devices are split in halves" }
 set rows_h $ROWS_H
 set sw [expr {$NF_UNIT * 0.79 + 1.6}]; set rh 7.6
@@ -614,7 +582,7 @@ set nsl [expr {$rows_h * $COLS_H}]
 set ax 10.0; set ay 6.0
 # groups: name, gate net, units
 set groups [list [list fix pbias $N_FIX] [list b3 g3 8] [list b2 g2 4] [list b1 g1 2] [list b0 g0 1]]
-# slot pairs by distance from the middle
+# Slot pairs by distance
 set mid [expr {$nsl / 2}]
 set pairs [list]
 for {set i 0} {$i < $mid} {incr i} {
@@ -625,10 +593,10 @@ for {set i 0} {$i < $mid} {incr i} {
 set pairs [lsort -real -index 0 $pairs]
 array set slot {}
 for {set i 0} {$i < $nsl} {incr i} { set slot($i) dummy }
-# the reference pair nearest the middle
+# Reference pair nearest the middle
 set p0 [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
 set slot([lindex $p0 1]) refa; set slot([lindex $p0 2]) refb
-# odd units: the first takes the middle, the others a pair with a dummy
+# Odd units: centre or dummy-paired
 set left [list]; set odd [list]
 foreach g $groups {
     lassign $g name net n
@@ -640,7 +608,7 @@ foreach net $odd {
     set pp [lindex $pairs 0]; set pairs [lrange $pairs 1 end]
     set slot([lindex $pp 1]) $net
 }
-# pairs to the groups in turn, each time to the one with most of its share still to place
+# Pairs to the least-placed group
 foreach pp $pairs {
     set best -1; set bestf 0.0
     for {set g 0} {$g < [llength $left]} {incr g} {
@@ -652,13 +620,13 @@ foreach pp $pairs {
     lset left $best [list $net [expr {$rem - 1}] $tot]
     set slot([lindex $pp 1]) $net; set slot([lindex $pp 2]) $net
 }
-# print the map, top row first (pbias: fixed units; g0..g3: bits; ref: the reference halves)
+# Print the map, top first
 for {set r [expr {$rows_h - 1}]} {$r >= 0} {incr r -1} {
     set row [list]
     for {set c 0} {$c < $COLS_H} {incr c} { lappend row [format %-6s $slot([expr {$r * $COLS_H + $c}])] }
     puts "header row $r: [join $row]"
 }
-# channel above each row: met2 lines, bottom to top
+# Channel lines above each row
 set chan [list pbias nbias g0 g1 g2 g3]
 proc line_y {r net} {
     global ay rh chan
@@ -668,8 +636,7 @@ set xl_vc -3.0; set xl_vdd 1.2
 set xcol [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22 + 3.06}]
 proc col_x {net} { global xcol chan; return [expr {$xcol + 0.8 * [lsearch $chan $net]}] }
 set xend [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 1.5}]
-# one unit: sources (even stripes) to the row's vdd line, drains to its vcore line; the gate
-# bar rises in met1 to its net's line in the channel above. "vdd" as gate makes a dummy.
+# Unit wiring (gate vdd: dummy)
 proc h_wire {x y nf gate {drain vcore}} {
     set s0 [expr {-$nf * 0.79 / 2}]
     set xl [expr {$x + $s0 + 0.165}]; set xr [expr {$x - $s0 - 0.165}]
@@ -682,7 +649,7 @@ proc h_wire {x y nf gate {drain vcore}} {
         } elseif {$drain == "vcore"} {
             via via1 [expr {$sx - 0.13}] [expr {$y + 0.44}] [expr {$sx + 0.13}] [expr {$y + 0.7}]
         } else {
-            # a reference drain: via stack to a met3 riser up to its line
+            # Reference drain: met3 riser
             via via1 [expr {$sx - 0.13}] [expr {$y - 0.13}] [expr {$sx + 0.13}] [expr {$y + 0.13}]
             via via2 [expr {$sx - 0.14}] [expr {$y - 0.14}] [expr {$sx + 0.14}] [expr {$y + 0.14}]
             set ly [line_y [expr {int(round(($y - $::ay) / $::rh))}] $drain]
@@ -691,7 +658,7 @@ proc h_wire {x y nf gate {drain vcore}} {
         }
     }
     if {$gate == "vdd"} {
-        # dummy: gate bar tied to the first stripe
+        # Dummy: gate to first stripe
         set sx [expr {$x + $s0}]
         rect m1 [expr {$sx - 0.115}] [expr {$y + 0.9}] [expr {$sx + 0.5}] [expr {$y + 1.435}]
         rect m1 [expr {$sx - 0.115}] [expr {$y - 1.435}] [expr {$sx + 0.5}] [expr {$y - 0.9}]
@@ -702,6 +669,7 @@ proc h_wire {x y nf gate {drain vcore}} {
         via via1 [expr {$gx - 0.13}] [expr {$ly - 0.13}] [expr {$gx + 0.13}] [expr {$ly + 0.13}]
     }
 }
+# Place and wire the slots
 set nfh [expr {$NF_REF / 2}]
 for {set r 0} {$r < $rows_h} {incr r} {
     set y [expr {$ay + $r * $rh}]
@@ -710,7 +678,7 @@ for {set r 0} {$r < $rows_h} {incr r} {
         set x [expr {$ax + $c * $sw}]
         switch $slot($i) {
             refa - refb {
-                # Iref diode half and nbias-copy half; mirrored in the partner slot
+                # Reference halves, mirrored in partner
                 set sdir [expr {$slot($i) == "refa" ? -1 : 1}]
                 put h_half [expr {$x + $sdir * 2.2}] $y
                 put h_half [expr {$x - $sdir * 2.2}] $y
@@ -725,12 +693,12 @@ for {set r 0} {$r < $rows_h} {incr r} {
         put h_dummy $x $y
         h_wire $x $y 2 vdd
     }
-    # row lines: vdd (sources) and vcore (drains) to the trunks at the left
+    # Row vdd and vcore lines
     rect m2 $xl_vdd [expr {$y - 0.75}] [expr {$xend - 0.45}] [expr {$y - 0.39}]
     rect m2 $xl_vc [expr {$y + 0.39}] [expr {$xend - 0.45}] [expr {$y + 0.75}]
     via via2 [expr {$xl_vdd + 0.1}] [expr {$y - 0.72}] [expr {$xl_vdd + 1.4}] [expr {$y - 0.42}]
     via via2 [expr {$xl_vc + 0.1}] [expr {$y + 0.42}] [expr {$xl_vc + 1.4}] [expr {$y + 0.72}]
-    # channel lines to their collectors at the right
+    # Channel lines to collectors
     foreach net $chan {
         set ly [line_y $r $net]
         rect m2 [expr {$ax - 5.0}] [expr {$ly - 0.18}] [expr {[col_x $net] + 0.2}] [expr {$ly + 0.18}]
@@ -738,18 +706,19 @@ for {set r 0} {$r < $rows_h} {incr r} {
     }
 }
 set ytop [expr {$ay + ($rows_h - 1) * $rh}]
-# n-well ring (vdd) round the array, and a tap strip in each channel between rows (LU.3)
+# n-well ring, channel taps (LU.3)
 set hx1 [expr {$ax - 5.945 - 0.935 - 1.22}]; set hx2 [expr {$ax + ($COLS_H - 1) * $sw + 5.945 + 0.935 + 1.22}]
 set hy1 [expr {$ay - 2.6}]; set hy2 [expr {$ytop + 2.6}]
 ring [expr {($hx1 + $hx2) / 2}] [expr {($hy1 + $hy2) / 2}] [expr {$hx2 - $hx1}] [expr {$hy2 - $hy1}] n lr
 for {set r 0} {$r < $rows_h - 1} {incr r} {
     tapstrip [expr {($hx1 + $hx2) / 2}] [expr {$ay + $r * $rh + 1.95}] [expr {$hx2 - $hx1}] n
 }
-# the ring's left side meets each row's vdd line
+# Ring to each vdd line
 for {set r 0} {$r < $rows_h} {incr r} {
     set y [expr {$ay + $r * $rh}]
     via via1 [expr {$hx1 - 0.13}] [expr {$y - 0.7}] [expr {$hx1 + 0.13}] [expr {$y - 0.44}]
 }
+# Trunks and collectors
 rect m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ytop + 1.0}]
 rect m3 $xl_vdd [expr {$ay - 2.0}] [expr {$xl_vdd + 1.5}] [expr {$ytop + 1.0}]
 foreach net $chan {
@@ -758,10 +727,7 @@ foreach net $chan {
     rect m3 [expr {$x - 0.2}] $yl [expr {$x + 0.2}] [expr {[line_y [expr {$rows_h - 1}] $net] + 0.2}]
 }
 
-# ---- bit switches: for bit b, t_b high joins the gate line g_b to pbias (transmission gate
-# XTbN/XTbP), t_b low pulls it to vdd (XUb); XIbN/XIbP invert t_b. One column per bit,
-# devices stacked with their gates in one met1 chain; met2 lines at the column's sides:
-# pbias, vdd, vss on the left, tbb and g_b on the right. Rails (met3) below the columns. ----
+# Bit switches, one column each
 set xsw0 [expr {$xcol + 9.0}]; set psw 6.6; set yb -14.0
 set yj0 -1.0
 set r_pb [expr {$yb - 2.0}]; set r_vdd [expr {$yb - 3.0}]; set r_vss [expr {$yb - 4.0}]
@@ -772,7 +738,7 @@ for {set b 0} {$b < 4} {incr b} {
     set R1 [expr {$xc + 1.55}]; set R2 [expr {$xc + 2.15}]
     set yTN $yb; set yIN [expr {$yb + 2.8}]; set yIP [expr {$yb + 5.6}]
     set yU [expr {$yb + 8.4}]; set yTP [expr {$yb + 11.0}]
-    # gates: t on XTN, XIN, XIP, XU (one chain); tbb on XTP's bottom pad
+    # Gate chain; tbb to XTP
     invpair $xc $yIN $L1 $L2 $R1
     put s_n $xc $yTN; put s_p $xc $yU; put s_p $xc $yTP
     padjoin s_n $yTN s_n $yIN $xc
@@ -782,13 +748,13 @@ for {set b 0} {$b < 4} {incr b} {
     lassign [padbox s_p $xc $yTP -1] x1 y1 - y2
     rect m1 $x1 $y1 [expr {$R1 + 0.13}] $y2
     via via1 [expr {$R1 - 0.13}] [expr {$y1 - 0.015}] [expr {$R1 + 0.13}] [expr {$y2 + 0.015}]
-    # t input: XTN's bottom pad down to the block's edge
+    # t input to edge
     padpin t$b s_n $xc $yTN 1.5 $ybot
     # stripes
     stub s_n $xc $yTN -1 $L3; stub s_n $xc $yTN 1 $R2
     stub s_p $xc $yU -1 $L2; stub s_p $xc $yU 1 $R2; rtie s_p $xc $yU -1
     stub s_p $xc $yTP -1 $L3; stub s_p $xc $yTP 1 $R2
-    # rings that are not their device's source: XTN's to vss, XTP's to vdd
+    # Rings: XTN vss, XTP vdd
     rtap s_n $xc $yTN -1 [expr {$yTN - 0.75}] $L1
     rtap s_p $xc $yTP -1 [expr {$yTP + 0.75}] $L2
     # lines
@@ -803,7 +769,7 @@ for {set b 0} {$b < 4} {incr b} {
     v2 $xg $yj
 }
 
-# ---- the IBIAS switch XSW (gate pdb, pbias to ibias) and pull-up XPU (gate pdb, pbias to vdd) ----
+# IBIAS switch and pbias pull-up
 set xc [expr {$xsw0 + 4 * $psw}]
 set L3 [expr {$xc - 2.75}]; set L2 [expr {$xc - 2.15}]; set L1 [expr {$xc - 1.55}]; set R2 [expr {$xc + 2.15}]
 set ySW $yb; set yPU [expr {$yb + 3.7}]
@@ -820,7 +786,7 @@ vline $L2 $r_vdd $yPU; v2 $L2 $r_vdd
 vline $L1 $r_vss [expr {$ySW - 1.4}]; v2 $L1 $r_vss
 vline $R2 $r_pb $yPU; v2 $R2 $r_pb
 
-# ---- nbias: the diode XND (w 1 l 3, the sink's unit) and its power-down pull-down XNPD ----
+# nbias diode and pull-down
 set xc [expr {$xsw0 + 5 * $psw}]
 set L1 [expr {$xc - 2.75}]; set R1 [expr {$xc + 2.75}]
 set yNP $yb; set yND [expr {$yb + 3.2}]
@@ -829,7 +795,7 @@ rect m1 {*}[padbox s_npd $xc $yNP 1 0.07]
 padpin pd s_npd $xc $yNP 2.4 $ybot
 stub s_npd $xc $yNP -1 $L1; stub s_npd $xc $yNP 1 $R1; rtie s_npd $xc $yNP -1
 stub s_nd $xc $yND -1 $L1; stub s_nd $xc $yND 1 $R1; rtie s_nd $xc $yND -1
-# XND's gate (top pad) to its drain
+# XND gate to drain
 rect m1 [expr {$xc + 1.3}] [expr {$yND + 0.4}] [expr {$xc + 1.76}] [expr {$yND + 0.89}]
 vline $L1 $r_vss $yND; v2 $L1 $r_vss
 set yj [expr {$yj0 + 0.8 * 4}]
@@ -839,7 +805,7 @@ rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 
 v2 $xg $yj
 pin nbias m2 [expr {$R1 - 0.18}] [expr {$yj - 0.18}] [expr {$R1 + 0.18}] [expr {$yj + 0.18}] signal
 
-# ---- XCD: pbias decap (pfet 8 x 11.5 um / 4 um), gate on pbias, the rest on vdd ----
+# XCD: pbias decap
 set cdx 20.0; set cdy -9.0
 put cd_dev $cdx $cdy
 set hw [expr {$ncd * 4.29 / 2}]
@@ -849,7 +815,7 @@ v2 [col_x pbias] [expr {$cdy + 6.145}]
 rect m2 $xl_vdd [expr {$cdy - 0.6}] [expr {$cdx + $hw + 0.7}] [expr {$cdy + 0.6}]
 via via2 [expr {$xl_vdd + 0.1}] [expr {$cdy - 0.5}] [expr {$xl_vdd + 1.4}] [expr {$cdy + 0.5}]
 
-# ---- rails and ports ----
+# Rails and ports
 set xr [expr {$xsw0 + 5 * $psw + 3.2}]
 rect m3 [expr {[col_x pbias] - 0.2}] [expr {$r_pb - 0.3}] $xr [expr {$r_pb + 0.3}]
 rect m3 $xl_vdd [expr {$r_vdd - 0.3}] $xr [expr {$r_vdd + 0.3}]
@@ -861,37 +827,35 @@ pin vcore m3 $xl_vc [expr {$ay - 2.0}] [expr {$xl_vc + 1.5}] [expr {$ay - 1.0}] 
 save lna_dac
 
 # =====================================================================================
-# lna_buf (ports in out vdd vss nbias pd; pdb, in the schematic's port list, drives nothing here)
+# lna_buf (ports in out vdd vss nbias pd; pdb unused here)
 # =====================================================================================
 load lna_buf
 set yin 60.5
 
-# ---- Cc: 22 x 22 um m3_1, top plate (met4) on in, bottom plate (met3) on fg ----
-# cell: capm -11.73..10.27, top met4 -11.535..10.075 (+-10.805), met3 +-11.93 x +-11.2
+# Cc: in over fg
 set ccx 14.0; set ccy 62.0
 put cc_dev $ccx $ccy
 rect m3 -4.0 [expr {$yin - 0.6}] -0.5 [expr {$yin + 0.6}]
 via via3 -2.0 [expr {$yin - 0.5}] -0.7 [expr {$yin + 0.5}]
 rect m4 -2.1 [expr {$yin - 0.6}] [expr {$ccx - 11.0}] [expr {$yin + 0.6}]
-# fg: a met3 tab under the plate, down to met2
+# fg tab down to met2
 rect m3 4.0 45.6 8.0 [expr {$ccy - 11.0}]
 via via2 4.1 45.7 7.9 46.6
 rect m2 4.0 45.6 8.0 46.7
 
-# ---- MF: follower nfet 16 x 6 um / 0.15 um with a dummy at each end; drain vdd (the outer
-# stripes and the dummies), source out, ring vss ----
+# MF follower, end dummies
 set mfx 12.0; set mfy 38.0
 put mf_dev $mfx $mfy
 set mfr [expr {$nfmf * 0.48 / 2 + 0.57}]
 fingers $mfx $mfy $nfmf 0.48 [expr {-$nfmf * 0.48 / 2}] 0.145 3.16 3.39 1 0.5 1.5 $mfr 3.0 0
-# gate (fg): the tab down to the top bar, a riser at the left to the bottom bar
+# fg to both gate bars
 set fgx1 [expr {$mfx - $mfr - 1.0}]
 rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$fgx1 + 0.6}] 46.7
 rect m2 $fgx1 45.6 8.0 46.7
 rect m2 $fgx1 [expr {$mfy + 3.17}] [expr {$mfx + 3.0}] [expr {$mfy + 3.53}]
 rect m2 $fgx1 [expr {$mfy - 3.53}] [expr {$mfx + 3.0}] [expr {$mfy - 3.17}]
 
-# ---- Rb: NSEG_RB segments of w 0.35 in series, fg to pdbl, dummies on the ring (vss) ----
+# Rb chain, fg to pdbl
 set rbx 31.0; set rby [expr {max(56.0, 4.0 + ($N_SINK - 1) * 2.57 + 13.3)}]
 put rb_dev $rbx $rby
 lassign [reschain $rbx $rby $NSEG_RB $l_rb 0] rb_first rb_last
@@ -903,8 +867,7 @@ lassign $rb_last x1 y1 x2 y2
 via via1 [expr {$x1 - 0.005}] [expr {$y1 + 0.2}] [expr {$x2 + 0.005}] [expr {$y2 - 0.2}]
 set rb_end [list [expr {$x1 - 0.005}] [expr {$y1 + 0.15}] [expr {$y1 + 0.65}]]
 
-# ---- sink: N_SINK units (nfet w 1 l 3) stacked on one ladder of shared rings (vss), gates
-# in one met1 chain from nbias, drains to the out line at the right ----
+# Sink ladder, shared rings
 set skx 45.0; set sky0 4.0; set skp 2.57
 set skR [expr {$skx + 2.75}]
 for {set k 0} {$k < $N_SINK} {incr k} {
@@ -917,41 +880,38 @@ for {set k 0} {$k < $N_SINK} {incr k} {
 set sktop [expr {$sky0 + ($N_SINK - 1) * $skp}]
 rect m1 {*}[padbox s_nd $skx $sktop 1]
 vline $skR $sky0 [expr {$sktop + 2.6}]
-# nbias into the chain at the bottom unit's bottom pad
+# nbias into the chain
 lassign [padbox s_nd $skx $sky0 -1] x1 y1 x2 y2
 rect m1 [expr {$skx - 0.3}] [expr {$sky0 - 2.4}] [expr {$skx + 0.3}] $y2
 via via1 [expr {$skx - 0.13}] [expr {$sky0 - 2.4}] [expr {$skx + 0.13}] [expr {$sky0 - 2.14}]
-# the ladder to vss at its left
+# Ladder to vss
 rtap s_nd $skx $sky0 -1 [expr {$sky0 - 0.7}] [expr {$skx - 3.2}]
 
-# ---- XCN: nbias filter, N_CN nfet gates of 10 x 10 um, the rest vss ----
+# XCN: nbias filter
 set cnx 20.0; set cny 8.0
 put cn_dev $cnx $cny
 capfet $cnx $cny $N_CN 10.29 5.16 {1}
 set hw [expr {$N_CN * 10.29 / 2}]
-# gate bar (nbias) to the chain's input
+# Gate bar to chain input
 rect m2 [expr {$cnx - $hw + 0.3}] [expr {$cny + 5.17}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
 rect m2 [expr {$skx - 0.18}] [expr {$sky0 - 2.45}] [expr {$skx + 0.18}] [expr {$cny + 5.53}]
 
-# ---- MH: the hold nfet (w 1, l 0.15), gate pd, out to vss ----
+# MH: hold nfet
 set mhx 52.0; set mhy 20.0
 put s_h $mhx $mhy
 stub s_h $mhx $mhy -1 $skR
 rtie s_h $mhx $mhy 1
 padpin pd s_h $mhx $mhy 2.4 -5.5
-# pd on up from the top pad to the wake's delay (XDN, XDU1) above the block
+# pd up to the delay
 set ypd [padvia s_h $mhx $mhy 1 1.73]
 
-# ---- ordered wake (above Cc and Rb): XDU1 (one pull-up pfet, gate pd; finding R26) charges
-# XCW's gate nw, XDN (gate pd) empties it; XI1 (nw -> pdl) and XI2 (pdl -> pdbl); XFH
-# (gate pdl) holds fg, its drain on Cc's bottom plate. The row's rails (met3): vss below,
-# vdd above, fed by met2 risers at the block's right from the bottom rails ----
+# Ordered wake row
 set yw 78.5; set wvs [expr {$yw - 2.7}]; set wvd [expr {$yw + 5.0}]; set ypl [expr {$yw + 6.5}]
 set xvs 59.5; set xvd 61.0
+# Row rails, vss and vdd
 rect m3 29.0 [expr {$wvs - 0.3}] [expr {$xvs + 0.3}] [expr {$wvs + 0.3}]
 rect m3 29.0 [expr {$wvd - 0.3}] [expr {$xvd + 0.3}] [expr {$wvd + 0.3}]
-# XFH (nfet w 2 l 0.15): drain (left) on a met3 tab into Cc's bottom plate, source (right) vss,
-# gate up to the pdl line
+# XFH: fg hold to vss
 set fhx 28.5
 put s_fh $fhx $yw
 stub s_fh $fhx $yw -1 26.6; v2 26.6 $yw
@@ -960,26 +920,25 @@ stub s_fh $fhx $yw 1 30.0; rtie s_fh $fhx $yw 1
 vline 30.0 $wvs $yw; v2 30.0 $wvs
 vline $fhx [padvia s_fh $fhx $yw 1 2.93] $ypl
 rect m1 {*}[padbox s_fh $fhx $yw -1 0.07]
-# XI2 at xi2, XI1 at xi1: sources down to the vss rail and up to the vdd rail
+# XI2, XI1 inverters to rails
 set xi2 33.5; set xi1 38.5
 foreach xc [list $xi2 $xi1] {
     invpair $xc $yw [expr {$xc - 1.55}] [expr {$xc - 2.15}] [expr {$xc + 1.55}]
     vline [expr {$xc - 1.55}] $wvs $yw; v2 [expr {$xc - 1.55}] $wvs
     vline [expr {$xc - 2.15}] [expr {$yw + 2.8}] $wvd; v2 [expr {$xc - 2.15}] $wvd
 }
-# the free pads grown to met1's minimum area: XI2's bottom, XI1's top
+# Free pads grown (met1 area)
 rect m1 {*}[padbox s_n $xi2 $yw -1 0.07]
 rect m1 {*}[padbox s_p2 $xi1 [expr {$yw + 2.8}] 1 0.07]
-# pdl: XI1's drains up to the line, XI2's gates (its pfet's top pad) down from it
+# pdl: XI1 out, XI2 in
 vline [expr {$xi1 + 1.55}] $yw $ypl
 padvia s_p2 $xi2 [expr {$yw + 2.8}] 1 [expr {$ypl - $yw - 2.8 + 0.13}]
 rect m2 [expr {$fhx - 0.18}] [expr {$ypl - 0.18}] [expr {$xi1 + 1.73}] [expr {$ypl + 0.18}]
-# pdbl: XI2's drains down to Rb's free end
+# pdbl: XI2 out to Rb
 lassign $rb_end x1 y1 y2
 rect m2 $x1 $y1 [expr {$xi2 + 1.73}] $y2
 vline [expr {$xi2 + 1.55}] $y1 [expr {$yw + 2.8}]
-# the delay: XDN (w 1 l 0.15) under the pull-up XDU1, gates joined, pd from below; nw on a
-# met2 line at xnw (XDN's and XDU1's drains, XCW's gate, XI1's gates)
+# Delay: XDN under XDU1
 set xd $mhx; set xnw [expr {$xd - 8.7}]; set xdv [expr {$xd - 7.5}]
 put s_h $xd $yw
 set ydu [expr {$yw + 3.0}]; set xdr [expr {$xd + $L_PU / 2 + 0.65}]
@@ -992,28 +951,28 @@ stub s_h $xd $yw 1 [expr {$xd + 1.5}]; rtie s_h $xd $yw 1
 vline [expr {$xd + 1.5}] $wvs $yw; v2 [expr {$xd + 1.5}] $wvs
 stub pd_pu $xd [expr {$yw + 3.0}] -1 $xdv
 vline $xdv [expr {$yw + 3.0}] $wvd; v2 $xdv $wvd
-# XDU1's drain (right stripe) up and across to the nw line, above the device
+# XDU1 drain to nw
 set ynw [expr {$yw + 6.0}]
 stub pd_pu $xd $ydu 1 $xdr
 vline $xdr $ydu $ynw
 rect m2 [expr {$xnw - 0.18}] [expr {$ynw - 0.18}] [expr {$xdr + 0.18}] [expr {$ynw + 0.18}]
 set yin1 [padvia s_n $xi1 $yw -1 1.33]
 rect m2 [expr {$xi1 - 0.18}] [expr {$yin1 - 0.18}] [expr {$xnw + 0.18}] [expr {$yin1 + 0.18}]
-# XCW (nfet gate 10 x 10 um) above: gate bar (bottom) to the nw line, the rest vss
+# XCW: nw gate capacitor
 set ycw [expr {$yw + 13.5}]
 put cw_dev $xd $ycw
 capfet $xd $ycw 1 10.29 5.16 {-1}
 rect m2 [expr {$xnw - 0.18}] [expr {$ycw - 5.48}] [expr {$xd - 4.8}] [expr {$ycw - 5.22}]
 vline $xnw $yin1 [expr {$ycw - 5.35}]
 rect m2 [expr {$xd + 5.8}] [expr {$ycw - 0.6}] [expr {$xvs + 0.18}] [expr {$ycw + 0.6}]
-# the risers: vss (xvs) and vdd (xvd) from the bottom rails
+# Risers from bottom rails
 vline $xvs -3.25 [expr {$ycw + 0.47}]; v2 $xvs -3.25; v2 $xvs $wvs
 vline $xvd -1.0 $wvd; v2 $xvd -1.0; v2 $xvd $wvd
 
-# ---- out (the follower's source) to the sink's out line ----
+# out to the sink
 rect m2 [expr {$mfx + 3.0}] [expr {$mfy + 0.5}] [expr {$skR + 0.18}] [expr {$mfy + 1.5}]
 
-# ---- vss: a met3 trunk at the left and a rail at the bottom; vdd: a rail above it ----
+# vss trunk and rails
 rect m3 -6.0 -4.0 -4.5 45.0
 rect m3 -6.0 -4.0 [expr {$xvs + 0.3}] -2.5
 rect m2 -6.0 [expr {$cny - 0.6}] [expr {$cnx - $hw}] [expr {$cny + 0.6}]
@@ -1031,14 +990,14 @@ stub s_h $mhx $mhy 1 [expr {$mhx + 2.0}]
 vline [expr {$mhx + 2.0}] -3.25 $mhy
 v2 [expr {$mhx + 2.0}] -3.25
 pin vss m3 54.5 -4.0 56.0 -2.5 ground
-# vdd: the follower's drain strap to a met3 line down to the rail
+# vdd: follower drain to rail
 rect m2 [expr {$mfx + $mfr}] [expr {$mfy - 1.5}] 21.0 [expr {$mfy - 0.5}]
 via via2 19.6 [expr {$mfy - 1.4}] 20.9 [expr {$mfy - 0.6}]
 rect m3 19.5 -1.5 21.0 [expr {$mfy - 0.5}]
 rect m3 15.0 -1.5 [expr {$xvd + 0.3}] -0.5
 pin vdd m3 54.5 -1.5 56.0 -0.5 power
 
-# ---- ports ----
+# Ports
 pin in m3 -4.0 [expr {$yin - 0.6}] -3.0 [expr {$yin + 0.6}] signal
 set yo1 [expr {$sktop + 1.6}]; set yo2 [expr {$sktop + 2.6}]
 via via2 [expr {$skR - 0.14}] [expr {$yo1 + 0.05}] [expr {$skR + 0.14}] [expr {$yo2 - 0.05}]
@@ -1130,11 +1089,10 @@ pin vdd m3 0.0 [expr {$r_hi - 0.3}] 1.0 [expr {$r_hi + 0.3}] power
 save lna_pd
 
 # =====================================================================================
-# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd pdpin): the four blocks and their wires
+# lna_core (ports rfin rfout vdd vss ibias t0 t1 t2 t3 pd pdpin)
 # =====================================================================================
 load lna_core
-# block origins: the DAC under the amp's left half, the buffer right of the amp (its in at the
-# height of the amp's out), the pd block under the buffer; wires follow the blocks' variables
+# Block origins
 set dx 8.0; set dy 24.0
 set ayo 70.0
 set bx [expr {$amp_w + 8.0}]; set by [expr {$ayo + $m1y + 2.5 - $yin}]
@@ -1148,12 +1106,12 @@ set vsx [expr {$xd + 1.8}]; set vdx [expr {$vsx + 3.5}]; set nbx [expr {$vdx + 5
 set rail_top [expr {$ayo + 3.5}]
 # out (amp) to in (buffer)
 rect m3 [expr {$amp_w - 1.0}] [expr {$ayo + $m1y + 1.9}] [expr {$bx - 3.5}] [expr {$ayo + $m1y + 3.1}]
-# vss: a met3 trunk beside the DAC up to the amp's rail; the pd block's and the buffer's rails to it
+# vss trunk and rails
 rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] [expr {$dy + $r_vss + 0.3}]
 rect m3 $vsx [expr {$dy + $r_vss - 0.3}] [expr {$vsx + 2.0}] $rail_top
 rect m3 $vsx [expr {$py + $r_lo - 0.3}] [expr {$px + 0.5}] [expr {$py + $r_lo + 0.3}]
 rect m3 [expr {$vsx + 2.0}] [expr {$by - 4.0}] [expr {$bx - 5.5}] [expr {$by - 2.5}]
-# vdd: a met4 trunk up to the amp's met4 rail; the DAC's, the pd block's and the buffer's rails
+# vdd trunk and rails
 rect m3 [expr {$xd - 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.3}] [expr {$dy + $r_vdd + 0.3}]
 via via3 [expr {$xd + 0.3}] [expr {$dy + $r_vdd - 0.3}] [expr {$xd + 1.2}] [expr {$dy + $r_vdd + 0.3}]
 rect m4 [expr {$xd + 0.2}] [expr {$dy + $r_vdd - 0.3}] [expr {$vdx + 2.0}] [expr {$dy + $r_vdd + 0.3}]
@@ -1162,13 +1120,13 @@ via via3 [expr {$px + 0.5}] [expr {$py + $r_hi - 0.3}] [expr {$px + 1.5}] [expr 
 rect m4 $vdx [expr {$py + $r_hi - 0.3}] [expr {$px + 1.6}] [expr {$py + $r_hi + 0.3}]
 via via3 [expr {$bx + 15.5}] [expr {$by - 1.4}] [expr {$bx + 16.5}] [expr {$by - 0.6}]
 rect m4 $vdx [expr {$by - 1.5}] [expr {$bx + 16.6}] [expr {$by - 0.5}]
-# vcore: the DAC's trunk up, across under the amp, up the amp's met2 riser
+# vcore: DAC to amp
 set xv [expr {$dx + $xl_vc}]
 rect m3 $xv [expr {$dy + $ytop}] [expr {$xv + 1.5}] [expr {$ayo - 1.5}]
 rect m3 $xv [expr {$ayo - 3.0}] [expr {$vcx2 + 0.1}] [expr {$ayo - 1.5}]
 via via2 [expr {$vcx1 + 0.1}] [expr {$ayo - 2.8}] [expr {$vcx2 - 0.1}] [expr {$ayo - 1.7}]
 rect m2 $vcx1 [expr {$ayo - 3.0}] $vcx2 [expr {$ayo + 6.0}]
-# nbias: DAC to the buffer's sink and filter (met2 past the pd rail, then met3)
+# nbias: DAC to buffer
 set xn [expr {$dx + $xsw0 + 5 * $psw + 2.75}]; set yn [expr {$dy + $yj0 + 3.2}]
 set ynb [expr {$by - 7.0}]
 rect m2 [expr {$xn - 0.18}] [expr {$yn - 0.18}] [expr {$nbx + 0.6}] [expr {$yn + 0.18}]
@@ -1178,8 +1136,7 @@ rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
 rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
 via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
 rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
-# pdb: the pd block to the DAC (met3 under the DAC); the buffer takes pd alone (its Rb returns
-# to its own late copy, pdbl)
+# pdb: pd block to DAC
 set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
 set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
 rect m2 [expr {$xp1 - 0.18}] 2.3 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
@@ -1187,7 +1144,7 @@ via via2 [expr {$xp1 - 0.14}] 2.46 [expr {$xp1 + 0.14}] 2.74
 rect m3 [expr {$xq1 - 0.2}] 2.3 [expr {$xp1 + 0.2}] 2.9
 via via2 [expr {$xq1 - 0.14}] 2.46 [expr {$xq1 + 0.14}] 2.74
 rect m2 [expr {$xq1 - 0.18}] 2.3 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
-# pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
+# pd: to DAC and hold
 rect m2 [expr {$xp2 - 0.18}] 1.2 [expr {$xp2 + 0.18}] [expr {$py + $r_lo - 1.7}]
 via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
 rect m3 [expr {$xq2 - 0.2}] 1.2 [expr {$xp2 + 0.2}] 1.8
@@ -1206,7 +1163,7 @@ for {set b 0} {$b < 4} {incr b} {
 set x [expr {$dx + $xsw0 + 4 * $psw - 2.75}]
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$dy + $ybot + 0.1}]
 pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
-# pdpin (the PD pin's node, lna_pd's pull-up) and pd (the core's power-down) down to the edge
+# pdpin and pd to edge
 set x [expr {$px + 1.2}]
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$py - 4.4}]
 pin pdpin m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
@@ -1218,8 +1175,7 @@ pin rfin m4 1.0 $y 3.0 [expr {$y + 1.7}] signal
 set xe [expr {$bx + 62.0}]
 rect m3 [expr {$xe - 3.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}]
 pin rfout m3 [expr {$xe - 1.0}] [expr {$by + $yo1}] $xe [expr {$by + $yo2}] signal
-# vss (met3) and vdd (met4) on the same edge box; their labels on boxes of their own (Magic's
-# port use takes one label under the box)
+# Labels on boxes of their own: port use takes one label a box.
 rect m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}]
 rect m4 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 3.5}]
 pin vss m3 0.0 [expr {$ayo + 0.5}] 2.0 [expr {$ayo + 1.8}] ground

@@ -40,7 +40,7 @@ MAX_WORDS = 9
 
 # Left for the second pass
 SECOND_PASS = {
-    "cells/lna_pd.spice", "cells/lna_core.spice", "layout/lna_core.tcl", "layout/brume_lna.tcl",
+    "cells/lna_pd.spice", "cells/lna_core.spice", "layout/brume_lna.tcl",
     "brume_lna/vterm.py", "tests/test_vterm.py", "benches/supply.sp", "benches/whole.sp",
     "benches/lib/around.spice", "benches/lib/macro.spice", "Makefile", ".ci/run",
     "signoff/brume_lna.toml",
