@@ -559,3 +559,67 @@ unless another run is named; those marked extracted are on the drawn core.
   and locked <= lock; once locked, every write is refused until reset. pdc = pd | ~rst_n, and
   trim follows the code through a latch open only while pdc is high (note 21). Five flip-flops,
   four latches and the power-down gate.
+- macro (benches/macro.sp, row macro_gain of signoff/brume_macro.toml): the drawn macro alone,
+  extracted (cells/brume_lna.spice: the core and the register from one layout). An operating
+  point alone would leave the register's state undefined, so PD is high and RST_N low through
+  the operating point; RST_N rises at 0.1 us and PD falls at 0.2 us (1 ns edges), and the core
+  wakes at the reset code 8. trim0..trim3 are read on the pins at 2.5 us (reset_code, expected 8);
+  the tone starts at 2.6 us, and its gain from the available source voltage to RFOUT with its
+  0.3 pF is taken over the last 90 cycles before 3.0 us. Around the macro (lib/macro.spice): its
+  reference sink, the 50 ohm source, board and package, the next stage, and 1 kohm in series with
+  each input pin.
+- Bench library (benches/lib): die.spice is one die with its surroundings (around.spice: the 50 ohm
+  source resistance at 290 K, note 1; board and package; the 0.3 pF next stage; the IBIAS sink on
+  the bench's supply vb; 1 kohm in series with each logic pin), the trim drivers from drivers.spice
+  or the deck's own. parts.spice holds the only ideal elements around the IP: at the module input
+  Lext, lumped with Q = 30 at 403 MHz (series R = w0*L/30), then the bondwire (1 nH, 0.1 ohm) and
+  the pad (0.25 pF at RFIN). Lext = 54 nH resonates the chip's input (53.4 - j150.8 ohm at the
+  RFIN pin with Cpad across it; tt, code 7, extracted, `signoff sim ... match --corner tt`); it
+  stays a single .param, the board's one centring knob beside Cp's unit count, and lext_scale is
+  its tolerance (1 nominal; the crossings run 0.95 and 1.05 with Q still 30). The IBIAS reference
+  is the host's PTAT sink of the port contract, 10 uA at 27 C (11.9 uA at 85 C, 8.4 uA at -20 C),
+  a 1:1 mirror of w 2 l 1 nfets with real compliance, fed from the bench's own supply vb, not VDD;
+  Bref reads the simulation's temperature, so at the trim search's 27 C it gives 10 uA, as the
+  host's generator does at the tester.
+- trim_search.ctl: the production search (brume_lna/trim.py) in a bench's .control, on the bench's
+  own die (its supply and PTAT reference, no port on RFOUT), at the tester's 27 C and 1.8 V: MSB
+  first from code 0, each bit kept while D = (Re S11 + Im S11)/sqrt(2) at 403 MHz at the module
+  input is negative (note 7), then the corner's temperature and supply restored and the code
+  applied at the corner's logic level. trim_end is 1 where the search ended on code 0 or 15 (at
+  15 D was still negative: out of range; at 0 the crossing lies at or below code 1). A force_code
+  of 0 to 15 skips the search (a review run, not a sign-off figure).
+- tester.ctl: one measurement of the simulated production tester, in a deck that the command bench
+  trim writes (brume_lna/trim_bench.py): 27 C and 1.8 V (the corner's process, res and cap stay),
+  the pins at the code in apply driven at 1.8 V, S11 at the module input in 51 points from 401 to
+  406 MHz (403 MHz among them) to the wrdata file wrfile, from which scikit-rf makes the Touchstone
+  file. S11 = v(modin) - 1: the source's EMF is 2 V, so the incident wave is 1; no line and no port
+  extension (one convention). apply_code.ctl drives Vt0..Vt3 (t0 the LSB) with the code in apply
+  at the level in volts; pin_code.ctl reads trm0..trm3 at time tat against half into code_at
+  (whole, supply, macro); tone_gain.ctl gives the rms of v(rfoutm) less its mean over the last 90
+  cycles before tend against Va = 0.5 mV (EMF 1 mV) as gain_db, and the same from peak to peak as
+  gain_pp_db (whole, macro).
+- signoff/lna_core.toml and signoff/brume_macro.toml: each the implementation's part of its
+  kind-analog configuration; the corners and the rows (core_gain, macro_gain) stand in the locked
+  copy it includes. The register's SPICE is made from the stock flow's final netlist
+  (brume_lna/logic_cells.py) and must equal the one `make gds` writes. The faults: in the header
+  map the bit-0 unit given the bit-1 gate line, so the middle unit of the common-centroid array is
+  drawn on the wrong node (header_bit0_on_g1); the register's trim outputs joined to the core's
+  trim lines in reverse bit order, trim0 onto t3 (trim_bits_reversed). LVS must fail in each.
+- layout/lna_core.tcl, the generator cells' geometry it draws to (um from the cell's origin): the
+  Cp unit (7 x 7 um m3_1) capm -4.23 to 2.77, top met4 -4.035 to 2.575 (y within 3.305), the
+  bottom-plate strip's met4 x 3.93 to 4.41 (y within 3.64), met3 within 4.43 by 3.7; the 30 x 30
+  um unit (Cg2, Cdc) capm -15.73 to 14.27, top met4 -15.535 to 14.075 (within 14.805), strip 15.43
+  to 15.91, met3 within 15.93 by 15.2; Cc (22 x 22 um) capm -11.73 to 10.27, top met4 -11.535 to
+  10.075 (within 10.805), met3 within 11.93 by 11.2. The Cp sheet spans three columns at least, so
+  that below 13 units the floorplan stays put; past three columns Cg2, M2, Rg2 and the decap follow
+  its right edge. The header array's columns follow its unit count, and all right of it follows its
+  width; its odd unit (bit 0) takes the middle slot where the slots are odd in number, else it
+  pairs with a dummy, and each further pair of slots goes to the group with the largest share still
+  to place. Each bit switch is one column: t_b high joins g_b to pbias (XTbN/XTbP), t_b low pulls
+  it to vdd (XUb), XIbN/XIbP invert t_b; the gates in one met1 chain, met2 lines pbias, vdd and vss
+  at the column's left and tbb and g_b at its right, met3 rails below. Each clamp unit has its
+  source stripe tied to its ring, its top gate pad on the ring's top side and its drain on the
+  row's g1 line; the rings' bottom sides run to vss (the trunk right of M1) and vdd (the riser at
+  the left). The buffer's ordered-wake row lies above Cc and Rb, its met3 rails (vss below, vdd
+  above) fed by met2 risers at the block's right; lna_buf's pdb port drives nothing in the layout
+  (Rb returns to pdbl, the late copy).
