@@ -12,7 +12,7 @@
 * Supply; tone from 2.6 us
 Vddm vddm 0 dc {vdd}
 Vsrcm srcm 0 dc 0 sin(0 1m 403e6 2.6u)
-* Reset 0.1 us, wake 0.2 us
+* Reset, then wake
 Vpdm pdmd 0 dc {vdd} pwl(0 {vdd} 0.2u {vdd} 0.201u 0)
 Vrstm rstmd 0 dc 0 pwl(0 0 0.1u 0 0.101u {vdd})
 * Idle host pins

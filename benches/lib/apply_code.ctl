@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------
 * apply_code.ctl - trim code onto the pin drivers
 * ------------------------------------------------------------------
-* In: apply, level (volts)
-* Vt0 (LSB) to Vt3
+* Code apply at level volts
 let lv = $level*($apply - 2*floor($apply/2))
 alter vt0 dc=$&lv
 let lv = $level*(floor($apply/2) - 2*floor($apply/4))

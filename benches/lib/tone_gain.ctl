@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------
 * tone_gain.ctl - 403 MHz tone gain at rfoutm
 * ------------------------------------------------------------------
-* In: tend; out: gain_db, gain_pp_db
-* Last 90 cycles, mean removed
+* Last 90 cycles before tend
 let t0 = tend - 90/403e6
 meas tran vavg avg v(rfoutm) from=$&t0 to=$&tend
 let vtone = v(rfoutm) - vavg

@@ -4,7 +4,6 @@
 * The deck gives Vdd (node vdd), Vsrc (ac 2), Vib, Btemp (V=temper), Vt0..Vt3
 * (dc 0) and optionally Vforce at force_code (-1 searches, 0 to 15 forces).
 * Prints ibias_trim_ua, trim_code, trim_end; leaves code, vcorner, tcorner.
-* Corner's conditions saved
 op
 let tc = v(ntemp)
 let vc = v(vdd)
@@ -33,7 +32,7 @@ if $forced < 0
     let s11t = v(modin) - 1
     * D = Re(S11 exp(-j pi/4))
     let dt = (real(s11t) + imag(s11t))/sqrt(2)
-    * Keep the bit while D < 0
+    * Bit kept while D negative
     if dt < 0
       set code = $trialv
     end
