@@ -31,25 +31,48 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots test pytest signoff pending layout gds mc crossings views dcode cells osdi model-records
+.PHONY: run plots clocked test pytest signoff pending layout gds core-gds macro-gds mc crossings views dcode cells osdi model-records
 
-# `make run`: every bench of signoff/brume_lna.toml at the typical corner in one `signoff sim` (RUN_JOBS
-# runs at once, one thread each; the layout and the model are built first), its results table, and
-# the datasheet's plots of gain, S11 and NF from that run. A failed run or a missed row makes it fail.
-BENCHES := ac noise twotone supply whole match trim model logic flow
+# `make run`: every bench of signoff/brume_lna.toml that a row reads, at the typical corner (the
+# clocked bench, which no row reads, is `make clocked`'s: 6 minutes), then the results tables, the
+# verdict and the datasheet's plots of gain, S11 and NF. Two `signoff sim` runs, RUN_JOBS ngspice
+# runs at once each, one thread a run: the benches of the core alone start as soon as the core is
+# drawn, while the register's flow and the macro top are built; supply and whole follow on the
+# macro. The verdict (brume_lna.run_verdict) prints each missed row that stands in signoff/pending
+# as OPEN, with the list's reason, as `signoff run` does; a crash, a failed run or any other miss
+# makes it fail.
+CORE_BENCHES := ac noise twotone match trim model logic flow
+MACRO_BENCHES := supply whole
 RUN_JOBS ?= $(shell nproc)
-run: gds osdi
-	@mkdir -p build/run; status=0; \
-	$(SIGNOFF) sim signoff/brume_lna.toml $(BENCHES) --corner $(CORNER) --samples 0 -j $(RUN_JOBS) \
-	  --out build/run/sim > build/run/sim.log 2>&1 || status=1; \
-	cat build/run/sim/spec/table.md; tail -n 1 build/run/sim.log; \
+run: osdi core-gds
+	@rm -rf build/run && mkdir -p build/run; \
+	$(SIGNOFF) sim signoff/brume_lna.toml $(CORE_BENCHES) --corner $(CORNER) --samples 0 -j $(RUN_JOBS) \
+	  --out build/run/core > build/run/core.log 2>&1 & core=$$!; \
+	$(MAKE) --no-print-directory macro-gds && \
+	$(SIGNOFF) sim signoff/brume_lna.toml $(MACRO_BENCHES) --corner $(CORNER) --samples 0 -j $(RUN_JOBS) \
+	  --out build/run/macro > build/run/macro.log 2>&1; \
+	wait $$core; status=0; \
+	for part in core macro; do \
+	  cat build/run/$$part/spec/table.md 2>/dev/null; tail -n 1 build/run/$$part.log 2>/dev/null; \
+	done; \
+	$(PYTHON) -m brume_lna.run_verdict build/run/core.log build/run/macro.log \
+	  --table build/run/core/spec/table.md build/run/macro/spec/table.md \
+	  --pending signoff/pending --name brume_lna || status=1; \
 	$(MAKE) --no-print-directory plots || status=1; \
-	test $$status = 0 || { echo "make run: a run failed or missed a row (build/run/sim.log)"; exit 1; }
+	test $$status = 0 || { echo "make run: failed (build/run/core.log, build/run/macro.log)"; exit 1; }
 
 plots:
-	$(PYTHON) -m brume_lna.plots --ac build/run/sim/spec/ac/$(CORNER) \
-	  --noise build/run/sim/spec/noise/$(CORNER) --out docs/img \
+	$(PYTHON) -m brume_lna.plots --ac build/run/core/spec/ac/$(CORNER) \
+	  --noise build/run/core/spec/noise/$(CORNER) --out docs/img \
 	  --run "make run: signoff sim signoff/brume_lna.toml ... --corner $(CORNER); extracted"
+
+# The power-down current with CLK at 50 MHz (finding R5, a datasheet figure that no row reads, so
+# signoff run leaves it out): the clocked bench at the five corners.
+clocked: gds osdi
+	@rm -rf build/clocked && mkdir -p build/clocked
+	$(SIGNOFF) sim signoff/brume_lna.toml clocked --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
+	  --out build/clocked/sim > build/clocked/sim.log 2>&1 || { tail -20 build/clocked/sim.log; exit 1; }
+	@cat build/clocked/sim.log
 
 test: osdi pytest gds signoff pending
 
@@ -72,7 +95,12 @@ $(OSDI): model/lna.va
 CTRL := build/ctrl/results/sky130hd/lna_ctrl/base
 FLOW_FILES := rtl/lna_ctrl.sv flow/run.sh flow/config.mk flow/lna_ctrl.sdc flow/lna_ctrl_pins.tcl
 
-gds:
+# core-gds draws the core alone and macro-gds the rest on it (make run starts the core's benches
+# between the two, while the register's flow runs).
+gds: core-gds
+	@$(MAKE) --no-print-directory macro-gds
+
+core-gds:
 	@test -n "$(PDK_ROOT)" || { echo "make gds: PDK_ROOT is not set"; exit 1; }
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
 	@cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
@@ -80,6 +108,9 @@ gds:
 	@test -s $(LAYOUT)/lna_core.gds && test -s $(LAYOUT)/lna_core.lef || \
 	  { tail -20 $(LAYOUT)/magic.log; echo "make gds: no GDS or LEF written"; exit 1; }
 	@grep "header row\|lna_core.tcl:" $(LAYOUT)/magic.log
+
+macro-gds:
+	@test -s $(LAYOUT)/lna_core.gds || { echo "make macro-gds: no core GDS (make core-gds)"; exit 1; }
 	@$(MAKE) --no-print-directory $(CTRL)/6_final.gds
 	@cp $(CTRL)/6_final.gds $(LAYOUT)/lna_ctrl.gds
 	@$(PYTHON) -m brume_lna.logic_cells --results $(CTRL) --out $(LAYOUT)/lna_ctrl.spice

@@ -16,7 +16,10 @@
 *   3.0 to 3.4 us   settled at code 8: startup_us, from the supply reaching 95% (0.95 us) until the
 *                   supply current and RFOUT's level stay within 2% of their values here; it
 *                   includes the 0.25 us to RST_N's rise, before which the core is powered down
-*   3.4 to 4.2 us   PD high: ipd_ua_whole over 3.6 to 3.85 us. The host's write at 3.9 us, as the
+*   3.4 to 4.2 us   PD high: ipd_tail_ua_whole over 3.6 to 3.85 us, the power-down current's entry
+*                   tail 0.2 us after PD's rise (finding R40: still falling there, from about 120 to
+*                   50 nA at tt; the settled power-down current is the supply bench's ipd_ua, read
+*                   2 us after PD's rise). The host's write at 3.9 us, as the
 *                   port contract recommends: D holds the code found, WE and LOCK high 3.89 to
 *                   3.91 us, CLK at 50 MHz for three cycles (rising 3.90, 3.92, 3.94 us), static
 *                   before and after; written_code and locked read on the pins at 4.1 us
@@ -31,12 +34,15 @@
 *   9.5 to 10.0 us  PD high: the latch opens and the written code reaches the DAC (applied_code
 *                   at 9.8 us); PD falls at 10.0 us and the core wakes at that code
 *   12.1 to 12.5 us the tone (Va = 0.5 mV, -56 dBm); gain over the last 90 cycles
-* The oxide bar (findings R16 and R26): the deck saves every node (ngspice's default, which also
-* keeps each MOS model's inner body nodes) and writes the transient to whole.raw; the post
-* (brume_lna.vterm) lists every thin-oxide MOS device of the macro Xmac from the netlists this run
-* simulates (signoff's cells.spice, this deck and, for the register's cells where they are not
-* extracted, the kit's standard-cell SPICE) and takes the largest voltage across any pair of
-* terminals over the whole transient (vterm_max_v), naming the device in its log.
+* The oxide bar (findings R16 and R26): the post (brume_lna.vterm) lists every thin-oxide MOS
+* device of the macro Xmac from the netlists this run simulates (signoff's cells.spice, this deck
+* and, for the register's cells where they are not extracted, the kit's standard-cell SPICE) and
+* takes the largest voltage across any pair of terminals over the whole transient (vterm_max_v),
+* naming the device in its log; it fails when a terminal's voltage was not saved. The transient
+* saves just those terminal nets (brume_lna.save_nets lists them from the same netlists, after
+* the search) and the vectors the measures read, and writes them to whole.raw: saving every
+* node, as ngspice does by default, kept each MOS model's three inner body nodes and the search
+* die too (4158 vectors and 610 MB at tt; 230 vectors and 15 MB now).
 * The macro top (which includes lna_core), then the search die's surroundings around an
 * lna_core of its own (lib/around.spice, the same as lib/die.spice's but for the core's include).
 .include ../cells/brume_lna.spice
@@ -46,6 +52,8 @@
 * (+-2.7% at ss_cold) after PD's release, through the ideal supply into the core's capacitance,
 * and the wake figure never settled to 2% (design notes).
 .option method=gear
+* KLU solves the two dies' matrix (at tt the same figures as the sparse solver's).
+.option klu
 * The search die's supply, source and PD driver.
 Vdd vdd 0 dc {vdd}
 Vsrc src 0 dc 0 ac 2
@@ -74,9 +82,22 @@ Bdm3 dm3d 0 V = v(t3d) > 0.5*{vdd} ? v(vddm) : 0
 
 .control
 .include lib/trim_search.ctl
+* The vectors to save: save_nets writes a control-only deck that sets save_nets; `source` loads it
+* as a circuit of its own, which remcirc removes again. A failed listing leaves no file, and the
+* failed source stops the run. `keep` is `save` under another name: ngspice takes the save lines
+* of a .control block at load, before save_nets is set.
+shell PYTHONPATH=$ROOT python3 -m brume_lna.save_nets --netlist cells.spice --netlist run.sp --lib $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice --top xmac --also "i(vddm) v(rfoutm) v(lockedm) v(trm0) v(trm1) v(trm2) v(trm3)" --out whole_save.cmd
+source whole_save.cmd
+remcirc
+alias keep save
+keep $save_nets
 * The transient's operating point takes Vddm's dc value: the supply starts at 0 V (the pwl ramps it).
 alter vddm dc=0
-tran 1n 12.5u 0 1n
+* Step: at most 10 ns (1 ns before): every edge is a breakpoint of its source and the step control
+* resolves it (the tone's window takes 4680 points at either); the settled stretches need no
+* finer grid (3451 points before the tone, 13700 at 1 ns). At tt the same figures: codes, gains
+* and currents to 4 digits, the settling times within 1.4 ns, vterm within 0.2 mV; half the time.
+tran 1n 12.5u 0 10n
 set filetype=binary
 write whole.raw
 let idd = -i(vddm)
@@ -84,7 +105,7 @@ meas tran idd_r avg idd from=3.0u to=3.4u
 meas tran vo_r avg v(rfoutm) from=3.0u to=3.4u
 meas tran idd_w avg idd from=6.6u to=7.0u
 meas tran vo_w avg v(rfoutm) from=6.6u to=7.0u
-meas tran ipd_whole avg idd from=3.6u to=3.85u
+meas tran ipd_tail avg idd from=3.6u to=3.85u
 meas tran idd_t avg idd from=11.7u to=12.1u
 * Start-up at the reset code.
 let ei = abs(idd/idd_r - 1)
@@ -128,7 +149,8 @@ echo gain_pp_db = $&gain_pp_db
 let idd_ma_whole = idd_w*1000
 let idd_ma_tone = idd_t*1000
 let idd_ma_reset = idd_r*1000
-let ipd_ua_whole = ipd_whole*1e6
+* The power-down current's entry tail, 0.2 to 0.45 us after PD's rise (not settled: finding R40).
+let ipd_tail_ua_whole = ipd_tail*1e6
 echo reset_code = $&reset_code
 echo startup_us = $&startup_us
 echo written_code = $&written_code
@@ -144,6 +166,6 @@ echo gain_db = $&gain_db
 echo idd_ma_reset = $&idd_ma_reset
 echo idd_ma_whole = $&idd_ma_whole
 echo idd_ma_tone = $&idd_ma_tone
-echo ipd_ua_whole = $&ipd_ua_whole
+echo ipd_tail_ua_whole = $&ipd_tail_ua_whole
 .endc
 .end
