@@ -95,8 +95,9 @@ keep $save_nets
 alter vddm dc=0
 * Step: at most 10 ns (1 ns before): every edge is a breakpoint of its source and the step control
 * resolves it (the tone's window takes 4680 points at either); the settled stretches need no
-* finer grid (3451 points before the tone, 13700 at 1 ns). At tt the same figures: codes, gains
-* and currents to 4 digits, the settling times within 1.4 ns, vterm within 0.2 mV; half the time.
+* finer grid (3451 points before the tone, 13700 at 1 ns). At tt and ss_cold the same figures:
+* codes, gains and currents to 4 digits, the settling times within 1.4 ns, the oxide figures
+* within 0.7 mV; 40% of the time (ss_cold: 264 s against 681 s).
 tran 1n 12.5u 0 10n
 set filetype=binary
 write whole.raw
