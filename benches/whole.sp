@@ -36,7 +36,8 @@
 * (brume_lna.vterm) lists every thin-oxide MOS device of the macro Xmac from the netlists this run
 * simulates (signoff's cells.spice, this deck and, for the register's cells where they are not
 * extracted, the kit's standard-cell SPICE) and takes the largest voltage across any pair of
-* terminals over the whole transient (vterm_max_v), naming the device in its log.
+* terminals over the whole transient (vterm_max_v), naming the device in its log; vterm_own_v
+* is the same over the devices outside the kit's standard cells (finding R36).
 * The macro top (which includes lna_core), then the search die's surroundings around an
 * lna_core of its own (lib/around.spice, the same as lib/die.spice's but for the core's include).
 .include ../cells/brume_lna.spice

@@ -16,8 +16,12 @@ The first definition of a subcircuit wins, so signoff's cells.spice (the extract
 the deck, which may still carry schematic copies of the cells. It prints `vterm_max_v = V` and
 `vterm_devices = N` (the figures) and, as plain lines for the log, the device, pair and time of
 the largest voltage and the next devices below it; with --part, the same figure over one part's
-devices (a device with a net inside the part's instance), vterm_NAME_v. It exits non-zero when an input is missing or garbled, the instance or a subcircuit is not found, no
-thin-oxide device is found, or a device's terminal has no saved voltage.
+devices (a device with a net inside the part's instance), vterm_NAME_v. It also prints
+`vterm_own_v`, the same figure over the devices that lie in no kit standard cell (none of the
+subcircuits enclosing the device is a sky130_fd_sc_* cell: the core's devices, and the mixer's),
+with a log line naming its device, pair and time. It exits non-zero when an input is missing or
+garbled, the instance or a subcircuit is not found, no thin-oxide device is found (or none outside
+the standard cells), or a device's terminal has no saved voltage.
 """
 
 from __future__ import annotations
@@ -31,12 +35,13 @@ from pathlib import Path
 import numpy as np
 
 __all__ = ["VtermError", "Subckt", "Device", "read_raw", "parse_netlists", "expand", "worst",
-           "in_part", "main"]
+           "in_part", "own", "main"]
 
 THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
 THICK = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_g5v0")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 GROUND = {"0", "gnd"}
+STD_CELL = re.compile(r"^sky130_fd_sc_")
 
 
 class VtermError(RuntimeError):
@@ -55,6 +60,7 @@ class Device:
     path: str            # xmac.xcore.xbuf.xdu1
     model: str
     nets: dict[str, str]  # terminal (d, g, s, b) -> full net name
+    within: tuple[str, ...] = ()   # the subcircuits enclosing it, outermost first
 
 
 def _lines(text: str) -> list[str]:
@@ -127,13 +133,14 @@ def expand(top: str, subckts: dict[str, Subckt], top_level: list[tuple[str, list
     devices: list[Device] = []
     thick: list[str] = []
 
-    def walk(path: str, nodes: list[str], target: str, depth: int) -> None:
+    def walk(path: str, nodes: list[str], target: str, depth: int,
+             within: tuple[str, ...]) -> None:
         if depth > 30:
             raise VtermError(f"{path}: subcircuits nested deeper than 30 levels")
         if THIN.match(target):
             if len(nodes) != 4:
                 raise VtermError(f"{path}: {target} with {len(nodes)} terminals")
-            devices.append(Device(path, target, dict(zip("dgsb", nodes))))
+            devices.append(Device(path, target, dict(zip("dgsb", nodes)), within))
             return
         if THICK.match(target):
             thick.append(path)
@@ -157,10 +164,10 @@ def expand(top: str, subckts: dict[str, Subckt], top_level: list[tuple[str, list
 
         for name, inner, inner_target in sub.body:
             child = f"{path}.{name}"
-            walk(child, [net(n) for n in inner], inner_target, depth + 1)
+            walk(child, [net(n) for n in inner], inner_target, depth + 1, within + (target,))
 
     name, nodes, target = found[0]
-    walk(name, ["0" if n in GROUND else n for n in nodes], target, 0)
+    walk(name, ["0" if n in GROUND else n for n in nodes], target, 0, ())
     return devices, thick
 
 
@@ -280,7 +287,65 @@ def in_part(device: Device, prefix: str) -> bool:
                for n in device.nets.values())
 
 
-def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str]]:
+def cell_scopes(top: str, subckts: dict[str, Subckt],
+                top_level: list[tuple[str, list[str], str]],
+                libs: dict[str, Subckt] | None = None) -> dict[str, bool]:
+    """Every subcircuit instance below the top-level instance top, in the schematic given (path
+    -> True where it is a kit standard cell or holds MOS devices only inside such cells)."""
+    libs = libs or {}
+    found = [e for e in top_level if e[0] == top.lower()]
+    if len(found) != 1:
+        raise VtermError(f"instance {top} found {len(found)} times at the top level")
+    scopes: dict[str, bool] = {}
+
+    def walk(path: str, target: str, depth: int) -> bool | None:
+        """True: standard cells only; False: a device of the design's own; None: no MOS."""
+        if depth > 30:
+            raise VtermError(f"{path}: subcircuits nested deeper than 30 levels")
+        if STD_CELL.match(target):
+            scopes[path] = True
+            return True
+        if THIN.match(target) or THICK.match(target):
+            return False
+        sub = subckts.get(target) or libs.get(target)
+        if sub is None:
+            if target.startswith("sky130_fd_pr__"):
+                return None
+            raise VtermError(f"{path}: subcircuit {target} is not in the schematic")
+        kinds = [walk(f"{path}.{name}", inner, depth + 1) for name, _, inner in sub.body]
+        scopes[path] = False not in kinds
+        return False if False in kinds else (True if True in kinds else None)
+
+    walk(found[0][0], found[0][2], 0)
+    return scopes
+
+
+def own(device: Device, scopes: dict[str, bool] | None = None) -> bool:
+    """A device of the design's own: none of its enclosing subcircuits is a kit standard cell.
+    In a flat extraction (the macro's), where the devices' enclosing cells are gone, scopes (the
+    schematic's, from cell_scopes) stand in: a net named after a schematic instance inside the
+    extracted cell (x1.x2.n extracted as x1_x2_n) lies in that instance, and the device lies in
+    the deepest instance that any of its nets names. Only a device whose nets all lie above
+    every cell (such as a decap across vdd and vss) stays counted as the design's own."""
+    if any(STD_CELL.match(cell) for cell in device.within):
+        return False
+    base = device.path.rpartition(".")[0]
+    best = ""
+    for path in (scopes or {}):
+        if not path.startswith(base + ".") or len(path) <= len(best):
+            continue
+        flat = path[len(base) + 1:].replace(".", "_") + "_"
+        if any(net.startswith(f"{base}.{flat}") for net in device.nets.values()):
+            best = path
+    return not best or not scopes[best]
+
+
+def _where(s: Stress) -> str:
+    return (f"{s.device.path} ({s.device.model}), {s.pair[0]}-{s.pair[1]}: "
+            f"{s.device.nets[s.pair[0]]} to {s.device.nets[s.pair[1]]}, at {s.time * 1e6:.4f} us")
+
+
+def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str], dict[str, bool]]:
     texts = []
     for p in args.netlist:
         try:
@@ -298,7 +363,30 @@ def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str]]:
     devices, thick = expand(args.top, subckts, top_level, libs)
     if not devices:
         raise VtermError(f"no thin-oxide MOS device below {args.top}")
-    return devices, thick
+    scopes: dict[str, bool] = {}
+    if args.schematic:
+        texts = []
+        for p in args.schematic:
+            texts += _with_includes(p)
+        schem, _ = parse_netlists(texts)
+        for name, sub in subckts.items():
+            schem.setdefault(name, sub)
+        scopes = cell_scopes(args.top, schem, top_level, libs)
+    return devices, thick, scopes
+
+
+def _with_includes(path: Path, depth: int = 0) -> list[str]:
+    """A SPICE file's text and those of the files it .includes (relative to its folder)."""
+    if depth > 10:
+        raise VtermError(f"{path}: .include nested deeper than 10 levels")
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as err:
+        raise VtermError(f"{path}: {err.strerror}") from None
+    texts = [text]
+    for m in re.finditer(r"^\.include\s+(\S+)", text, re.M | re.I):
+        texts += _with_includes(path.parent / m.group(1).strip("'\""), depth + 1)
+    return texts
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -310,6 +398,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--lib", type=Path, action="append", default=[],
                     help="SPICE of cells not defined there (the kit's standard cells)")
     ap.add_argument("--top", required=True, help="the top-level instance to cover (xmac)")
+    ap.add_argument("--schematic", type=Path, action="append", default=[],
+                    help="the schematic of the top's cell (its .includes followed), which tells "
+                         "the kit's standard cells apart inside a flat extraction")
     ap.add_argument("--show", type=int, default=5, help="devices listed below the worst")
     ap.add_argument("--part", action="append", default=[], metavar="NAME=PREFIX",
                     help="also print vterm_NAME_v over the devices with a net under PREFIX "
@@ -323,7 +414,7 @@ def main(argv: list[str] | None = None) -> int:
             return 2
         parts.append((name, prefix.lower()))
     try:
-        devices, thick = _devices(args)
+        devices, thick, scopes = _devices(args)
         stresses = worst(devices, read_raw(args.raw))
     except VtermError as err:
         print(f"vterm: {err}", file=sys.stderr)
@@ -331,9 +422,7 @@ def main(argv: list[str] | None = None) -> int:
     top = stresses[0]
     print(f"vterm_max_v = {top.volts:.4f}")
     print(f"vterm_devices = {len(devices)}")
-    print(f"vterm: largest across {top.device.path} ({top.device.model}), "
-          f"{top.pair[0]}-{top.pair[1]}: {top.device.nets[top.pair[0]]} to "
-          f"{top.device.nets[top.pair[1]]}, at {top.time * 1e6:.4f} us")
+    print(f"vterm: largest across {_where(top)}")
     for s in stresses[1:1 + args.show]:
         print(f"vterm: next {s.volts:.4f} V across {s.device.path}, {s.pair[0]}-{s.pair[1]}, "
               f"at {s.time * 1e6:.4f} us")
@@ -343,9 +432,17 @@ def main(argv: list[str] | None = None) -> int:
             print(f"vterm: no device under {prefix}", file=sys.stderr)
             return 2
         print(f"vterm_{name}_v = {mine[0].volts:.4f}")
-        print(f"vterm: {name}, {len(mine)} devices, largest across {mine[0].device.path}, "
-              f"{mine[0].pair[0]}-{mine[0].pair[1]}: {mine[0].device.nets[mine[0].pair[0]]} to "
-              f"{mine[0].device.nets[mine[0].pair[1]]}, at {mine[0].time * 1e6:.4f} us")
+        print(f"vterm: {name}, {len(mine)} devices, largest across {_where(mine[0])}")
+    mine = [st for st in stresses if own(st.device, scopes)]
+    if not mine:
+        print("vterm: no thin-oxide device outside the kit's standard cells", file=sys.stderr)
+        return 2
+    print(f"vterm_own_v = {mine[0].volts:.4f}")
+    print(f"vterm: own, {len(mine)} devices outside the kit's standard cells "
+          f"({len(stresses) - len(mine)} inside), largest across {_where(mine[0])}")
+    for s in mine[1:1 + args.show]:
+        print(f"vterm: own, next {s.volts:.4f} V across {s.device.path}, {s.pair[0]}-{s.pair[1]}, "
+              f"at {s.time * 1e6:.4f} us")
     if thick:
         print(f"vterm: {len(thick)} thick-oxide devices left out, such as {thick[0]}")
     return 0

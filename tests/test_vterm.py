@@ -192,3 +192,166 @@ def test_parts_split_the_devices(tmp_path, capsys):
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac", "--part", "bad"]) == 2
     assert vterm.in_part(vterm.Device("p", "m", {"d": "xmac.xi_mid", "g": "0", "s": "0",
                                                    "b": "0"}), "xmac.xi")
+
+
+# vterm_own (finding R36): the bar over the devices outside the kit's standard cells. A cell of the
+# kit's sky130_fd_sc_hd library (here a stand-in with the kit's name) holds one device, the design's
+# own subcircuit another; each in turn carries the larger voltage.
+OWN_NETLIST = """* the design's own device beside a kit standard cell
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+.ends
+.subckt mine a b vss
+X1 a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+.subckt top a b c y vss vdd
+Xreg c vss vss vdd vdd y sky130_fd_sc_hd__inv_1
+Xcore a b vss mine
+.ends
+Xmac a b c y 0 vdd top
+.end
+"""
+
+
+def own_case(tmp_path, v_own, v_cell):
+    """Raw file: the own device's drain a at v_own (its gate b, source and bulk at 0), the cell's
+    output y at v_cell over its grounded source; the peaks at 0.3 us (own) and 0.7 us (cell)."""
+    net = tmp_path / "run.sp"
+    net.write_text(OWN_NETLIST)
+    t = np.linspace(0, 1e-6, 101)
+    a = np.full(101, 0.5)
+    a[30] = v_own
+    y = np.full(101, 0.5)
+    y[70] = v_cell
+    v = {"a": a, "b": np.zeros(101), "c": np.zeros(101), "y": y, "vdd": np.full(101, 1.8)}
+    raw = tmp_path / "whole.raw"
+    write_raw(raw, ["time"] + [f"v({k})" for k in v], [t] + list(v.values()))
+    return net, raw
+
+
+def figures(out):
+    return {k.strip(): float(v) for k, v in
+            (line.split("=", 1) for line in out.splitlines() if " = " in line)}
+
+
+def test_own_leaves_standard_cells_out(tmp_path, capsys):
+    net, raw = own_case(tmp_path, v_own=1.7, v_cell=2.3)
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
+    out = capsys.readouterr().out
+    fig = figures(out)
+    # the cell's Y to VGND (and its gate, at 0) is 2.3 V: the macro's figure, not the own one
+    assert fig["vterm_max_v"] == pytest.approx(2.3, abs=1e-9)
+    assert fig["vterm_own_v"] == pytest.approx(1.7, abs=1e-9)
+    line = next(x for x in out.splitlines() if x.startswith("vterm: own,"))
+    assert "xmac.xcore.x1" in line and "1 devices outside" in line and "(1 inside)" in line
+    assert "d-g" in line and "0.3000 us" in line
+
+
+def test_own_follows_the_larger_in_either_order(tmp_path, capsys):
+    net, raw = own_case(tmp_path, v_own=2.1, v_cell=1.6)
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
+    fig = figures(capsys.readouterr().out)
+    assert fig["vterm_own_v"] == pytest.approx(2.1, abs=1e-9)
+    assert fig["vterm_max_v"] == pytest.approx(2.1, abs=1e-9)
+
+
+def test_own_nested_inside_a_standard_cell_is_left_out():
+    """A device two levels inside a kit cell is the cell's, whatever the inner subcircuit's name."""
+    text = OWN_NETLIST.replace(
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
+        "Xin Y A VGND VNB inner").replace(
+        ".subckt mine", ".subckt inner d g s b\nX0 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
+                        ".ends\n.subckt mine")
+    subckts, top = vterm.parse_netlists([text])
+    devices, _ = vterm.expand("xmac", subckts, top)
+    kinds = {d.path: vterm.own(d) for d in devices}
+    assert kinds == {"xmac.xreg.xin.x0": False, "xmac.xcore.x1": True}
+
+
+def test_own_fails_without_own_devices_or_input(tmp_path):
+    net, raw = own_case(tmp_path, v_own=1.7, v_cell=2.3)
+    only_cells = tmp_path / "cells.sp"
+    only_cells.write_text(OWN_NETLIST.replace("Xcore a b vss mine", ""))
+    assert vterm.main([str(raw), "--netlist", str(only_cells), "--top", "xmac"]) == 2
+    assert vterm.main([str(tmp_path / "none.raw"), "--netlist", str(net), "--top", "xmac"]) == 2
+    raw.write_bytes(raw.read_bytes()[:-64])
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 2
+
+
+# A flat extraction (the macro's): the kit's cells leave no subcircuit behind, only their nets'
+# names (xreg_xi2_a_27_47 for the schematic's xreg.xi2.a_27_47). The schematic names the cells.
+FLAT_SCHEMATIC = """* the schematic of the cell top
+.subckt top a b c y vss vdd
+Xreg c y vss vdd regblk
+Xcore a b vss mine
+.ends
+.subckt regblk c y vss vdd
+Xi1 c vss vss vdd vdd n1 sky130_fd_sc_hd__inv_1
+Xi2 n1 vss vss vdd vdd y sky130_fd_sc_hd__buf_1
+.ends
+.subckt mine a b vss
+X1 m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R1 a m 1k
+.ends
+"""
+FLAT_EXTRACTED = """* top, extracted flat
+.subckt top a b c y vss vdd
+X0 xreg_n1 c vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 xreg_xi2_a_27_47 xreg_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X2 xcore_m b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X3 vdd vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends
+Xmac a b c y 0 vdd top
+.end
+"""
+
+
+def flat_case(tmp_path):
+    """X0 (the inverter: only the register's nets) and X1 (the buffer's inner node) at 2.3 V,
+    the core's X2 at 1.7 V, the decap-like X3 across vdd (1.8 V)."""
+    (tmp_path / "top.spice").write_text(FLAT_SCHEMATIC)
+    net = tmp_path / "cells.spice"
+    net.write_text(FLAT_EXTRACTED)
+    t = np.linspace(0, 1e-6, 101)
+    v = {"a": np.zeros(101), "b": np.zeros(101), "c": np.zeros(101), "y": np.zeros(101),
+         "vdd": np.full(101, 1.8), "xmac.xreg_n1": np.zeros(101),
+         "xmac.xreg_xi2_a_27_47": np.zeros(101), "xmac.xcore_m": np.zeros(101)}
+    v["xmac.xreg_n1"][20] = 2.3
+    v["xmac.xreg_xi2_a_27_47"][40] = -2.3
+    v["xmac.xcore_m"][60] = 1.7
+    raw = tmp_path / "whole.raw"
+    write_raw(raw, ["time"] + [f"v({k})" for k in v], [t] + list(v.values()))
+    return net, raw
+
+
+def test_flat_extraction_takes_the_cells_from_the_schematic(tmp_path, capsys):
+    net, raw = flat_case(tmp_path)
+    schem = tmp_path / "top.spice"
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
+                       "--schematic", str(schem)]) == 0
+    out = capsys.readouterr().out
+    fig = figures(out)
+    assert fig["vterm_max_v"] == pytest.approx(2.3, abs=1e-9)
+    assert fig["vterm_own_v"] == pytest.approx(1.8, abs=1e-9)     # X3, vdd to vss
+    line = next(x for x in out.splitlines() if x.startswith("vterm: own,"))
+    assert "2 devices outside" in line and "(2 inside)" in line and "xmac.x3" in line
+    # without the schematic the flat extraction hides the cells: every device counts
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
+    assert figures(capsys.readouterr().out)["vterm_own_v"] == pytest.approx(2.3, abs=1e-9)
+
+
+def test_flat_scopes_and_a_broken_schematic(tmp_path):
+    net, raw = flat_case(tmp_path)
+    subckts, top = vterm.parse_netlists([FLAT_SCHEMATIC, FLAT_EXTRACTED])
+    scopes = vterm.cell_scopes("xmac", subckts, top)
+    assert scopes == {"xmac": False, "xmac.xreg": True, "xmac.xreg.xi1": True,
+                      "xmac.xreg.xi2": True, "xmac.xcore": False}
+    devices, _ = vterm.expand("xmac", *vterm.parse_netlists([FLAT_EXTRACTED]))
+    assert {d.path: vterm.own(d, scopes) for d in devices} == {
+        "xmac.x0": False, "xmac.x1": False, "xmac.x2": True, "xmac.x3": True}
+    bad = tmp_path / "bad.spice"
+    bad.write_text(FLAT_SCHEMATIC.replace("Xcore a b vss mine", "Xcore a b vss gone"))
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
+                       "--schematic", str(bad)]) == 2
+    assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
+                       "--schematic", str(tmp_path / "none.spice")]) == 2
