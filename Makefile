@@ -31,7 +31,7 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots test pytest signoff pending layout gds mc crossings views dcode cells osdi model-records
+.PHONY: run plots test pytest leftest signoff pending layout gds mc crossings views dcode cells osdi model-records
 
 # `make run`: every bench of signoff/brume_lna.toml at the typical corner in one `signoff sim` (RUN_JOBS
 # runs at once, one thread each; the layout and the model are built first), its results table, and
@@ -51,7 +51,7 @@ plots:
 	  --noise build/run/sim/spec/noise/$(CORNER) --out docs/img \
 	  --run "make run: signoff sim signoff/brume_lna.toml ... --corner $(CORNER); extracted"
 
-test: osdi pytest gds signoff pending
+test: osdi pytest gds leftest signoff pending
 
 # The Verilog-A model: OpenVAF compiles model/lna.va to build/model/lna.osdi (under a second).
 OSDI := build/model/lna.osdi
@@ -110,6 +110,11 @@ cells: $(CTRL)/6_final.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The built macro's LEF (after make gds): every routing layer closed over the outline but for the
+# pins, each pin's direction and use (tests/test_lef.py on build/layout/brume_lna.lef).
+leftest:
+	$(PYTHON) -m pytest -q tests/test_lef.py -m built_lef --lef $(LAYOUT)/brume_lna.lef
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -36,13 +36,17 @@ proc via {kind x1 y1 x2 y2} {
 }
 # via2 centred at (x, y)
 proc v2 {x y} { via via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}] }
-proc pin {name layer x1 y1 x2 y2 use} {
+# A port: its metal, its label, its use and direction; its box stays open in the LEF's
+# obstructions (where a router reaches it).
+set pins [list]
+proc pin {name layer x1 y1 x2 y2 use class} {
     rect $layer $x1 $y1 $x2 $y2
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
     port make
     port use $use
-    port class inout
+    port class $class
+    lappend ::pins [list $layer $x1 $y1 $x2 $y2]
 }
 
 # ---- places ----
@@ -91,12 +95,12 @@ for {set b 0} {$b < 4} {incr b} {
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.3}] $x1 [expr {$y + 0.3}]
     rect m3 $x1 $y1 $x2 $y2
     v2 $x $y
-    pin trim$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+    pin trim$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal output
 }
 # ---- ibias: the core's pin straight down to the bottom edge ----
 set x $cpin(ibias)
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$CY + 0.5}]
-pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal
+pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 analog input
 
 # ---- pdc: the register's pin up to the core's pd (one met2 box over both) ----
 lassign $rpin(pdc) x1 y1 x2 y2
@@ -111,12 +115,13 @@ rect m3 [expr {$x - 0.2}] [expr {$yp - 0.3}] [expr {$xp + 0.2}] [expr {$yp + 0.3
 v2 $x $yp
 v2 $xp $yp
 rect m2 [expr {$xp - 0.18}] 0.0 [expr {$xp + 0.18}] [expr {$yp + 0.3}]
-pin pd m2 [expr {$xp - 0.18}] 0.0 [expr {$xp + 0.18}] 0.5 signal
+pin pd m2 [expr {$xp - 0.18}] 0.0 [expr {$xp + 0.18}] 0.5 signal input
 
 # ---- the host's pins: the register's own, on the bottom edge, labelled here ----
-foreach {name port} {clk clk rst_n rst_n we we lock lock d[0] d0 d[1] d1 d[2] d2 d[3] d3 locked locked} {
+foreach {name port class} {clk clk input rst_n rst_n input we we input lock lock input
+        d[0] d0 input d[1] d1 input d[2] d2 input d[3] d3 input locked locked output} {
     lassign $rpin($name) x1 y1 x2 y2
-    pin $port m2 $x1 $y1 $x2 $y2 signal
+    pin $port m2 $x1 $y1 $x2 $y2 signal $class
 }
 
 # ---- VSS and VDD: the core's rails (left edge, y 70.5 to 73.5 of the core) out to the macro's
@@ -137,17 +142,36 @@ rect m4 3.0 [expr {$yd - 0.8}] 5.0 [expr {$yr + 3.0}]
 via via4 3.4 [expr {$yd - 0.6}] 4.6 [expr {$yd + 0.6}]
 rect m5 3.0 [expr {$yd - 0.8}] $xs [expr {$yd + 0.8}]
 # the labels apart (one label to a port box)
-pin vss m3 0.0 $yr 1.0 [expr {$yr + 1.3}] ground
-pin vdd m4 0.0 [expr {$yr + 1.7}] 1.0 [expr {$yr + 3.0}] power
+pin vss m3 0.0 $yr 1.0 [expr {$yr + 1.3}] ground inout
+pin vdd m4 0.0 [expr {$yr + 1.7}] 1.0 [expr {$yr + 3.0}] power inout
 
 # ---- rfin (to the left edge) and rfout (the core's pin, on the right edge) ----
 rect m4 0.0 [expr {$CY + 276.3}] [expr {$CX + 3.0}] [expr {$CY + 278.0}]
-pin rfin m4 0.0 [expr {$CY + 276.3}] 1.0 [expr {$CY + 278.0}] signal
-pin rfout m3 [expr {$CX + 221.0}] [expr {$CY + 117.29}] [expr {$CX + 222.0}] [expr {$CY + 118.29}] signal
+pin rfin m4 0.0 [expr {$CY + 276.3}] 1.0 [expr {$CY + 278.0}] analog input
+pin rfout m3 [expr {$CX + 221.0}] [expr {$CY + 117.29}] [expr {$CX + 222.0}] [expr {$CY + 118.29}] analog output
 
 property FIXED_BBOX "0 0 [u $W] [u $H]"
 gds write brume_lna.gds
-lef write brume_lna.lef -hide
+
+# ---- the LEF's obstructions: a cell of the kit's obstruction layers over the whole outline,
+# each port's box cut out on its own layer, placed after the GDS is written (so none of it
+# reaches the GDS): li1 and met1 to met5 closed to a chip's router but for the ports ----
+load brume_lna_obs
+box values 0 0 [u $W] [u $H]
+foreach layer {obsli obsm1 obsm2 obsm3 obsm4 obsm5} {
+    tech unlock $layer   ;# the kit's tech locks them
+    paint $layer
+}
+foreach p $pins {
+    lassign $p layer x1 y1 x2 y2
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    erase obs$layer
+}
+load brume_lna
+box values 0 0 0 0
+getcell brume_lna_obs child 0 0 parent 0 0
+select clear   ;# else lef write writes the selected cell
+lef write brume_lna.lef -pinonly
 
 } err]} {
     puts stderr "brume_lna.tcl: $err"

@@ -98,3 +98,27 @@ def run_ngspice(folder: Path, deck: str, modcheck: bool = True) -> tuple[dict, s
     log = out.stdout + out.stderr
     figures = {k: float(v) for k, v in re.findall(r"^(\w+) = (\S+)$", out.stdout, re.M)}
     return figures, log
+
+
+# The built macro's LEF (tests/test_lef.py, `make leftest`): tests marked built_lef run only when
+# --lef names the file, after `make gds`; the plain run, before the layout exists, deselects them.
+def pytest_addoption(parser):
+    parser.addoption("--lef", default=None, help="the built LEF that tests marked built_lef read")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "built_lef: reads the LEF that `make gds` built (--lef)")
+
+
+def pytest_collection_modifyitems(config, items):
+    if config.getoption("--lef"):
+        return
+    left = [item for item in items if item.get_closest_marker("built_lef")]
+    if left:
+        config.hook.pytest_deselected(items=left)
+        items[:] = [item for item in items if not item.get_closest_marker("built_lef")]
+
+
+@pytest.fixture
+def built_lef(request):
+    return request.config.getoption("--lef")

@@ -1,0 +1,44 @@
+# Written by the project as a test input of tests/test_lef.py: a 10 x 8 um macro whose routing
+# layers are closed but for its two pins, a (met2, at the bottom edge) and y (met3, at the right).
+VERSION 5.7 ;
+MACRO small
+  CLASS BLOCK ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.000 BY 8.000 ;
+  PIN a
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER met2 ;
+        RECT 2.000 0.000 2.500 0.500 ;
+    END
+  END a
+  PIN y
+    DIRECTION OUTPUT ;
+    USE ANALOG ;
+    PORT
+      LAYER met3 ;
+        RECT 9.000 4.000 10.000 5.000 ;
+    END
+  END y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 0.000 10.000 8.000 ;
+      LAYER met1 ;
+        RECT 0.000 0.000 6.000 8.000 ;
+        RECT 5.000 0.000 10.000 8.000 ;
+      LAYER met2 ;
+        RECT 0.000 0.500 10.000 8.000 ;
+        RECT 0.000 0.000 2.000 0.500 ;
+        RECT 2.500 0.000 10.000 0.500 ;
+      LAYER met3 ;
+        RECT 0.000 5.000 10.000 8.000 ;
+        RECT 0.000 0.000 10.000 4.000 ;
+        RECT 0.000 4.000 9.000 5.000 ;
+      LAYER met4 ;
+        RECT 0.000 0.000 10.000 8.000 ;
+      LAYER met5 ;
+        RECT 0.000 0.000 10.000 8.000 ;
+  END
+END small
+END LIBRARY
