@@ -17,7 +17,7 @@ XRb fg pdbl vss sky130_fd_pr__res_high_po w=0.35 l=60
 * by up to 1 V for about 0.1 us before the amplifier's self-bias settles (RF charges g1 and Cdc),
 * and Cc passes every fast step of out to fg. With fg already at VDD (or held at VSS only through
 * Rb) that put fg up to 0.35 V outside the rails: 2.23 V at ff_cold. So fg is held at VSS by a
-* switch (XFH, about 2 kohm: out's steps reach fg attenuated some 30-fold) until about 0.5 us
+* switch (XFH, about 1 kohm: out's steps reach fg attenuated some 60-fold) until about 0.5 us
 * after the core was told to wake, and only then does Rb take it to VDD. The delay: one weak
 * pfet (w 0.42 l 12, the PD pin's pull-up geometry, about 0.9 uA) charges the gate of a 10 x 10 um
 * nfet (about 0.8 pF) on nw from VSS in about 0.5 us, and XDN empties it at once in power-down,
@@ -33,8 +33,9 @@ XI1N pdl nw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.12
 XI1P pdl nw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI2N pdbl pdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P pdbl pdl vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* fg's hold: w 2 um adds about 3 fF to fg; off in operation (leaks pA to nA at ff_hot).
-XFH fg pdl vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fg's hold: w 4 um adds about 6 fF to fg; off in operation (leaks pA to nA at ff_hot). At w 2
+* the reset's wake took fg 73 mV under VSS at ff_cold, 1.963 V from XMF's drain (R37).
+XFH fg pdl vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Follower: W 96 um (16 x 6 um), L 0.15 um: gm about 3.3 mS at 0.17 mA (tt), for an output pole
 * near 1.3 GHz with 0.4 pF; twice the first cut's 48 um for less noise at RFOUT. Its Cgs is

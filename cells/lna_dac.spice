@@ -64,31 +64,36 @@ XH22 vcore g3 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 nf=9 ad=2.9 as=2.9 pd=2
 * Bit switches: all near minimum size, since the gate lines carry no DC current and the
 * trim is static (a line settles in tens of ns); inverter pfet twice the nfet; every
 * pfet l=0.25 for leakage (see above). The transmission gate is needed: pbias sits
-* mid-rail, 0.56 to 0.95 V.
+* mid-rail, 0.56 to 0.95 V. XCb: about 20 fF on t_b (nfet gate), so that the register's
+* sub-nanosecond t edge does not kick t_b past VDD through the inverter (R37: 70 mV at ff_cold).
 * bit 0 switch: t0 high joins g0 to pbias (transmission gate), t0 low pulls g0 to vdd.
 XI0N t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI0P t0b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT0N g0 t0 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT0P g0 t0b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU0 g0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC0 vss t0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 1 switch: t1 high joins g1 to pbias (transmission gate), t1 low pulls g1 to vdd.
 XI1N t1b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI1P t1b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT1N g1 t1 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT1P g1 t1b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU1 g1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC1 vss t1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 2 switch: t2 high joins g2 to pbias (transmission gate), t2 low pulls g2 to vdd.
 XI2N t2b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI2P t2b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT2N g2 t2 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT2P g2 t2b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU2 g2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC2 vss t2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bit 3 switch: t3 high joins g3 to pbias (transmission gate), t3 low pulls g3 to vdd.
 XI3N t3b t3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XI3P t3b t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XT3N g3 t3 pbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XT3P g3 t3b pbias vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XU3 g3 t3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XC3 vss t3b vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * nbias: a 4-finger copy of the diode (10 uA) into ONE nfet unit, the unit of the buffer's sink
 * (15 of them for 0.15 mA). nbias feeds gates only. The unit (w 1, l 3) runs in strong
 * inversion (Vov about 0.45 V), so the sink's gm and its noise at RFOUT stay low.

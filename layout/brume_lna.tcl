@@ -97,10 +97,17 @@ for {set b 0} {$b < 4} {incr b} {
     v2 $x $y
     pin trim$b m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 signal output
 }
-# ---- ibias: the core's pin straight down to the bottom edge ----
+# ---- ibias: the core's pin straight down to the bottom edge, a vss shield between it and
+# trim3 (down to the VSS met5 wire), whose edges kicked it 72 mV under VSS in power-down (R37) ----
 set x $cpin(ibias)
 rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$CY + 0.5}]
 pin ibias m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] 0.5 analog input
+set x [expr {($cpin(t3) + $cpin(ibias)) / 2}]; set y [expr {$RY + 19.04}]
+rect m2 [expr {$x - 0.18}] 0.0 [expr {$x + 0.18}] [expr {$CY - 0.5}]
+v2 $x $y
+via via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+rect m3 [expr {$x - 0.35}] [expr {$y - 0.18}] [expr {$x + 0.35}] [expr {$y + 0.18}]
+via via4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
 
 # ---- pdc: the register's pin up to the core's pd (one met2 box over both) ----
 lassign $rpin(pdc) x1 y1 x2 y2

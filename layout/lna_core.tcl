@@ -27,11 +27,14 @@ set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l L_RB in all)
 set ROWS_CP    4   ;# array shapes: Cp rows, Cdc columns, header rows (odd)
 set COLS_CDC   4
 set ROWS_H     5
-# lengths from the schematic (um): the resistors' total l, the pull-ups' l (lna_pd, lna_buf)
+# lengths from the schematic (um): the resistors' total l, the pull-ups' l (lna_buf's wake,
+# lna_pd's PD pin), lna_pd's input resistor
 set L_RF      70.0
 set L_RG2    118.0
 set L_RB      60.0
 set L_PU      12.0
+set L_PDU     18.0
+set L_RI      18.0
 
 # counts that the floorplan does not stretch for
 if {$N_CLAMP > 4} { error "N_CLAMP $N_CLAMP: the clamp rows under M1 hold 4 units" }
@@ -248,12 +251,14 @@ set l_rb [expr {$L_RB / $NSEG_RB}]
 dev rb_dev   $RP35 [list l $l_rb nx [expr {$NSEG_RB + 2}] viagl 100 viagr 100]
 dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
 dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
-dev s_fh     $NFET {w 2 l 0.15 nf 1 guard 1}
+dev s_fh     $NFET {w 4 l 0.15 nf 1 guard 1}
 dev cw_dev   $NFET {w 10 l 10 nf 1 guard 1 viagl 100 viagr 100}
 # lna_pd
 dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
 dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
 dev pd_pu    $PFET [list w 0.42 l $L_PU nf 1 guard 1]
+dev pd_pu1   $PFET [list w 0.42 l $L_PDU nf 1 guard 1]
+dev pd_ri    $RP35 [list l $L_RI viagl 100 viagr 100]
 
 # small devices, each in its own guard ring (li only): nfet rings are vss, pfet rings vdd
 dev s_n     $NFET {w 0.42 l 0.15 nf 1 guard 1}
@@ -261,6 +266,7 @@ dev s_p     $PFET {w 0.42 l 0.25 nf 1 guard 1}
 dev s_p2    $PFET {w 0.84 l 0.25 nf 1 guard 1}
 dev s_sw    $NFET {w 2 l 0.5 nf 1 guard 1}
 dev s_pu    $PFET {w 1 l 0.5 nf 1 guard 1}
+dev cap_tb  $NFET {w 2 l 1 nf 1 guard 1}
 dev s_npd   $NFET {w 0.5 l 0.5 nf 1 guard 1}
 dev s_nd    $NFET {w 1 l 3 nf 1 guard 1}
 set ncd $NF_CD
@@ -273,16 +279,19 @@ array set sd {
     s_p2  {0.155 0.385 0.42 0.145 0.625 0.855 0.925 1.335 0.185 0.355}
     s_sw  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
     s_pu  {0.28 0.51 0.5 0.23 0.705 0.935 1.05 1.415 0.31 0.48}
+    cap_tb {0.53 0.76 1.0 0.48 1.16 1.39 1.3 1.87 0.56 0.73}
     s_npd {0.28 0.51 0.25 0.23 0.41 0.64 1.05 1.12 0.31 0.48}
     s_nd  {1.53 1.76 0.5 1.48 0.66 0.89 2.3 1.37 1.56 1.73}
     s_h   {0.105 0.335 0.5 0.145 0.66 0.89 0.875 1.37 0.135 0.305}
-    s_fh  {0.105 0.335 1.0 0.145 1.16 1.39 0.875 1.87 0.135 0.305}
+    s_fh  {0.105 0.335 2.0 0.145 2.16 2.39 0.875 2.87 0.135 0.305}
     cl_n  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
     cl_p  {0.28 0.51 1.0 0.23 1.205 1.435 1.05 1.915 0.31 0.48}
 }
-# the pull-up pfet (w 0.42) follows its l: stripes and ring at l/2 plus the generator's margins
-set hl [expr {$L_PU / 2}]
-set sd(pd_pu) [list [expr {$hl + 0.03}] [expr {$hl + 0.26}] 0.21 [expr {$hl - 0.02}] 0.415 0.645 [expr {$hl + 0.8}] 1.125 [expr {$hl + 0.06}] [expr {$hl + 0.23}]]
+# the pull-up pfets (w 0.42) follow their l: stripes and ring at l/2 plus the generator's margins
+foreach {cell l} [list pd_pu $L_PU pd_pu1 $L_PDU] {
+    set hl [expr {$l / 2}]
+    set sd($cell) [list [expr {$hl + 0.03}] [expr {$hl + 0.26}] 0.21 [expr {$hl - 0.02}] 0.415 0.645 [expr {$hl + 0.8}] 1.125 [expr {$hl + 0.06}] [expr {$hl + 0.23}]]
+}
 # stripe (side -1 left, 1 right) of a small device at (x, y) out in met1 to a via1 at tx
 proc stub {cell x y side tx} {
     lassign $::sd($cell) si so
@@ -345,20 +354,6 @@ proc invpair {xc y L1 L2 R1} {
     stub s_n $xc $y -1 $L1; stub s_n $xc $y 1 $R1; rtie s_n $xc $y -1
     stub s_p2 $xc $yp -1 $L2; stub s_p2 $xc $yp 1 $R1; rtie s_p2 $xc $yp -1
 }
-# two pull-up pfets (pd_pu) in series, at (x, y) and 2.08 um above, rings shared, gates joined:
-# the lower one's left stripe is tied to the ring (its source, vdd), the right stripes are
-# joined (the middle node); the caller wires the gates and the upper one's left stripe
-proc pupair {x y} {
-    set y2 [expr {$y + 2.08}]
-    set e [expr {$::L_PU / 2 + 0.65}]
-    put pd_pu $x $y; put pd_pu $x $y2
-    padjoin pd_pu $y pd_pu $y2 $x
-    rtie pd_pu $x $y -1
-    stub pd_pu $x $y 1 [expr {$x + $e}]
-    stub pd_pu $x $y2 1 [expr {$x + $e}]
-    rect m1 [expr {$x + $e - 0.13}] $y [expr {$x + $e + 0.13}] $y2
-}
-
 # =====================================================================================
 # lna_amp (ports rfin out vcore vdd vss)
 # =====================================================================================
@@ -658,8 +653,10 @@ for {set r [expr {$rows_h - 1}]} {$r >= 0} {incr r -1} {
     for {set c 0} {$c < $COLS_H} {incr c} { lappend row [format %-6s $slot([expr {$r * $COLS_H + $c}])] }
     puts "header row $r: [join $row]"
 }
-# channel above each row: met2 lines, bottom to top
-set chan [list pbias nbias g0 g1 g2 g3]
+# channel above each row: met2 lines, bottom to top; g0 (one unit, the lightest line) and g1
+# each between slow lines (pbias, nbias): beside g1 at 0.24 um, g0 took 29 fF and rose 85 mV over
+# VDD when g1 was pulled up at a reset while active (R37)
+set chan [list g0 pbias g1 nbias g2 g3]
 proc line_y {r net} {
     global ay rh chan
     return [expr {$ay + $r * $rh + 2.2 + 0.6 * [lsearch $chan $net]}]
@@ -801,6 +798,14 @@ for {set b 0} {$b < 4} {incr b} {
     set xg [col_x g$b]
     rect m2 [expr {$xg - 0.2}] [expr {$yj - 0.18}] [expr {$R2 + 0.18}] [expr {$yj + 0.18}]
     v2 $xg $yj
+    # t_b's load XCb under XTN: gate on t_b (R1), channel and ring on vss (the r_vss rail)
+    set yC [expr {$yb - 3.45}]
+    put cap_tb $R1 $yC
+    rtie cap_tb $R1 $yC -1; rtie cap_tb $R1 $yC 1
+    vline $R1 [padvia cap_tb $R1 $yC 1 1.5] $yIN
+    set xt [expr {$R1 + 1.215}]
+    rtap cap_tb $R1 $yC 1 $r_vss $xt
+    v2 $xt $r_vss
 }
 
 # ---- the IBIAS switch XSW (gate pdb, pbias to ibias) and pull-up XPU (gate pdb, pbias to vdd) ----
@@ -950,7 +955,7 @@ set yw 78.5; set wvs [expr {$yw - 2.7}]; set wvd [expr {$yw + 5.0}]; set ypl [ex
 set xvs 59.5; set xvd 61.0
 rect m3 29.0 [expr {$wvs - 0.3}] [expr {$xvs + 0.3}] [expr {$wvs + 0.3}]
 rect m3 29.0 [expr {$wvd - 0.3}] [expr {$xvd + 0.3}] [expr {$wvd + 0.3}]
-# XFH (nfet w 2 l 0.15): drain (left) on a met3 tab into Cc's bottom plate, source (right) vss,
+# XFH (nfet w 4 l 0.15): drain (left) on a met3 tab into Cc's bottom plate, source (right) vss,
 # gate up to the pdl line
 set fhx 28.5
 put s_fh $fhx $yw
@@ -1056,24 +1061,31 @@ set r_lo -2.7; set r_hi 7.8
 rect m3 0.0 [expr {$r_lo - 0.3}] 40.0 [expr {$r_lo + 0.3}]
 rect m3 0.0 [expr {$r_hi - 0.3}] 40.0 [expr {$r_hi + 0.3}]
 
-# ---- pull-up: two pfets (w 0.42, l L_PU) in series, gates on vss, their rings shared ----
-set pux 12.0; set puy 2.0; set puy2 [expr {$puy + 2.08}]
-pupair $pux $puy
-stub pd_pu $pux $puy -1 0.5
-stub pd_pu $pux $puy2 -1 1.2
-vline 0.5 $puy $r_hi; v2 0.5 $r_hi
-# gates to vss
-set gx [expr {$pux - $L_PU / 2 + 1.5}]
-via via1 [expr {$gx - 0.5}] [expr {$puy + 0.8}] [expr {$gx + 0.5}] [expr {$puy + 1.3}]
-vline $gx $r_lo [expr {$puy + 1.05}]; v2 $gx $r_lo
-# pdpin: the pull-up's node down to its port; pdin: its own port, across in met3 to the first
-# inverter
-vline 1.2 -4.5 $puy2
+# ---- pull-up: one pfet (w 0.42, l L_PDU), gate on vss (a via1 on its top pad); its source
+# (right stripe) on its ring and vdd, its drain (left stripe) on pdpin ----
+set pux 12.0; set puy 2.0
+put pd_pu1 $pux $puy
+rtie pd_pu1 $pux $puy 1
+set xe [expr {$pux + $L_PDU / 2 + 0.65}]
+stub pd_pu1 $pux $puy 1 $xe
+vline $xe $puy $r_hi; v2 $xe $r_hi
+stub pd_pu1 $pux $puy -1 1.2
+vline 1.2 -4.5 $puy
 pin pdpin m2 1.02 -4.5 1.38 -4.0 signal
-vline 3.0 -4.5 -1.2
+set yg [padvia pd_pu1 $pux $puy 1 1.6]
+vline $pux $r_lo $yg; v2 $pux $r_lo
+# ---- input resistor (res_high_po w 0.35, l L_RI) lying along the block under the pull-up:
+# pdin up to its left head, its right head on to the first inverter; its ring's lower side
+# (met1) on the gate's vss line ----
+set hres [expr {$L_RI / 2 + 1.0}]   ;# the heads' centres from the middle
+set xres [expr {3.0 + $hres}]; set yres -1.2
+put pd_ri $xres $yres 90
+via via1 2.87 [expr {$yres - 0.13}] 3.13 [expr {$yres + 0.13}]
+vline 3.0 -4.5 $yres
 pin pdin m2 2.82 -4.5 3.18 -4.0 signal
-v2 3.0 -1.2
-rect m3 2.8 -1.5 26.95 -0.9
+set xri [expr {$xres + $hres}]
+via via1 [expr {$xri - 0.13}] [expr {$yres - 0.13}] [expr {$xri + 0.13}] [expr {$yres + 0.13}]
+via via1 [expr {$pux - 0.13}] [expr {$yres - 0.87}] [expr {$pux + 0.13}] [expr {$yres - 0.61}]
 
 # ---- two inverters: pdin -> pdb -> pd. nfet w 2 (2 fingers), pfet w 12 (6 fingers of 2 um),
 # gate pads (alternating) joined by a met1 riser at the left; outputs on a met2 riser at the
@@ -1122,8 +1134,7 @@ proc inverter {xc y0 in_x in_y out_name} {
     pin $out_name m2 [expr {$xo - 0.18}] [expr {$r_hi + 1.0}] [expr {$xo + 0.18}] [expr {$r_hi + 1.5}] signal
     return $xo
 }
-set xo [inverter 29.0 0.0 26.7 -1.2 pdb]
-via via2 26.56 -1.34 26.84 -1.06
+set xo [inverter 29.0 0.0 $xri $yres pdb]
 inverter 36.0 0.0 $xo 1.8 pd
 pin vss m3 0.0 [expr {$r_lo - 0.3}] 1.0 [expr {$r_lo + 0.3}] ground
 pin vdd m3 0.0 [expr {$r_hi - 0.3}] 1.0 [expr {$r_hi + 0.3}] power
@@ -1178,21 +1189,29 @@ rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
 rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
 via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
 rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
-# pdb: the pd block to the DAC (met3 under the DAC); the buffer takes pd alone (its Rb returns
-# to its own late copy, pdbl)
+# pdb: the pd block to the DAC (met3 under the DAC), 2.8 um above pd's line with a vss shield
+# between (at 0.5 um their 8.5 fF kicked pd past VDD at pdb's edge, R37); the buffer takes pd alone (its Rb returns to its
+# own late copy, pdbl)
 set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
 set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
-rect m2 [expr {$xp1 - 0.18}] 2.3 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
-via via2 [expr {$xp1 - 0.14}] 2.46 [expr {$xp1 + 0.14}] 2.74
-rect m3 [expr {$xq1 - 0.2}] 2.3 [expr {$xp1 + 0.2}] 2.9
-via via2 [expr {$xq1 - 0.14}] 2.46 [expr {$xq1 + 0.14}] 2.74
-rect m2 [expr {$xq1 - 0.18}] 2.3 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
+set yb1 4.6; set yb2 5.2
+rect m2 [expr {$xp1 - 0.18}] $yb1 [expr {$xp1 + 0.18}] [expr {$py + $r_lo - 1.7}]
+via via2 [expr {$xp1 - 0.14}] [expr {$yb1 + 0.16}] [expr {$xp1 + 0.14}] [expr {$yb2 - 0.16}]
+rect m3 [expr {$xq1 - 0.2}] $yb1 [expr {$xp1 + 0.2}] $yb2
+via via2 [expr {$xq1 - 0.14}] [expr {$yb1 + 0.16}] [expr {$xq1 + 0.14}] [expr {$yb2 - 0.16}]
+rect m2 [expr {$xq1 - 0.18}] $yb1 [expr {$xq1 + 0.18}] [expr {$dy + $ybot + 0.1}]
 # pd: the pd block to the DAC (met3 under the DAC) and to the buffer's hold
 rect m2 [expr {$xp2 - 0.18}] 1.2 [expr {$xp2 + 0.18}] [expr {$py + $r_lo - 1.7}]
 via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
 rect m3 [expr {$xq2 - 0.2}] 1.2 [expr {$xp2 + 0.2}] 1.8
 via via2 [expr {$xq2 - 0.14}] 1.36 [expr {$xq2 + 0.14}] 1.64
 rect m2 [expr {$xq2 - 0.18}] 1.2 [expr {$xq2 + 0.18}] [expr {$dy + $ybot + 0.1}]
+# a vss shield between the pd and pdb lines, up to the pd block's rail under the pull-up's gate
+set xsh [expr {$px + $pux}]
+rect m3 [expr {$xq2 - 0.2}] 2.8 [expr {$xp1 + 0.2}] 3.4
+v2 $xsh 3.1
+rect m2 [expr {$xsh - 0.18}] 2.8 [expr {$xsh + 0.18}] [expr {$py + $r_lo}]
+v2 $xsh [expr {$py + $r_lo}]
 set yh [expr {$py + $r_hi + 11.0}]
 rect m2 [expr {$xp2 - 0.18}] [expr {$py + $r_hi + 1.4}] [expr {$xp2 + 0.18}] [expr {$yh + 0.3}]
 rect m2 [expr {$xp2 - 0.18}] [expr {$yh - 0.3}] [expr {$bx + $mhx + 0.18}] [expr {$yh + 0.3}]
