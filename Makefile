@@ -31,7 +31,7 @@ CROSS_CASES := \
   ff_hot_lext_0.95:signoff/brume_lna.toml:ff_hot:lext_scale=0.95 \
   ff_hot_lext_1.05:signoff/brume_lna.toml:ff_hot:lext_scale=1.05
 
-.PHONY: run plots clocked test pytest signoff pending layout gds core-gds macro-gds mc crossings views dcode cells osdi model-records
+.PHONY: run plots clocked test pytest leftest signoff pending layout gds core-gds macro-gds mc crossings views dcode cells osdi model-records
 
 # `make run`: every bench of signoff/brume_lna.toml that a row reads, at the typical corner (the
 # clocked bench, which no row reads, is `make clocked`'s: 6 minutes), then the results tables, the
@@ -75,7 +75,7 @@ clocked: gds osdi
 	  --out build/clocked/sim > build/clocked/sim.log 2>&1 || { tail -20 build/clocked/sim.log; exit 1; }
 	@cat build/clocked/sim.log
 
-test: osdi pytest gds signoff pending
+test: osdi pytest gds leftest signoff pending
 
 # The Verilog-A model: OpenVAF compiles model/lna.va to build/model/lna.osdi (under a second).
 OSDI := build/model/lna.osdi
@@ -142,6 +142,11 @@ cells: $(CTRL)/6_final.gds
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The built macro's LEF (after make gds): every routing layer closed over the outline but for the
+# pins, each pin's direction and use (tests/test_lef.py on build/layout/brume_lna.lef).
+leftest:
+	$(PYTHON) -m pytest -q tests/test_lef.py -m built_lef --lef $(LAYOUT)/brume_lna.lef
 
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }

@@ -43,6 +43,7 @@
 * the search) and the vectors the measures read, and writes them to whole.raw: saving every
 * node, as ngspice does by default, kept each MOS model's three inner body nodes and the search
 * die too (4158 vectors and 610 MB at tt; 230 vectors and 15 MB now).
+* vterm_own_v is the same over the devices outside the kit's standard cells (finding R36).
 * The macro top (which includes lna_core), then the search die's surroundings around an
 * lna_core of its own (lib/around.spice, the same as lib/die.spice's but for the core's include).
 .include ../cells/brume_lna.spice
