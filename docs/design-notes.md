@@ -346,8 +346,10 @@ datasheet were taken.
      as the kit's schematics, the whole bench's pin sequence, ngspice with signoff's start-up
      file; hand copy): 2.32 V against 2.35 V with 1 ns edges. The port buffers and the cells'
      own inverters make the inner edges whatever the pins do.
-- Not mended: the row vterm stays in signoff/pending with these figures. The whole bench prints
-  the core's and the register's figures apart (vterm_core_v, vterm_ctrl_v) beside the row's.
+- Not mended: the row vterm keeps its limit and stands in signoff/pending with these three
+  attempts as its out_of_reach (finding R36). The whole bench prints the core's and the
+  register's figures apart (vterm_core_v, vterm_ctrl_v) beside the row's, and vterm_own_v over
+  every device outside the kit's standard cells, which the row vterm_own holds at 1.95 V (note 25).
 
 ## 23. The power-down current at ss: a hold buffer of the kit that leaks
 - Seen: the first full run on the drawn macro (`signoff run signoff/brume_lna.toml`, brume_lna's
@@ -377,6 +379,87 @@ Each seen in a run of its own bench (`signoff sim signoff/brume_lna.toml BENCH -
 - The fault rb_to_vdd was refused by signoff ("must say in its first lines that it is a
   deliberate test bug"): regenerating the patch for the one-device wake had written its diff
   over its own opening lines. Fix: the lines restored; caught in the full run.
+
+## 25. The core's own devices past the oxide bar at the fast corners (findings R36, R37)
+- Seen: in the full run on 3726b0e the core's devices read 2.00 V at ff_cold and 1.99 V at
+  ff_hot. At every wake lna_pd's first inverter drove pdb up in 0.165 ns and its edge kicked pd
+  (pdi at the core) through 8.5 fF of wire coupling and the overlap capacitance to 2.001 V for
+  59 ps; at PD's fall the pull-up's middle node, between two series l=12 pfets, reached 1.98 to
+  1.99 V for about 0.9 ns, the structure note 20 removed from the wake delay.
+- Fix, in the schematic and the layout alike (commit 927b3b6): the PD pull-up is one pfet, w 0.42
+  l 18 (no middle node; 0.61 uA from a pin driven low at tt, 0.42 to 0.86 uA over the corners;
+  l 20 stops the ss model with 'Pclm is not positive'); 18 kohm of res_high_po in series with
+  lna_pd's input slows its edge (0.69 to 0.97 ns more wake delay, 0.55 to 0.78 ns more on entry,
+  no standby current); pdb's line runs 2.8 um from pd's with a vss shield between (8.5 to 1.0 fF).
+  pd then peaks at 1.927 V at ff_cold.
+- Three more causes came to the top once pd was mended (`signoff sim signoff/brume_lna.toml
+  whole --corner C --samples 0`, the five corners, each round):
+  - the DAC's g0 line rose 85 mV over VDD at the reset while active, kicked through 29 fF from g1
+    beside it at 0.24 um. Fix: the channel lines in the order g0, pbias, g1, nbias, g2, g3, so that
+    g0 and g1 each lie between slow lines;
+  - each bit's t_b overshot VDD by 70 mV on the register's sub-nanosecond trim edge. Fix: a
+    2 x 1 um nfet gate (about 20 fF) on each t_b;
+  - IBIAS was pulled 72 mV under VSS in power-down by TRIM3's line in the macro top. Fix: a vss
+    shield between them;
+  - with those, the reset's wake took the follower's gate 73 mV under VSS at ff_cold, 1.963 V from
+    XMF's drain. Fix: XFH, the gate's hold, w 2 to w 4.
+- An attempt that failed: 26 kohm in series with each trim input, routed on parallel met4
+  tracks: the high-impedance tracks coupled to each other and raised t0r's figure to 2.16 V.
+  Removed.
+- Since: vterm_own 1.856, 1.768, 1.764, 1.944 and 1.942 V at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot (the merged main's whole bench, `signoff sim signoff/brume_lna.toml whole --corner
+  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`). The worst is a DAC pfet whose gate is the trim2
+  line, which the register's port buffer drives 58 mV under VSS at the write in power-down: 6 mV
+  inside the bar at ff_cold. The follower's gate-to-drain in the reset while active, read from
+  the same bench's transients on commit 927b3b6 before the merge: 1.805, 1.716, 1.715, 1.937 and
+  1.895 V.
+- Failures met on the way: LVS shorted vdd and vss once lna_pd's new code reused the Tcl variable
+  xr, which the core's placement reads later (new names); the via2/via3 stacks of the new lines
+  missed met3's minimum area (0.7 x 0.36 um met3 pads); vterm_own first counted the register's
+  devices, since the macro's extraction is flat and keeps no kit-cell subcircuit (the post reads
+  the macro's schematic and places each extracted device by its nets' names; a device whose nets
+  all lie at the macro's top level, such as the core's dummies and the register's decaps, counts
+  as own, the strict side).
+
+## 26. The macro's LEF let a chip's router in (finding R38)
+- Seen: the LEF obstructed li1, met1 and met2 only below y = 215.5 um, so a router could run
+  wires under Cdc, Cp and g1, the amplifier's input; met4 was open over the buffer and RFOUT and
+  met5 right of x = 180.2 um; every pin was INOUT, and rfin, rfout and ibias USE SIGNAL.
+- Fix: layout/brume_lna.tcl paints the kit's obstruction layers (obsli, obsm1 to obsm5) over the
+  whole outline, each port's box cut out on its layer, in a cell placed after the GDS is written,
+  so no obstruction reaches the GDS; each port carries its class and use. Three failures on the
+  way: painting did nothing, since the kit's tech locks those layers (`tech unlock`); `lef write`
+  wrote the obstruction cell, which `getcell` had selected (`select clear`); `-hide` left spacing
+  halos round the pins, so the outline was not closed (`-pinonly`). tests/test_lef.py
+  (`make leftest`, after `make gds`) checks the built LEF.
+
+## 27. CI over its time budget, and `make run` failing on a pending row (findings R39, R40, R42)
+- Seen: CI took 2062 s and 131 CPU-minutes on 8 cores. supply carried a clocked power-down window
+  (100 CLK cycles, no row) at a 2 ns step, 441 s at tt, and the fault rb_to_vdd reran it at five
+  corners; whole wrote 610 MB a corner, ngspice's default save keeping each BSIM4 device's three
+  inner body nodes (3768 of 4158 vectors) and the search die; whole's 1 ns step took about 1000
+  points a microsecond in settled stretches.
+- Fix: the clocked window is a bench of its own (clocked, no row, `make clocked`); supply ends at
+  6 us with a 10 ns maximum step and KLU (57 to 68 s a corner, the same windows); whole saves only
+  the terminal nets of the macro's thin-oxide devices (brume_lna/save_nets.py lists them from the
+  netlists the run simulates) and the vectors its measures read (230 vectors, 15 MB), with a
+  10 ns maximum step and KLU (257 s at tt, was 522 s); twotone and the model's two-tone run with
+  KLU. Figures before and after at tt (and whole at ss_cold): the same to the fourth digit but
+  gain_pp_db (-0.02 dB, from KLU) and ipd_ua (below).
+- A sourced save list ran the transient on an empty circuit: `source` of a control-only file
+  loads it as a new circuit (note 24). Fix: `remcirc` after `source`, and the list saved through
+  the alias `keep`.
+- ipd_ua moves a few percent with the step or the solver (2.76, 2.86 and 2.68 nA at tt; 8.87 and
+  9.08 nA at ff_hot): the trapezoidal rule rings the supply current by about 11 uA sample to
+  sample in power-down and the pins' currents, counted as magnitudes, rectify part of it. That is
+  the figure's uncertainty against the 0.5 uA limit; the method is kept.
+- whole's ipd_ua_whole was read 0.2 to 0.45 us after PD's rise, on a tail (117 to 47 nA at tt):
+  now named ipd_tail_ua_whole, the entry tail; the settled figure is supply's ipd_ua (R40).
+- `make run` ended in an error because vterm, a row on the pending list, was missed: the recipe
+  failed on signoff sim's exit status, which is 1 for any miss. Fix: brume_lna/run_verdict.py
+  judges the misses against signoff/pending (R42).
+- `make -n run` ran the benches for real: GNU make executes recipe lines that hold $(MAKE) even
+  under -n.
 
 ## Layout
 
