@@ -38,7 +38,8 @@ CROSS_CASES := \
 # verdict and the datasheet's plots of gain, S11 and NF. Two `signoff sim` runs, one thread an
 # ngspice run, RUN_JOBS runs at once in all: the benches of the core alone (RUN_JOBS - 2 at once)
 # start as soon as the core is drawn, while the register's flow and the macro top are built;
-# supply and whole (two at once) follow on the macro. The verdict (brume_lna.run_verdict) prints each missed row that stands in signoff/pending
+# supply and whole (two at once) follow on the macro. The core's benches run at a lower priority
+# (nice), so that the register's flow and whole, the longest path, keep their cores. The verdict (brume_lna.run_verdict) prints each missed row that stands in signoff/pending
 # as OPEN, with the list's reason, as `signoff run` does; a crash, a failed run or any other miss
 # makes it fail.
 CORE_BENCHES := ac noise twotone match trim model logic flow
@@ -47,8 +48,8 @@ RUN_JOBS ?= $(shell nproc)
 CORE_JOBS = $(shell echo $$(( $(RUN_JOBS) > 3 ? $(RUN_JOBS) - 2 : 1 )))
 run: osdi core-gds
 	@rm -rf build/run && mkdir -p build/run; \
-	$(SIGNOFF) sim signoff/brume_lna.toml $(CORE_BENCHES) --corner $(CORNER) --samples 0 -j $(CORE_JOBS) \
-	  --out build/run/core > build/run/core.log 2>&1 & core=$$!; \
+	nice -n 10 $(SIGNOFF) sim signoff/brume_lna.toml $(CORE_BENCHES) --corner $(CORNER) --samples 0 \
+	  -j $(CORE_JOBS) --out build/run/core > build/run/core.log 2>&1 & core=$$!; \
 	$(MAKE) --no-print-directory macro-gds && \
 	$(SIGNOFF) sim signoff/brume_lna.toml $(MACRO_BENCHES) --corner $(CORNER) --samples 0 -j 2 \
 	  --out build/run/macro > build/run/macro.log 2>&1; \

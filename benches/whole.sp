@@ -33,7 +33,8 @@
 *                   trim pins still hold 8 at 9.3 us (held_code)
 *   9.5 to 10.0 us  PD high: the latch opens and the written code reaches the DAC (applied_code
 *                   at 9.8 us); PD falls at 10.0 us and the core wakes at that code
-*   12.1 to 12.5 us the tone (Va = 0.5 mV, -56 dBm); gain over the last 90 cycles
+*   12.1 to 12.35 us the tone (Va = 0.5 mV, -56 dBm); gain over the last 90 cycles, after
+*                   10.7 cycles (settled within 0.003 dB after 5 at every corner: design notes, 27)
 * The oxide bar (findings R16 and R26): the post (brume_lna.vterm) lists every thin-oxide MOS
 * device of the macro Xmac from the netlists this run simulates (signoff's cells.spice, this deck
 * and, for the register's cells where they are not extracted, the kit's standard-cell SPICE) and
@@ -99,7 +100,7 @@ alter vddm dc=0
 * finer grid (3451 points before the tone, 13700 at 1 ns). At tt and ss_cold the same figures:
 * codes, gains and currents to 4 digits, the settling times within 1.4 ns, the oxide figures
 * within 0.7 mV; 40% of the time (ss_cold: 264 s against 681 s).
-tran 1n 12.5u 0 10n
+tran 1n 12.35u 0 10n
 set filetype=binary
 write whole.raw
 let idd = -i(vddm)
@@ -145,7 +146,7 @@ let written_ok = written_code eq $code
 * The write while active: held at code 8 in operation, applied at the next power-down.
 let active_write_ok = (held_code eq 8) * (applied_code eq $code)
 * The tone's gain over its last 90 cycles.
-let tend = 12.5e-6
+let tend = 12.35e-6
 .include lib/tone_gain.ctl
 echo gain_pp_db = $&gain_pp_db
 let idd_ma_whole = idd_w*1000
