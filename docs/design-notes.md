@@ -458,6 +458,13 @@ Each seen in a run of its own bench (`signoff sim signoff/brume_lna.toml BENCH -
 - `make run` ended in an error because vterm, a row on the pending list, was missed: the recipe
   failed on signoff sim's exit status, which is 1 for any miss. Fix: brume_lna/run_verdict.py
   judges the misses against signoff/pending (R42).
+- `make run` took 5 min 40 s from a fresh clone on 8 cores (commit 3b17538, before this fix): the
+  register's flow (112 s with the core's benches beside it) and then whole (224 s), whose tone,
+  0.4 us from 12.1 us, took 4681 of its 8239 time points at gear's error control. The tone's gain
+  settles within five cycles: over 30-cycle windows from 5 to 70 cycles after its start it moves
+  by 0.003 dB at most at every corner (the five corners' whole transients of the merged main).
+  Fix: the tone runs 100 cycles (12.1 to 12.35 us), its gain still over the last 90; the core's
+  benches in `make run` run at a lower priority (nice), so that the flow and whole keep their cores.
 - `make -n run` ran the benches for real: GNU make executes recipe lines that hold $(MAKE) even
   under -n.
 
