@@ -127,7 +127,7 @@ macro-gds:
 # The register through the stock flow (about 80 s); a failed run leaves no results behind.
 $(CTRL)/6_final.gds: $(FLOW_FILES)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
-	flow/run.sh build/ctrl || { rm -f $@; exit 1; }
+	flow/run.sh build/ctrl layout || { rm -f $@; exit 1; }
 
 layout: gds
 	@test -n "$(PYTHON_EXE)" || { echo "make layout: PYTHON_EXE (python with klayout) is not set"; exit 1; }
