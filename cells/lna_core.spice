@@ -1,8 +1,8 @@
-* lna_core: the drawn core of brume-lna (amplifier, trim DAC with header, output buffer,
-* power-down driver). Ports as in the architecture's table, and pdpin: `pd` is the core's
-* power-down (high = power-down; in the macro the register's pdc, PD or a reset), decoded inside by
-* lna_pd into pdi/pdbi for every switch; `pdpin` is the PD pin's node, which carries lna_pd's weak
-* pull-up (a floating pin powers down). A bench of the core alone ties both to its PD driver.
+* ------------------------------------------------------------------
+* lna_core.spice - the drawn core of brume-lna
+* ------------------------------------------------------------------
+* pd: the core's power-down, decoded by lna_pd.
+* pdpin: the PD pin, with lna_pd's pull-up; a core-alone bench ties it to pd.
 .include lna_amp.spice
 .include lna_dac.spice
 .include lna_buf.spice

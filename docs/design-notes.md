@@ -610,6 +610,24 @@ unless another run is named; those marked extracted are on the drawn core.
   reference's noise 40 dB down at 403 MHz; 10 uA refills it at wake (99% in 0.27 us). The pull-up
   takes the header under 1% in 35 ns or less. Logic pfets at l 0.25 leak a few pA/um (40 nA/um at
   l 0.15, ff_hot). pbias sits mid-rail (0.56 to 0.95 V), hence the transmission gates.
+- lna_pd: pdin (the register's pdc: the PD pin or a reset) -> pdb = not pdin -> pd = not pdb;
+  power-down is pdin high. The PD pin itself (pdpin) goes to the register and carries the weak
+  pull-up, so an open PD pin powers the macro down. The pull-up XPU is one pfet, w 0.42 l 18, gate
+  on vss (never switched): a pin driven low draws 0.61 uA (0.42 to 0.86 uA over the corners), none
+  in power-down (pin high, Vsd = 0); l 18 lies inside the kit's l 8 to 20.2 um bin, where the
+  model passes BSIM's own parameter check at every corner (note 25). XRI, 18 kohm at tt (16.3
+  kohm at ff_cold) into inverter 1's gates, slows its input so that pdb's edge does not kick pd
+  past VDD through their coupling (note 25). Inverter 1 (pdb) drives the second inverter and
+  about 2 pF of switch gates with 10-90% edges of 1.5 to 4.5 ns over the corners; its pfet is off
+  in power-down with 1.89 V across it, hence l 0.25 (l 0.15 would leak about 40 nA/um at ff_hot),
+  and 3x the nfet, so the rise is within 1.5x of the fall. Inverter 2 (pd) has the same sizes for
+  about 2 pF (the buffer's output hold, the nbias pull-down, ...); its nfet is the one off in
+  power-down, tens of pA at l 0.15. The whole cell in power-down at ff_hot: about 0.2 nA. Junction
+  areas: xschem's finger formula, 0.29 um diffusion strips.
+- lna_core: the ports as in the architecture's table, and pdpin. pd is the core's power-down (high
+  = power-down; in the macro the register's pdc: PD or a reset), decoded inside by lna_pd into
+  pdi/pdbi for every switch; pdpin is the PD pin's node, which carries lna_pd's pull-up. A bench
+  of the core alone ties both to its PD driver.
 - ac: die A is searched and then measured, gain at 403 MHz from Va = Vs/2 to RFOUT on its 0.3 pF
   and S11 from 401 to 406 MHz at the module input, with nothing but the next stage on RFOUT. Die B
   is the same core at the same code with S-parameter ports (port 1 at the module input, port 2 on
