@@ -1,10 +1,7 @@
-* The surroundings of the measured brume-lna macro (cells/brume_lna.spice) in the whole and supply
-* benches, beside the search die of lib/around.spice: its reference sink on its own bench supply
-* vbm (the host's PTAT generator), the 50 ohm source from node srcm through the board and package,
-* the 0.3 pF next stage on RFOUT, and the 1 kohm in series with each input pin. The includer adds
-* Vddm (the macro's supply, node vddm), Vsrcm (the source's EMF at srcm) and the pin drivers at
-* nodes pdmd, rstmd, clkmd, wemd, lockmd and dm0d..dm3d. Vidm0..Vidm3 carry the D drivers'
-* currents; the other drivers' currents are their own sources'.
+* ------------------------------------------------------------------
+* macro.spice - the measured macro's surroundings
+* ------------------------------------------------------------------
+* The includer adds Vddm, Vsrcm (srcm) and the drivers at pdmd ... dm0d..dm3d.
 Vbm vbm 0 dc {vdd}
 Xrefm ibiasm vbm 0 ibias_sink
 Rsrcm srcm modinm 50
@@ -17,6 +14,7 @@ Rrstm rstmd rstm 1k
 Rclkm clkmd clkm 1k
 Rwem wemd wem 1k
 Rlockm lockmd lockm 1k
+* D drivers' currents
 Vidm0 dm0d dm0s dc 0
 Vidm1 dm1d dm1s dc 0
 Vidm2 dm2d dm2s dc 0

@@ -676,6 +676,88 @@ unless another run is named; those marked extracted are on the drawn core.
   0.3 pF is taken over the last 90 cycles before 3.0 us. Around the macro (lib/macro.spice): its
   reference sink, the 50 ohm source, board and package, the next stage, and 1 kohm in series with
   each input pin.
+- supply (benches/supply.sp): the supply current on the macro (cells/brume_lna.spice: the core and
+  the trim register as kit-cell transistors), active after trim (idd_ma, and power_mw at the
+  corner's VDD) and in power-down (ipd_ua, CLK static: the datasheet's pin condition), from one
+  transient; the power-down current with CLK running (finding R5) is the clocked bench's. Counted:
+  the macro's VDD and the currents its input pins draw from their drivers (PD, CLK, RST_N, WE,
+  LOCK, D0 to D3, each as a magnitude). Not counted: the bench's reference supply and the IBIAS
+  sink (the PTAT current comes from the IP's VDD through its diode and is in I(VDD) already), the
+  source, and the search die, which finds the code at the operating point (lib/trim_search.ctl);
+  the host writes it into the macro through the pins, D following the search die's trim drivers.
+  Sequence (pins through 1 kohm with 1 ns edges): PD high and RST_N low through the operating
+  point; RST_N rises at 0.1 us; the write at 0.3 us (D holds the code, WE and LOCK high 0.29 to
+  0.31 us, CLK rising at 0.30, 0.32 and 0.34 us), in power-down as the port contract asks; PD
+  falls at 0.5 us; idd over 2 to 3 us; PD rises at 3 us; ipd over 5 to 6 us with CLK, WE and D
+  static, 2 us after PD's rise, on the power-down current's last tail (at tt 72 nA over 3.2 to
+  3.45 us, 4.0 nA over 4.5 to 5 us, 3.1 and 2.6 nA over the window's two halves). The code the
+  register holds is read on its pins at 2.5 us (written_code). Time step at most 10 ns (2 ns
+  before): every edge is a breakpoint of its source and the step control resolves it; idd_ma the
+  same to 5 digits at tt and ff_hot. ipd_ua moves a few percent with the step or the solver (note
+  27; with gear integration 2.28 nA at tt). KLU solves the macro's matrix (the sparse solver is a
+  fifth slower).
+- clocked (benches/clocked.sp, `make clocked`): the supply current in power-down with CLK running
+  at 50 MHz (ipd_clocked_ua, finding R5), on the same macro. A datasheet figure, held by no row:
+  the port contract keeps CLK static in power-down but for the write, and supply's ipd_ua is taken
+  so. Counted as in supply. Sequence: PD high through the whole run; RST_N low through the
+  operating point, rising at 0.1 us; the write at 0.3 us as in supply; CLK at 50 MHz from 0.5 us;
+  ipd_clocked over 1.5 to 2.5 us, after 50 cycles, as supply read it before (there at 7 to 8 us, 4
+  us after PD's rise: the core's tail, a few nanoamperes then, is absent here, where the core never
+  wakes). The code the register holds is read at 1.4 us. KLU, and supply's old 2 ns step.
+- whole (benches/whole.sp): the whole macro in one transient: a 1 us supply ramp with reset held,
+  start-up at the register's reset code, the trimmed code written through the pins with lock while
+  PD is high, the wake at that code, then a 403 MHz tone. Two dies: the search die (lib/around.spice:
+  lna_core with its trim pins on the bench's drivers, its own supply, reference and source, nothing
+  on its RFOUT but the next stage) runs the production search at the operating point
+  (lib/trim_search.ctl, 27 C and 1.8 V) and stays at the corner's supply and the code found. The
+  measured die is the macro Xmac on its own supply vddm, reference, source and board: its register
+  drives the core's trim, and it learns the code only through its pins, as the host writes it (D
+  at vddm's present level where the bit is 1, static through the run; WE and LOCK high for each of
+  the two writes). The transient's operating point takes Vddm's dc value, so the deck alters it to
+  0 V and the pwl ramps it. Sequence (pins through 1 kohm with 1 ns edges):
+  - 0 to 1 us: supply ramp 0 -> vdd; RST_N low through the operating point and the ramp, so the
+    core is powered down (the register's pdc: PD or a reset);
+  - 1.2 us: RST_N rises: the core wakes at the register's reset code, 8;
+  - 3.0 to 3.4 us: settled at code 8: startup_us, from the supply reaching 95% (0.95 us) until the
+    supply current and RFOUT's level stay within 2% of their values here; it includes the 0.25 us
+    to RST_N's rise, before which the core is powered down;
+  - 3.4 to 4.2 us: PD high: ipd_tail_ua_whole over 3.6 to 3.85 us, the power-down current's entry
+    tail 0.2 us after PD's rise (finding R40: still falling there, from about 120 to 50 nA at tt;
+    the settled power-down current is supply's ipd_ua, read 2 us after PD's rise). The host's write
+    at 3.9 us, as the port contract recommends: D holds the code found, WE and LOCK high 3.89 to
+    3.91 us, CLK at 50 MHz for three cycles (rising 3.90, 3.92, 3.94 us), static before and after;
+    written_code and locked read on the pins at 4.1 us;
+  - 4.2 us: PD falls: write_settle_us, from PD's fall until the supply current and RFOUT's level
+    stay within 2% of their values at 6.6 to 7.0 us (the trimmed code);
+  - 7.0 to 7.05 us: a reset while the amplifier runs (finding R31): the core powers down and the
+    code goes to 8 in power-down; reset_active_code on the pins at 7.5 us; reset_wake_us from
+    RST_N's rise until the current and level are back within 2% of code 8's, read up to 8.95 us
+    (WE's edge at 8.99 us draws a spike of the register's supply current);
+  - 9.0 us: a write while the amplifier runs (finding R30): the code found, with LOCK; the trim
+    pins still hold 8 at 9.3 us (held_code);
+  - 9.5 to 10.0 us: PD high: the latch opens and the written code reaches the DAC (applied_code at
+    9.8 us); PD falls at 10.0 us and the core wakes at that code;
+  - 12.1 to 12.35 us: the tone (Va = 0.5 mV, -56 dBm); gain over the last 90 cycles, after 10.7
+    cycles (settled within 0.003 dB after 5 at every corner: note 27).
+
+  The oxide bar (findings R16 and R26): the post (brume_lna.vterm) lists every thin-oxide MOS
+  device of the macro Xmac from the netlists the run simulates (signoff's cells.spice, the deck
+  and, for the register's cells where they are not extracted, the kit's standard-cell SPICE) and
+  takes the largest voltage across any pair of terminals over the whole transient (vterm_max_v),
+  naming the device in its log; it fails when a terminal's voltage was not saved. vterm_own_v is
+  the same over the devices outside the kit's standard cells (finding R36). The transient saves
+  just those terminal nets (brume_lna.save_nets lists them from the same netlists, after the
+  search) and the vectors the measures read, and writes them to whole.raw (note 27). save_nets
+  writes a control-only deck that sets save_nets; `source` loads it as a circuit of its own, which
+  remcirc removes again; a failed listing leaves no file, and the failed source stops the run.
+  `keep` is `save` under another name: ngspice takes the save lines of a .control block at load,
+  before save_nets is set. Gear integration: note 15; KLU solves the two dies' matrix, at tt a sixth
+  faster than the sparse solver with the same figures. Step at most 10 ns (1 ns before): every edge
+  is a breakpoint of its source and the step control resolves it (the tone's window takes 4680
+  points at either); the settled stretches need no finer grid (3451 points before the tone, 13700
+  at 1 ns). At tt and ss_cold the same figures: codes, gains and currents to 4 digits, the settling
+  times within 1.4 ns, the oxide figures within 0.7 mV; 40% of the time (ss_cold: 264 s against
+  681 s).
 - Bench library (benches/lib): die.spice is one die with its surroundings (around.spice: the 50 ohm
   source resistance at 290 K, note 1; board and package; the 0.3 pF next stage; the IBIAS sink on
   the bench's supply vb; 1 kohm in series with each logic pin), the trim drivers from drivers.spice
@@ -689,6 +771,21 @@ unless another run is named; those marked extracted are on the drawn core.
   a 1:1 mirror of w 2 l 1 nfets with real compliance, fed from the bench's own supply vb, not VDD;
   Bref reads the simulation's temperature, so at the trim search's 27 C it gives 10 uA, as the
   host's generator does at the tester.
+- around.spice is one die's surroundings without its core: lib/die.spice includes it after the
+  schematic core, the command bench trim after signoff's netlist of the core ($SIGNOFF_NETLIST),
+  so that both run the same surroundings. The includer adds Vdd (the die's supply), Vsrc (the
+  source's EMF at node src, `ac 2`), Vpd (the PD driver at node pdd) and the trim drivers Vt0..Vt3
+  at nodes t0d..t3d (lib/drivers.spice, or its own). Vib carries the IBIAS pin's current (the
+  host's PTAT sink), read as i(vib); Vpin the current into the RFIN pin. Rsrc's temp is
+  16.85 - 27 since ngspice 45 makes a resistor's noise at its instance temp + 27 C, whatever the
+  circuit's temperature (note 1).
+- macro.spice is the surroundings of the measured macro (cells/brume_lna.spice) in the whole,
+  supply and clocked benches, beside the search die of around.spice: its reference sink on its own
+  bench supply vbm (the host's PTAT generator), the 50 ohm source from node srcm through the board
+  and package, the 0.3 pF next stage on RFOUT, and 1 kohm in series with each input pin. The
+  includer adds Vddm (the macro's supply, node vddm), Vsrcm (the source's EMF at srcm) and the pin
+  drivers at nodes pdmd, rstmd, clkmd, wemd, lockmd and dm0d..dm3d. Vidm0..Vidm3 carry the D
+  drivers' currents; the other drivers' currents are their own sources'.
 - trim_search.ctl: the production search (brume_lna/trim.py) in a bench's .control, on the bench's
   own die (its supply and PTAT reference, no port on RFOUT), at the tester's 27 C and 1.8 V: MSB
   first from code 0, each bit kept while D = (Re S11 + Im S11)/sqrt(2) at 403 MHz at the module
