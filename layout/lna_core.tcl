@@ -26,8 +26,7 @@ set NSEG_RB    4   ;# Rb: w 0.35 segments in series (l L_RB in all)
 set ROWS_CP    4   ;# array shapes: Cp rows, Cdc columns, header rows (odd)
 set COLS_CDC   4
 set ROWS_H     5
-# lengths from the schematic (um): the resistors' total l, the pull-ups' l (lna_buf's wake,
-# lna_pd's PD pin), lna_pd's input resistor
+# Lengths from the schematic
 set L_RF      70.0
 set L_RG2    118.0
 set L_RB      60.0
@@ -246,7 +245,7 @@ dev cn_dev   $NFET [list w 10 l 10 nf $N_CN guard 1 viagl 100 viagr 100]
 dev s_h      $NFET {w 1 l 0.15 nf 1 guard 1}
 dev s_fh     $NFET {w 4 l 0.15 nf 1 guard 1}
 dev cw_dev   $NFET {w 10 l 10 nf 1 guard 1 viagl 100 viagr 100}
-# lna_pd
+# lna_pd, and lna_buf's pull-up
 dev pd_n     $NFET {w 2 l 0.15 nf 2 guard 1}
 dev pd_p     $PFET {w 2 l 0.25 nf 6 guard 1}
 dev pd_pu    $PFET [list w 0.42 l $L_PU nf 1 guard 1]
@@ -280,7 +279,7 @@ array set sd {
     cl_n  {0.28 0.51 1.0 0.23 1.16 1.39 1.05 1.87 0.31 0.48}
     cl_p  {0.28 0.51 1.0 0.23 1.205 1.435 1.05 1.915 0.31 0.48}
 }
-# pull-up pfets: stripes follow l
+# Pull-up pfets: stripes follow l
 foreach {cell l} [list pd_pu $L_PU pd_pu1 $L_PDU] {
     set hl [expr {$l / 2}]
     set sd($cell) [list [expr {$hl + 0.03}] [expr {$hl + 0.26}] 0.21 [expr {$hl - 0.02}] 0.415 0.645 [expr {$hl + 0.8}] 1.125 [expr {$hl + 0.06}] [expr {$hl + 0.23}]]
@@ -622,7 +621,7 @@ for {set r [expr {$rows_h - 1}]} {$r >= 0} {incr r -1} {
     puts "header row $r: [join $row]"
 }
 # Channel lines above each row
-# g0, g1 between slow lines: 29 fF kick (R37)
+# Slow lines flank g0, g1
 set chan [list g0 pbias g1 nbias g2 g3]
 proc line_y {r net} {
     global ay rh chan
@@ -1015,12 +1014,12 @@ save lna_buf
 # lna_pd (ports pdin pdpin pd pdb vdd vss)
 # =====================================================================================
 load lna_pd
+# vss and vdd rails
 set r_lo -2.7; set r_hi 7.8
 rect m3 0.0 [expr {$r_lo - 0.3}] 40.0 [expr {$r_lo + 0.3}]
 rect m3 0.0 [expr {$r_hi - 0.3}] 40.0 [expr {$r_hi + 0.3}]
 
-# ---- pull-up: one pfet (w 0.42, l L_PDU), gate on vss (a via1 on its top pad); its source
-# (right stripe) on its ring and vdd, its drain (left stripe) on pdpin ----
+# Pull-up, gate on vss
 set pux 12.0; set puy 2.0
 put pd_pu1 $pux $puy
 rtie pd_pu1 $pux $puy 1
@@ -1032,9 +1031,7 @@ vline 1.2 -4.5 $puy
 pin pdpin m2 1.02 -4.5 1.38 -4.0 signal
 set yg [padvia pd_pu1 $pux $puy 1 1.6]
 vline $pux $r_lo $yg; v2 $pux $r_lo
-# ---- input resistor (res_high_po w 0.35, l L_RI) lying along the block under the pull-up:
-# pdin up to its left head, its right head on to the first inverter; its ring's lower side
-# (met1) on the gate's vss line ----
+# Input resistor under the pull-up
 set hres [expr {$L_RI / 2 + 1.0}]   ;# the heads' centres from the middle
 set xres [expr {3.0 + $hres}]; set yres -1.2
 put pd_ri $xres $yres 90
@@ -1045,15 +1042,13 @@ set xri [expr {$xres + $hres}]
 via via1 [expr {$xri - 0.13}] [expr {$yres - 0.13}] [expr {$xri + 0.13}] [expr {$yres + 0.13}]
 via via1 [expr {$pux - 0.13}] [expr {$yres - 0.87}] [expr {$pux + 0.13}] [expr {$yres - 0.61}]
 
-# ---- two inverters: pdin -> pdb -> pd. nfet w 2 (2 fingers), pfet w 12 (6 fingers of 2 um),
-# gate pads (alternating) joined by a met1 riser at the left; outputs on a met2 riser at the
-# right; supplies out through via2 to the rails ----
+# Two inverters: pdb, then pd
 proc inverter {xc y0 in_x in_y out_name} {
     global r_lo r_hi
     set y1 [expr {$y0 + 4.2}]
     put pd_n $xc $y0; put pd_p $xc $y1
     set xg [expr {$xc - 2.3}]
-    # nfet pads: finger 1 top, finger 0 bottom; pfet pads: 1 3 5 top, 0 2 4 bottom
+    # Gate pads, riser at left
     rect m1 [expr {$xc + 0.095}] [expr {$y0 + 1.16}] [expr {$xc + 0.385}] [expr {$y1 - 1.205}]
     rect m1 [expr {$xc - 1.495}] [expr {$y1 - 1.6}] [expr {$xc + 0.955}] [expr {$y1 - 1.205}]
     rect m1 [expr {$xg - 0.15}] [expr {$y1 + 1.205}] [expr {$xc + 1.495}] [expr {$y1 + 1.6}]
@@ -1062,7 +1057,7 @@ proc inverter {xc y0 in_x in_y out_name} {
     rect m1 [expr {$xg - 0.15}] [expr {$y1 - 1.6}] [expr {$xc - 1.495}] [expr {$y1 - 1.205}]
     via via1 [expr {$xg - 0.13}] [expr {$in_y - 0.13}] [expr {$xg + 0.13}] [expr {$in_y + 0.13}]
     rect m2 [expr {min($in_x, $xg) - 0.18}] [expr {$in_y - 0.18}] [expr {max($in_x, $xg) + 0.18}] [expr {$in_y + 0.18}]
-    # nfet: sources (outer stripes) vss and its ring; drain (middle) out
+    # nfet: sources vss, drain out
     foreach x [list [expr {$xc - 0.48}] [expr {$xc + 0.48}]] {
         via via1 [expr {$x - 0.13}] [expr {$y0 - 0.75}] [expr {$x + 0.13}] [expr {$y0 - 0.35}]
     }
@@ -1071,7 +1066,7 @@ proc inverter {xc y0 in_x in_y out_name} {
     rect m2 [expr {$xc - 0.61}] [expr {$y0 - 0.8}] [expr {$xc + 0.61}] [expr {$y0 - 0.3}]
     via via2 [expr {$xc - 0.5}] [expr {$y0 - 0.76}] [expr {$xc + 0.5}] [expr {$y0 - 0.34}]
     rect m3 [expr {$xc - 0.6}] [expr {$r_lo}] [expr {$xc + 0.6}] [expr {$y0 - 0.3}]
-    # pfet: sources (even stripes) vdd and its ring; drains (odd) out
+    # pfet: sources vdd, drains out
     for {set j 0} {$j <= 6} {incr j} {
         set x [expr {$xc - 1.62 + 0.54 * $j}]
         if {$j % 2 == 0} {
@@ -1084,7 +1079,7 @@ proc inverter {xc y0 in_x in_y out_name} {
     rect m2 [expr {$xc - 1.75}] [expr {$y1 + 0.3}] [expr {$xc + 1.75}] [expr {$y1 + 0.8}]
     via via2 [expr {$xc - 0.5}] [expr {$y1 + 0.34}] [expr {$xc + 0.5}] [expr {$y1 + 0.76}]
     rect m3 [expr {$xc - 0.6}] [expr {$y1 + 0.3}] [expr {$xc + 0.6}] [expr {$r_hi}]
-    # out: the nfet's drain (its strap) and the pfet's drains (theirs) on a riser at the right
+    # Output riser at right
     set xo [expr {$xc + 2.5}]
     rect m2 [expr {$xc - 0.18}] [expr {$y0 + 0.3}] [expr {$xo + 0.18}] [expr {$y0 + 0.8}]
     rect m2 [expr {$xc - 1.21}] [expr {$y1 - 0.8}] [expr {$xo + 0.18}] [expr {$y1 - 0.3}]
@@ -1146,8 +1141,7 @@ rect m3 $nbx [expr {$py + $r_lo + 2.2}] [expr {$nbx + 0.6}] [expr {$ynb + 0.6}]
 rect m3 $nbx $ynb [expr {$bx + $skx + 0.3}] [expr {$ynb + 0.6}]
 via via2 [expr {$bx + $skx - 0.14}] [expr {$ynb + 0.16}] [expr {$bx + $skx + 0.14}] [expr {$ynb + 0.44}]
 rect m2 [expr {$bx + $skx - 0.18}] [expr {$ynb + 0.1}] [expr {$bx + $skx + 0.18}] [expr {$by - 5.4}]
-# pdb: pd block to DAC
-# 2.8 um above pd, vss shield: 8.5 fF kick (R37)
+# pdb to DAC, shielded (R37)
 set xp1 [expr {$px + 31.5}]; set xp2 [expr {$px + 38.5}]
 set xq1 [expr {$dx + $xsw0 + 4 * $psw}]; set xq2 [expr {$dx + $xsw0 + 5 * $psw}]
 set yb1 4.6; set yb2 5.2
@@ -1162,7 +1156,7 @@ via via2 [expr {$xp2 - 0.14}] 1.36 [expr {$xp2 + 0.14}] 1.64
 rect m3 [expr {$xq2 - 0.2}] 1.2 [expr {$xp2 + 0.2}] 1.8
 via via2 [expr {$xq2 - 0.14}] 1.36 [expr {$xq2 + 0.14}] 1.64
 rect m2 [expr {$xq2 - 0.18}] 1.2 [expr {$xq2 + 0.18}] [expr {$dy + $ybot + 0.1}]
-# a vss shield between the pd and pdb lines, up to the pd block's rail under the pull-up's gate
+# Shield between pd and pdb
 set xsh [expr {$px + $pux}]
 rect m3 [expr {$xq2 - 0.2}] 2.8 [expr {$xp1 + 0.2}] 3.4
 v2 $xsh 3.1

@@ -518,6 +518,41 @@ and cells/lna_buf.spice (the schematic alone at tt now trims to code 8, not 9).
   kohm, Lext 54 nH) settled on Cp 9 units. The extracted core now trims to codes 7, 7, 7, 6, 6
   (tt, ss_cold, ss_hot, ff_cold, ff_hot) with idd 0.518 mA at tt (the README's table).
 
+The macro top is drawn by `layout/brume_lna.tcl` (cells/brume_lna.spice): the drawn core
+lna_core and the trim register lna_ctrl as the stock flow routed it (flow/run.sh, its 6_final.gds
+copied to build/layout/lna_ctrl.gds), both read as GDS and copied to the output unchanged, placed
+by hand coordinates and joined by hand-drawn wires, every port of brume_lna on the macro's boundary
+and labelled in the top cell; no router. It runs in build/layout after lna_core.tcl:
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+../../layout/brume_lna.tcl`, writing brume_lna.gds and brume_lna.lef.
+
+- Floorplan: the core (222 x 278.15) at (6, 49.52); the register (its die, 80.04 x 43.52) under
+  the core at (105.69, 0), right of the core's t0..t3 and ibias, its bottom edge on the macro's;
+  the macro 228 x 327.67. The script checks each block against what it expects: the core's fixed
+  box, the register's drawing from its die's lower left corner up to its top edge's pins.
+- The core's pins (its own um, from layout/lna_core.tcl): met2 stubs 0.36 wide on its bottom edge
+  (y 0 to 0.5), rfout met3 at its right edge, rfin met4 at its top left, vdd (met4) and vss (met3)
+  on its left edge. The register's pins: their boxes on the macro from the flow's own pin
+  constraint file (flow/lna_ctrl_pins.tcl).
+- trim0..trim3 and ibias: met2 lines from the core's t0..t3 and ibias straight down, left of the
+  register, to the macro's bottom edge; the register's trim pins (its left edge) reach them on
+  met3. A vss shield runs between ibias and trim3 down to the VSS met5 wire (note 25: trim3's
+  edges kicked ibias 72 mV under VSS in power-down).
+- pdc: the register's pin up to the core's pd (one met2 box over both); the register's pd up to
+  the core's pdpin (met2); PD from the bottom edge right of the register, met2 up and met3 across
+  to that line.
+- clk, rst_n, we, lock, d0..d3 and locked: the register's own pins, on the bottom edge, labelled
+  in the top cell.
+- VSS (met3) and VDD (met4): the core's rails (left edge, y 70.5 to 73.5 of the core) out to the
+  macro's left edge, then down its left side (VSS at x 0 to 2, VDD at 3 to 5) to met5 wires onto
+  the register's met5 stripes (VSS 19.04 um and VDD 32.64 um up its die), via3 and via4 for VSS,
+  via4 for VDD; the two labels on boxes of their own (failure 12 below).
+- rfin: carried to the left edge on met4; rfout: the core's pin, already on the right edge.
+- The LEF's obstructions (note 26): a cell of the kit's obstruction layers (li1 and met1 to met5)
+  over the whole outline, each port's box cut out on its own layer, placed after the GDS is
+  written, so that none of it reaches the GDS; the LEF is closed to a chip's router but for the
+  ports.
+
 Failures met while drawing, each mended:
 
 1. Header units drawn 9 times too wide. Cause: the generator's w is the finger's width, and the
@@ -828,3 +863,17 @@ unless another run is named; those marked extracted are on the drawn core.
   the left). The buffer's ordered-wake row lies above Cc and Rb, its met3 rails (vss below, vdd
   above) fed by met2 risers at the block's right; lna_buf's pdb port drives nothing in the layout
   (Rb returns to pdbl, the late copy).
+  The script's lengths from the schematic are the resistors' total l, the pull-ups' l (lna_buf's
+  wake, pd_pu at L_PU; lna_pd's PD pin, pd_pu1 at L_PDU) and lna_pd's input resistor (L_RI). In
+  lna_pd the rails are met3 (vss below, vdd above); the pull-up (one pfet, w 0.42, l L_PDU) has
+  its gate on vss (a via1 on its top pad), its source (right stripe) on its ring and vdd, its
+  drain (left stripe) on pdpin; the input resistor (res_high_po w 0.35, l L_RI) lies along the
+  block under the pull-up, pdin up to its left head, its right head on to the first inverter, its
+  ring's lower side (met1) on the gate's vss line; the two inverters (pdin -> pdb -> pd; nfet w 2
+  in 2 fingers, pfet w 12 in 6 fingers of 2 um) have their gate pads (nfet: finger 1 top, 0
+  bottom; pfet: 1 3 5 top, 0 2 4 bottom) joined by a met1 riser at the left, the nfet's sources
+  (outer stripes) and the pfet's (even stripes) on the rails and their rings, the drains (the
+  nfet's middle stripe, the pfet's odd ones) on a met2 riser at the right. pdb's line to the DAC
+  runs 2.8 um from pd's with a vss shield between, up to the pd block's rail under the pull-up's
+  gate (8.5 to 1.0 fF, note 25); the DAC's g0 and g1 lines each lie between slow lines (29 fF
+  gone, note 25).
