@@ -838,6 +838,47 @@ unless another run is named; those marked extracted are on the drawn core.
   (whole, supply, macro); tone_gain.ctl gives the rms of v(rfoutm) less its mean over the last 90
   cycles before tend against Va = 0.5 mV (EMF 1 mV) as gain_db, and the same from peak to peak as
   gain_pp_db (whole, macro).
+- signoff/brume_lna.toml: the implementation's part of the sign-off configuration; the
+  specification's corners and rows stand in the locked copy it includes, and it lists the cells
+  and the benches. Every bench simulates the extractions of the drawn core and the drawn macro
+  (`make gds`): the core's where a bench holds lna_core alone, the macro's (the core and the
+  register's cells from one layout) in whole, supply and clocked. The Verilog-A model (`make osdi`)
+  is loaded in every simulation that signoff starts (the logic bench around the model); the
+  command bench model loads it in its own decks. noise: its post fails (the run is void) unless
+  the source resistor's noise, read back from its own contribution, is that of 290 K within 0.5%
+  (rsrc_temp_k). supply: ipd_ua is taken as printed, in uA: the core leaks well under a nanoampere
+  in power-down at most corners. clocked: a datasheet figure that no row reads, so `signoff run`
+  leaves the bench out; `make clocked` runs it at every corner (6 minutes a corner). whole: its
+  post takes the oxide bar over every thin-oxide device of the macro (findings R16, R26) from
+  whole.raw, the log naming the device; vterm_own_v is the same over the devices outside the
+  kit's standard cells (R36), which the macro's schematic tells apart in its flat extraction.
+  trim: the production procedure (brume_lna/trim.py) against a simulated tester, at 27 C and
+  1.8 V on the corner's process, one ngspice run per measurement (four bisection steps and the
+  fifth, confirming one) on the netlist signoff gives, Touchstone files written by scikit-rf; it
+  prints the code (row trim_code), the confirmed S11, out_of_range, and the benches' own search
+  code on the same netlist (search_code). logic (finding R25): benches/logic.sp runs the RTL in
+  Icarus through d_cosim around the Verilog-A model, and a reset test runs in plain Icarus. flow:
+  lna_ctrl through the kit's stock OpenROAD flow (flow/run.sh): routed, DRC, slack at slow and
+  fast. model: the Verilog-A model fitted to the extracted core at each corner, away from where it
+  is judged, then its gain at 403 MHz at the trimmed code against the transistors' (finding R24;
+  brume_lna/model.py says which run gives which parameter). The project's own rows answer
+  findings R16 and R22; vterm covers every device, the register's kit cells included (R36), whose
+  inner nodes swing past the rails at their own edges in the kit's models (note 22). Its faults:
+  rb_to_vdd (finding R2), the buffer's Rb returned to VDD, not pdbl, in the schematic and the
+  layout alike, so that in power-down Rb conducts into the hold on the follower's gate (the GDS
+  is remade, since the benches simulate the extraction); rf_dropped_zero, the specification's
+  planted fault in a circuit that must move a figure of the model: RF's length typed as 7 um in
+  place of 70 um in the schematic and the layout alike, so that nf misses its row at ss_hot and
+  the model bench's fitted rf_kohm, trim code and model gain move with it (tt, on a patched copy:
+  rf_kohm 16.7 to 2.2, code 7 to 0, model gain 24.3 to 18.6 dB; the GDS is remade, the model
+  compiled if the copy lacks it); lock_input_for_state, the write enable testing the lock input,
+  not the locked state, so that a write with lock set is refused and writes after it are taken.
+- crossings/brume_lna.crossings.toml (`make crossings`, outside CI): the crossings of process
+  with resistance and capacitance that the specification's ranges allow and its five corners
+  leave out. It includes the project's configuration, so the benches, the cells and the rows are
+  the project's own and judged here as there; it only adds corners. The crossings of supply,
+  temperature and Lext with the locked corners need no corner of their own: `make crossings`
+  runs them with --at.
 - signoff/lna_core.toml and signoff/brume_macro.toml: each the implementation's part of its
   kind-analog configuration; the corners and the rows (core_gain, macro_gain) stand in the locked
   copy it includes. The register's SPICE is made from the stock flow's final netlist
