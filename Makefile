@@ -1,8 +1,7 @@
-# brume-lna: `make run` is the main job (the typical corner's benches, the results table and the
-# datasheet's plots); `make test` is what CI runs (tests, the layout built from source, then
-# signoff on each configuration, then the list of what is not yet met); `make layout` builds the
-# layout and redraws its picture; `make osdi` compiles the Verilog-A model (which every simulation of
-# signoff/brume_lna.toml loads) and `make model-records` writes the model's records.
+# ------------------------------------------------------------------
+# Makefile - build, run and test brume-lna
+# ------------------------------------------------------------------
+# make run: the main job; make test: CI's
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CORNER ?= tt
@@ -10,15 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 
-# Records outside CI (`make mc`, `make crossings`): each renews its record in docs/ from scratch,
-# one `signoff sim` at a time, at most SIM_JOBS ngspice runs at once (one thread each).
+# Records outside CI
 SIM_JOBS ?= 2
 MC_SAMPLES ?= 200
 MC_CORNER := tt
 CROSS_BENCHES := ac noise supply whole
-# The crossings, each NAME:CONFIG:CORNER:AT (AT "-" for none). Process against R and C needs corners
-# of its own (crossings/brume_lna.crossings.toml includes the project's configuration); supply and
-# Lext against the locked corners are --at runs of the project's configuration.
+# Crossings: NAME:CONFIG:CORNER:AT, AT - for none
 CROSS_OWN := crossings/brume_lna.crossings.toml
 CROSS_CASES := \
   ss_lowrc_cold:$(CROSS_OWN):ss_lowrc_cold:- \
@@ -33,15 +29,8 @@ CROSS_CASES := \
 
 .PHONY: run plots clocked test pytest leftest signoff pending layout gds core-gds macro-gds mc crossings views dcode cells osdi model-records
 
-# `make run`: every bench of signoff/brume_lna.toml that a row reads, at the typical corner (the
-# clocked bench, which no row reads, is `make clocked`'s: 6 minutes), then the results tables, the
-# verdict and the datasheet's plots of gain, S11 and NF. Two `signoff sim` runs, one thread an
-# ngspice run, RUN_JOBS runs at once in all: the benches of the core alone (RUN_JOBS - 2 at once)
-# start as soon as the core is drawn, while the register's flow and the macro top are built;
-# supply and whole (two at once) follow on the macro. The core's benches run at a lower priority
-# (nice), so that the register's flow and whole, the longest path, keep their cores. The verdict (brume_lna.run_verdict) prints each missed row that stands in signoff/pending
-# as OPEN, with the list's reason, as `signoff run` does; a crash, a failed run or any other miss
-# makes it fail.
+# Typical corner's benches, verdict, plots
+# make -n run runs them too: recipes with $(MAKE) execute under -n.
 CORE_BENCHES := ac noise twotone match trim model logic flow
 MACRO_BENCHES := supply whole
 RUN_JOBS ?= $(shell nproc)
@@ -68,8 +57,7 @@ plots:
 	  --noise build/run/core/spec/noise/$(CORNER) --out docs/img \
 	  --run "make run: signoff sim signoff/brume_lna.toml ... --corner $(CORNER); extracted"
 
-# The power-down current with CLK at 50 MHz (finding R5, a datasheet figure that no row reads, so
-# signoff run leaves it out): the clocked bench at the five corners.
+# Clocked power-down current (R5)
 clocked: gds osdi
 	@rm -rf build/clocked && mkdir -p build/clocked
 	$(SIGNOFF) sim signoff/brume_lna.toml clocked --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
@@ -78,27 +66,19 @@ clocked: gds osdi
 
 test: osdi pytest gds leftest signoff pending
 
-# The Verilog-A model: OpenVAF compiles model/lna.va to build/model/lna.osdi (under a second).
+# Verilog-A model (OpenVAF)
 OSDI := build/model/lna.osdi
 osdi: $(OSDI)
 $(OSDI): model/lna.va
 	@mkdir -p $(dir $@)
 	openvaf model/lna.va -o $@
 
-# The drawn macro: Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and
-# writes lna_core.gds and lna_core.lef; then the register through the stock flow, in a work folder
-# of its own, build/ctrl (the flow bench of signoff/brume_lna.toml empties build/flow), only when
-# its results are missing or older than the RTL and the flow's files; then layout/brume_lna.tcl
-# places both (the flow's 6_final.gds copied to build/layout/lna_ctrl.gds) and writes
-# brume_lna.gds and brume_lna.lef. The macro's LVS compares the layout with cells/lna_ctrl.spice,
-# so the build fails unless that file equals the netlist made from this flow's results (make
-# cells renews it). `make layout` also redraws docs/img/layout.png and docs/img/macro.png from the
-# GDS (klayout's Python, $$PYTHON_EXE).
+# Core, register flow, macro top
+# The build fails unless cells/lna_ctrl.spice is the flow's netlist (make cells).
 CTRL := build/ctrl/results/sky130hd/lna_ctrl/base
 FLOW_FILES := rtl/lna_ctrl.sv flow/run.sh flow/config.mk flow/lna_ctrl.sdc flow/lna_ctrl_pins.tcl
 
-# core-gds draws the core alone and macro-gds the rest on it (make run starts the core's benches
-# between the two, while the register's flow runs).
+# Split: make run overlaps them
 gds: core-gds
 	@$(MAKE) --no-print-directory macro-gds
 
@@ -124,7 +104,7 @@ macro-gds:
 	  { tail -20 $(LAYOUT)/macro.log; echo "make gds: no macro GDS or LEF written"; exit 1; }
 	@grep "brume_lna.tcl:" $(LAYOUT)/macro.log
 
-# The register through the stock flow (about 80 s); a failed run leaves no results behind.
+# Register through the stock flow
 $(CTRL)/6_final.gds: $(FLOW_FILES)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set"; exit 1; }
 	flow/run.sh build/ctrl || { rm -f $@; exit 1; }
@@ -134,18 +114,14 @@ layout: gds
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/lna_core.gds docs/img/layout.png
 	$(PYTHON_EXE) layout/png.py $(LAYOUT)/brume_lna.gds docs/img/macro.png
 
-# The trim register as the kit's sky130_fd_sc_hd cells that the stock flow placed and routed
-# (flow/run.sh in build/ctrl, run first if its results are missing or stale), as SPICE instances
-# in each cell's .subckt port order: cells/lna_ctrl.spice, committed with its generator
-# (brume_lna/logic_cells.py); `make gds` checks that it equals a fresh one.
+# Register netlist from the flow
 cells: $(CTRL)/6_final.gds
 	$(PYTHON) -m brume_lna.logic_cells --results $(CTRL) --out cells/lna_ctrl.spice
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# The built macro's LEF (after make gds): every routing layer closed over the outline but for the
-# pins, each pin's direction and use (tests/test_lef.py on build/layout/brume_lna.lef).
+# Built LEF closed but pins
 leftest:
 	$(PYTHON) -m pytest -q tests/test_lef.py -m built_lef --lef $(LAYOUT)/brume_lna.lef
 
@@ -157,8 +133,7 @@ pending:
 	@echo "== signoff/pending: what is not yet met or not yet built"
 	@cat signoff/pending
 
-# Runs one `signoff sim` into build/DIR/sim and leaves beside it what brume_lna.records reads:
-# command, stdout (both streams), exit and seconds. $(call sim_case,DIR,ARGUMENTS)
+# $(call sim_case,DIR,ARGUMENTS): one recorded run
 define sim_case
 dir=build/$(1); mkdir -p $$dir; \
 echo "$(SIGNOFF) sim $(2) -j $(SIM_JOBS) --out $$dir/sim" | tr -s ' ' > $$dir/command; \
@@ -167,13 +142,13 @@ $$(cat $$dir/command) > $$dir/stdout 2>&1; echo $$? > $$dir/exit; \
 echo $$(( $$(date +%s) - start )) > $$dir/seconds; tail -n 1 $$dir/stdout
 endef
 
-# 200 fixed-seed mismatch samples of ac and noise at tt, then docs/mc.md.
+# Mismatch samples, then docs/mc.md
 mc:
 	@rm -rf build/mc; \
 	$(call sim_case,mc,signoff/brume_lna.toml ac noise --corner $(MC_CORNER) --samples $(MC_SAMPLES)); \
 	$(PYTHON) -m brume_lna.records mc build/mc --samples $(MC_SAMPLES) --out docs/mc.md
 
-# ac, noise, supply and whole at each crossing, one case at a time, then docs/crossings.md.
+# Crossings, then docs/crossings.md
 crossings:
 	@rm -rf build/crossings; folders=""; \
 	for case in $(CROSS_CASES); do \
@@ -183,11 +158,7 @@ crossings:
 	done; \
 	$(PYTHON) -m brume_lna.records crossings $$folders --benches $$(echo $(CROSS_BENCHES) | tr " " ,) --out docs/crossings.md
 
-# The views a user of the macro takes (listed in the datasheet), under build/views: the macro's
-# GDS and LEF (layout/brume_lna.tcl), its behavioural Verilog (views/brume_lna.v), the core's GDS
-# and LEF, the compiled model, and a Touchstone .s2p of the extracted core at each corner, written
-# by brume_lna.views (scikit-rf) from the ac bench's S-parameters (port 1 at the module input,
-# port 2 on RFOUT through a DC block, the 0.3 pF next stage across RFOUT).
+# Views a user takes
 VIEW_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 views: gds osdi
 	@rm -rf build/views && mkdir -p build/views
@@ -203,7 +174,7 @@ views: gds osdi
 	done
 	@ls -l build/views
 
-# The datasheet's plot of D against the code: the match bench at the five corners.
+# D against code, five corners
 dcode:
 	@rm -rf build/dcode && mkdir -p build/dcode
 	$(SIGNOFF) sim signoff/brume_lna.toml match --corner $(VIEW_CORNERS) --samples 0 -j $(SIM_JOBS) \
@@ -211,10 +182,7 @@ dcode:
 	$(PYTHON) -m brume_lna.dplot build/dcode/sim/spec/match --corners $(VIEW_CORNERS) --out docs/img/d_code.png \
 	  --run "signoff sim signoff/brume_lna.toml match --corner $(VIEW_CORNERS) --samples 0; extracted"
 
-# The model's records (too long for the transistors): the command bench `model` at each corner
-# fits the model to the extracted core (one `signoff sim` a corner, in turn), then
-# brume_lna.model_records runs the model alone from those parameters: all 16 codes at every corner,
-# and P1dB and IIP3 against input level; it writes docs/model-records.md and its plots in docs/img.
+# Model records, five corners
 MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-records: osdi gds
 	@rm -rf build/model-records; folders=""; \

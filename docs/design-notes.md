@@ -838,6 +838,45 @@ unless another run is named; those marked extracted are on the drawn core.
   (whole, supply, macro); tone_gain.ctl gives the rms of v(rfoutm) less its mean over the last 90
   cycles before tend against Va = 0.5 mV (EMF 1 mV) as gain_db, and the same from peak to peak as
   gain_pp_db (whole, macro).
+- Makefile: `make run` is the main job (the typical corner's benches, the results tables, the
+  verdict and the datasheet's plots of gain, S11 and NF); `make test` is what CI runs (tests, the
+  layout built from source, then signoff on each configuration, then the list of what is not yet
+  met); `make layout` builds the layout and redraws docs/img/layout.png and docs/img/macro.png
+  from the GDS (klayout's Python, $PYTHON_EXE); `make osdi` compiles the Verilog-A model (OpenVAF,
+  model/lna.va to build/model/lna.osdi, under a second), which every simulation of
+  signoff/brume_lna.toml loads; `make model-records` writes the model's records. `make run`: every
+  bench of signoff/brume_lna.toml that a row reads, at the typical corner, in two `signoff sim`
+  runs, one thread an ngspice run, RUN_JOBS runs at once in all: the core's benches (RUN_JOBS - 2
+  at once, at a lower priority) start as soon as the core is drawn, while the register's flow and
+  the macro top are built; supply and whole (two at once) follow on the macro. The verdict
+  (brume_lna.run_verdict) prints each missed row that stands in signoff/pending as OPEN, with the
+  list's reason, as `signoff run` does; a crash, a failed run or any other miss makes it fail
+  (note 27). `make gds` (core-gds, then macro-gds: `make run` starts the core's benches between
+  the two): Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and writes
+  lna_core.gds and lna_core.lef; then the register through the stock flow (about 80 s; a failed
+  run leaves no results behind) in a work folder of its own, build/ctrl (the flow bench empties
+  build/flow), only when its results are missing or older than the RTL and the flow's files; then
+  layout/brume_lna.tcl places both and writes brume_lna.gds and brume_lna.lef. The macro's LVS
+  compares the layout with cells/lna_ctrl.spice, the kit's sky130_fd_sc_hd cells that the flow
+  placed and routed as SPICE instances in each cell's .subckt port order (brume_lna/logic_cells.py),
+  so the build fails unless that file equals the netlist made from this flow's results (`make
+  cells` renews it). `make leftest` checks the built macro's LEF: every routing layer closed over
+  the outline but for the pins, each pin's direction and use. Records outside CI (`make mc`: 200
+  fixed-seed mismatch samples of ac and noise at tt, then docs/mc.md; `make crossings`: ac, noise,
+  supply and whole at each crossing, then docs/crossings.md) each renew their record from scratch,
+  one `signoff sim` at a time, at most SIM_JOBS ngspice runs at once; sim_case leaves beside each
+  run what brume_lna.records reads: command, stdout (both streams), exit and seconds. The
+  crossings are NAME:CONFIG:CORNER:AT: process against R and C needs corners of its own
+  (crossings/brume_lna.crossings.toml); supply and Lext against the locked corners are --at runs of
+  the project's configuration. `make views`: the macro's GDS and LEF, its behavioural Verilog
+  (views/brume_lna.v), the core's GDS and LEF, the compiled model, and a Touchstone .s2p of the
+  extracted core at each corner, written by brume_lna.views (scikit-rf) from the ac bench's
+  S-parameters (port 1 at the module input, port 2 on RFOUT through a DC block, the 0.3 pF next
+  stage across RFOUT). `make dcode`: the datasheet's plot of D against the code, the match bench at
+  the five corners. `make model-records`: the command bench model at each corner fits the model to
+  the extracted core (one `signoff sim` a corner, in turn), then brume_lna.model_records runs the
+  model alone from those parameters: all 16 codes at every corner, and P1dB and IIP3 against input
+  level; it writes docs/model-records.md and its plots in docs/img.
 - signoff/brume_lna.toml: the implementation's part of the sign-off configuration; the
   specification's corners and rows stand in the locked copy it includes, and it lists the cells
   and the benches. Every bench simulates the extractions of the drawn core and the drawn macro
