@@ -1,10 +1,12 @@
+# ------------------------------------------------------------------
+# run_verdict.py - make run's verdict against signoff/pending
+# ------------------------------------------------------------------
 """The verdict of `make run`: the rows that its `signoff sim` runs missed, against signoff/pending.
 
     python3 -m brume_lna.run_verdict LOG... --table TABLE... --pending signoff/pending --name brume_lna
 
 Each LOG is what one `signoff sim` printed (both streams), each TABLE its spec/table.md, in the
-same order. signoff sim judges
-every row it runs and prints `row NAME, STATUS: TEXT` for each, then a closing line that starts
+same order. signoff sim judges every row it runs and prints `row NAME, STATUS: TEXT` for each, then a closing line that starts
 `Not a sign-off.`; this module only compares those verdicts with the open items of signoff/pending
 (keys NAME:spec:ROW, or NAME:spec for every row, with * in NAME and ROW), as `signoff run` does
 for its OPEN verdict. It prints each missed row that stands on the list plainly, with the
@@ -32,8 +34,7 @@ __all__ = ["VerdictError", "Row", "read_rows", "read_table", "read_pending", "fa
 CLOSING = "Not a sign-off."
 _ROW = re.compile(r"^row ([\w.+-]+), ([a-z ]+): (.*)$")
 _STATUS = re.compile(r"^(met|missed|measured|not measured)( on the schematic)?$")
-# a bench's summary line: BENCH POINT[ mismatch]: name=value, name=value ... or the reason its
-# runs failed
+# Bench line: figures or reason
 _BENCH = re.compile(r"^([a-z]\w*) ([^:]+?)( mismatch)?: (.*)$")
 _FIGURE = re.compile(r"^\w+=\S+$")
 _TABLE_STATUS = re.compile(r"^((?:met|missed|measured|not measured)(?: on the schematic)?)"

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# save_nets.py - terminal nets a transient saves for vterm
+# ------------------------------------------------------------------
 """The nets a transient must save for the oxide post (brume_lna.vterm): every terminal net of
 every thin-oxide MOS device below one top-level instance, as that post finds them in the netlists
 the run simulates, plus the vectors the deck's own measures read.
@@ -9,8 +12,7 @@ Run from a deck's .control block (`shell ...`) after its operating-point work an
 transient. FILE is a control-only deck that sets the control variable save_nets to the list, one
 vector a word (v(net) for each net, then the --also words); the deck sources it, removes the
 circuit that `source` made of it (remcirc) and saves $save_nets. Saving these in place of every
-node leaves out the models' inner body nodes and the other die, which made the raw file ten times
-larger. The file is written whole or not at all, so that a failure here stops the deck's
+node leaves out the models' inner body nodes and the other die. The file is written whole or not at all, so that a failure here stops the deck's
 `source`; it exits non-zero when an input is missing or garbled or no thin-oxide device is found.
 """
 

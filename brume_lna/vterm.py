@@ -1,8 +1,11 @@
+# ------------------------------------------------------------------
+# vterm.py - oxide bar over a transient's MOS devices
+# ------------------------------------------------------------------
 """The oxide bar over every thin-oxide device of a circuit (findings R16 and R26 of the design
 review): the largest voltage across any pair of a MOS device's four terminals over a transient.
 
-The deck writes its transient as an ngspice raw file with every node saved (`write FILE`, binary
-or ascii); this module reads the netlists that the run simulated (the deck run.sp and signoff's
+The deck writes its transient as an ngspice raw file with the devices' terminal nets saved
+(`write FILE`, binary or ascii; brume_lna.save_nets lists them); this module reads the netlists that the run simulated (the deck run.sp and signoff's
 cells.spice, and the kit's standard-cell SPICE for cells that those do not define), expands the
 instance named on the command line (the macro, Xmac) down to its leaf devices, and for each
 thin-oxide MOS (the kit's nfet_01v8 and pfet_01v8 families: thick-oxide g5v0 devices are left
@@ -18,7 +21,7 @@ the deck, which may still carry schematic copies of the cells. It prints `vterm_
 the largest voltage and the next devices below it; with --part, the same figure over one part's
 devices (a device with a net inside the part's instance), vterm_NAME_v. It also prints
 `vterm_own_v`, the same figure over the devices that lie in no kit standard cell (none of the
-subcircuits enclosing the device is a sky130_fd_sc_* cell: the core's devices, and the mixer's),
+subcircuits enclosing the device is a sky130_fd_sc_* cell: the core's devices),
 with a log line naming its device, pair and time. It exits non-zero when an input is missing or
 garbled, the instance or a subcircuit is not found, no thin-oxide device is found (or none outside
 the standard cells), or a device's terminal has no saved voltage.
@@ -84,7 +87,7 @@ def _lines(text: str) -> list[str]:
 def _nodes_and_target(words: list[str]) -> tuple[list[str], str]:
     """An X line's nodes and its subcircuit name: the last word before the first parameter."""
     plain = [w for w in words[1:] if "=" not in w]
-    # 'w = 1' with spaces would leave '=' words apart: refuse rather than misread
+    # Spaced '=' refused, not misread
     if not plain:
         raise VtermError(f"instance {words[0]} has no subcircuit name")
     return [w.lower() for w in plain[:-1]], plain[-1].lower()

@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_lef.py - the macro's LEF as a router reads it
+# ------------------------------------------------------------------
 """The macro's LEF as a chip's router reads it (finding R38 of the design review).
 
 Every routing layer (li1, met1 to met5) must be closed over the whole SIZE outline: the OBS
@@ -23,7 +26,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 LAYERS = ("li1", "met1", "met2", "met3", "met4", "met5")
 GRID = 1000          # LEF coordinates in um, to integer nm
 
-# brume_lna's ports: name -> (DIRECTION, USE)
+# Ports: name -> (DIRECTION, USE)
 PORTS = {name: ("INPUT", "SIGNAL")
          for name in ("pd", "clk", "rst_n", "we", "lock", "d0", "d1", "d2", "d3")}
 PORTS.update({name: ("OUTPUT", "SIGNAL") for name in ("trim0", "trim1", "trim2", "trim3", "locked")})
@@ -165,7 +168,7 @@ def check(macro: dict, ports: dict) -> list[str]:
     return misses
 
 
-# ---- the reader on small LEF texts ----
+# ---- reader on small LEF texts ----
 SMALL = {"a": ("INPUT", "SIGNAL"), "y": ("OUTPUT", "ANALOG")}
 
 
@@ -191,7 +194,7 @@ def test_wrong_direction_is_caught():
 
 
 def test_union_counts_overlaps_once():
-    # two 2 x 2 squares overlapping by 1 x 1, clipped by a box: 7 units, not 8
+    # Overlap counted once: 7
     assert union_area([(0, 0, 2, 2), (1, 1, 3, 3)], (0, 0, 3, 3)) == 7
     assert union_area([(1, 1, 3, 3), (0, 0, 2, 2)], (0, 0, 3, 3)) == 7
     assert union_area([(0, 0, 2, 2)], (1, 0, 3, 3)) == 2

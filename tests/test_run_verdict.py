@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_run_verdict.py - make run's verdict on written logs
+# ------------------------------------------------------------------
 """brume_lna.run_verdict: make run's verdict from signoff sim's output and signoff/pending."""
 
 from brume_lna.run_verdict import main
@@ -67,7 +70,7 @@ def test_nothing_missed_passes(tmp_path, capsys):
 
 
 def test_a_crash_fails(tmp_path, capsys):
-    # signoff sim stopped before its closing line: a traceback, no table
+    # Crash: no closing line
     log = LOG.split("Not a sign-off.")[0] + "Traceback (most recent call last):\n  KeyError: 'x'\n"
     assert run(tmp_path, log=log, table="") == 1
     assert "did not reach its closing line" in capsys.readouterr().out
@@ -91,7 +94,7 @@ def test_a_failed_bench_with_no_row_fails(tmp_path):
 
 
 def test_a_garbled_table_fails(tmp_path, capsys):
-    # a status that disagrees with the log, a line cut short, no Status column, an empty file
+    # Garbled tables
     assert run(tmp_path, table=TABLE.replace("| missed |", "| met |")) == 2
     assert "disagree" in capsys.readouterr().out
     assert run(tmp_path, table=TABLE.rsplit("|", 3)[0]) == 2
@@ -115,7 +118,7 @@ def test_a_missing_input_fails(tmp_path):
 
 
 def test_two_runs_are_judged_together(tmp_path, capsys):
-    # make run's two signoff sim runs: the core's benches, then the macro's
+    # Two runs: core, then macro
     (tmp_path / "a.log").write_text("ac tt: gain_db=24.5\nrow gain, met: 24.5 dB (at least 16) at tt\n"
                                     "Not a sign-off. Configured netlists; runs in a\n")
     (tmp_path / "a.md").write_text(TABLE.splitlines()[0] + "\n" + TABLE.splitlines()[1] + "\n"
@@ -127,7 +130,7 @@ def test_two_runs_are_judged_together(tmp_path, capsys):
             str(tmp_path / "b.md"), "--pending", str(tmp_path / "pending"), "--name", "brume_lna"]
     assert main(args) == 0
     assert "make run: OPEN (1 of 5 rows missed" in capsys.readouterr().out
-    # the second run crashed: the first one's clean table does not save it
+    # Second run crashed
     (tmp_path / "b.log").write_text(LOG.split("Not a sign-off.")[0])
     assert main(args) == 1
     # a log without its table
@@ -135,7 +138,7 @@ def test_two_runs_are_judged_together(tmp_path, capsys):
 
 
 def test_a_stretch_row_missed_gates_nothing(tmp_path, capsys):
-    # the table marks stretch rows; a cell may hold an escaped pipe, as signoff writes |Delta|
+    # Stretch rows, escaped pipe
     log = LOG.replace("row trim_code, measured: 7 at tt",
                       "row trim_code, measured: 7 at tt\nrow nf_stretch, missed: 2.6 dB (at most 2.5) at tt")
     table = TABLE.replace("| Trim code |  | 7 |  | tt | 7 | 7 | measured |",
@@ -145,5 +148,5 @@ def test_a_stretch_row_missed_gates_nothing(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "stretch row nf_stretch missed (it gates nothing)" in out
     assert "make run: OPEN (1 of 5 rows missed" in out
-    # the same miss on a row that gates fails
+    # Same miss, gating row
     assert run(tmp_path, log=log, table=table.replace("| missed (stretch) |", "| missed |")) == 1

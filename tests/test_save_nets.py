@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_save_nets.py - nets saved for the oxide post
+# ------------------------------------------------------------------
 """brume_lna.save_nets: the nets a transient saves for the oxide post.
 
 Around the two-level netlist of the oxide post's tests: every terminal net of each thin-oxide

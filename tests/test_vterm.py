@@ -1,3 +1,6 @@
+# ------------------------------------------------------------------
+# test_vterm.py - oxide bar on written raw files
+# ------------------------------------------------------------------
 """brume_lna.vterm: the oxide bar over every thin-oxide device (findings R16 and R26).
 
 The raw files here are written by the tests in ngspice's binary and ascii layouts, with known
@@ -86,7 +89,7 @@ def test_known_worst_device_pair_and_time(case, capsys):
     tmp_path, net, raw = case
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
     out = capsys.readouterr().out
-    # x1: d (1.8) to s (0) is 1.8 V; x2: s (1.8) to d (1.0) 0.8 V; the gate is n1, not g
+    # x1 d-s 1.8 V; gate is n1
     assert "vterm_max_v = 1.8000" in out
     assert "vterm_devices = 2" in out
     assert "xmac.xi.x1" in out.splitlines()[2]
@@ -185,7 +188,7 @@ def test_parts_split_the_devices(tmp_path, capsys):
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
                        "--part", "inner=xmac.xi"]) == 0
     out = capsys.readouterr().out
-    # x1's nets: in, xmac.n1, 0; x2's: xmac.xi.mid: only x2 is inside xmac.xi
+    # Only x2 inside xmac.xi
     assert "vterm_inner_v = 0.9000" in out   # x2: gate 0.9 V, source 1.8 V
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac",
                        "--part", "none=xmac.xq"]) == 2
@@ -194,9 +197,7 @@ def test_parts_split_the_devices(tmp_path, capsys):
                                                    "b": "0"}), "xmac.xi")
 
 
-# vterm_own (finding R36): the bar over the devices outside the kit's standard cells. A cell of the
-# kit's sky130_fd_sc_hd library (here a stand-in with the kit's name) holds one device, the design's
-# own subcircuit another; each in turn carries the larger voltage.
+# vterm_own: kit cell beside own (R36)
 OWN_NETLIST = """* the design's own device beside a kit standard cell
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
 X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
@@ -239,7 +240,7 @@ def test_own_leaves_standard_cells_out(tmp_path, capsys):
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
     out = capsys.readouterr().out
     fig = figures(out)
-    # the cell's Y to VGND (and its gate, at 0) is 2.3 V: the macro's figure, not the own one
+    # Kit cell's 2.3 V: not own
     assert fig["vterm_max_v"] == pytest.approx(2.3, abs=1e-9)
     assert fig["vterm_own_v"] == pytest.approx(1.7, abs=1e-9)
     line = next(x for x in out.splitlines() if x.startswith("vterm: own,"))
@@ -278,8 +279,7 @@ def test_own_fails_without_own_devices_or_input(tmp_path):
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 2
 
 
-# A flat extraction (the macro's): the kit's cells leave no subcircuit behind, only their nets'
-# names (xreg_xi2_a_27_47 for the schematic's xreg.xi2.a_27_47). The schematic names the cells.
+# Flat extraction: the schematic names cells
 FLAT_SCHEMATIC = """* the schematic of the cell top
 .subckt top a b c y vss vdd
 Xreg c y vss vdd regblk
@@ -335,7 +335,7 @@ def test_flat_extraction_takes_the_cells_from_the_schematic(tmp_path, capsys):
     assert fig["vterm_own_v"] == pytest.approx(1.8, abs=1e-9)     # X3, vdd to vss
     line = next(x for x in out.splitlines() if x.startswith("vterm: own,"))
     assert "2 devices outside" in line and "(2 inside)" in line and "xmac.x3" in line
-    # without the schematic the flat extraction hides the cells: every device counts
+    # No schematic: every device counts
     assert vterm.main([str(raw), "--netlist", str(net), "--top", "xmac"]) == 0
     assert figures(capsys.readouterr().out)["vterm_own_v"] == pytest.approx(2.3, abs=1e-9)
 
