@@ -9,8 +9,8 @@
 
 NAME is the file's own name. The banner is the first thing in the file, after a shebang or a SPICE
 deck's title line. Files are found by pattern, so a new source file without a banner fails here.
-The files left for the second pass of the style work are listed, expected to fail (strict: a
-banner there turns the test red until its mark is taken off).
+A file left for a later style pass is listed in SECOND_PASS, expected to fail (strict: a
+banner there turns the test red until its mark is taken off); the list is empty.
 
     python3 -m pytest -q tests/test_banners.py
 """
@@ -27,7 +27,7 @@ PATTERNS = (
     "benches/logic/*.sv", "layout/*.tcl", "layout/*.py", "rtl/*.sv", "brume_lna/*.py",
     "flow/*.mk", "flow/*.sh", "flow/*.tcl", "flow/*.sdc", "model/*.va", "views/*.v",
     "tests/*.py", "tests/cases/*.sp", "tests/cases/*.v", "tests/cases/*.va",
-    "Makefile", ".ci/run", "signoff/*.toml",
+    "Makefile", ".ci/run", "signoff/*.toml", "crossings/*.toml",
 )
 # Locked copies, never edited
 EXCLUDED = re.compile(r"\.limits\.toml$")
@@ -39,12 +39,7 @@ RULE = "-" * 66
 MAX_WORDS = 9
 
 # Left for the second pass
-SECOND_PASS = {
-    "cells/lna_pd.spice", "cells/lna_core.spice", "layout/brume_lna.tcl",
-    "brume_lna/vterm.py", "tests/test_vterm.py", "benches/supply.sp", "benches/whole.sp",
-    "benches/lib/around.spice", "benches/lib/macro.spice", "Makefile", ".ci/run",
-    "signoff/brume_lna.toml",
-}
+SECOND_PASS: set[str] = set()
 
 
 def source_files() -> list[str]:
