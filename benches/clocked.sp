@@ -2,8 +2,7 @@
 * ------------------------------------------------------------------
 * clocked.sp - power-down current with CLK running
 * ------------------------------------------------------------------
-* Datasheet figure, no row
-* Counted as in supply
+* No row; counted as supply
 .include ../cells/brume_lna.spice
 .include lib/around.spice
 .include lib/drivers.spice
