@@ -518,6 +518,41 @@ and cells/lna_buf.spice (the schematic alone at tt now trims to code 8, not 9).
   kohm, Lext 54 nH) settled on Cp 9 units. The extracted core now trims to codes 7, 7, 7, 6, 6
   (tt, ss_cold, ss_hot, ff_cold, ff_hot) with idd 0.518 mA at tt (the README's table).
 
+The macro top is drawn by `layout/brume_lna.tcl` (cells/brume_lna.spice): the drawn core
+lna_core and the trim register lna_ctrl as the stock flow routed it (flow/run.sh, its 6_final.gds
+copied to build/layout/lna_ctrl.gds), both read as GDS and copied to the output unchanged, placed
+by hand coordinates and joined by hand-drawn wires, every port of brume_lna on the macro's boundary
+and labelled in the top cell; no router. It runs in build/layout after lna_core.tcl:
+`magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+../../layout/brume_lna.tcl`, writing brume_lna.gds and brume_lna.lef.
+
+- Floorplan: the core (222 x 278.15) at (6, 49.52); the register (its die, 80.04 x 43.52) under
+  the core at (105.69, 0), right of the core's t0..t3 and ibias, its bottom edge on the macro's;
+  the macro 228 x 327.67. The script checks each block against what it expects: the core's fixed
+  box, the register's drawing from its die's lower left corner up to its top edge's pins.
+- The core's pins (its own um, from layout/lna_core.tcl): met2 stubs 0.36 wide on its bottom edge
+  (y 0 to 0.5), rfout met3 at its right edge, rfin met4 at its top left, vdd (met4) and vss (met3)
+  on its left edge. The register's pins: their boxes on the macro from the flow's own pin
+  constraint file (flow/lna_ctrl_pins.tcl).
+- trim0..trim3 and ibias: met2 lines from the core's t0..t3 and ibias straight down, left of the
+  register, to the macro's bottom edge; the register's trim pins (its left edge) reach them on
+  met3. A vss shield runs between ibias and trim3 down to the VSS met5 wire (note 25: trim3's
+  edges kicked ibias 72 mV under VSS in power-down).
+- pdc: the register's pin up to the core's pd (one met2 box over both); the register's pd up to
+  the core's pdpin (met2); PD from the bottom edge right of the register, met2 up and met3 across
+  to that line.
+- clk, rst_n, we, lock, d0..d3 and locked: the register's own pins, on the bottom edge, labelled
+  in the top cell.
+- VSS (met3) and VDD (met4): the core's rails (left edge, y 70.5 to 73.5 of the core) out to the
+  macro's left edge, then down its left side (VSS at x 0 to 2, VDD at 3 to 5) to met5 wires onto
+  the register's met5 stripes (VSS 19.04 um and VDD 32.64 um up its die), via3 and via4 for VSS,
+  via4 for VDD; the two labels on boxes of their own (failure 12 below).
+- rfin: carried to the left edge on met4; rfout: the core's pin, already on the right edge.
+- The LEF's obstructions (note 26): a cell of the kit's obstruction layers (li1 and met1 to met5)
+  over the whole outline, each port's box cut out on its own layer, placed after the GDS is
+  written, so that none of it reaches the GDS; the LEF is closed to a chip's router but for the
+  ports.
+
 Failures met while drawing, each mended:
 
 1. Header units drawn 9 times too wide. Cause: the generator's w is the finger's width, and the
@@ -610,6 +645,24 @@ unless another run is named; those marked extracted are on the drawn core.
   reference's noise 40 dB down at 403 MHz; 10 uA refills it at wake (99% in 0.27 us). The pull-up
   takes the header under 1% in 35 ns or less. Logic pfets at l 0.25 leak a few pA/um (40 nA/um at
   l 0.15, ff_hot). pbias sits mid-rail (0.56 to 0.95 V), hence the transmission gates.
+- lna_pd: pdin (the register's pdc: the PD pin or a reset) -> pdb = not pdin -> pd = not pdb;
+  power-down is pdin high. The PD pin itself (pdpin) goes to the register and carries the weak
+  pull-up, so an open PD pin powers the macro down. The pull-up XPU is one pfet, w 0.42 l 18, gate
+  on vss (never switched): a pin driven low draws 0.61 uA (0.42 to 0.86 uA over the corners), none
+  in power-down (pin high, Vsd = 0); l 18 lies inside the kit's l 8 to 20.2 um bin, where the
+  model passes BSIM's own parameter check at every corner (note 25). XRI, 18 kohm at tt (16.3
+  kohm at ff_cold) into inverter 1's gates, slows its input so that pdb's edge does not kick pd
+  past VDD through their coupling (note 25). Inverter 1 (pdb) drives the second inverter and
+  about 2 pF of switch gates with 10-90% edges of 1.5 to 4.5 ns over the corners; its pfet is off
+  in power-down with 1.89 V across it, hence l 0.25 (l 0.15 would leak about 40 nA/um at ff_hot),
+  and 3x the nfet, so the rise is within 1.5x of the fall. Inverter 2 (pd) has the same sizes for
+  about 2 pF (the buffer's output hold, the nbias pull-down, ...); its nfet is the one off in
+  power-down, tens of pA at l 0.15. The whole cell in power-down at ff_hot: about 0.2 nA. Junction
+  areas: xschem's finger formula, 0.29 um diffusion strips.
+- lna_core: the ports as in the architecture's table, and pdpin. pd is the core's power-down (high
+  = power-down; in the macro the register's pdc: PD or a reset), decoded inside by lna_pd into
+  pdi/pdbi for every switch; pdpin is the PD pin's node, which carries lna_pd's pull-up. A bench
+  of the core alone ties both to its PD driver.
 - ac: die A is searched and then measured, gain at 403 MHz from Va = Vs/2 to RFOUT on its 0.3 pF
   and S11 from 401 to 406 MHz at the module input, with nothing but the next stage on RFOUT. Die B
   is the same core at the same code with S-parameter ports (port 1 at the module input, port 2 on
@@ -658,6 +711,88 @@ unless another run is named; those marked extracted are on the drawn core.
   0.3 pF is taken over the last 90 cycles before 3.0 us. Around the macro (lib/macro.spice): its
   reference sink, the 50 ohm source, board and package, the next stage, and 1 kohm in series with
   each input pin.
+- supply (benches/supply.sp): the supply current on the macro (cells/brume_lna.spice: the core and
+  the trim register as kit-cell transistors), active after trim (idd_ma, and power_mw at the
+  corner's VDD) and in power-down (ipd_ua, CLK static: the datasheet's pin condition), from one
+  transient; the power-down current with CLK running (finding R5) is the clocked bench's. Counted:
+  the macro's VDD and the currents its input pins draw from their drivers (PD, CLK, RST_N, WE,
+  LOCK, D0 to D3, each as a magnitude). Not counted: the bench's reference supply and the IBIAS
+  sink (the PTAT current comes from the IP's VDD through its diode and is in I(VDD) already), the
+  source, and the search die, which finds the code at the operating point (lib/trim_search.ctl);
+  the host writes it into the macro through the pins, D following the search die's trim drivers.
+  Sequence (pins through 1 kohm with 1 ns edges): PD high and RST_N low through the operating
+  point; RST_N rises at 0.1 us; the write at 0.3 us (D holds the code, WE and LOCK high 0.29 to
+  0.31 us, CLK rising at 0.30, 0.32 and 0.34 us), in power-down as the port contract asks; PD
+  falls at 0.5 us; idd over 2 to 3 us; PD rises at 3 us; ipd over 5 to 6 us with CLK, WE and D
+  static, 2 us after PD's rise, on the power-down current's last tail (at tt 72 nA over 3.2 to
+  3.45 us, 4.0 nA over 4.5 to 5 us, 3.1 and 2.6 nA over the window's two halves). The code the
+  register holds is read on its pins at 2.5 us (written_code). Time step at most 10 ns (2 ns
+  before): every edge is a breakpoint of its source and the step control resolves it; idd_ma the
+  same to 5 digits at tt and ff_hot. ipd_ua moves a few percent with the step or the solver (note
+  27; with gear integration 2.28 nA at tt). KLU solves the macro's matrix (the sparse solver is a
+  fifth slower).
+- clocked (benches/clocked.sp, `make clocked`): the supply current in power-down with CLK running
+  at 50 MHz (ipd_clocked_ua, finding R5), on the same macro. A datasheet figure, held by no row:
+  the port contract keeps CLK static in power-down but for the write, and supply's ipd_ua is taken
+  so. Counted as in supply. Sequence: PD high through the whole run; RST_N low through the
+  operating point, rising at 0.1 us; the write at 0.3 us as in supply; CLK at 50 MHz from 0.5 us;
+  ipd_clocked over 1.5 to 2.5 us, after 50 cycles, as supply read it before (there at 7 to 8 us, 4
+  us after PD's rise: the core's tail, a few nanoamperes then, is absent here, where the core never
+  wakes). The code the register holds is read at 1.4 us. KLU, and supply's old 2 ns step.
+- whole (benches/whole.sp): the whole macro in one transient: a 1 us supply ramp with reset held,
+  start-up at the register's reset code, the trimmed code written through the pins with lock while
+  PD is high, the wake at that code, then a 403 MHz tone. Two dies: the search die (lib/around.spice:
+  lna_core with its trim pins on the bench's drivers, its own supply, reference and source, nothing
+  on its RFOUT but the next stage) runs the production search at the operating point
+  (lib/trim_search.ctl, 27 C and 1.8 V) and stays at the corner's supply and the code found. The
+  measured die is the macro Xmac on its own supply vddm, reference, source and board: its register
+  drives the core's trim, and it learns the code only through its pins, as the host writes it (D
+  at vddm's present level where the bit is 1, static through the run; WE and LOCK high for each of
+  the two writes). The transient's operating point takes Vddm's dc value, so the deck alters it to
+  0 V and the pwl ramps it. Sequence (pins through 1 kohm with 1 ns edges):
+  - 0 to 1 us: supply ramp 0 -> vdd; RST_N low through the operating point and the ramp, so the
+    core is powered down (the register's pdc: PD or a reset);
+  - 1.2 us: RST_N rises: the core wakes at the register's reset code, 8;
+  - 3.0 to 3.4 us: settled at code 8: startup_us, from the supply reaching 95% (0.95 us) until the
+    supply current and RFOUT's level stay within 2% of their values here; it includes the 0.25 us
+    to RST_N's rise, before which the core is powered down;
+  - 3.4 to 4.2 us: PD high: ipd_tail_ua_whole over 3.6 to 3.85 us, the power-down current's entry
+    tail 0.2 us after PD's rise (finding R40: still falling there, from about 120 to 50 nA at tt;
+    the settled power-down current is supply's ipd_ua, read 2 us after PD's rise). The host's write
+    at 3.9 us, as the port contract recommends: D holds the code found, WE and LOCK high 3.89 to
+    3.91 us, CLK at 50 MHz for three cycles (rising 3.90, 3.92, 3.94 us), static before and after;
+    written_code and locked read on the pins at 4.1 us;
+  - 4.2 us: PD falls: write_settle_us, from PD's fall until the supply current and RFOUT's level
+    stay within 2% of their values at 6.6 to 7.0 us (the trimmed code);
+  - 7.0 to 7.05 us: a reset while the amplifier runs (finding R31): the core powers down and the
+    code goes to 8 in power-down; reset_active_code on the pins at 7.5 us; reset_wake_us from
+    RST_N's rise until the current and level are back within 2% of code 8's, read up to 8.95 us
+    (WE's edge at 8.99 us draws a spike of the register's supply current);
+  - 9.0 us: a write while the amplifier runs (finding R30): the code found, with LOCK; the trim
+    pins still hold 8 at 9.3 us (held_code);
+  - 9.5 to 10.0 us: PD high: the latch opens and the written code reaches the DAC (applied_code at
+    9.8 us); PD falls at 10.0 us and the core wakes at that code;
+  - 12.1 to 12.35 us: the tone (Va = 0.5 mV, -56 dBm); gain over the last 90 cycles, after 10.7
+    cycles (settled within 0.003 dB after 5 at every corner: note 27).
+
+  The oxide bar (findings R16 and R26): the post (brume_lna.vterm) lists every thin-oxide MOS
+  device of the macro Xmac from the netlists the run simulates (signoff's cells.spice, the deck
+  and, for the register's cells where they are not extracted, the kit's standard-cell SPICE) and
+  takes the largest voltage across any pair of terminals over the whole transient (vterm_max_v),
+  naming the device in its log; it fails when a terminal's voltage was not saved. vterm_own_v is
+  the same over the devices outside the kit's standard cells (finding R36). The transient saves
+  just those terminal nets (brume_lna.save_nets lists them from the same netlists, after the
+  search) and the vectors the measures read, and writes them to whole.raw (note 27). save_nets
+  writes a control-only deck that sets save_nets; `source` loads it as a circuit of its own, which
+  remcirc removes again; a failed listing leaves no file, and the failed source stops the run.
+  `keep` is `save` under another name: ngspice takes the save lines of a .control block at load,
+  before save_nets is set. Gear integration: note 15; KLU solves the two dies' matrix, at tt a sixth
+  faster than the sparse solver with the same figures. Step at most 10 ns (1 ns before): every edge
+  is a breakpoint of its source and the step control resolves it (the tone's window takes 4680
+  points at either); the settled stretches need no finer grid (3451 points before the tone, 13700
+  at 1 ns). At tt and ss_cold the same figures: codes, gains and currents to 4 digits, the settling
+  times within 1.4 ns, the oxide figures within 0.7 mV; 40% of the time (ss_cold: 264 s against
+  681 s).
 - Bench library (benches/lib): die.spice is one die with its surroundings (around.spice: the 50 ohm
   source resistance at 290 K, note 1; board and package; the 0.3 pF next stage; the IBIAS sink on
   the bench's supply vb; 1 kohm in series with each logic pin), the trim drivers from drivers.spice
@@ -671,6 +806,21 @@ unless another run is named; those marked extracted are on the drawn core.
   a 1:1 mirror of w 2 l 1 nfets with real compliance, fed from the bench's own supply vb, not VDD;
   Bref reads the simulation's temperature, so at the trim search's 27 C it gives 10 uA, as the
   host's generator does at the tester.
+- around.spice is one die's surroundings without its core: lib/die.spice includes it after the
+  schematic core, the command bench trim after signoff's netlist of the core ($SIGNOFF_NETLIST),
+  so that both run the same surroundings. The includer adds Vdd (the die's supply), Vsrc (the
+  source's EMF at node src, `ac 2`), Vpd (the PD driver at node pdd) and the trim drivers Vt0..Vt3
+  at nodes t0d..t3d (lib/drivers.spice, or its own). Vib carries the IBIAS pin's current (the
+  host's PTAT sink), read as i(vib); Vpin the current into the RFIN pin. Rsrc's temp is
+  16.85 - 27 since ngspice 45 makes a resistor's noise at its instance temp + 27 C, whatever the
+  circuit's temperature (note 1).
+- macro.spice is the surroundings of the measured macro (cells/brume_lna.spice) in the whole,
+  supply and clocked benches, beside the search die of around.spice: its reference sink on its own
+  bench supply vbm (the host's PTAT generator), the 50 ohm source from node srcm through the board
+  and package, the 0.3 pF next stage on RFOUT, and 1 kohm in series with each input pin. The
+  includer adds Vddm (the macro's supply, node vddm), Vsrcm (the source's EMF at srcm) and the pin
+  drivers at nodes pdmd, rstmd, clkmd, wemd, lockmd and dm0d..dm3d. Vidm0..Vidm3 carry the D
+  drivers' currents; the other drivers' currents are their own sources'.
 - trim_search.ctl: the production search (brume_lna/trim.py) in a bench's .control, on the bench's
   own die (its supply and PTAT reference, no port on RFOUT), at the tester's 27 C and 1.8 V: MSB
   first from code 0, each bit kept while D = (Re S11 + Im S11)/sqrt(2) at 403 MHz at the module
@@ -688,6 +838,86 @@ unless another run is named; those marked extracted are on the drawn core.
   (whole, supply, macro); tone_gain.ctl gives the rms of v(rfoutm) less its mean over the last 90
   cycles before tend against Va = 0.5 mV (EMF 1 mV) as gain_db, and the same from peak to peak as
   gain_pp_db (whole, macro).
+- Makefile: `make run` is the main job (the typical corner's benches, the results tables, the
+  verdict and the datasheet's plots of gain, S11 and NF); `make test` is what CI runs (tests, the
+  layout built from source, then signoff on each configuration, then the list of what is not yet
+  met); `make layout` builds the layout and redraws docs/img/layout.png and docs/img/macro.png
+  from the GDS (klayout's Python, $PYTHON_EXE); `make osdi` compiles the Verilog-A model (OpenVAF,
+  model/lna.va to build/model/lna.osdi, under a second), which every simulation of
+  signoff/brume_lna.toml loads; `make model-records` writes the model's records. `make run`: every
+  bench of signoff/brume_lna.toml that a row reads, at the typical corner, in two `signoff sim`
+  runs, one thread an ngspice run, RUN_JOBS runs at once in all: the core's benches (RUN_JOBS - 2
+  at once, at a lower priority) start as soon as the core is drawn, while the register's flow and
+  the macro top are built; supply and whole (two at once) follow on the macro. The verdict
+  (brume_lna.run_verdict) prints each missed row that stands in signoff/pending as OPEN, with the
+  list's reason, as `signoff run` does; a crash, a failed run or any other miss makes it fail
+  (note 27). `make gds` (core-gds, then macro-gds: `make run` starts the core's benches between
+  the two): Magic runs layout/lna_core.tcl in build/layout (its .mag files stay there) and writes
+  lna_core.gds and lna_core.lef; then the register through the stock flow (about 80 s; a failed
+  run leaves no results behind) in a work folder of its own, build/ctrl (the flow bench empties
+  build/flow), only when its results are missing or older than the RTL and the flow's files; then
+  layout/brume_lna.tcl places both and writes brume_lna.gds and brume_lna.lef. The macro's LVS
+  compares the layout with cells/lna_ctrl.spice, the kit's sky130_fd_sc_hd cells that the flow
+  placed and routed as SPICE instances in each cell's .subckt port order (brume_lna/logic_cells.py),
+  so the build fails unless that file equals the netlist made from this flow's results (`make
+  cells` renews it). `make leftest` checks the built macro's LEF: every routing layer closed over
+  the outline but for the pins, each pin's direction and use. Records outside CI (`make mc`: 200
+  fixed-seed mismatch samples of ac and noise at tt, then docs/mc.md; `make crossings`: ac, noise,
+  supply and whole at each crossing, then docs/crossings.md) each renew their record from scratch,
+  one `signoff sim` at a time, at most SIM_JOBS ngspice runs at once; sim_case leaves beside each
+  run what brume_lna.records reads: command, stdout (both streams), exit and seconds. The
+  crossings are NAME:CONFIG:CORNER:AT: process against R and C needs corners of its own
+  (crossings/brume_lna.crossings.toml); supply and Lext against the locked corners are --at runs of
+  the project's configuration. `make views`: the macro's GDS and LEF, its behavioural Verilog
+  (views/brume_lna.v), the core's GDS and LEF, the compiled model, and a Touchstone .s2p of the
+  extracted core at each corner, written by brume_lna.views (scikit-rf) from the ac bench's
+  S-parameters (port 1 at the module input, port 2 on RFOUT through a DC block, the 0.3 pF next
+  stage across RFOUT). `make dcode`: the datasheet's plot of D against the code, the match bench at
+  the five corners. `make model-records`: the command bench model at each corner fits the model to
+  the extracted core (one `signoff sim` a corner, in turn), then brume_lna.model_records runs the
+  model alone from those parameters: all 16 codes at every corner, and P1dB and IIP3 against input
+  level; it writes docs/model-records.md and its plots in docs/img.
+- signoff/brume_lna.toml: the implementation's part of the sign-off configuration; the
+  specification's corners and rows stand in the locked copy it includes, and it lists the cells
+  and the benches. Every bench simulates the extractions of the drawn core and the drawn macro
+  (`make gds`): the core's where a bench holds lna_core alone, the macro's (the core and the
+  register's cells from one layout) in whole, supply and clocked. The Verilog-A model (`make osdi`)
+  is loaded in every simulation that signoff starts (the logic bench around the model); the
+  command bench model loads it in its own decks. noise: its post fails (the run is void) unless
+  the source resistor's noise, read back from its own contribution, is that of 290 K within 0.5%
+  (rsrc_temp_k). supply: ipd_ua is taken as printed, in uA: the core leaks well under a nanoampere
+  in power-down at most corners. clocked: a datasheet figure that no row reads, so `signoff run`
+  leaves the bench out; `make clocked` runs it at every corner (6 minutes a corner). whole: its
+  post takes the oxide bar over every thin-oxide device of the macro (findings R16, R26) from
+  whole.raw, the log naming the device; vterm_own_v is the same over the devices outside the
+  kit's standard cells (R36), which the macro's schematic tells apart in its flat extraction.
+  trim: the production procedure (brume_lna/trim.py) against a simulated tester, at 27 C and
+  1.8 V on the corner's process, one ngspice run per measurement (four bisection steps and the
+  fifth, confirming one) on the netlist signoff gives, Touchstone files written by scikit-rf; it
+  prints the code (row trim_code), the confirmed S11, out_of_range, and the benches' own search
+  code on the same netlist (search_code). logic (finding R25): benches/logic.sp runs the RTL in
+  Icarus through d_cosim around the Verilog-A model, and a reset test runs in plain Icarus. flow:
+  lna_ctrl through the kit's stock OpenROAD flow (flow/run.sh): routed, DRC, slack at slow and
+  fast. model: the Verilog-A model fitted to the extracted core at each corner, away from where it
+  is judged, then its gain at 403 MHz at the trimmed code against the transistors' (finding R24;
+  brume_lna/model.py says which run gives which parameter). The project's own rows answer
+  findings R16 and R22; vterm covers every device, the register's kit cells included (R36), whose
+  inner nodes swing past the rails at their own edges in the kit's models (note 22). Its faults:
+  rb_to_vdd (finding R2), the buffer's Rb returned to VDD, not pdbl, in the schematic and the
+  layout alike, so that in power-down Rb conducts into the hold on the follower's gate (the GDS
+  is remade, since the benches simulate the extraction); rf_dropped_zero, the specification's
+  planted fault in a circuit that must move a figure of the model: RF's length typed as 7 um in
+  place of 70 um in the schematic and the layout alike, so that nf misses its row at ss_hot and
+  the model bench's fitted rf_kohm, trim code and model gain move with it (tt, on a patched copy:
+  rf_kohm 16.7 to 2.2, code 7 to 0, model gain 24.3 to 18.6 dB; the GDS is remade, the model
+  compiled if the copy lacks it); lock_input_for_state, the write enable testing the lock input,
+  not the locked state, so that a write with lock set is refused and writes after it are taken.
+- crossings/brume_lna.crossings.toml (`make crossings`, outside CI): the crossings of process
+  with resistance and capacitance that the specification's ranges allow and its five corners
+  leave out. It includes the project's configuration, so the benches, the cells and the rows are
+  the project's own and judged here as there; it only adds corners. The crossings of supply,
+  temperature and Lext with the locked corners need no corner of their own: `make crossings`
+  runs them with --at.
 - signoff/lna_core.toml and signoff/brume_macro.toml: each the implementation's part of its
   kind-analog configuration; the corners and the rows (core_gain, macro_gain) stand in the locked
   copy it includes. The register's SPICE is made from the stock flow's final netlist
@@ -713,3 +943,17 @@ unless another run is named; those marked extracted are on the drawn core.
   the left). The buffer's ordered-wake row lies above Cc and Rb, its met3 rails (vss below, vdd
   above) fed by met2 risers at the block's right; lna_buf's pdb port drives nothing in the layout
   (Rb returns to pdbl, the late copy).
+  The script's lengths from the schematic are the resistors' total l, the pull-ups' l (lna_buf's
+  wake, pd_pu at L_PU; lna_pd's PD pin, pd_pu1 at L_PDU) and lna_pd's input resistor (L_RI). In
+  lna_pd the rails are met3 (vss below, vdd above); the pull-up (one pfet, w 0.42, l L_PDU) has
+  its gate on vss (a via1 on its top pad), its source (right stripe) on its ring and vdd, its
+  drain (left stripe) on pdpin; the input resistor (res_high_po w 0.35, l L_RI) lies along the
+  block under the pull-up, pdin up to its left head, its right head on to the first inverter, its
+  ring's lower side (met1) on the gate's vss line; the two inverters (pdin -> pdb -> pd; nfet w 2
+  in 2 fingers, pfet w 12 in 6 fingers of 2 um) have their gate pads (nfet: finger 1 top, 0
+  bottom; pfet: 1 3 5 top, 0 2 4 bottom) joined by a met1 riser at the left, the nfet's sources
+  (outer stripes) and the pfet's (even stripes) on the rails and their rings, the drains (the
+  nfet's middle stripe, the pfet's odd ones) on a met2 riser at the right. pdb's line to the DAC
+  runs 2.8 um from pd's with a vss shield between, up to the pd block's rail under the pull-up's
+  gate (8.5 to 1.0 fF, note 25); the DAC's g0 and g1 lines each lie between slow lines (29 fF
+  gone, note 25).
