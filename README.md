@@ -189,6 +189,21 @@ extracted core) was made before the same changes and not rerun either.
 
 ## 3. Port contract and trim
 
+The macro's ports, as its LEF (build/layout/brume_lna.lef, `make gds`) gives each pin's direction
+and use; a chip's router sees every routing layer, li1 to met5, obstructed over the whole
+outline but for these pins (tests/test_lef.py, `make leftest`):
+
+| pin | direction | use | function |
+|---|---|---|---|
+| RFIN | INPUT | ANALOG | RF input, through the off-chip series inductor |
+| RFOUT | OUTPUT | ANALOG | RF output, NMOS follower, drives 0.3 pF |
+| IBIAS | INPUT | ANALOG | the host's PTAT reference sink, 10 uA at 27 C |
+| VDD | INOUT | POWER | 1.71 to 1.89 V |
+| VSS | INOUT | GROUND | ground |
+| PD | INPUT | SIGNAL | high or open: power-down |
+| CLK, RST_N, WE, LOCK, D0 to D3 | INPUT | SIGNAL | the trim register's write port |
+| TRIM0 to TRIM3, LOCKED | OUTPUT | SIGNAL | the applied code and the lock flag, for test |
+
 The datasheet's section 2, "Pins and port contract", is the full text. In short:
 - Supply 1.71 to 1.89 V, -20 to 85 C. IBIAS: the host's PTAT sink, 10 uA at 27 C and
   proportional to absolute temperature; every bias in the macro scales with it, so power follows
