@@ -1,9 +1,9 @@
 brume-lna: review table
 =======================
 
-One row for each finding R1 to R35 of the design review (its five tables: the plan; the first
+One row for each finding R1 to R42 of the design review (its six tables: the plan; the first
 cut; the plan for the corners, the layout, the model and the logic; the extracted macro; the plan
-for the drawn macro and the receiver mixer) and for each of the three cases of the second review
+for the drawn macro and the receiver mixer; the drawn macro) and for each of the three cases of the second review
 of the plan (C1 to C3), with its severity, the fix or the reason for none and where it stands, the
 test or run that covers it, and what that test or run showed.
 
@@ -24,8 +24,10 @@ Every figure carries its label: **schematic** (the hand-written SPICE), **extrac
 core lna_core extracted by signoff from the GDS of ``layout/lna_core.tcl``), **extracted + cells**
 (the extracted core beside the register as the kit cells' schematic netlists, on the macro top;
 signoff labels these rows schematic, finding R28) or **model** (the Verilog-A model fitted to the
-extracted core at that corner). Figures at five corners are in the order tt, ss_cold, ss_hot,
-ff_cold, ff_hot. The runs:
+extracted core at that corner). The rows from the CI run on 066450c on, and the sentences added
+for it, use the datasheet's labels: **extracted (core)** (the same as extracted above) and
+**extracted (macro)** (the same as extracted macro below). Figures at five corners are in the
+order tt, ss_cold, ss_hot, ff_cold, ff_hot. The runs:
 
 - **first cut**: ``signoff run signoff/brume_lna.toml`` on the first cut (commit d2bcc5d), before
   the core was drawn; schematic. R1 adds ``signoff sim signoff/brume_lna.toml ac --corner C
@@ -36,19 +38,36 @@ ff_cold, ff_hot. The runs:
   --corner tt --samples 20``; ``make crossings``; ``make mc``; ``signoff run
   signoff/lna_core.toml``; ``python3 -m pytest -q tests``. These are the runs that the rows R11
   to R25 were written from (commits b69524d to ac0f1ba).
-- **the full run on f2eb499**: ``signoff run signoff/brume_lna.toml`` on commit f2eb499, SIGNOFF PASS (the
-  README's results table and the datasheet).
+- **the full run on f2eb499**: ``signoff run signoff/brume_lna.toml`` on commit f2eb499, SIGNOFF PASS (then
+  the README's results table and the datasheet).
 - **the full run on 3726b0e**: ``signoff run signoff/brume_lna.toml`` on commit 3726b0e, the macro
   drawn whole with the fixes of R26 to R31, SIGNOFF OPEN (the row vterm missed at every corner and
   pending), with ``signoff run signoff/brume_macro.toml`` and ``signoff run
-  signoff/lna_core.toml`` on the same commit, both SIGNOFF PASS (the README's results table and
-  the datasheet). Its figures on the macro are labelled **extracted macro**: the drawn macro
-  extracted by signoff from the GDS of ``layout/brume_lna.tcl``, the core and the register's
-  routed kit cells from one layout (supply and whole, and the macro bench).
+  signoff/lna_core.toml`` on the same commit, both SIGNOFF PASS (then the README's results table
+  and the datasheet; its figures that no later run renews stay there, so labelled). Its figures
+  on the macro are labelled **extracted macro**: the drawn macro extracted by signoff from the
+  GDS of ``layout/brume_lna.tcl``, the core and the register's routed kit cells from one layout
+  (supply and whole, and the macro bench).
+- **the CI run on 066450c**: ``bash .ci/run`` on a fresh clone of commit 066450c (2026-12-24), 8
+  cores, an empty HOME, ../shared beside it: exit 0 in 855 s of wall time. Its ``make test`` ran
+  the tests (478 passed, 2 listed misses, 1 deselected), ``make gds``, ``make leftest`` (1
+  passed), then ``signoff run signoff/brume_lna.toml`` (SIGNOFF OPEN: 21 of 22 spec items, the
+  row vterm missed, out of reach and pending; faults 3 of 3 caught), ``signoff run
+  signoff/brume_macro.toml`` and ``signoff run signoff/lna_core.toml`` (both SIGNOFF PASS). The
+  README's results table and the datasheet, with the fixes of R36 to R42.
+- Runs named in the rows R36 to R42 alone: ``bash .ci/run`` on a fresh clone of commit 0baf871
+  (2062 s; the drawn macro's review was read and run on it); ``signoff sim
+  signoff/brume_lna.toml whole --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`` on commit
+  927b3b6 (extracted (macro)); ``signoff sim signoff/brume_lna.toml clocked --corner tt
+  --samples 0`` on commit 7ada73f (extracted (macro)); ``make run`` timed from a fresh clone of
+  commits 0baf871, 3b17538 and edcfd60 (``/usr/bin/time make run`` on edcfd60, whose code equals
+  066450c's).
 
 The circuit changes for R26, R30 and R31 (lna_buf's wake delay and lna_pd's pin node, commit
 65dbc5d; the register's latch and pdc, commit cba97c5) came after every simulation named above
-but the full run on 3726b0e; of the others none has been rerun on them. This table takes in the
+but the full run on 3726b0e; of the others none has been rerun on them. The changes for R36 to
+R42 (commits 0b6a0d8 to 3a5855d) came before the CI run on 066450c, which covers them all but
+commit ad3f8bd (vterm's out_of_reach as three record files, after it). This table takes in the
 former review table of R1 to R25 and the former page of the three cases.
 
 Review table
@@ -133,7 +152,12 @@ Review table
        plan's estimate: about 7 uA for 6 flip-flops; the register has 5), so the pin condition
        stands in the datasheet. The clocked figure comes from a transient with 1 ns clock edges;
        at tt it read 3.67 to 4.18 uA with the maximum step between 0.25 and 2 ns (bench runs,
-       ``supply``, extracted + cells).
+       ``supply``, extracted + cells). Since commit 7ada73f (R39) the clocked window is a bench
+       of its own, ``clocked`` (``make clocked``, no row): 12.794 uA at tt (``signoff sim
+       signoff/brume_lna.toml clocked --corner tt --samples 0`` on 7ada73f, extracted (macro)),
+       12.0 to 14.1 uA over the five corners in the supply bench of the full run on 3726b0e; the
+       CI run on 066450c does not run it. Pins static, the CI run on 066450c, extracted (macro):
+       ipd 0.0026, 0.0039, 0.0041, 0.0029, 0.0083 uA.
    * - R6
      - A pull-down on PD conducts in power-down. PD high at ff_hot: an always-on pull-down draws
        2 to 10 uA from the pin's driver, which the bench's separate source hides.
@@ -273,7 +297,8 @@ Review table
        same deck stops at ss_cold and ss_hot: "Fatal: Pclm = -0.00102272 is not positive." The
        whole core's deck was rerun that way on the schematic before the layout, with no Fatal
        line; not repeated on the extraction. lna_pd and its case deck changed in commit 65dbc5d,
-       after these runs.
+       after these runs. Since commit 927b3b6 (R37) the pull-up is one pfet w 0.42 l 18: 0.61 uA
+       from a pin driven low at tt, 0.42 to 0.86 uA over the corners (design notes, 25).
    * - R18
      - The K and \|Delta\| sweep stops short of 5 GHz: ``sp dec 40 1e6 5e9`` ends at 4.73 GHz.
      - medium
@@ -401,7 +426,11 @@ Review table
        inside a code flip-flop (dfrtp_1, bit 1 at tt and ff_hot, bit 2 elsewhere), 1.8 to 3.3 ns
        after RST_N's fall at 7.0 us. The core's own devices: 1.91, 1.85, 1.81, 2.00 and 1.99 V
        (a gate on lna_pd's output pdi against its source; at ff_hot the PD pull-up's middle
-       node against its gate on VSS), no node of the wake delay among the largest.
+       node against its gate on VSS), no node of the wake delay among the largest. The CI run on
+       066450c, extracted (macro), with R37's mend: vterm 2.19, 2.19, 2.13, 2.23 and 2.16 V over
+       833 devices, still inside the register's flip-flops (out of reach, R36); the macro's own
+       425 devices now hold the bar, vterm_own 1.856, 1.768, 1.764, 1.944 and 1.942 V, the
+       largest at ff_hot the wake delay's node nw against VDD at RST_N's rise.
    * - R27
      - The production procedure crashes or misreads on edge inputs. ``report DIR --out FOLDER``
        ended in a traceback with exit 1; a second plane named on the option line was accepted;
@@ -445,7 +474,9 @@ Review table
      - The full run on 3726b0e: signoff labels idd, ipd, function, function_tt and startup
        "configured" (the layout key's extraction), no longer schematic. Extracted macro: idd
        0.516 mA at tt (0.416, 0.607, 0.422 and 0.614 mA at the other corners, not rows); ipd
-       0.0028, 0.0034, 0.0048, 0.0037 and 0.0088 uA, pins static.
+       0.0028, 0.0034, 0.0048, 0.0037 and 0.0088 uA, pins static. The CI run on 066450c labels
+       them "configured" too, extracted (macro): idd 0.516 mA at tt (0.417, 0.607, 0.423 and
+       0.614 mA elsewhere); ipd 0.0026, 0.0039, 0.0041, 0.0029 and 0.0083 uA.
    * - R29
      - No single hard macro: the core's GDS and the stock flow's GDS of the register were
        separate, nothing joined trim0..trim3 to t0..t3 in layout, and the register's netlist was
@@ -464,7 +495,10 @@ Review table
        cells/lna_ctrl.spice equal to the netlist rebuilt from the flow; the macro 228.00 x
        327.67 um (74,709 um²); macro_gain 24.44, 24.14 and 24.43 dB at tt, ss_cold and ff_hot,
        extracted macro, code 8 on the pins at each; the layout fault trim_bits_reversed caught
-       by LVS.
+       by LVS. The CI run on 066450c, SIGNOFF PASS: LVS 560 devices and 19 ports matched (with
+       R37's devices), the LEF's 19 pins, size and cover checked and ``make leftest`` 1 passed
+       (R38), macro_gain 24.41, 24.11 and 24.41 dB, extracted (macro), code 8 at each; the fault
+       caught by LVS.
    * - R30
      - An active trim write is safe only by the host's discipline: a code step while the
        amplifier runs kicks pbias by 88 mV and takes the follower's gate to 2.05 V at tt (design
@@ -483,7 +517,11 @@ Review table
        vterm_max_v 2.20, 2.19, 2.13, 2.24 and 2.16 V, missed (R26; its largest at the active
        reset, not the write); at the active write's clock edge the post's log lists a device
        of the bit-3 flip-flop (dfstp_1) at 2.13 V at tt, 2.01 V at ss_cold and 2.02 V at
-       ss_hot, over the bar too. Logic bench: failures 0, unknown outputs 0.
+       ss_hot, over the bar too. Logic bench: failures 0, unknown outputs 0. The CI run on
+       066450c, extracted (macro): held 8, applied 7, 7, 7, 6, 6, active_write_ok 1 at every
+       corner; vterm still missed inside the kit's cells (R36), and the macro's own devices hold
+       the bar over the whole transient, the active write included (vterm_own 1.856, 1.768,
+       1.764, 1.944, 1.942 V); logic bench failures 0, unknown outputs 0.
    * - R31
      - A reset while the amplifier runs changes the code: trimmed codes 6 and 7 go to the reset
        code 8 at once. The review's extracted whole run with RST_N pulsed for 50 ns while
@@ -501,7 +539,12 @@ Review table
        active reset's fall, inside the register's flip-flops (missed, R26); the core's own
        devices through the wake 1.91, 1.85 and 1.81 V at tt, ss_cold and ss_hot (a gate on
        lna_pd's output pdi); at ff_cold and ff_hot their largest (2.00, 1.99 V) lies elsewhere
-       in the run.
+       in the run. The CI run on 066450c, extracted (macro): code 8 after the reset at every
+       corner, wake 0.77, 0.96, 1.09, 0.66 and 0.63 us; with R37's mend the macro's own devices
+       hold the bar (vterm_own met at every corner, R36); the follower's gate-to-drain through
+       the reset 1.805, 1.716, 1.715, 1.937 and 1.895 V (``whole``'s transients on commit
+       927b3b6, extracted (macro); 1.944 V at ff_cold in the drawn macro's review, before the
+       mend).
    * - R32
      - The mixer starves the amplifier's reference: a mixer header mirroring the same IBIAS pin
        halves the header unit (22 to 11 uA); code 15 gives 0.25 mA where tt needs 0.33 mA, and
@@ -538,6 +581,136 @@ Review table
        configuration aims at 12 minutes; .ci/run prints CI's wall time.
      - not run
      - not run
+   * - R36
+     - The oxide row over every device can never be met by the macro. The register's kit
+       flip-flops swing an inner node between stacked devices 0.3 to 0.5 V past a rail at their
+       own reset or clock edge (dfrtp_1, -0.52 V at RST_N's fall while active): 2.13 to 2.24 V
+       at every corner. Three recorded attempts (Yosys's mapping, the flow's, edges slowed
+       tenfold) leave it there; the cells are the foundry's.
+     - medium
+     - vterm keeps its limit over every device, printed unmet with its three attempts as
+       out_of_reach (docs/records/vterm/, commit ad3f8bd) and pending; a new row vterm_own holds
+       every thin-oxide device of the macro outside the kit's standard cells at 1.95 V at every
+       corner (``brume_lna/vterm.py`` places each device of the flat extraction by its nets'
+       names in the macro's schematic, a device wholly on top-level nets counted as own; commits
+       eef7182 and ba815a0); the front end's fe_vterm to be split the same way when the mixer is
+       built. Done; in the CI run on 066450c.
+     - Rows vterm and vterm_own at five corners (``whole``'s post); tests/test_vterm.py.
+     - The CI run on 066450c, extracted (macro): vterm 2.19, 2.19, 2.13, 2.23 and 2.16 V over 833
+       devices, missed, each time drain to source inside a dfrtp_1 of the register (LOCKED's or
+       code bit 2's) 1.8 to 3.2 ns after RST_N's fall at 7.0 us; vterm_own 1.856, 1.768, 1.764,
+       1.944 and 1.942 V over 425 devices, met. brume_lna SIGNOFF OPEN on vterm alone. signoff
+       reported "there is no file" for vterm's out_of_reach, which then named the attempts as
+       sentences (the row stayed open and pending); commit ad3f8bd names the three record files
+       and has not been through a CI run.
+   * - R37
+     - The core's own devices pass 1.95 V at the fast corners. ff_cold: at every wake lna_pd's
+       first inverter drives pdbi up in 0.165 ns and its edge kicks pdi, the second inverter's
+       output, through 8.5 fF of wire coupling and the overlap capacitance to 2.001 V for 59 ps;
+       at PD's fall the pull-up's middle node between its two series l=12 pfets reaches 1.981 V
+       (ff_cold) and 1.993 V (ff_hot) for about 0.9 ns, the structure R26 removed from the wake
+       delay.
+     - high
+     - Commit 927b3b6, schematic and layout alike (design notes, 25): the PD pull-up one pfet,
+       w 0.42 l 18, no middle node (0.61 uA from a pin driven low at tt, 0.42 to 0.86 uA over
+       the corners); 18 kohm of res_high_po in series with lna_pd's input (0.69 to 0.97 ns more
+       wake delay, no standby current); pdb's line 2.8 um from pd's with a vss shield between
+       (8.5 to 1.0 fF). Then three more causes: the DAC's channel lines reordered (g0 85 mV over
+       VDD at the reset while active), a 20 fF nfet load on each DAC bit inverter's output (t_b
+       70 mV over VDD), a vss shield between TRIM3 and IBIAS in the macro top (IBIAS 72 mV under
+       VSS); and XFH, the follower's hold, w 2 to w 4 (the follower's gate 73 mV under VSS at
+       ff_cold). Done; in the CI run on 066450c.
+     - Row vterm_own at five corners; ``signoff sim signoff/brume_lna.toml whole --corner C
+       --samples 0`` at each corner after each mend.
+     - The CI run on 066450c, extracted (macro): vterm_own 1.856, 1.768, 1.764, 1.944 and
+       1.942 V, met; the largest a DAC pfet's gate on the trim2 line at the write in power-down
+       (tt to ff_cold; 1.944 V at ff_cold, 6 mV inside the bar) and at ff_hot the wake delay's
+       node nw at RST_N's rise. The follower's gate-to-drain in the reset while active 1.805,
+       1.716, 1.715, 1.937 and 1.895 V (``whole``'s transients on commit 927b3b6, extracted
+       (macro)). An attempt with 26 kohm in each trim input on parallel met4 tracks raised t0r's
+       figure to 2.16 V and was removed (design notes, 25).
+   * - R38
+     - The macro's LEF lets a chip's router in. li1, met1 and met2 were obstructed only below
+       y = 215.5 um, so a router could run wires under Cdc, Cp and g1, the amplifier's input;
+       met4 open over the buffer and RFOUT, met5 right of x = 180.2 um; every pin INOUT, and
+       rfin, rfout and ibias USE SIGNAL. With the macro in a small top level through the kit's
+       stock flow: 22 top-level nets on met1 across the input region (4150 um), a clock trunk
+       on met3 right under RFIN, met4 and met5 straps over the buffer; the repair step stopped
+       on the INOUT pin locked (RSZ-0074).
+     - high
+     - ``layout/brume_lna.tcl`` paints the kit's obstruction layers (obsli, obsm1 to obsm5)
+       over the whole outline, each port's box cut out on its layer, in a cell placed after the
+       GDS is written, and gives each port its direction and use (commit 2468800; design notes,
+       26). Done; in the CI run on 066450c.
+     - tests/test_lef.py: its reader on small LEF texts (tests/cases/lef_*.lef), and the built
+       LEF by ``make leftest``, which ``make test`` runs after ``make gds``.
+     - The CI run on 066450c: ``make leftest`` 1 passed on build/layout/brume_lna.lef: li1 to
+       met5 closed over the outline but for the pins; INPUT: PD, CLK, RST_N, WE, LOCK, D0 to D3
+       (USE SIGNAL), RFIN and IBIAS (USE ANALOG); OUTPUT: TRIM0 to TRIM3 and LOCKED (USE
+       SIGNAL), RFOUT (USE ANALOG); VDD INOUT POWER, VSS INOUT GROUND. VSS now met3 y 120.02 to
+       121.32, VDD met4 y 121.72 to 123.02 on the left edge. The macro run's LEF check: 19 pins,
+       the size, no metal under no pin or obstruction. The small top level through the stock
+       flow has not been rerun on the new LEF.
+   * - R39
+     - CI is over its aim before the mixer adds its own. ``bash .ci/run`` on a fresh clone of
+       0baf871: 2062 s on 8 cores, 3.9 cores busy on average; the faults take 1020 s, because
+       rb_to_vdd reruns the supply bench (about 380 s a corner on the extracted macro, most of it
+       the clocked power-down window that is no row) at five corners two at a time; whole takes
+       about 400 s a corner and saves every node (610 MB a corner).
+     - medium
+     - No row, corner, sample or fault dropped (design notes, 27): the clocked window a bench of
+       its own (``clocked``, no row, ``make clocked``; commit 7ada73f); supply ends at 6 us with
+       a 10 ns maximum step and KLU; whole saves only the terminal nets of the macro's thin-oxide
+       devices and the vectors its measures read (``brume_lna/save_nets.py``, 15 MB), with a
+       10 ns maximum step and KLU; twotone and the model's two-tone run with KLU. CI's budget:
+       the amplifier's three configurations within 20 minutes on 8 cores and 70 CPU-minutes.
+       Done; in the CI run on 066450c.
+     - .ci/run's printed wall and CPU times (``bash .ci/run``, fresh clone, empty HOME, 8
+       cores).
+     - The CI run on 066450c: exit 0 in 855 s (14 min 15 s); ``make test`` 852.6 s of wall time
+       and 3702.8 s user + 81.4 s system CPU time, 63.1 CPU-minutes: within 20 minutes and 70
+       CPU-minutes. brume_lna's spec group 436 s and faults 118 s (707 s and 834 s in the full
+       run on 3726b0e); brume_macro's spec group 110 s, lna_core's 9 s. A 2-core run not
+       measured.
+   * - R40
+     - A power-down figure read on a tail. whole's ipd_ua_whole averaged 3.6 to 3.85 us, 0.2 us
+       after PD's rise, while the current still decays from 117 to 47 nA (tt; settled 2.6 nA
+       after 2 to 3 us).
+     - low
+     - Named ipd_tail_ua_whole, the entry tail 0.2 to 0.45 us after PD's rise; the settled
+       figure is the supply bench's row ipd; the README and datasheet say so wherever it
+       appears (design notes, 27). Done.
+     - The whole bench's log at five corners.
+     - The CI run on 066450c, extracted (macro): ipd_tail_ua_whole 0.074, 0.081, 0.110, 0.055
+       and 0.078 uA, the entry tail, not settled; the row ipd (supply, settled) 0.0026, 0.0039,
+       0.0041, 0.0029 and 0.0083 uA.
+   * - R41
+     - The review table named a run by a person's role: the full run on 3726b0e was called by
+       who ran it, not by its command and commit.
+     - low
+     - Every run in the table named by its command and commit (commit 0b6a0d8: the full run on
+       f2eb499, the full run on 3726b0e; the CI run on 066450c and the runs of R36 to R42 added
+       the same way). Done.
+     - Reading the table.
+     - Every run in the table is named by its command and commit (the list under "Labels and
+       runs").
+   * - R42
+     - The main job fails for a new user. ``make run`` on a fresh clone of 0baf871 took 8 min
+       28 s on 8 cores (2 min 35 s before the macro) and ended in ``make: *** [run] Error 1``,
+       because vterm misses at tt, a row already on the pending list.
+     - medium
+     - ``brume_lna/run_verdict.py`` judges make run's misses against signoff/pending: status 0
+       when every miss stands there, printed as OPEN; 1 on a crash, a failed run or any other
+       miss (commit 2f3ea22). The core's benches at a lower priority beside the flow and whole,
+       whose tone runs 100 cycles (commits d97e638 and ec46769); ``make gds`` runs the flow in
+       its layout mode, no DRC or slack read (commit 3a5855d). Aim: within 5 minutes from a
+       fresh clone, the layout's build included. Done.
+     - ``/usr/bin/time make run`` on a fresh clone, its status and time;
+       tests/test_run_verdict.py.
+     - Commit 3b17538: 5 min 40 s. Commit edcfd60 (its code equal to 066450c's): 3 min 58 s,
+       exit 0, printing both tables and ``OPEN: row vterm missed: 2.1948 V (at most 1.95) at
+       tt`` with its pending reason, then ``make run: OPEN (1 of 25 rows missed, each on
+       signoff/pending ...)``.
    * - C1
      - The trim code does not survive a reset or a supply loss: the register resets to 8, so a
        die trimmed to 15 would run untrimmed in the field while every bench, which searches its
@@ -593,7 +766,8 @@ The design review's "noted, not faults" and "also settled" paragraphs, and where
   time on 8 cores (82 min of CPU, the faults 7.5 min; the README); CI's own 2-core machine will
   take longer than the specification's 30 minutes (not measured). No planted fault is aimed at
   whole or twotone (rb_to_vdd at ipd, rf_dropped_zero at nf, header_bit0_on_g1 at lvs,
-  lock_input_for_state at logic_bench).
+  lock_input_for_state at logic_bench). The CI run on 066450c took 855 s and 63.1 CPU-minutes
+  on 8 cores, the faults 118 s (R39).
 - The first cut: S11 is judged with RFOUT on its 0.3 pF next stage, as the macro is used; the
   datasheet's section "S11 with the next stage and as a 50 ohm two-port" gives both. IIP3 is read
   at -45 dBm tones, where the IM3 slope is near 3.
@@ -607,9 +781,18 @@ The design review's "noted, not faults" and "also settled" paragraphs, and where
   pending list (trim_best_code, R12); IIP3 at -40 dBm tones shows fifth order; whole's tone gain
   reads 0.36 dB under ac's at tt, gear integration's damping (design notes, 15). M2's Vds, 0.37 V
   at ss_hot and ff_hot in the review's runs, is under the 0.45 V that M2's comment in
-  ``cells/lna_amp.spice`` still states: the comment is not yet corrected.
+  ``cells/lna_amp.spice`` still states: the comment is not yet corrected. The comment now gives
+  no figure; the design notes' figures behind the sources' comments give 0.43 V at tt and 0.37 V
+  at ss_hot and ff_hot, and the CI run on 066450c reads m2_vds 0.43, 0.46, 0.37, 0.47 and 0.37 V
+  (extracted (core)).
 - The drawn macro and the mixer: the register's pins fixed by the flow's pin constraints belong
   to R29, and the logic bench's check after the delayed apply to R30. The mixer's settled points
   (the Gm's input capacitance within RFOUT's 0.3 pF, the LO leakage judged with bondwires on the
   supplies and over mismatch samples, fe_iip3's tones on bins of their own, the TIAs' bias header
   and stability row) wait for the mixer's build (R32 to R35).
+- The drawn macro: the follower's gate-to-drain reached 1.944 V at ff_cold in the reset while
+  active (its gate 53 mV under VSS as XFH pulls it down), 6 mV inside the bar; with XFH at w 4
+  (R37) it reads 1.805, 1.716, 1.715, 1.937 and 1.895 V (``whole``'s transients on commit
+  927b3b6, extracted (macro)). The held-out trim cases pass 148 of 149: a file whose last line
+  was cut mid-number still parses, now that a missing final newline is legal Touchstone, and no
+  reader can tell such a cut from a shorter number (the listed strict xfail of R27).
