@@ -602,7 +602,7 @@ Review table
        1.944 and 1.942 V over 425 devices, met. brume_lna SIGNOFF OPEN on vterm alone. signoff
        reported "there is no file" for vterm's out_of_reach, which then named the attempts as
        sentences (the row stayed open and pending); commit ad3f8bd names the three record files
-       and has not been through a CI run.
+       and `signoff run signoff/brume_lna.toml --only spec` on it reads the row open with no such error (SIGNOFF PARTIAL, 21 of 22 spec items, vterm 2.2344 V at ff_cold).
    * - R37
      - The core's own devices pass 1.95 V at the fast corners. ff_cold: at every wake lna_pd's
        first inverter drives pdbi up in 0.165 ns and its edge kicks pdi, the second inverter's

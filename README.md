@@ -289,8 +289,7 @@ register's netlist, flow and routed layout), and the SKY130 kit under `PDK_ROOT`
   `signoff/pending`, with trim_best_code (the trim's code at ff_cold, two codes from the best
   one) and the mixer not built. In the CI run signoff reported "there is no file" for vterm's
   out_of_reach, which then named its three attempts as sentences (the row stayed open and
-  pending); commit ad3f8bd names the three record files instead, and has not been through a CI
-  run.
+  pending); commit ad3f8bd names the three record files instead, and `signoff run signoff/brume_lna.toml --only spec` on it reads the row open with no such error (SIGNOFF PARTIAL, 21 of 22 spec items, vterm 2.2344 V at ff_cold).
 
 ```
 python3 -m pip install numpy scipy scikit-rf matplotlib pytest

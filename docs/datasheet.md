@@ -478,7 +478,7 @@ core_gain, the fault header_bit0_on_g1) end SIGNOFF PASS. Open, as signoff/pendi
   tt; design notes, 22), each left it above 1.95 V: the row is out of reach, printed unmet with
   its best figure. The CI run reported "there is no file" for the row's out_of_reach, which then
   named the attempts as sentences (the row stayed open and pending); commit ad3f8bd names the
-  three record files, and has not been through a CI run.
+  three record files, and `signoff run signoff/brume_lna.toml --only spec` on it reads the row open with no such error (SIGNOFF PARTIAL, 21 of 22 spec items, vterm 2.2344 V at ff_cold).
 - **The trim's code against the best code at ff_cold** (finding R12 asks for within one code): the
   code found at 27 C (6) is 2 codes from the code of least |S11| at ff_cold's own -20 C and 1.89 V
   (8); the other corners are within one. S11 at the code found is -21.2 dB there, so no row is at
