@@ -24,7 +24,7 @@ import re
 import sys
 from pathlib import Path
 
-from brume_lna.vterm import VtermError, expand, parse_netlists
+from brume_lna.vterm import VtermError, load, read_texts
 
 __all__ = ["nets_of", "control_file", "main"]
 
@@ -33,14 +33,7 @@ _WORD = re.compile(r"^[A-Za-z0-9_.#\[\]<>:/+-]+$")
 
 def nets_of(netlists: list[str], libs: list[str], top: str) -> list[str]:
     """The terminal nets (not ground) of the thin-oxide devices below instance top, sorted."""
-    subckts, top_level = parse_netlists(netlists)
-    lib_subckts: dict = {}
-    for text in libs:
-        found, _ = parse_netlists([text])
-        lib_subckts.update(found)
-    devices, _thick = expand(top, subckts, top_level, lib_subckts)
-    if not devices:
-        raise VtermError(f"no thin-oxide MOS device below {top}")
+    devices = load(netlists, libs, top)[0]
     nets = {n for d in devices for n in d.nets.values() if n != "0"}
     for net in nets:
         if not _WORD.match(net):
@@ -73,16 +66,10 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     also = args.also.split()
     try:
-        texts = []
-        for p in args.netlist + args.lib:
-            try:
-                texts.append(p.read_text(errors="replace"))
-            except OSError as err:
-                raise VtermError(f"{p}: {err.strerror}") from None
         for word in also:
             if not re.fullmatch(r"[vi]\([A-Za-z0-9_.#]+\)", word):
                 raise VtermError(f"--also word {word!r} is not v(NODE) or i(SOURCE)")
-        nets = nets_of(texts[:len(args.netlist)], texts[len(args.netlist):], args.top)
+        nets = nets_of(read_texts(args.netlist), read_texts(args.lib), args.top)
     except VtermError as err:
         print(f"save_nets: {err}", file=sys.stderr)
         return 2

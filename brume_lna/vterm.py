@@ -38,7 +38,7 @@ from pathlib import Path
 import numpy as np
 
 __all__ = ["VtermError", "Subckt", "Device", "read_raw", "parse_netlists", "expand", "worst",
-           "in_part", "own", "main"]
+           "in_part", "own", "main", "read_texts", "load"]
 
 THIN = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_01v8(_lvt|_hvt)?$")
 THICK = re.compile(r"^sky130_fd_pr__(special_)?[np]fet_g5v0")
@@ -348,24 +348,33 @@ def _where(s: Stress) -> str:
             f"{s.device.nets[s.pair[0]]} to {s.device.nets[s.pair[1]]}, at {s.time * 1e6:.4f} us")
 
 
-def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str], dict[str, bool]]:
+def read_texts(paths: list[Path]) -> list[str]:
+    """Each file's text; a file that can't be read is a VtermError."""
     texts = []
-    for p in args.netlist:
+    for p in paths:
         try:
             texts.append(p.read_text(errors="replace"))
         except OSError as err:
             raise VtermError(f"{p}: {err.strerror}") from None
+    return texts
+
+
+def load(texts: list[str], lib_texts: list[str], top: str):
+    """The thin-oxide devices below instance top, the thick ones left out, and the parsed
+    netlists (subcircuits, top level, library cells); none below top is a VtermError."""
     subckts, top_level = parse_netlists(texts)
     libs: dict[str, Subckt] = {}
-    for p in args.lib:
-        try:
-            lib_subckts, _ = parse_netlists([p.read_text(errors="replace")])
-        except OSError as err:
-            raise VtermError(f"{p}: {err.strerror}") from None
-        libs.update(lib_subckts)
-    devices, thick = expand(args.top, subckts, top_level, libs)
+    for text in lib_texts:
+        libs.update(parse_netlists([text])[0])
+    devices, thick = expand(top, subckts, top_level, libs)
     if not devices:
-        raise VtermError(f"no thin-oxide MOS device below {args.top}")
+        raise VtermError(f"no thin-oxide MOS device below {top}")
+    return devices, thick, subckts, top_level, libs
+
+
+def _devices(args: argparse.Namespace) -> tuple[list[Device], list[str], dict[str, bool]]:
+    devices, thick, subckts, top_level, libs = load(
+        read_texts(args.netlist), read_texts(args.lib), args.top)
     scopes: dict[str, bool] = {}
     if args.schematic:
         texts = []
