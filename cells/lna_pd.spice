@@ -3,11 +3,11 @@
 * ------------------------------------------------------------------
 * pdin high powers down: pd high, pdb low.
 .subckt lna_pd pdin pdpin pd pdb vdd vss
-* Pull-up: open pin powers down
+* Pull-up, l 18: 0.6 uA, open pin powers down
 * One device: a middle node swung past VDD (R37).
 * Not l 20: the ss model stops there ('Pclm is not positive').
 XPU pdpin vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=18 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Input resistor: slower edge (R37)
+* Input R, 18 kohm: slower edge (R37)
 XRI pdin pdr vss sky130_fd_pr__res_high_po w=0.35 l=18
 * Inverter 1 (pdb): 2 pF
 * pfet: l 0.25 for leak, 3x
