@@ -347,7 +347,10 @@ datasheet were taken.
      file; hand copy): 2.32 V against 2.35 V with 1 ns edges. The port buffers and the cells'
      own inverters make the inner edges whatever the pins do.
 - Not mended: the row vterm keeps its limit and stands in signoff/pending with these three
-  attempts as its out_of_reach (finding R36). The whole bench prints the core's and the
+  attempts as its out_of_reach (finding R36), each a record file in docs/records/vterm/. Written
+  first as three sentences, they made signoff report "there is no file" for each (the CI run on
+  066450c; the row stayed open): out_of_reach names record files. Fixed in commit ad3f8bd;
+  `signoff run signoff/brume_lna.toml --only spec` then read the row open with no error. The whole bench prints the core's and the
   register's figures apart (vterm_core_v, vterm_ctrl_v) beside the row's, and vterm_own_v over
   every device outside the kit's standard cells, which the row vterm_own holds at 1.95 V (note 25).
 
