@@ -330,6 +330,13 @@ Run times, each from a fresh clone with an empty HOME on the 8-core machine:
   then ran: 1 passed). In it, brume_lna's spec group took 436 s and its faults 118 s;
   brume_macro's spec group 110 s (DRC 20 s, LVS 8 s); lna_core's spec group 9 s (DRC 12 s). A
   2-core run has not been measured; at 63.1 CPU-minutes it takes at least about 32 minutes.
+- The CI run on 5a7b1a0 (the same code but for vterm's record files, the shared loading path of
+  vterm and save_nets, and comments and docs): exit 0 in 903 s of wall time (15 min 3 s); `make
+  test` 901.6 s of wall time and 4094.3 s user + 86.0 s system CPU time, 69.7 CPU-minutes, just
+  inside the 70 of the budget (the same benches as on 066450c: run to run the CPU time moved by
+  10%); pytest 478 passed, 2 listed misses, 1 deselected, `make leftest` 1 passed; brume_lna
+  SIGNOFF OPEN on vterm alone (spec group 504 s, faults 3 of 3 in 122 s, no error on vterm's
+  records), brume_macro and lna_core SIGNOFF PASS.
 - `/usr/bin/time make run` on commit edcfd60 (its code equal to 066450c's): 3 min 58 s, exit 0,
   printing both tables and `OPEN: row vterm missed: 2.1948 V (at most 1.95) at tt` with its
   pending reason, then `make run: OPEN (1 of 25 rows missed, each on signoff/pending ...)`.
