@@ -1,11 +1,12 @@
 brume-lna: review table
 =======================
 
-One row for each finding R1 to R42 of the design review (its six tables: the plan; the first
-cut; the plan for the corners, the layout, the model and the logic; the extracted macro; the plan
-for the drawn macro and the receiver mixer; the drawn macro) and for each of the three cases of the second review
-of the plan (C1 to C3), with its severity, the fix or the reason for none and where it stands, the
-test or run that covers it, and what that test or run showed.
+One row for each finding R1 to R42 of the design review (its six tables: the plan; the first cut;
+the plan for the corners, the layout, the model and the logic; the extracted macro; the plan for the
+drawn macro and the receiver mixer; the drawn macro), for each of the three cases of the second
+review of the plan (C1 to C3) and for the one finding in the documents since (D1), with its
+severity, the fix or the reason for none and where it stands, the test or run that covers it, and
+what that test or run showed.
 
 Severity
 --------
@@ -756,6 +757,13 @@ Review table
        host reference's tolerance. ``make mc``, extracted (the Monte Carlo record): codes 5 to
        10 (mean 6.78), gain 24.25 to 24.62 dB (sigma 0.077 dB), S11 -29.2 dB worst, NF 2.31 to
        2.45 dB.
+   * - D1
+     - The documented wake within 1.10 us of PD's fall holds only when the core ran before that
+       power-down.
+     - medium
+     - Narrowed in the README and datasheet; a first wake is slower. Done.
+     - Reading both.
+     - Both name the condition.
 
 Noted, not faults
 -----------------

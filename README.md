@@ -87,7 +87,7 @@ main rows at each corner, from the CI run on 066450c:
 | of vterm: the register's 408 devices (vterm_ctrl_v, V) | not a row | 2.19 | 2.19 | 2.13 | 2.23 | 2.16 | extracted (macro) | |
 | reset while active: code on the pins after it / wake to 2% of code 8 (us) | not a row (R31) | 8 / 0.77 | 8 / 0.96 | 8 / 1.09 | 8 / 0.66 | 8 / 0.63 | extracted (macro) | |
 | write while active: code on the pins while active / after the next PD | not a row (R30) | 8 / 7 | 8 / 7 | 8 / 7 | 8 / 6 | 8 / 6 | extracted (macro) | held, then applied |
-| write in power-down: settling after PD's fall (us) | | 0.77 | 0.97 | 1.10 | 0.72 | 0.63 | extracted (macro) | |
+| write in power-down after the core ran at code 8: settling after PD's fall (us) | | 0.77 | 0.97 | 1.10 | 0.72 | 0.63 | extracted (macro) | |
 | power-down entry tail, 0.2 to 0.45 us after PD's rise (ipd_tail_ua_whole, uA; not settled) | not a row (R40) | 0.074 | 0.081 | 0.110 | 0.055 | 0.078 | extracted (macro) | |
 | model against transistors, gain at 403 MHz (dB) | <= 1 dB | 0.29 | 0.39 | 0.30 | 0.28 | 0.21 | model against extracted (core) | met |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | | RTL around the model | met |
@@ -262,8 +262,10 @@ The datasheet's section 2, "Pins and port contract", is the full text. In short:
   a write while the amplifier runs is held (the pins keep the old code) and applied at the next
   power-down, and a reset while it runs powers the core down, sets code 8 there and wakes the
   core through its ordered wake (0.63 to 1.09 us; whole bench, extracted (macro), the CI run on
-  066450c). After PD's release the core settles within 1.10 us (the same run, ss_hot the
-  slowest).
+  066450c). After PD's release the core settles within 1.10 us when it has run before that
+  power-down (the same run: at code 8, then PD high for 0.8 us; ss_hot the slowest). The first
+  wake after a supply ramp with PD held high is slower: more than 1.10 us at ss_cold, in a run on
+  the extracted macro outside the project's benches; no bench of the project times it.
 - RFIN needs the off-chip series inductor (54 nH, Q 30 or better, +-5%) between the 50 ohm source
   and the pad; RFOUT drives up to 0.3 pF at about VDD - 0.8 V.
 - Trim: `brume_lna/trim.py` on tester Touchstone files at 27 C and 1.8 V: bisection MSB first

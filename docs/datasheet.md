@@ -97,12 +97,15 @@ Duties of the host:
   host stores the code found in production in its own non-volatile memory and, after every reset
   and every supply loss, writes it with LOCK = 1. A write with lock freezes the code until the
   next reset. The recommended sequence writes **while PD is high**, then releases PD; the core
-  then wakes at the new code through its ordered wake, within 0.63 to 1.10 us of PD's fall (whole
-  bench, extracted (macro), the CI run on 066450c). It is no longer a condition of safety, as it was
-  before the latch, when a code step on a running core kicked the DAC's bias line (a write took
-  the follower's gate to 2.05 V, a reset to 2.11 V at tt: design notes, 17 and 21). The register's
-  trim outputs follow the written code through a latch open only while the core's power-down
-  pdc = PD or not RST_N is high, so:
+  then wakes at the new code through its ordered wake, within 0.63 to 1.10 us of PD's fall when
+  the core has run before that power-down (the whole bench: at code 8, then PD high for 0.8 us;
+  extracted (macro), the CI run on 066450c). The first wake after a supply ramp with PD held high
+  through it is slower: more than 1.10 us at ss_cold, in a run on the extracted macro outside the
+  project's benches. No bench of the project times that wake, nor one after a longer power-down.
+  It is no longer a condition of safety, as it was before the latch, when a code step on a running
+  core kicked the DAC's bias line (a write took the follower's gate to 2.05 V, a reset to 2.11 V
+  at tt: design notes, 17 and 21). The register's trim outputs follow the written code through a
+  latch open only while the core's power-down pdc = PD or not RST_N is high, so:
   - a write while the amplifier runs is held: the trim pins keep the old code (8 at every corner
     in the whole bench) until the next power-down, which applies it (the code found, 7 or 6, at
     every corner);
@@ -276,7 +279,7 @@ for the clocked row (its sources below the table):
 | power-down entry tail, 0.2 to 0.45 us after PD's rise (uA; whole bench, not settled) | 0.074 | 0.081 | 0.110 | 0.055 | 0.078 |
 | power-down current, CLK at 50 MHz (uA, not a row) | 12.794 (clocked bench, 7ada73f) | 12.0 (supply bench, 3726b0e) | 12.2 (3726b0e) | 13.5 (3726b0e) | 14.1 (3726b0e) |
 | start-up from a 1 us ramp at the reset code (us) | 1.14 | 1.44 | 1.38 | 1.11 | 0.95 |
-| settling after the write, from PD's fall (us) | 0.77 | 0.97 | 1.10 | 0.72 | 0.63 |
+| write in power-down after the core ran at code 8: settling after PD's fall (us) | 0.77 | 0.97 | 1.10 | 0.72 | 0.63 |
 | wake after a reset while active, from RST_N's rise (us) | 0.77 | 0.96 | 1.09 | 0.66 | 0.63 |
 | header's Vds (VDD - vcore) / M2's Vds (vcore - out) at the trimmed code (V) | 0.72 / 0.43 | 0.55 / 0.46 | 0.70 / 0.37 | 0.77 / 0.47 | 0.91 / 0.37 |
 
